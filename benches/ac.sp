@@ -1,0 +1,61 @@
+* kowtune ac bench: gain at 900 MHz, passband drop and ripple over 860-940 MHz,
+* -3 dB edges, the codes and iq the trim search chose, and each stage's
+* in-chain pole and Q (design review DR1, DR4).
+.include fixture.inc
+.param tune1_fix=-1 tune2_fix=-1
+.csparam vddv={vdd}
+.csparam iqmaxv={iqmax}
+.csparam fix1={tune1_fix}
+.csparam fix2={tune2_fix}
+.control
+set num_threads=1
+set tn_vdd = "$&vddv"
+set tn_iqmax = "$&iqmaxv"
+set tn_fix1 = "$&fix1"
+set tn_fix2 = "$&fix2"
+set tn_dir = benches
+source benches/tune.ctl
+* the figures, from one fine run (1 MHz grid) at the chosen codes and iq
+set tn_before = "$curplot"
+ac lin 601 600e6 1200e6
+strcmp tn_same "$curplot" "$tn_before"
+if $tn_same = 0
+  echo "ac: final AC run failed (no fresh plot); no figures"
+  quit 1
+end
+let g = db(mag(v(outp)-v(outn)))
+let f = real(frequency)
+let n = length(f)
+let idx = vector(n)
+* index 260 is 860 MHz, 300 is 900 MHz, 340 is 940 MHz
+let gain_db = g[300]
+let gpk = vecmax(g)
+let gmin = vecmin(g[260,340])
+let gmax = vecmax(g[260,340])
+let g3 = gpk - 3
+let ab = g ge g3
+let i = vecmin(idx + (1-ab)*1e9)
+let j = vecmax(idx*ab)
+if i < 1 | j > n - 2
+  echo "ac: a -3 dB edge lies outside 600-1200 MHz; no figures"
+  quit 1
+end
+let k = i - 1
+let f3lo_mhz = (f[k] + 1e6*(g3-g[k])/(g[i]-g[k]))/1e6
+let k = j + 1
+let f3hi_mhz = (f[j] + 1e6*(g[j]-g3)/(g[j]-g[k]))/1e6
+let passband_drop_db = gpk - gmin
+let ripple_db = gmax - gmin
+echo "gain_db = $&gain_db"
+echo "passband_drop_db = $&passband_drop_db"
+echo "ripple_db = $&ripple_db"
+echo "f3lo_mhz = $&f3lo_mhz"
+echo "f3hi_mhz = $&f3hi_mhz"
+let x = $tn_f1/1e6
+echo "pole1_mhz = $&x"
+echo "q1 = $tn_q1"
+let x = $tn_f2/1e6
+echo "pole2_mhz = $&x"
+echo "q2 = $tn_q2"
+.endc
+.end

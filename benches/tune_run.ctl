@@ -1,0 +1,93 @@
+*ng_script
+* tune_run.ctl: one AC run of the whole chain for the trim search (tune.ctl).
+* In: variables tn_c1 tn_c2 (codes 0..7), tn_i1 tn_i2 (iq in A), tn_vdd.
+* Out: tn_f1 tn_q1 tn_f2 tn_q2 (each stage's in-chain pole and Q, read from
+* its tank-to-gate ratio), tn_g (gain at 900 MHz, dB), tn_drop (largest
+* drop below the peak from 860 to 940 MHz, dB), tn_m (worst margin on the
+* gain and passband rows, dB). A run that leaves no fresh plot (a failed
+* operating point) ends the deck with exit code 1.
+let tn_x = $tn_c1
+let tn_b = floor(tn_x) - 2*floor(tn_x/2)
+let tn_v = tn_b*$tn_vdd
+alter @vt10[dc] = $&tn_v
+let tn_b = floor(tn_x/2) - 2*floor(tn_x/4)
+let tn_v = tn_b*$tn_vdd
+alter @vt11[dc] = $&tn_v
+let tn_b = floor(tn_x/4) - 2*floor(tn_x/8)
+let tn_v = tn_b*$tn_vdd
+alter @vt12[dc] = $&tn_v
+let tn_x = $tn_c2
+let tn_b = floor(tn_x) - 2*floor(tn_x/2)
+let tn_v = tn_b*$tn_vdd
+alter @vt20[dc] = $&tn_v
+let tn_b = floor(tn_x/2) - 2*floor(tn_x/4)
+let tn_v = tn_b*$tn_vdd
+alter @vt21[dc] = $&tn_v
+let tn_b = floor(tn_x/4) - 2*floor(tn_x/8)
+let tn_v = tn_b*$tn_vdd
+alter @vt22[dc] = $&tn_v
+alter @iq1[dc] = $tn_i1
+alter @iq2[dc] = $tn_i2
+set tn_before = "$curplot"
+ac lin 201 700e6 1100e6
+strcmp tn_same "$curplot" "$tn_before"
+if $tn_same = 0
+  echo "tune: AC run failed (no fresh plot: operating point not found); deck fails"
+  quit 1
+end
+let tn_n = $tn_runs + 1
+set tn_runs = "$&tn_n"
+let tn_h1 = mag(v(x1.tp1)-v(x1.tn1))/mag(v(x1.xs1.gp)-v(x1.xs1.gn))
+let tn_h2 = mag(v(x1.tp2)-v(x1.tn2))/mag(v(x1.xs2.gp)-v(x1.xs2.gn))
+let tn_gdb = db(mag(v(outp)-v(outn)))
+* -3 dB edges of each tank-to-gate ratio, interpolated between grid points
+* (2 MHz grid from 700 MHz: index 80 is 860 MHz, 100 is 900, 120 is 940)
+let tn_f = real(frequency)
+let tn_n = length(tn_f)
+let tn_idx = vector(tn_n)
+let tn_l1 = vecmax(tn_h1)/sqrt(2)
+let tn_ab = tn_h1 ge tn_l1
+let tn_i = vecmin(tn_idx + (1-tn_ab)*1e9)
+let tn_j = vecmax(tn_idx*tn_ab)
+if tn_i < 1 | tn_j > tn_n - 2
+  echo "tune: stage-1 band edge outside the AC run in run $tn_runs; deck fails"
+  quit 1
+end
+let tn_k = tn_i - 1
+let tn_fa1 = tn_f[tn_k] + 2e6*(tn_l1-tn_h1[tn_k])/(tn_h1[tn_i]-tn_h1[tn_k])
+let tn_k = tn_j + 1
+let tn_fb1 = tn_f[tn_j] + 2e6*(tn_h1[tn_j]-tn_l1)/(tn_h1[tn_j]-tn_h1[tn_k])
+let tn_l2 = vecmax(tn_h2)/sqrt(2)
+let tn_ab = tn_h2 ge tn_l2
+let tn_i = vecmin(tn_idx + (1-tn_ab)*1e9)
+let tn_j = vecmax(tn_idx*tn_ab)
+if tn_i < 1 | tn_j > tn_n - 2
+  echo "tune: stage-2 band edge outside the AC run in run $tn_runs; deck fails"
+  quit 1
+end
+let tn_k = tn_i - 1
+let tn_fa2 = tn_f[tn_k] + 2e6*(tn_l2-tn_h2[tn_k])/(tn_h2[tn_i]-tn_h2[tn_k])
+let tn_k = tn_j + 1
+let tn_fb2 = tn_f[tn_j] + 2e6*(tn_h2[tn_j]-tn_l2)/(tn_h2[tn_j]-tn_h2[tn_k])
+let tn_g9 = tn_gdb[100]
+let tn_gpk = vecmax(tn_gdb)
+let tn_gmin = vecmin(tn_gdb[80,120])
+let tn_x = sqrt(tn_fa1*tn_fb1)
+set tn_f1 = "$&tn_x"
+let tn_x = sqrt(tn_fa1*tn_fb1)/(tn_fb1-tn_fa1)
+set tn_q1 = "$&tn_x"
+let tn_x = sqrt(tn_fa2*tn_fb2)
+set tn_f2 = "$&tn_x"
+let tn_x = sqrt(tn_fa2*tn_fb2)/(tn_fb2-tn_fa2)
+set tn_q2 = "$&tn_x"
+set tn_g = "$&tn_g9"
+let tn_x = tn_gpk - tn_gmin
+set tn_drop = "$&tn_x"
+let tn_ma = tn_g9 - 30
+let tn_mb = 3 - tn_x
+if tn_ma < tn_mb
+  set tn_m = "$&tn_ma"
+else
+  set tn_m = "$&tn_mb"
+end
+echo "tune: run $tn_runs codes $tn_c1 $tn_c2 iq $tn_i1 $tn_i2 : f1 $tn_f1 q1 $tn_q1 f2 $tn_f2 q2 $tn_q2 gain $tn_g drop $tn_drop margin $tn_m"

@@ -1,0 +1,20 @@
+* kt_buffer: differential NMOS source followers, DC-coupled to tank 2 (gates
+* at vdd through the coils), driving the detector load (150 fF || 20 kohm a
+* side, outside). A PMOS enable switch in series with the follower drains
+* breaks the only vdd-to-load path when disabled (design review DR2).
+* Ports: vdd vss en inp inn outp outn nbuf
+.subckt kt_buffer vdd vss en inp inn outp outn nbuf
+* enable inverter for the PMOS switch gate; minimum size, no static current
+XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XIN enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+* drain switch: 40 um, |Vgs| = vdd, about 40 ohm: 35 mV at 0.9 mA
+XSW dd enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=4 ad=7.25 as=7.25 pd=26.4 ps=26.4
+* followers: 20 um at 0.45 mA give gm about 5 mS against the load's 0.85 mS at 900 MHz: about -2 dB;
+* input capacitance on tank 2 about 20 fF
+XF1 dd inp outp vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=3.62 as=3.62 pd=13.9 ps=13.9
+XF2 dd inn outn vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=3.62 as=3.62 pd=13.9 ps=13.9
+* sinks: 12 um at L=0.25 from nbuf; at Vds 0.8 V (the diode's is 0.25 V) they run at
+* about 35 uA/um: 0.42 mA each, plus about 40 uA into each load
+XK1 outp nbuf vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=12 nf=2 ad=2.61 as=2.61 pd=9.87 ps=9.87
+XK2 outn nbuf vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=12 nf=2 ad=2.61 as=2.61 pd=9.87 ps=9.87
+.ends kt_buffer

@@ -1,0 +1,76 @@
+* kt_stage1: first tuned stage. Differential common-source cascode with
+* input AC coupling and gate bias, an NMOS tail, a 3-bit binary MIM tuning
+* bank with switch drivers and biased switch terminals, and one kt_neggm.
+* Tank 1 (coils outside the cell): 2.34 pF a side in all, pole 850 MHz at
+* code 3, typical corner.
+* Ports: vdd vss en inp inn tp tn nb ncas vg iq t0 t1 t2
+.include kt_neggm.spice
+.subckt kt_stage1 vdd vss en inp inn tp tn nb ncas vg iq t0 t1 t2
+* -- input coupling: 2 pF against about 0.1 pF at the gate loses 0.4 dB;
+*    5 kohm gate bias: 10 ns with the coupling cap, 2.5 % of the 100 ohm source's current
+XCCP gp inp sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCCN gn inn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XRGP gp vg vss sky130_fd_pr__res_high_po w=1 l=15
+XRGN gn vg vss sky130_fd_pr__res_high_po w=1 l=15
+* -- input pair: 2 mA a side at about 20 uA/um gives gm about 21 mS (gm/Id 10.5)
+XM1 cp gp cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
+XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
+* -- cascodes: same size as the pair; isolate the tank from the gate (no negative input conductance)
+XM3 tp ncas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
+XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
+* -- tail: 170 um at L=0.25 on nb: 4 mA (23 uA/um at its Vds of about 0.2 V)
+XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=170 nf=17 ad=26 as=26 pd=95 ps=95
+* -- fixed tank capacitance, differential: 0.85 pF between tp and tn = 1.70 pF a side
+XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+* -- tuning bank: bit k = 2^k unit MIMs (6.5 x 6.5 um, 88 fF) a side, joined by an NMOS switch.
+*    Step 88 fF a side is 3.8 % of 2.34 pF, 1.9 % of f. Switch Ron is under 1/40 of the
+*    bit's reactance (bit 2: 25 um, about 20 ohm, against 500 ohm), so the bank costs
+*    under 0.05 mS of tank loss. Off, the switch terminals sit at vdd (reverse-biased
+*    junctions, least off-capacitance); on, at vss; through 100 kohm, which adds
+*    under 0.01 mS a bit to the tank.
+XC0P tp a0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC0N tn b0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XS0 a0 g0 b0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XC1P1 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC1P2 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC1N1 tn b1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC1N2 tn b1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XS1 a1 g1 b1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad=2.61 as=2.61 pd=9.87 ps=9.87
+XC2P1 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC2P2 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC2P3 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC2P4 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC2N1 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC2N2 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC2N3 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC2N4 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XS2 a2 g2 b2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=25 nf=5 ad=4.35 as=4.35 pd=16.7 ps=16.7
+* terminal bias: 100 kohm (300 squares of high-po) to the inverted code
+XRA0 a0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=105
+XRB0 b0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=105
+XRA1 a1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=105
+XRB1 b1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=105
+XRA2 a2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=105
+XRB2 b2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=105
+* switch drivers: t -> tb (terminal bias) -> g (switch gate); minimum inverters, no static current
+XI0P tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XI0N tb0 t0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XG0P g0 tb0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XG0N g0 tb0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XI1P tb1 t1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XI1N tb1 t1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XG1P g1 tb1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XG1N g1 tb1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XI2P tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XI2N tb2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XG2P g2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XG2N g2 tb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+* -- Q enhancement
+XNG vss en tp tn iq nb kt_neggm
+* -- estimated wire loads until stage 1 is drawn (removed with the layout's extraction):
+*    tank nodes 30 fF a side (about 150 um of wide metal to the coil pads), gate nodes 10 fF
+CWTP tp vss 30f
+CWTN tn vss 30f
+CWGP gp vss 10f
+CWGN gn vss 10f
+.ends kt_stage1
