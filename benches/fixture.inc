@@ -2,7 +2,8 @@
 * The chain, its supply, enable, references, codes and load. Codes, iq and en
 * are sources so that the trim search changes them with `alter`.
 * 100 ohm differential source: 50 ohm a side; gain is taken against the
-* source's open-circuit voltage (1 V differential AC).
+* source's open-circuit voltage (1 V differential AC); the tone amplitude (0 here) is
+* altered by the benches that need one.
 * Load: 150 fF || 20 kohm a side to vss. Codes and en swing to {vdd};
 * iref and iq come from vdd and step with en.
 .include ../cells/kowtune.spice
@@ -18,8 +19,8 @@ VT12 t1_2 0 0
 VT20 t2_0 0 {vdd}
 VT21 t2_1 0 {vdd}
 VT22 t2_2 0 0
-VSP sp 0 dc 0 ac 0.5
-VSN sn 0 dc 0 ac -0.5
+VSP sp 0 dc 0 ac 0.5 sin(0 0 900e6)
+VSN sn 0 dc 0 ac -0.5 sin(0 0 900e6)
 RSP sp inp 50
 RSN sn inn 50
 RLP outp 0 20k

@@ -10,7 +10,7 @@
 *  1. one run at codes 3/3, iq at half scale; each stage's pole and Q are
 *     read from its tank-to-gate ratio in the chain;
 *  2. two code corrections toward the designed poles (850 and 948 MHz), at
-*     1.9 % of f a code;
+*     2.0 % of f a code;
 *  3. six bisection steps of iq1 and iq2 together toward the designed Q
 *     (10.5 and 11.0), between 0 and IQ_MAX, never above;
 *  4. the nine code pairs around the result, each scored by its worst margin
@@ -31,7 +31,7 @@ set tn_i2 = "$&tn_x"
 source $tn_dir/tune_run.ctl
 * -- step 2: codes toward the designed poles
 repeat 2
-  let tn_x = floor($tn_c1 + ($tn_f1 - 850e6)/(0.019*850e6) + 0.5)
+  let tn_x = floor($tn_c1 + ($tn_f1 - 850e6)/(0.020*850e6) + 0.5)
   if tn_x < 0
     let tn_x = 0
   end
@@ -41,7 +41,7 @@ repeat 2
   if $tn_fix1 < 0
     set tn_c1 = "$&tn_x"
   end
-  let tn_x = floor($tn_c2 + ($tn_f2 - 948e6)/(0.019*948e6) + 0.5)
+  let tn_x = floor($tn_c2 + ($tn_f2 - 948e6)/(0.020*948e6) + 0.5)
   if tn_x < 0
     let tn_x = 0
   end

@@ -1,5 +1,5 @@
-* kt_bias: bias generator with enable. Wide-swing (Sooch) cascode NMOS
-* mirrors from a 10 uA reference into iref; a PMOS mirror copies it to each line.
+* kt_bias: bias generator with enable. A 10 uA reference into iref, copied by a
+* PMOS mirror into wide-swing (Sooch) cascode NMOS diodes, one for each line.
 * Every NMOS line runs at 20 uA/um at L=0.25, the density of the tails, and
 * its diode sits at Vds about 0.25 V, as the tails do.
 *   nb1  stage-1 tail (and its neg-gm clamp)   40 uA diode
@@ -8,18 +8,18 @@
 *   vg   pair gate bias: Vgs of a pair replica plus 0.3 V (the tail's Vds)
 *   ncas cascode gates: vg plus 0.25 V (the pair's Vds less the cascode's body effect)
 * en low pulls every line to vss and the PMOS mirror gate to vdd.
-* Supply current: 10 + 10 + 40 + 40 + 20 + 80 = 200 uA (plus iref).
+* Supply current: 10 + 10 + 40 + 40 + 20 + 160 = 280 uA nominal (plus iref).
 * Ports: vdd vss en iref nb1 nb2 ncas vg nbuf
 .subckt kt_bias vdd vss en iref nb1 nb2 ncas vg nbuf
 * enable inverter
 XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XIN enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-* -- reference: iref (10 uA) into a wide-swing cascode diode, 0.5 um at L=0.25 = 20 uA/um
-XMC0 iref nwc x0 vss sky130_fd_pr__nfet_01v8 l=0.25 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-XM0 x0 iref vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+* -- reference: iref (10 uA) into a plain diode, 0.5 um at L=0.25 = 20 uA/um. Not
+*    cascoded: a cascode here would need nwc, which needs the PMOS mirror, which needs
+*    this branch, and the generator would not start from the off state.
+XM0 iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 * -- copy to the PMOS mirror: 10 uA out of the PMOS diode pg
-XMC1 pg nwc x1 vss sky130_fd_pr__nfet_01v8 l=0.25 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-XM1 x1 iref vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XM1 pg iref vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 * PMOS at L=0.15: its threshold is 0.7 V there against 1.0 V at L >= 0.35, which
 * the 1.62 V supply cannot afford; unit 2 um a 10 uA
 XP0 pg pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
@@ -38,17 +38,18 @@ XMB2 y2 nb2 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=2 nf=1 ad=0.58 as=0.58 pd=2
 XPBB nbuf pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XMCBB nbuf nwc y3 vss sky130_fd_pr__nfet_01v8 l=0.25 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XMBB y3 nbuf vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-* -- vg and ncas: 80 uA down one stack. The 80 uA is also what vg can source
-*    to charge the four coupling caps at wake-up (at least 60 uA).
-XPS ncas pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=2 ad=3.48 as=3.48 pd=12.9 ps=12.9
-* 4.5 kohm: ncas = vg + 0.25 V at the 55 uA that the PMOS gives at this Vds
-XRC ncas vg vss sky130_fd_pr__res_high_po w=1 l=13.5
-* pair replica: 4 um at L=0.15, 20 uA/um as the input pairs
-XMR vg vg vr vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-* 5.5 kohm: the tails' Vds, 0.3 V (tail Vdsat 0.18 V)
-XRV vr vss vss sky130_fd_pr__res_high_po w=1 l=16.5
-* ncas decoupling: 1 pF, charged in 16 ns by the stack
-XCD ncas vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* -- vg and ncas: one stack, 160 uA nominal (about 110 uA at the PMOS's working Vds).
+*    That current is also all that vg can source to charge the four coupling caps
+*    (about 11 pC) at wake-up: it sets the wake-up time (design notes).
+XPS ncas pg vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=4 ad=5.8 as=5.8 pd=22 ps=22
+* 2.3 kohm: ncas = vg + 0.25 V
+XRC ncas vg vss sky130_fd_pr__res_high_po w=1 l=6.5
+* pair replica: 8 um at L=0.15, about the input pairs' density
+XMR vg vg vr vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
+* 2.7 kohm: the tails' Vds, 0.3 V (tail Vdsat 0.18 V)
+XRV vr vss vss sky130_fd_pr__res_high_po w=1 l=8
+* ncas decoupling: 0.5 pF, charged in under 10 ns by the stack
+XCD ncas vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * -- enable: every line to vss, the PMOS mirror off
 XPU pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XD0 iref enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58

@@ -20,30 +20,30 @@ XM3 tp ncas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd
 XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
 * -- tail: 170 um at L=0.25 on nb: 4 mA (23 uA/um at its Vds of about 0.2 V)
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=170 nf=17 ad=26 as=26 pd=95 ps=95
-* -- fixed tank capacitance, differential: 0.85 pF between tp and tn = 1.70 pF a side
-XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-* -- tuning bank: bit k = 2^k unit MIMs (6.5 x 6.5 um, 88 fF) a side, joined by an NMOS switch.
-*    Step 88 fF a side is 3.8 % of 2.34 pF, 1.9 % of f. Switch Ron is under 1/40 of the
+* -- fixed tank capacitance, differential: 0.82 pF between tp and tn = 1.65 pF a side
+XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.15 l=20.15
+* -- tuning bank: bit k = 2^k unit MIMs (6.7 x 6.7 um, 94 fF) a side, joined by an NMOS switch.
+*    Step 94 fF a side is 4.0 % of 2.34 pF, 2.0 % of f. Switch Ron is under 1/40 of the
 *    bit's reactance (bit 2: 25 um, about 20 ohm, against 500 ohm), so the bank costs
 *    under 0.05 mS of tank loss. Off, the switch terminals sit at vdd (reverse-biased
 *    junctions, least off-capacitance); on, at vss; through 100 kohm, which adds
 *    under 0.01 mS a bit to the tank.
-XC0P tp a0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XC0N tn b0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC0P tp a0 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC0N tn b0 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 XS0 a0 g0 b0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
-XC1P1 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XC1P2 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XC1N1 tn b1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XC1N2 tn b1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC1P1 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC1P2 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC1N1 tn b1 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC1N2 tn b1 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 XS1 a1 g1 b1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad=2.61 as=2.61 pd=9.87 ps=9.87
-XC2P1 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XC2P2 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XC2P3 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XC2P4 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XC2N1 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XC2N2 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XC2N3 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XC2N4 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XC2P1 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2P2 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2P3 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2P4 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2N1 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2N2 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2N3 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2N4 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 XS2 a2 g2 b2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=25 nf=5 ad=4.35 as=4.35 pd=16.7 ps=16.7
 * terminal bias: 100 kohm (300 squares of high-po) to the inverted code
 XRA0 a0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=105
