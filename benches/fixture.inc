@@ -19,10 +19,14 @@ VT12 t1_2 0 0
 VT20 t2_0 0 {vdd}
 VT21 t2_1 0 {vdd}
 VT22 t2_2 0 0
-VSP sp 0 dc 0 ac 0.5 sin(0 0 900e6)
-VSN sn 0 dc 0 ac -0.5 sin(0 0 900e6)
-RSP sp inp 50
-RSN sn inn 50
+VSP sp1 0 dc 0 ac 0.5 sin(0 0 900e6)
+VSN sn1 0 dc 0 ac -0.5 sin(0 0 900e6)
+* second tone (two-tone bench); zero unless altered
+VSP2 sp sp1 dc 0 sin(0 0 905e6)
+VSN2 sn sn1 dc 0 sin(0 0 905e6)
+* the source resistance, held at 290 K for the noise figure whatever the corner's temperature
+RSP sp inp 50 temp=16.85
+RSN sn inn 50 temp=16.85
 RLP outp 0 20k
 RLN outn 0 20k
 CLP outp 0 150f

@@ -6,15 +6,17 @@
 * Ports: vdd vss en inp inn tp tn nb ncas vg iq t0 t1 t2
 .include kt_neggm.spice
 .subckt kt_stage1 vdd vss en inp inn tp tn nb ncas vg iq t0 t1 t2
-* -- input coupling: 2 pF against about 0.1 pF at the gate loses 0.4 dB;
-*    5 kohm gate bias: 10 ns with the coupling cap, 2.5 % of the 100 ohm source's current
-XCCP gp inp sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XCCN gn inn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* -- input coupling: 4 pF against about 0.25 pF at the gate keeps 94 % of the signal at
+*    the gate (2 pF kept 89 % and cost 0.4 dB of noise figure, design notes);
+*    5 kohm gate bias adds under 0.1 dB of noise figure
+XCCP gp inp sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
+XCCN gn inn sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 XRGP gp vg vss sky130_fd_pr__res_high_po w=1 l=15
 XRGN gn vg vss sky130_fd_pr__res_high_po w=1 l=15
-* -- input pair: 2 mA a side at about 20 uA/um gives gm about 21 mS (gm/Id 10.5)
-XM1 cp gp cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
-XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
+* -- input pair: 2 mA a side at 10 uA/um gives gm about 29 mS (gm/Id 14); the noise
+*    figure sets the width: at 100 um the input noise was 87 ohm a side against 62 here
+XM1 cp gp cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29.7 as=29.7 pd=114 ps=114
+XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29.7 as=29.7 pd=114 ps=114
 * -- cascodes: same size as the pair; isolate the tank from the gate (no negative input conductance)
 XM3 tp ncas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
 XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6

@@ -1,0 +1,54 @@
+* kowtune noise bench: noise figure at 900 MHz from .noise, after the trim
+* search. The 100 ohm differential source (50 ohm a side) is held at 290 K.
+* NF = (total differential output noise) / (|A|^2 * 4 k 290 K * 100 ohm),
+* where A is the gain from the source's open-circuit voltage to the
+* differential load voltage, from an AC run at the same point.
+.include fixture.inc
+.param tune1_fix=-1 tune2_fix=-1
+.csparam vddv={vdd}
+.csparam iqmaxv={iqmax}
+.csparam fix1={tune1_fix}
+.csparam fix2={tune2_fix}
+.control
+set num_threads=1
+set tn_vdd = "$&vddv"
+set tn_iqmax = "$&iqmaxv"
+set tn_fix1 = "$&fix1"
+set tn_fix2 = "$&fix2"
+set tn_dir = benches
+source benches/tune.ctl
+set tn_before = "$curplot"
+ac lin 3 899e6 901e6
+strcmp tn_same "$curplot" "$tn_before"
+if $tn_same = 0
+  echo "noise: AC run failed (no fresh plot); no figures"
+  quit 1
+end
+let a = mag(v(outp)-v(outn))
+let a9 = a[1]
+set tn_a9 = "$&a9"
+set tn_before = "$curplot"
+noise v(outp,outn) vsp lin 3 899e6 901e6
+strcmp tn_same "$curplot" "$tn_before"
+if $tn_same = 0
+  echo "noise: .noise run failed (no fresh plot); no figures"
+  quit 1
+end
+* the noise run leaves two plots: the spectrum is the first of them
+echo "noise: plot $curplot"
+setplot previous
+echo "noise: plot $curplot"
+let on = onoise_spectrum[1]
+let a9 = $tn_a9
+let k = 1.380649e-23
+let nf = on*on/(a9*a9*4*k*290*100)
+if nf < 1
+  echo "noise: noise factor under 1, which cannot be; no figures"
+  quit 1
+end
+let nf_db = 10*log10(nf)
+let out_nv = on*1e9
+echo "out_noise_nv_rthz = $&out_nv"
+echo "nf_db = $&nf_db"
+.endc
+.end
