@@ -7,8 +7,10 @@
 * enable inverter for the PMOS switch gate; minimum size, no static current
 XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XIN enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-* drain switch: 40 um, |Vgs| = vdd, about 40 ohm: 35 mV at 0.9 mA
-XSW dd enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=4 ad=7.25 as=7.25 pd=26.4 ps=26.4
+* drain switch: L=0.35, where the PMOS threshold is 1.0 V: off, it leaks about a
+* thousandth of an L=0.15 device (40 um at L=0.15 leaked 1.7 uA at ff_hot); on, 80 um
+* at |Vgs| = vdd is about 100 ohm, 90 mV at 0.9 mA
+XSW dd enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=80 nf=8 ad=13 as=13 pd=48 ps=48
 * followers: 20 um at 0.45 mA give gm about 5 mS against the load's 0.85 mS at 900 MHz: about -2 dB;
 * input capacitance on tank 2 about 20 fF
 XF1 dd inp outp vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=3.62 as=3.62 pd=13.9 ps=13.9
