@@ -22,29 +22,38 @@ XM0 iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=0.5 nf=1 ad=0.145 as=0.14
 * -- copy to the PMOS mirror: 10 uA out of the PMOS diode pg
 XM1 pg iref vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 * PMOS at L=0.15: its threshold is 0.7 V there against 1.0 V at L >= 0.35, which
-* the 1.62 V supply cannot afford; unit 2 um a 10 uA. Their sources sit on vddb,
+* the 1.62 V supply cannot afford; unit 2 um a 10 uA. Each mirror device is two
+* L=0.15 devices in series (A over B): a single one copied 35 uA at tt and 62 uA
+* at ff_hot for 40 uA, through its drain-induced threshold shift. Their sources sit on vddb,
 * behind the enable switch XPEN: L=0.15 devices leak about 40 nA/um at ff_hot.
 XPEN vddb enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=40 nf=4 ad=7.25 as=7.25 pd=26.4 ps=26.4
-XP0 pg pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-* -- wide-swing cascode gate: 10 uA into a diode of a quarter the density (L=1)
-XPWC nwc pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XMWC nwc nwc vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XP0A xp0m pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XP0B pg pg xp0m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* -- wide-swing cascode gate: 10 uA into a long diode (L=2): puts the line diodes at
+*    Vds about 0.25 V, where the tails sit
+XPWCA xpwcm pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPWCB nwc pg xpwcm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XMWC nwc nwc vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 * -- nb1: 40 uA into a 2 um wide-swing diode
-XPB1 nb1 pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
+XPB1A xpb1m pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
+XPB1B nb1 pg xpb1m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
 XMCB1 nb1 nwc y1 vss sky130_fd_pr__nfet_01v8 l=0.25 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XMB1 y1 nb1 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * -- nb2: the same, its own line so that the stages share no tail node
-XPB2 nb2 pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
+XPB2A xpb2m pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
+XPB2B nb2 pg xpb2m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
 XMCB2 nb2 nwc y2 vss sky130_fd_pr__nfet_01v8 l=0.25 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XMB2 y2 nb2 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * -- nbuf: 20 uA into a 1 um wide-swing diode
-XPBB nbuf pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPBBA xpbbm pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPBBB nbuf pg xpbbm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XMCBB nbuf nwc y3 vss sky130_fd_pr__nfet_01v8 l=0.25 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XMBB y3 nbuf vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 * -- vg and ncas: one stack, 160 uA nominal (about 110 uA at the PMOS's working Vds).
 *    That current is also all that vg can source to charge the four coupling caps
 *    (about 11 pC) at wake-up: it sets the wake-up time (design notes).
-XPS ncas pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=4 ad=5.8 as=5.8 pd=22 ps=22
+XPSA xpsm pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=4 ad=5.8 as=5.8 pd=22 ps=22
+XPSB ncas pg xpsm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=4 ad=5.8 as=5.8 pd=22 ps=22
 * 2.3 kohm: ncas = vg + 0.25 V
 XRC ncas vg vss sky130_fd_pr__res_high_po w=1 l=6.5
 * pair replica: 8 um at L=0.15, about the input pairs' density

@@ -20,8 +20,8 @@ XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29.7 as=29.7 pd=1
 * -- cascodes: same size as the pair; isolate the tank from the gate (no negative input conductance)
 XM3 tp ncas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
 XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
-* -- tail: 170 um at L=0.25 on nb: 4 mA (23 uA/um at its Vds of about 0.2 V)
-XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=170 nf=17 ad=26 as=26 pd=95 ps=95
+* -- tail: 190 um at L=0.25 on nb: 4 mA (21 uA/um at its Vds of about 0.3 V)
+XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=190 nf=19 ad=29 as=29 pd=106 ps=106
 * -- fixed tank capacitance, differential: 0.82 pF between tp and tn = 1.65 pF a side
 XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.15 l=20.15
 * -- tuning bank: bit k = 2^k unit MIMs (6.7 x 6.7 um, 94 fF) a side, joined by an NMOS switch.

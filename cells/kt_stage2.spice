@@ -18,8 +18,8 @@ XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=47
 * -- cascodes: same size as the pair; isolate the tank from the gate (no negative input conductance)
 XM3 tp ncas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=47.4 ps=47.4
 XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=47.4 ps=47.4
-* -- tail: 128 um at L=0.25 on nb: 3 mA (23 uA/um at its Vds of about 0.2 V)
-XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=128 nf=16 ad=19.7 as=19.7 pd=72 ps=72
+* -- tail: 144 um at L=0.25 on nb: 3 mA (21 uA/um at its Vds of about 0.3 V)
+XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=144 nf=16 ad=22 as=22 pd=81 ps=81
 * -- fixed tank capacitance, differential: 0.69 pF between tp and tn = 1.38 pF a side
 XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=18.45 l=18.45
 * -- tuning bank: bit k = 2^k unit MIMs (6 x 6 um, 76 fF) a side, joined by an NMOS switch.
