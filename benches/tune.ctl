@@ -2,7 +2,8 @@
 * tune.ctl: the trim search, on the whole chain, that every tuned deck runs
 * for its own corner (benches share no results).
 * In:  variables tn_vdd (supply), tn_iqmax (IQ_MAX, A), tn_fix1 tn_fix2
-*      (a code 0..7 to hold, or -1 to search), tn_dir (folder of tune_run.ctl).
+*      (a code 0..7 to hold, or -1 to search), tn_fixi1 tn_fixi2 (an iq in A
+*      to hold, or -1 to search), tn_dir (folder of tune_run.ctl).
 * Out: the bench's code and iq sources left at the choice; variables
 *      tn_c1 tn_c2 tn_i1 tn_i2; printed as tune1, tune2, iq1_ua, iq2_ua and
 *      tune_ac_runs.
@@ -28,6 +29,12 @@ end
 let tn_x = $tn_iqmax/2
 set tn_i1 = "$&tn_x"
 set tn_i2 = "$&tn_x"
+if $tn_fixi1 >= 0
+  set tn_i1 = $tn_fixi1
+end
+if $tn_fixi2 >= 0
+  set tn_i2 = $tn_fixi2
+end
 source $tn_dir/tune_run.ctl
 * -- step 2: codes toward the designed poles
 repeat 2
@@ -53,11 +60,19 @@ repeat 2
   end
   source $tn_dir/tune_run.ctl
 end
-* -- step 3: iq toward the designed Q
+* -- step 3: iq toward the designed Q (a held iq holds both ends of its bisection)
 set tn_lo1 = 0
 set tn_hi1 = $tn_iqmax
 set tn_lo2 = 0
 set tn_hi2 = $tn_iqmax
+if $tn_fixi1 >= 0
+  set tn_lo1 = $tn_fixi1
+  set tn_hi1 = $tn_fixi1
+end
+if $tn_fixi2 >= 0
+  set tn_lo2 = $tn_fixi2
+  set tn_hi2 = $tn_fixi2
+end
 repeat 6
   if $tn_q1 < 10.5
     set tn_lo1 = $tn_i1
@@ -119,6 +134,16 @@ set tn_hi2 = $tn_iqmax
 let tn_x = $tn_iqmax/2
 set tn_i1 = "$&tn_x"
 set tn_i2 = "$&tn_x"
+if $tn_fixi1 >= 0
+  set tn_lo1 = $tn_fixi1
+  set tn_hi1 = $tn_fixi1
+  set tn_i1 = $tn_fixi1
+end
+if $tn_fixi2 >= 0
+  set tn_lo2 = $tn_fixi2
+  set tn_hi2 = $tn_fixi2
+  set tn_i2 = $tn_fixi2
+end
 source $tn_dir/tune_run.ctl
 repeat 6
   if $tn_q1 < 10.5
