@@ -1,6 +1,12 @@
 * kowtune ac bench: gain at 900 MHz, passband drop and ripple over 860-940 MHz,
 * -3 dB edges, the codes and iq the trim search chose, and each stage's
 * in-chain pole and Q (design review DR1, DR4).
+* Sign-off rule (second review, case 1): the specification binds this bench's
+* rows as extracted. Once kt_stage1 is drawn, signoff/kowtune.toml gets its
+* layout key (parasitics "c"), so that `signoff run` extracts stage 1 afresh
+* and simulates this deck with the extracted kt_stage1 in the chain at every
+* corner, the figures labelled extracted. Until then the figures are
+* schematic and the rows stand on signoff/pending.
 .include fixture.inc
 .param tune1_fix=-1 tune2_fix=-1 iq1_fix=-1 iq2_fix=-1
 .csparam vddv={vdd}

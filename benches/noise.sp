@@ -3,6 +3,12 @@
 * NF = (total differential output noise) / (|A|^2 * 4 k 290 K * 100 ohm),
 * where A is the gain from the source's open-circuit voltage to the
 * differential load voltage, from an AC run at the same point.
+* Sign-off rule (second review, case 1): the specification binds this bench's
+* rows as extracted. Once kt_stage1 is drawn, signoff/kowtune.toml gets its
+* layout key (parasitics "c"), so that `signoff run` extracts stage 1 afresh
+* and simulates this deck with the extracted kt_stage1 in the chain at every
+* corner, the figures labelled extracted. Until then the figures are
+* schematic and the rows stand on signoff/pending.
 .include fixture.inc
 .param tune1_fix=-1 tune2_fix=-1 iq1_fix=-1 iq2_fix=-1
 .csparam vddv={vdd}

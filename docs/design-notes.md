@@ -1,0 +1,85 @@
+# kowtune design notes
+
+Each design failure met on the way, its cause and its fix, and each place where
+the design departs from the plan (architecture.md). Figures come from
+`signoff sim signoff/kowtune.toml BENCH --corner C --schematic` (schematic,
+hand-written cells) unless a note says otherwise.
+
+## Departures from the plan
+
+- **kt_neggm has a sixth port, nb.** The plan lists `vss en tp tn iq`. The
+  clamp needs a reference that does not scale with iq; the cell takes the
+  stage's tail line nb, so the clamp follows the tails' current density.
+- **kt_stage1 and kt_stage2 each `.include kt_neggm.spice`.** signoff reads
+  each listed cell from its own schematic file, which must hold every
+  subcircuit the cell uses. kowtune.spice includes both stages, so ngspice
+  warns that the second kt_neggm definition is ignored; the two are the same
+  file.
+- **Bank step 2.0 % of f, not 1.8-1.9 %.** MIM capacitance moves +-11.5 %
+  between the cap corners (about +-5.7 % of f); with the transistor
+  capacitances, ss corners need code 1 and ff corners code 6 to 7. The
+  largest step the plan allows keeps one code spare at each end.
+- **Stage-1 input pair 200 um, coupling caps 4 pF** (plan: gm >= 21 mS; no
+  width or Cc given for stage 1). See the noise-figure note below.
+
+## Failures, causes, fixes
+
+1. **The bias generator did not start from the off state.** Wake bench, tt:
+   no output tone at all after enable. Cause: the reference diode was
+   cascoded with its gate on nwc, nwc came from the PMOS mirror, and the
+   PMOS mirror's current came from the reference branch: with everything at
+   0 V, no branch could start. Fix: the reference is a plain diode; only
+   the line diodes (nb1, nb2, nbuf) are wide-swing cascodes.
+2. **Wake-up was 265 ns at tt** (limit 300). Cause: vg had to charge the
+   four coupling capacitors (about 11 pC) from the 55 uA of its stack; vg
+   reached 0.94 V only after 200 ns. Fix: stack current 160 uA nominal
+   (about 110 uA at its working point), replica and resistors rescaled:
+   165 ns at tt (later 203 ns with the 4 pF input caps). The plan's
+   ">= 60 uA" is not enough for 11 pC; a fast-start switch is the next step
+   if a corner misses.
+3. **Noise figure 5.3 dB at tt** (budget 3.8). Cause: the kit's short-channel
+   NMOS noise is about twice 4kT gm (gamma about 1.9 at L=0.15), so the
+   100 um pair at 2.4 mA was 87 ohm of input noise a side; and the 2 pF
+   input coupling cap against about 0.25 pF of gate capacitance kept only
+   89 % of the signal at the gate. Fix: pair 200 um at 2 mA (62 ohm a side),
+   coupling 4 pF: 4.3 dB at tt. Still above the 3.8 dB budget (limit 6).
+4. **Off current 4.2 uA at ff_hot** (limit 2). Cause: PMOS devices at
+   L=0.15 leak about 40 nA/um with Vgs = 0 at ff_hot: the buffer's 40 um
+   drain switch gave 1.7 uA and the bias generator's PMOS mirror 2 uA.
+   Fix: the buffer switch is 80 um at L=0.35 (threshold 1.0 V), and the
+   bias PMOS mirror sits behind one L=0.35 supply switch: 0.31 uA.
+5. **Tail currents rose 70 % from tt to ff_hot.** Cause: the L=0.15 PMOS
+   mirror copied 35 uA at tt and 62 uA at ff_hot for 40 uA (drain-induced
+   threshold shift), and the line diodes sat at 0.12-0.16 V while the tails
+   sat at 0.21-0.30 V. The stage-1 pair ran at 3.8 mA a side at ff_hot and
+   its output conductance took Q from the tank. Fix: each PMOS mirror device
+   is two L=0.15 devices in series, and the wide-swing bias diode is L=2,
+   which puts the line diodes at about 0.25 V: 3.6 / 4.7 mA stage-1 tail at
+   tt / ff_hot (was 4.5 / 7.6).
+6. **The clamp did not hold at 1.5 x IQ_MAX.** Osc bench, ff_cold, codes 0:
+   stable at IQ_MAX, oscillating (48 mV) at 1.5 x IQ_MAX; the clamp passed
+   44 % of the extra current. Cause: a clamp in series under the mirror is
+   soft; it only limits once it saturates, and the mirror's Vgs falls as the
+   clamp's drop rises. Fix (first cut): mirror 12:1 (6 um) over a 6.5 um
+   clamp: full scale about 107 uA against an oscillation onset near 135 uA
+   at ff_cold, code 0 (tank 2), and 1.5 x IQ_MAX stays stable (clamp passes
+   16 %). A hard current limit (input-side min circuit) is still open.
+7. **ff_hot does not reach the designed Q1 = 10.5 at IQ_MAX** (9.9 with
+   iq1 = 19.8 uA). Cause: gm per unit tail current falls about 25 % from
+   -40 C to 85 C, and the full scale is bounded at ff_cold (finding 6). The
+   search then picks the flattest codes; gain and passband still pass
+   there with margin. A temperature-tracking full scale would help both.
+8. **IIP3 -43 dBm at -60 dBm tones, -34 dBm at -50 dBm tones** (stretch
+   -25). IM3 falls only 3 dB for 10 dB less input, not 20 dB: the product
+   is not yet third-order alone (a low-frequency beat on a shared node is
+   suspected, not shown). Open.
+
+## Bench notes
+
+- ngspice's `if $a eq $b` on strings reads them as vector names; the decks
+  compare plot names with `strcmp`.
+- `meas` prints every result as `name = value`, which signoff would take as
+  figures; the trim search and the ac figures use vector functions
+  (vecmax, vecmin, comparisons, interpolation by index) instead.
+- A voltage source's transient function can be altered only if the deck
+  gave it one: the fixture's sources carry zero-amplitude sines.
