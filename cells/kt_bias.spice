@@ -50,8 +50,8 @@ XPBBB nbuf pg xpbbm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 
 XMCBB nbuf nwc y3 vss sky130_fd_pr__nfet_01v8 l=0.25 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XMBB y3 nbuf vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 * -- vg and ncas: one stack, 160 uA nominal (about 110 uA at the PMOS's working Vds).
-*    That current is also all that vg can source to charge the four coupling caps
-*    (about 11 pC) at wake-up: it sets the wake-up time (design notes).
+*    It charges the four coupling caps (about 14 pC) the rest of the way after the
+*    fast start below (design notes).
 XPSA xpsm pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=4 ad=5.8 as=5.8 pd=22 ps=22
 XPSB ncas pg xpsm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=4 ad=5.8 as=5.8 pd=22 ps=22
 * 2.3 kohm: ncas = vg + 0.25 V
@@ -60,6 +60,18 @@ XRC ncas vg vss sky130_fd_pr__res_high_po w=1 l=6.5
 XMR vg vg vr vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
 * 2.7 kohm: the tails' Vds, 0.3 V (tail Vdsat 0.18 V)
 XRV vr vss vss sky130_fd_pr__res_high_po w=1 l=8
+* -- vg fast start: while vg is below the detector's trip point (an NMOS threshold,
+*    0.6-0.75 V) and en is high, a 6 um PMOS pulls vg up with about 1 mA; above it
+*    the booster is off and the stack alone sets vg. It stops below every corner's vg
+*    (1.05-1.2 V), so it cannot overshoot, and it draws nothing once vg has settled
+*    but the detector's weak PMOS (L=2, a few uA).
+XFDP vx vg vddb vdd sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XFDN vx vg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNAP1 gb vx vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNAP2 gb en vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNAN1 gb vx nn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNAN2 nn en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XBST vg gb vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
 * ncas decoupling: 0.5 pF, charged in under 10 ns by the stack
 XCD ncas vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * -- enable: every line to vss, the PMOS mirror off

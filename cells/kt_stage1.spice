@@ -13,15 +13,16 @@ XCCP gp inp sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 XCCN gn inn sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 XRGP gp vg vss sky130_fd_pr__res_high_po w=1 l=15
 XRGN gn vg vss sky130_fd_pr__res_high_po w=1 l=15
-* -- input pair: 2 mA a side at 10 uA/um gives gm about 29 mS (gm/Id 14); the noise
+* -- input pair: 2.5 mA a side at 12 uA/um gives gm about 33 mS (gm/Id 13); the noise
 *    figure sets the width: at 100 um the input noise was 87 ohm a side against 62 here
 XM1 cp gp cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29.7 as=29.7 pd=114 ps=114
 XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29.7 as=29.7 pd=114 ps=114
 * -- cascodes: same size as the pair; isolate the tank from the gate (no negative input conductance)
 XM3 tp ncas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
 XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
-* -- tail: 190 um at L=0.25 on nb: 4 mA (21 uA/um at its Vds of about 0.3 V)
-XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=190 nf=19 ad=29 as=29 pd=106 ps=106
+* -- tail: 260 um at L=0.25 on nb: 5 mA (19 uA/um at its Vds of about 0.3 V); 1 mA above
+*    the plan's 4 mA buys about 0.6 dB of noise figure (design notes)
+XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=260 nf=26 ad=39 as=39 pd=143 ps=143
 * -- fixed tank capacitance, differential: 0.82 pF between tp and tn = 1.65 pF a side
 XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.15 l=20.15
 * -- tuning bank: bit k = 2^k unit MIMs (6.7 x 6.7 um, 94 fF) a side, joined by an NMOS switch.

@@ -34,15 +34,25 @@ hand-written cells) unless a note says otherwise.
    four coupling capacitors (about 11 pC) from the 55 uA of its stack; vg
    reached 0.94 V only after 200 ns. Fix: stack current 160 uA nominal
    (about 110 uA at its working point), replica and resistors rescaled:
-   165 ns at tt (later 203 ns with the 4 pF input caps). The plan's
-   ">= 60 uA" is not enough for 11 pC; a fast-start switch is the next step
-   if a corner misses.
+   165 ns at tt, then 201 ns at tt and 259 ns at ss_cold with the 4 pF
+   input caps (signoff run). The plan's ">= 60 uA" is not enough for 14 pC.
+   Second fix: a fast start in kt_bias, a 6 um PMOS that pulls vg up while
+   vg is below an NMOS threshold and en is high: 184 ns at tt, 226 ns at
+   ss_cold (signoff sim wake). The detector trips at 0.6-0.75 V, so the
+   last 0.4 V still comes from the stack; a trip point tied to the replica
+   would take more off.
 3. **Noise figure 5.3 dB at tt** (budget 3.8). Cause: the kit's short-channel
    NMOS noise is about twice 4kT gm (gamma about 1.9 at L=0.15), so the
    100 um pair at 2.4 mA was 87 ohm of input noise a side; and the 2 pF
    input coupling cap against about 0.25 pF of gate capacitance kept only
    89 % of the signal at the gate. Fix: pair 200 um at 2 mA (62 ohm a side),
-   coupling 4 pF: 4.3 dB at tt. Still above the 3.8 dB budget (limit 6).
+   coupling 4 pF: 4.3 dB at tt, but 4.49 dB at tt and 5.40 dB at ss_hot in
+   the whole run once the tails had been re-centred (failure 5). Experiments
+   at tt (signoff sim noise, each one change): gate-bias resistors x10:
+   -0.05 dB (stage 1), 0.0 dB (stage 2); cascodes twice as wide: -0.05 dB;
+   20 pF input caps: -0.27 dB. The pair's own noise dominates, so the
+   stage-1 tail went from 4 to 5 mA (+2.6 mW): 4.04 dB at tt, 4.92 dB at
+   ss_hot. Still above the plan's 3.8 dB tt budget (limit 6).
 4. **Off current 4.2 uA at ff_hot** (limit 2). Cause: PMOS devices at
    L=0.15 leak about 40 nA/um with Vgs = 0 at ff_hot: the buffer's 40 um
    drain switch gave 1.7 uA and the bias generator's PMOS mirror 2 uA.
