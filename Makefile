@@ -60,30 +60,33 @@ typ: check-inputs
 # -- the codes and iq that each corner's trim search chooses (schematic)
 tune: check-inputs
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
-	for k in $$c; do \
-	  signoff sim $(CONFIG) ac --corner $$k --schematic 2>&1 | head -1 | \
-	    sed -E 's/^ac ([a-z_]+): (tune1=[0-9]+, tune2=[0-9]+, iq1_ua=[0-9.]+, iq2_ua=[0-9.]+, tune_ac_runs=[0-9]+).*/\1 (schematic): \2/'; \
-	done
+	signoff sim $(CONFIG) ac --corner $$(echo $$c | tr ' ' ',') --schematic --out build/make/tune > build/make-tune.log 2>&1; \
+	grep -E '^ac [a-z_]+: ' build/make-tune.log | \
+	  sed -E 's/^ac ([a-z_]+): (tune1=[0-9]+, tune2=[0-9]+, iq1_ua=[0-9.]+, iq2_ua=[0-9.]+, tune_ac_runs=[0-9]+).*/\1 (schematic): \2/'; \
+	n=$$(grep -cE '^[a-z_]+ \(schematic\): tune1=' <(grep -E '^ac [a-z_]+: ' build/make-tune.log | sed -E 's/^ac ([a-z_]+): (tune1=.*)/\1 (schematic): \2/')); \
+	[ "$$n" -eq $$(echo $$c | wc -w) ] || { echo "error: the search failed at some corner; see build/make-tune.log" >&2; exit 1; }
 
 # -- every corner: gain, passband, noise figure, wake-up time (schematic), then the mismatch row
 corners: check-inputs
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
-	for k in $$c; do \
-	  for b in ac noise wake; do \
-	    signoff sim $(CONFIG) $$b --corner $$k --schematic --samples 0 > build/corners.$$b.$$k.log 2>&1 || true; \
-	  done; \
-	  g=$$(grep -oE 'gain_db=[-0-9.e+]+' build/corners.ac.$$k.log | head -1); \
-	  p=$$(grep -oE 'passband_drop_db=[-0-9.e+]+' build/corners.ac.$$k.log | head -1); \
-	  n=$$(grep -oE 'nf_db=[-0-9.e+]+' build/corners.noise.$$k.log | head -1); \
-	  w=$$(grep -oE 't_wake_ns=[-0-9.e+]+' build/corners.wake.$$k.log | head -1); \
-	  echo "$$k (schematic): $${g:-gain_db=FAILED} dB, $${p:-passband_drop_db=FAILED} dB, $${n:-nf_db=FAILED} dB, $${w:-t_wake_ns=FAILED} ns"; \
+	signoff sim $(CONFIG) ac noise wake --corner $$(echo $$c | tr ' ' ',') --schematic --samples 0 \
+	  --out build/make/corners > build/make-corners.log 2>&1; \
+	f=build/make/corners/spec/values.csv; [ -f $$f ] || { echo "error: no figures; see build/make-corners.log" >&2; exit 1; }; \
+	bad=0; for k in $$c; do \
+	  line="$$k (schematic):"; \
+	  for r in gain_900:dB passband:dB noise_figure:dB wakeup:ns; do \
+	    v=$$(awk -F, -v r="$${r%%:*}" -v k="$$k" '$$1==r && $$2==k {print $$3}' $$f); \
+	    [ -n "$$v" ] || { v=FAILED; bad=1; }; \
+	    line="$$line $${r%%:*} $$v $${r#*:},"; \
+	  done; echo "$${line%,}"; \
 	done; \
-	for k in $$c; do \
-	  signoff sim $(CONFIG) osc --corner $$k --schematic 2>&1 | grep -E '^osc |row no_oscillation' | sed 's/^/mismatch (schematic): /'; \
-	done
+	signoff sim $(CONFIG) osc --corner $$(echo $$c | tr ' ' ',') --schematic --out build/make/mismatch > build/make-mismatch.log 2>&1; \
+	grep -E '^row no_oscillation' build/make-mismatch.log | sed 's/^/mismatch (schematic): /'; \
+	grep -qE '^row no_oscillation_mismatch, met' build/make-mismatch.log || bad=1; \
+	[ $$bad -eq 0 ] || { echo "error: a figure is missing or the mismatch row is not met; see build/make-*.log" >&2; exit 1; }
 
 iip3:
-	@signoff sim $(CONFIG) iip3 --corner tt --schematic 2>&1 | head -2
+	@signoff sim $(CONFIG) iip3 --corner tt --schematic --out build/make/iip3 2>&1 | head -2
 
 # -- the bad inputs above must each stop make with an error before anything runs
 test-inputs:

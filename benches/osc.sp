@@ -92,9 +92,10 @@ if pkb > pka
   let peak = pkb
 end
 * the extra tail current of the two cells for iq 1.0 -> 1.5 x IQ_MAX, less the
-* bench's own extra iq current, against the 2 x 12 x 0.5 x IQ_MAX that a 12:1 mirror with no clamp would add
+* bench's own extra iq current, against the (12 + 9) x 0.5 x IQ_MAX that the 12:1 and 9:1
+* mirrors would add with no clamp
 let extra = (ic - ib - 2*0.5*iqfs)*1e6
-let unclamped = 2*12*0.5*iqfs*1e6
+let unclamped = (12+9)*0.5*iqfs*1e6
 let frac = extra/unclamped
 * the kick must be seen at the output (tens of mV), or the bench proves nothing
 if kick < 1

@@ -15,12 +15,13 @@
 * enable inverter
 XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XIN enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-* -- reference: iref (10 uA) into a plain diode, 0.5 um at L=0.25 = 20 uA/um. Not
-*    cascoded: a cascode here would need nwc, which needs the PMOS mirror, which needs
-*    this branch, and the generator would not start from the off state.
-XM0 iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+* -- reference: iref (10 uA) into a plain diode, 2 um at L=1. Not cascoded: a cascode
+*    here would need nwc, which needs the PMOS mirror, which needs this branch, and the
+*    generator would not start from the off state. 4 um2 a device: at 0.5 um x 0.25 um
+*    one mismatch sample at ff_cold (-40 C, near weak inversion) copied half the current.
+XM0 iref iref vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * -- copy to the PMOS mirror: 10 uA out of the PMOS diode pg
-XM1 pg iref vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XM1 pg iref vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * PMOS at L=0.15: its threshold is 0.7 V there against 1.0 V at L >= 0.35, which
 * the 1.62 V supply cannot afford; unit 2 um a 10 uA. Each mirror device is two
 * L=0.15 devices in series (A over B): a single one copied 35 uA at tt and 62 uA

@@ -11,6 +11,11 @@ XIN enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 p
 * thousandth of an L=0.15 device (40 um at L=0.15 leaked 1.7 uA at ff_hot); on, 80 um
 * at |Vgs| = vdd is about 100 ohm, 90 mV at 0.9 mA
 XSW dd enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=80 nf=8 ad=13 as=13 pd=48 ps=48
+* drain decoupling: 2 pF holds the shared drain node at AC ground. Without it the
+* node hung on the switch's 100 ohm, and with mismatch at ff_cold the followers,
+* their capacitive load and tank 2's common mode oscillated near 2.5 GHz
+* (0.6 V at the output; design notes)
+XCDD dd vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * followers: 20 um at 0.45 mA give gm about 5 mS against the load's 0.85 mS at 900 MHz: about -2 dB;
 * input capacitance on tank 2 about 20 fF
 XF1 dd inp outp vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=3.62 as=3.62 pd=13.9 ps=13.9

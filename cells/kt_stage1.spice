@@ -6,17 +6,18 @@
 * Ports: vdd vss en inp inn tp tn nb ncas vg iq t0 t1 t2
 .include kt_neggm.spice
 .subckt kt_stage1 vdd vss en inp inn tp tn nb ncas vg iq t0 t1 t2
-* -- input coupling: 4 pF against about 0.25 pF at the gate keeps 94 % of the signal at
+* -- input coupling: 4 pF against about 0.3 pF at the gate keeps 93 % of the signal at
 *    the gate (2 pF kept 89 % and cost 0.4 dB of noise figure, design notes);
 *    5 kohm gate bias adds under 0.1 dB of noise figure
 XCCP gp inp sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 XCCN gn inn sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 XRGP gp vg vss sky130_fd_pr__res_high_po w=1 l=15
 XRGN gn vg vss sky130_fd_pr__res_high_po w=1 l=15
-* -- input pair: 2.5 mA a side at 12 uA/um gives gm about 33 mS (gm/Id 13); the noise
-*    figure sets the width: at 100 um the input noise was 87 ohm a side against 62 here
-XM1 cp gp cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29.7 as=29.7 pd=114 ps=114
-XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29.7 as=29.7 pd=114 ps=114
+* -- input pair: 2.7 mA a side at about 11 uA/um gives gm 38 mS at tt (33 mS at ss_hot),
+*    Cgg 0.19 pF; the noise figure sets the width: 100 um at 2.4 mA was 87 ohm of input
+*    noise a side, 200 um 62 ohm, and 260 um took 0.2 dB more off (design notes)
+XM1 cp gp cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=260 nf=52 ad=38.4 as=38.4 pd=147 ps=147
+XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=260 nf=52 ad=38.4 as=38.4 pd=147 ps=147
 * -- cascodes: same size as the pair; isolate the tank from the gate (no negative input conductance)
 XM3 tp ncas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
 XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
@@ -69,7 +70,7 @@ XI2N tb2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 
 XG2P g2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XG2N g2 tb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 * -- Q enhancement
-XNG vss en tp tn iq nb kt_neggm
+XNG vss en tp tn iq nb kt_neggm wm=12 wcl=6.5
 * -- estimated wire loads until stage 1 is drawn (removed with the layout's extraction):
 *    tank nodes 30 fF a side (about 150 um of wide metal to the coil pads), gate nodes 10 fF
 CWTP tp vss 30f

@@ -52,7 +52,9 @@ hand-written cells) unless a note says otherwise.
    -0.05 dB (stage 1), 0.0 dB (stage 2); cascodes twice as wide: -0.05 dB;
    20 pF input caps: -0.27 dB. The pair's own noise dominates, so the
    stage-1 tail went from 4 to 5 mA (+2.6 mW): 4.04 dB at tt, 4.92 dB at
-   ss_hot. Still above the plan's 3.8 dB tt budget (limit 6).
+   ss_hot; then the pair from 200 to 260 um: 3.86 dB at tt (a 5 pF input
+   cap would take 0.08 dB more, at about 30 ns of wake-up). Still just
+   above the plan's 3.8 dB tt budget (limit 6).
 4. **Off current 4.2 uA at ff_hot** (limit 2). Cause: PMOS devices at
    L=0.15 leak about 40 nA/um with Vgs = 0 at ff_hot: the buffer's 40 um
    drain switch gave 1.7 uA and the bias generator's PMOS mirror 2 uA.
@@ -79,7 +81,27 @@ hand-written cells) unless a note says otherwise.
    -40 C to 85 C, and the full scale is bounded at ff_cold (finding 6). The
    search then picks the flattest codes; gain and passband still pass
    there with margin. A temperature-tracking full scale would help both.
-8. **IIP3 -43 dBm at -60 dBm tones, -34 dBm at -50 dBm tones** (stretch
+8. **A mismatch sample at ff_cold copied half the reference current.**
+   `make corners`, mismatch row: sample 4 drew 5.6 mA instead of about
+   9 mA. Cause: the reference diode and its copy into the PMOS mirror were
+   0.5 x 0.25 um, near weak inversion at -40 C, where a threshold offset of
+   one sigma moves the current by tens of percent. Fix: both 2 x 1 um
+   (16 times the area), and the neg-gm iq diode 1 x 1 um with its mirror at
+   L=1 (the clamp curve is unchanged within 5 uA).
+9. **The output oscillated near 2.5 GHz in mismatch samples at ff_cold**
+   (0.6 V peak to peak at outp, 2.4 mV differential after the mean is
+   taken out, whatever iq was). Cause: the followers' shared drain node hung
+   on the enable switch's 100 ohm with no capacitance to ground; with their
+   capacitive load the followers showed negative resistance at the gates,
+   and tank 2's common mode (its tuning capacitance is differential, so the
+   common mode resonates near 2 to 2.5 GHz) supplied the rest. It was first
+   taken for the neg-gm cell (stage 2's mirror was halved, which cost ff_hot
+   its Q2). Tried on the failing sample alone: 1 pF on nbuf did not stop it;
+   2 pF on the drain node did, and so did 1 kohm in each follower gate. Fix:
+   2 pF MIM on the drain node; stage 2's mirror and clamp back to three
+   quarters of stage 1's (9 / 5 um). Ten samples at ff_cold: worst 2.6e-8 mV,
+   and the 1.5 x IQ_MAX runs are stable too.
+10. **IIP3 -43 dBm at -60 dBm tones, -34 dBm at -50 dBm tones** (stretch
    -25). IM3 falls only 3 dB for 10 dB less input, not 20 dB: the product
    is not yet third-order alone (a low-frequency beat on a shared node is
    suspected, not shown). Open.
