@@ -47,12 +47,14 @@ typ: check-inputs
 	@mkdir -p build/typ
 	@iq1=$$( [ "$(IQ1)" = "-1" ] && echo -1 || echo "$(IQ1)e-6" ); \
 	 iq2=$$( [ "$(IQ2)" = "-1" ] && echo -1 || echo "$(IQ2)e-6" ); \
+	 sed -e 's#^\.include \.\./cells/kowtune.spice#.include $(CURDIR)/cells/kowtune.spice#' \
+	     -e "s#^\.param tune1_fix=-1 tune2_fix=-1 iq1_fix=-1 iq2_fix=-1#.param tune1_fix=$(TUNE1) tune2_fix=$(TUNE2) iq1_fix=$$iq1 iq2_fix=$$iq2#" \
+	     benches/fixture.inc > build/typ/fixture.inc; \
+	 grep -q "tune1_fix=$(TUNE1) tune2_fix=$(TUNE2) iq1_fix=$$iq1 iq2_fix=$$iq2" build/typ/fixture.inc || { echo "error: the fixture's override line was not found" >&2; exit 2; }; \
 	 for b in ac noise wake; do \
 	  { echo "* make typ: $$b at tt (tt, 1.8 V, 27 C), schematic"; \
 	    echo ".lib $(LIB) tt"; echo ".temp 27"; echo ".param vdd=1.8"; \
-	    sed -e '1d' -e 's#^\.include fixture.inc#.include $(CURDIR)/benches/fixture.inc#' \
-	        -e "s#^\.param tune1_fix=-1 tune2_fix=-1 iq1_fix=-1 iq2_fix=-1#.param tune1_fix=$(TUNE1) tune2_fix=$(TUNE2) iq1_fix=$$iq1 iq2_fix=$$iq2#" \
-	        benches/$$b.sp; } > build/typ/$$b.sp; \
+	    sed -e '1d' -e 's#^\.include fixture.inc#.include $(CURDIR)/build/typ/fixture.inc#' benches/$$b.sp; } > build/typ/$$b.sp; \
 	  ngspice -b build/typ/$$b.sp > build/typ/$$b.log 2>&1 || { echo "error: $$b failed, see build/typ/$$b.log" >&2; exit 1; }; \
 	  grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$$' build/typ/$$b.log | grep -v '^tn_' | sed "s/^/$$b (schematic, tt): /"; \
 	done

@@ -8,22 +8,8 @@
 * corner, the figures labelled extracted. Until then the figures are
 * schematic and the rows stand on signoff/pending.
 .include fixture.inc
-.param tune1_fix=-1 tune2_fix=-1 iq1_fix=-1 iq2_fix=-1
-.csparam vddv={vdd}
-.csparam iqmaxv={iqmax}
-.csparam fix1={tune1_fix}
-.csparam fix2={tune2_fix}
-.csparam fixi1={iq1_fix}
-.csparam fixi2={iq2_fix}
 .control
 set num_threads=1
-set tn_vdd = "$&vddv"
-set tn_iqmax = "$&iqmaxv"
-set tn_fix1 = "$&fix1"
-set tn_fix2 = "$&fix2"
-set tn_fixi1 = "$&fixi1"
-set tn_fixi2 = "$&fixi2"
-set tn_dir = benches
 source benches/tune.ctl
 * the figures, from one fine run (1 MHz grid) at the chosen codes and iq
 set tn_before = "$curplot"

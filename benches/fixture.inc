@@ -7,7 +7,16 @@
 * Load: 150 fF || 20 kohm a side to vss. Codes and en swing to {vdd};
 * iref and iq come from vdd and step with en.
 .include ../cells/kowtune.spice
+* IQ_MAX, the full-scale iq that the neg-gm clamp is designed for
 .param iqmax=20u
+* codes and iq that the trim search holds (-1: search); make typ overrides them
+.param tune1_fix=-1 tune2_fix=-1 iq1_fix=-1 iq2_fix=-1
+.csparam vddv={vdd}
+.csparam iqmaxv={iqmax}
+.csparam fix1={tune1_fix}
+.csparam fix2={tune2_fix}
+.csparam fixi1={iq1_fix}
+.csparam fixi2={iq2_fix}
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 IREF vdd iref 10u

@@ -6,22 +6,8 @@
 * of the 5 MHz common divisor). IIP3 = Pin + (Pfund - Pim3)/2, the lower of the
 * two sides.
 .include fixture.inc
-.param tune1_fix=-1 tune2_fix=-1 iq1_fix=-1 iq2_fix=-1
-.csparam vddv={vdd}
-.csparam iqmaxv={iqmax}
-.csparam fix1={tune1_fix}
-.csparam fix2={tune2_fix}
-.csparam fixi1={iq1_fix}
-.csparam fixi2={iq2_fix}
 .control
 set num_threads=1
-set tn_vdd = "$&vddv"
-set tn_iqmax = "$&iqmaxv"
-set tn_fix1 = "$&fix1"
-set tn_fix2 = "$&fix2"
-set tn_fixi1 = "$&fixi1"
-set tn_fixi2 = "$&fixi2"
-set tn_dir = benches
 source benches/tune.ctl
 * -60 dBm available from 100 ohm: Vpeak = sqrt(8 x 100 x 1e-9) = 0.894 mV differential
 alter @vsp[sin] = [ 0 0.44721m 895e6 ]

@@ -11,24 +11,10 @@
 *          extra tail current that iq above IQ_MAX still buys)
 * vout_peak_mv is the larger of runs A and B.
 .include fixture.inc
-.param tune1_fix=-1 tune2_fix=-1 iq1_fix=-1 iq2_fix=-1
-.csparam vddv={vdd}
-.csparam iqmaxv={iqmax}
-.csparam fix1={tune1_fix}
-.csparam fix2={tune2_fix}
-.csparam fixi1={iq1_fix}
-.csparam fixi2={iq2_fix}
 IK1 x1.tp1 x1.tn1 dc 0 pulse(0 100u 300n 0.1n 0.1n 1n 10u)
 IK2 x1.tp2 x1.tn2 dc 0 pulse(0 100u 320n 0.1n 0.1n 1n 10u)
 .control
 set num_threads=1
-set tn_vdd = "$&vddv"
-set tn_iqmax = "$&iqmaxv"
-set tn_fix1 = "$&fix1"
-set tn_fix2 = "$&fix2"
-set tn_fixi1 = "$&fixi1"
-set tn_fixi2 = "$&fixi2"
-set tn_dir = benches
 source benches/tune.ctl
 alter @ven[pulse] = [ 0 $tn_vdd 20n 1n 1n 10u 20u ]
 alter @iref[pulse] = [ 0 10u 20n 1n 1n 10u 20u ]

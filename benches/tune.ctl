@@ -1,9 +1,9 @@
 *ng_script
 * tune.ctl: the trim search, on the whole chain, that every tuned deck runs
 * for its own corner (benches share no results).
-* In:  variables tn_vdd (supply), tn_iqmax (IQ_MAX, A), tn_fix1 tn_fix2
-*      (a code 0..7 to hold, or -1 to search), tn_fixi1 tn_fixi2 (an iq in A
-*      to hold, or -1 to search), tn_dir (folder of tune_run.ctl).
+* In:  the fixture's .csparam vectors: vddv (supply), iqmaxv (IQ_MAX, A),
+*      fix1 fix2 (a code 0..7 to hold, or -1 to search), fixi1 fixi2 (an iq
+*      in A to hold, or -1 to search).
 * Out: the bench's code and iq sources left at the choice; variables
 *      tn_c1 tn_c2 tn_i1 tn_i2; printed as tune1, tune2, iq1_ua, iq2_ua and
 *      tune_ac_runs.
@@ -17,6 +17,14 @@
 *  4. the nine code pairs around the result, each scored by its worst margin
 *     on gain (>= 30 dB at 900 MHz) and passband (drop <= 3 dB);
 *  5. six bisection steps again at the best pair, and the better of the two.
+* the bench's supply, IQ_MAX and held codes and iq, from the fixture's .csparam lines
+set tn_vdd = "$&vddv"
+set tn_iqmax = "$&iqmaxv"
+set tn_fix1 = "$&fix1"
+set tn_fix2 = "$&fix2"
+set tn_fixi1 = "$&fixi1"
+set tn_fixi2 = "$&fixi2"
+set tn_dir = benches
 set tn_runs = 0
 set tn_c1 = 3
 set tn_c2 = 3

@@ -8,22 +8,8 @@
 * at which the amplitude lies outside +-1 dB of the settled value.
 * Any failed step prints no figure and exits non-zero.
 .include fixture.inc
-.param tune1_fix=-1 tune2_fix=-1 iq1_fix=-1 iq2_fix=-1
-.csparam vddv={vdd}
-.csparam iqmaxv={iqmax}
-.csparam fix1={tune1_fix}
-.csparam fix2={tune2_fix}
-.csparam fixi1={iq1_fix}
-.csparam fixi2={iq2_fix}
 .control
 set num_threads=1
-set tn_vdd = "$&vddv"
-set tn_iqmax = "$&iqmaxv"
-set tn_fix1 = "$&fix1"
-set tn_fix2 = "$&fix2"
-set tn_fixi1 = "$&fixi1"
-set tn_fixi2 = "$&fixi2"
-set tn_dir = benches
 source benches/tune.ctl
 * tone: 100 uV differential open-circuit, 900 MHz (output about 8 mV, linear)
 alter @vsp[sin] = [ 0 50u 900e6 ]
