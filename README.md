@@ -19,27 +19,32 @@ enable and a source-follower buffer driving the detector load.
 
 ## Results
 
-Schematic figures (hand-written cells with estimated wire loads on stage 1;
-nothing is drawn or extracted yet), after each corner's trim search, from
-`signoff run signoff/kowtune.toml` (make test) on 2026-12-24. The
-specification binds gain, passband and noise figure as extracted: these are
+Schematic figures (hand-written cells, estimated wire loads on stage 1;
+nothing is drawn or extracted yet), each after its own corner's trim search,
+from `signoff run signoff/kowtune.toml` as `make test` runs it in
+`bash .ci/run` on a clean clone of commit eee6c33 (2026-12-24). The
+specification binds gain, passband and noise figure as extracted: those are
 not signed off until stage 1 is drawn (signoff/pending).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | figure |
 |---|---|---|---|---|---|---|---|
-| gain at 900 MHz | >= 30 dB | 40.1 | 38.1 | 40.1 | 40.6 | 38.3 | schematic |
-| passband drop 860-940 MHz | <= 3 dB | 0.43 | 0.49 | 0.51 | 0.43 | 0.48 | schematic |
-| noise figure at 900 MHz | <= 6 dB | 4.49 | 5.40 | 3.79 | 3.73 | 5.30 | schematic |
-| wake-up time | <= 300 ns | 201 | 237 | 259 | 147 | 143 | schematic |
-| oscillation 1 us after enable, full-scale neg-gm | <= 1 mV | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | schematic |
-| the same over 10 mismatch samples | <= 1 mV | see signoff/pending | | | | | schematic |
-| enabled power | <= 20 mW | 14.7 | | | | | schematic |
+| gain at 900 MHz | >= 30 dB | 42.2 | 40.4 | 43.3 | 42.1 | 39.3 | schematic |
+| passband drop 860-940 MHz | <= 3 dB | 0.46 | 0.49 | 0.49 | 0.44 | 0.74 | schematic |
+| noise figure at 900 MHz | <= 6 dB | 3.85 | 4.65 | 3.11 | 3.27 | 4.77 | schematic |
+| wake-up time | <= 300 ns | 183 | 206 | 211 | 135 | 141 | schematic |
+| oscillation from 1 us after enable, full-scale neg-gm | <= 1 mV | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | schematic |
+| the same, worst of 10 mismatch samples | <= 1 mV | 2.0e-6 | 1.0e-5 | 1.8e-5 | 2.6e-8 | 4.4e-8 | schematic |
+| enabled power | <= 20 mW | 17.5 | | | | | schematic |
 | disabled current | <= 2 uA | | | | | 0.36 | schematic |
 | model gain error | <= 1 dB | not built | | | | | |
 | on-off keyed record | 0 bits | not built | | | | | |
-| stretch: gain | >= 35 dB | 40.1 | 38.1 | 40.1 | 40.6 | 38.3 | schematic |
-| stretch: IIP3 (-60 dBm tones) | >= -25 dBm | -43.3 | | | | | schematic, missed |
-| stretch: ripple | <= 1 dB | 0.43 | 0.49 | 0.51 | 0.43 | 0.48 | schematic |
+| stretch: gain | >= 35 dB | 42.2 | 40.4 | 43.3 | 42.1 | 39.3 | schematic |
+| stretch: IIP3 (-60 dBm tones) | >= -25 dBm | -43.8 (missed) | | | | | schematic |
+| stretch: ripple | <= 1 dB | 0.46 | 0.49 | 0.49 | 0.44 | 0.74 | schematic |
+
+Codes chosen (tune1/tune2): 3/3 at tt, 1/1 at ss_hot and ss_cold, 7/7 at
+ff_cold and ff_hot; the in-chain poles lie at 840-852 MHz and 943-955 MHz.
+The whole `make test` took 390 s on this 8-core machine.
 
 ## Tools
 
