@@ -1,7 +1,8 @@
 * kt_bias: bias generator with enable. A 10 uA reference into iref, copied by a
 * PMOS mirror into wide-swing (Sooch) cascode NMOS diodes, one for each line.
-* Every NMOS line runs at 20 uA/um at L=0.25, the density of the tails, and
-* its diode sits at Vds about 0.25 V, as the tails do.
+* Each line diode is sized for 20 uA/um at L=0.25, the density of the tails, at
+* its nominal current (the PMOS copies give 35 of the 40 uA at tt, operating
+* point), and sits at Vds about 0.25 V, as the tails do.
 *   nb1  stage-1 tail (and its neg-gm clamp)   40 uA diode
 *   nb2  stage-2 tail (and its neg-gm clamp)   40 uA diode, its own line
 *   nbuf buffer sinks                          20 uA diode
@@ -50,7 +51,7 @@ XPBBA xpbbm pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 
 XPBBB nbuf pg xpbbm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XMCBB nbuf nwc y3 vss sky130_fd_pr__nfet_01v8 l=0.25 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XMBB y3 nbuf vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-* -- vg and ncas: one stack, 160 uA nominal (about 110 uA at the PMOS's working Vds).
+* -- vg and ncas: one stack, 160 uA nominal (103 uA at tt at the PMOS's working Vds).
 *    It charges the four coupling caps (about 14 pC) the rest of the way after the
 *    fast start below (design notes).
 XPSA xpsm pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=4 ad=5.8 as=5.8 pd=22 ps=22
@@ -62,10 +63,10 @@ XMR vg vg vr vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87
 * 2.7 kohm: the tails' Vds, 0.3 V (tail Vdsat 0.18 V)
 XRV vr vss vss sky130_fd_pr__res_high_po w=1 l=8
 * -- vg fast start: while vg is below the detector's trip point (an NMOS threshold,
-*    0.6-0.75 V) and en is high, a 6 um PMOS pulls vg up with about 1 mA; above it
-*    the booster is off and the stack alone sets vg. It stops below every corner's vg
-*    (1.05-1.2 V), so it cannot overshoot, and it draws nothing once vg has settled
-*    but the detector's weak PMOS (L=2, a few uA).
+*    0.6-0.75 V) and en is high, a 6 um PMOS at full gate drive pulls vg up; above
+*    it the booster is off and the stack alone sets vg. It stops below the settled vg
+*    (1.13-1.16 V at tt, ss_hot and ff_hot, operating point), so it cannot overshoot;
+*    once vg has settled the detector's weak PMOS (L=2) draws under 0.1 uA.
 XFDP vx vg vddb vdd sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
 XFDN vx vg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XNAP1 gb vx vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58

@@ -21,8 +21,8 @@ XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=260 nf=52 ad=38.4 as=38.4 pd=1
 * -- cascodes: same size as the pair; isolate the tank from the gate (no negative input conductance)
 XM3 tp ncas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
 XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
-* -- tail: 260 um at L=0.25 on nb: 5 mA (19 uA/um at its Vds of about 0.3 V); 1 mA above
-*    the plan's 4 mA buys about 0.6 dB of noise figure (design notes)
+* -- tail: 260 um at L=0.25 on nb: 5 mA nominal, 5.6 mA at tt (operating point); 1 mA
+*    above the plan's 4 mA bought about 0.4 dB of noise figure (design notes)
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=260 nf=26 ad=39 as=39 pd=143 ps=143
 * -- fixed tank capacitance, differential: 0.82 pF between tp and tn = 1.65 pF a side
 XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.15 l=20.15
