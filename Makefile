@@ -63,10 +63,9 @@ typ: check-inputs
 tune: check-inputs
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
 	signoff sim $(CONFIG) ac --corner $$(echo $$c | tr ' ' ',') --schematic --out build/make/tune > build/make-tune.log 2>&1; \
-	grep -E '^ac [a-z_]+: ' build/make-tune.log | \
-	  sed -E 's/^ac ([a-z_]+): (tune1=[0-9]+, tune2=[0-9]+, iq1_ua=[0-9.]+, iq2_ua=[0-9.]+, tune_ac_runs=[0-9]+).*/\1 (schematic): \2/'; \
-	n=$$(grep -cE '^[a-z_]+ \(schematic\): tune1=' <(grep -E '^ac [a-z_]+: ' build/make-tune.log | sed -E 's/^ac ([a-z_]+): (tune1=.*)/\1 (schematic): \2/')); \
-	[ "$$n" -eq $$(echo $$c | wc -w) ] || { echo "error: the search failed at some corner; see build/make-tune.log" >&2; exit 1; }
+	sed -nE 's/^ac ([a-z_]+): (tune1=[0-9]+, tune2=[0-9]+, iq1_ua=[0-9.]+, iq2_ua=[0-9.]+, tune_ac_runs=[0-9]+).*/\1 (schematic): \2/p' \
+	  build/make-tune.log > build/make-tune.txt; cat build/make-tune.txt; \
+	[ $$(wc -l < build/make-tune.txt) -eq $$(echo $$c | wc -w) ] || { echo "error: the search failed at some corner; see build/make-tune.log" >&2; exit 1; }
 
 # -- every corner: gain, passband, noise figure, wake-up time (schematic), then the mismatch row
 corners: check-inputs
