@@ -19,7 +19,10 @@ hand-written cells) unless a note says otherwise.
   between the cap corners (about +-5.7 % of f); with the transistor
   capacitances, ss corners need code 1 and ff corners code 6 to 7. The
   largest step the plan allows keeps one code spare at each end.
-- **Stage-1 input pair 200 um, coupling caps 4 pF** (plan: gm >= 21 mS; no
+- **kt_neggm takes its mirror and clamp widths as parameters (wm, wcl)**:
+  stage 1 12 / 6.5 um, stage 2 9 / 5 um. Tank 2 needs about half of tank
+  1's negative conductance at tt and most of it at ff_hot (failure 9).
+- **Stage-1 input pair 260 um, tail 5 mA, coupling caps 4 pF** (plan: gm >= 21 mS; no
   width or Cc given for stage 1). See the noise-figure note below.
 
 ## Failures, causes, fixes
@@ -73,7 +76,8 @@ hand-written cells) unless a note says otherwise.
    44 % of the extra current. Cause: a clamp in series under the mirror is
    soft; it only limits once it saturates, and the mirror's Vgs falls as the
    clamp's drop rises. Fix (first cut): mirror 12:1 (6 um) over a 6.5 um
-   clamp: full scale about 107 uA against an oscillation onset near 135 uA
+   clamp (later 12 um at L=1 over a 1 um diode, failure 8): full scale
+  about 107 uA against an oscillation onset near 135 uA
    at ff_cold, code 0 (tank 2), and 1.5 x IQ_MAX stays stable (clamp passes
    16 %). A hard current limit (input-side min circuit) is still open.
 7. **ff_hot does not reach the designed Q1 = 10.5 at IQ_MAX** (9.9 with
