@@ -4,8 +4,12 @@
 * 100 ohm differential source: 50 ohm a side; gain is taken against the
 * source's open-circuit voltage (1 V differential AC); the tone amplitude (0 here) is
 * altered by the benches that need one.
-* Load: 150 fF || 20 kohm a side to vss. Codes and en swing to {vdd};
-* iref and iq come from vdd and step with en.
+* Load: 150 fF || 20 kohm a side to vss. Codes and en swing to {vdd}.
+* iref, iq1 and iq2 are outside references on their own supply vrs (equal to
+* vdd unless a bench raises it): each is a current source with a 50 mV
+* compliance knee below vrs, so a pin that the chip lets float (en low) rises
+* to vrs and draws nothing (design review FC4). Their currents are set in volts
+* (1 V for 1 A) by VIREF, VIQ1 and VIQ2, which the benches alter.
 .include ../cells/kowtune.spice
 * IQ_MAX, the full-scale iq that the neg-gm clamp is designed for
 .param iqmax=20u
@@ -19,9 +23,13 @@
 .csparam fixi2={iq2_fix}
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
-IREF vdd iref 10u
-IQ1 vdd iq1 10u
-IQ2 vdd iq2 10u
+VRS vrs 0 {vdd}
+VIREF irefset 0 10u
+VIQ1 iq1set 0 10u
+VIQ2 iq2set 0 10u
+BIREF vrs iref i = v(irefset)*tanh((v(vrs) - v(iref))/0.05)
+BIQ1 vrs iq1 i = v(iq1set)*tanh((v(vrs) - v(iq1))/0.05)
+BIQ2 vrs iq2 i = v(iq2set)*tanh((v(vrs) - v(iq2))/0.05)
 VT10 t1_0 0 {vdd}
 VT11 t1_1 0 {vdd}
 VT12 t1_2 0 0
@@ -33,9 +41,10 @@ VSN sn1 0 dc 0 ac -0.5 sin(0 0 900e6)
 * second tone (two-tone bench); zero unless altered
 VSP2 sp sp1 dc 0 sin(0 0 905e6)
 VSN2 sn sn1 dc 0 sin(0 0 905e6)
-* the source resistance, held at 290 K for the noise figure whatever the corner's temperature
-RSP sp inp 50 temp=16.85
-RSN sn inn 50 temp=16.85
+* the source resistance, noiseless: the noise bench adds the source's noise at 290 K by
+* formula (an instance temp= gave 317 K at every corner: first-cut review, minor)
+RSP sp inp 50 noisy=0
+RSN sn inn 50 noisy=0
 RLP outp 0 20k
 RLN outn 0 20k
 CLP outp 0 150f

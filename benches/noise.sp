@@ -1,6 +1,7 @@
 * kowtune noise bench: noise figure at 900 MHz from .noise, after the trim
-* search. The 100 ohm differential source (50 ohm a side) is held at 290 K.
-* NF = (total differential output noise) / (|A|^2 * 4 k 290 K * 100 ohm),
+* search. The source resistors are noiseless (noisy=0, in the fixture); the
+* 100 ohm differential source's own noise at 290 K is added by formula:
+* F = 1 + (differential output noise of the chain) / (|A|^2 * 4 k 290 K * 100 ohm),
 * where A is the gain from the source's open-circuit voltage to the
 * differential load voltage, from an AC run at the same point.
 * Sign-off rule (second review, case 1): the specification binds this bench's
@@ -37,9 +38,10 @@ echo "noise: plot $curplot"
 let on = onoise_spectrum[1]
 let a9 = $tn_a9
 let k = 1.380649e-23
-let nf = on*on/(a9*a9*4*k*290*100)
-if nf < 1
-  echo "noise: noise factor under 1, which cannot be; no figures"
+let nsrc = a9*a9*4*k*290*100
+let nf = 1 + on*on/nsrc
+if on*on <= 0
+  echo "noise: no output noise from the chain, which cannot be; no figures"
   quit 1
 end
 let nf_db = 10*log10(nf)

@@ -1,34 +1,45 @@
 * kowtune osc bench: no self-oscillation at full-scale negative gm
-* (design review DR5, DR6). The trim search picks the codes; then iq1 and iq2
-* go to full scale (IQ_MAX) and the input stays terminated in its 100 ohm.
-* Each transient starts from the off state; en, iref and iq step up at 20 ns;
-* 100 uA for 1 ns is kicked differentially into tank 1 at 300 ns and into
-* tank 2 at 320 ns. The oscillation figure is the peak of the differential
-* output less its mean over 1.02-1.52 us (from 1 us after enable); the mean
+* (design review DR5, DR6; first-cut review FC1, FC2). The trim search picks
+* the codes; then iq1 and iq2 go to full scale (IQ_MAX) and the input stays
+* terminated in its 100 ohm. Each transient starts from the off state, with
+* the outside references on (their pins float while en is low); en steps up
+* at 20 ns. Kicks of 100 uA for 1 ns: differential into tank 1 at 300 ns and
+* tank 2 at 320 ns, common-mode (into both sides at once) into tank 1 at
+* 340 ns and tank 2 at 360 ns.
+* The oscillation figure of a run is the largest of: the differential
+* output's peak less its mean, and each output's (outp, outn) own peak less
+* its mean, over 1.02-1.52 us (from 1 us after enable). The differential mean
 * is printed apart as the offset.
-*   run A: the tuned codes          run B: codes 0 (highest-frequency state)
-*   run C: codes 0 with iq at 1.5 x IQ_MAX: the clamp (printed apart, with the
-*          extra tail current that iq above IQ_MAX still buys)
-* vout_peak_mv is the larger of runs A and B.
+*   run A: the tuned codes, iq at IQ_MAX     run B: codes 0 (highest-frequency
+*          state), iq at IQ_MAX
+*   run C: codes 0 with iq at 10 x IQ_MAX (200 uA) from references on a 3.3 V
+*          supply, so the pins really carry it: the neg-gm limit (FC1)
+* vout_peak_mv is the larger of runs A and B; limit_peak_mv is run C's.
+* limit_extra_ua is the supply current that run C draws above run B: the
+* extra tail current that ten times the full-scale iq still buys.
 .include fixture.inc
 IK1 x1.tp1 x1.tn1 dc 0 pulse(0 100u 300n 0.1n 0.1n 1n 10u)
 IK2 x1.tp2 x1.tn2 dc 0 pulse(0 100u 320n 0.1n 0.1n 1n 10u)
+IKC1P x1.tp1 0 dc 0 pulse(0 100u 340n 0.1n 0.1n 1n 10u)
+IKC1N x1.tn1 0 dc 0 pulse(0 100u 340n 0.1n 0.1n 1n 10u)
+IKC2P x1.tp2 0 dc 0 pulse(0 100u 360n 0.1n 0.1n 1n 10u)
+IKC2N x1.tn2 0 dc 0 pulse(0 100u 360n 0.1n 0.1n 1n 10u)
 .control
 set num_threads=1
 source benches/tune.ctl
 alter @ven[pulse] = [ 0 $tn_vdd 20n 1n 1n 10u 20u ]
-alter @iref[pulse] = [ 0 10u 20n 1n 1n 10u 20u ]
 save outp outn vdd#branch
 foreach run a b c
   let iqr = $tn_iqmax
-  strcmp osc_isb "$run" "b"
+  strcmp osc_isa "$run" "a"
   strcmp osc_isc "$run" "c"
   if $osc_isc = 0
-    let iqr = 1.5*$tn_iqmax
+    let iqr = 10*$tn_iqmax
+    alter @vrs[dc] = 3.3
   end
-  alter @iq1[pulse] = [ 0 $&iqr 20n 1n 1n 10u 20u ]
-  alter @iq2[pulse] = [ 0 $&iqr 20n 1n 1n 10u 20u ]
-  if $osc_isb = 0
+  alter @viq1[dc] = $&iqr
+  alter @viq2[dc] = $&iqr
+  if $osc_isa <> 0
     alter @vt10[dc] = 0
     alter @vt11[dc] = 0
     alter @vt12[dc] = 0
@@ -54,16 +65,30 @@ foreach run a b c
     quit 1
   end
   let vm = mean(vd*win)*n/nw
-  let pk = vecmax(abs(vd - vm)*win)*1e3
+  let vpm = mean(v(outp)*win)*n/nw
+  let vnm = mean(v(outn)*win)*n/nw
+  let pkd = vecmax(abs(vd - vm)*win)*1e3
+  let pkp = vecmax(abs(v(outp) - vpm)*win)*1e3
+  let pkn = vecmax(abs(v(outn) - vnm)*win)*1e3
+  let pk = pkd
+  if pkp > pk
+    let pk = pkp
+  end
+  if pkn > pk
+    let pk = pkn
+  end
   let isup = mean(-vdd#branch*win)*n/nw
   let vmm = vm*1e3
   let kwin = (t ge 300e-9) & (t le 340e-9)
   let kick = vecmax(abs(vd - vm)*kwin)*1e3
-  echo "osc: run $run peak $&pk mV offset $&vmm mV supply $&isup A kick response $&kick mV"
+  let cwin = (t ge 340e-9) & (t le 380e-9)
+  let ckick = vecmax(abs(v(outp) + v(outn) - vpm - vnm)*cwin)*0.5e3
+  echo "osc: run $run peak $&pk mV (differential $&pkd, outp $&pkp, outn $&pkn) offset $&vmm mV supply $&isup A kick response $&kick mV common-mode kick response $&ckick mV"
   set osc_pk_$run = "$&pk"
   set osc_off_$run = "$&vmm"
   set osc_i_$run = "$&isup"
   set osc_kick_$run = "$&kick"
+  set osc_ckick_$run = "$&ckick"
 end
 let pka = $osc_pk_a
 let pkb = $osc_pk_b
@@ -71,30 +96,30 @@ let pkc = $osc_pk_c
 let offa = $osc_off_a
 let ib = $osc_i_b
 let ic = $osc_i_c
-let iqfs = $tn_iqmax
 let kick = $osc_kick_a
+let ckick = $osc_ckick_a
 let peak = pka
 if pkb > pka
   let peak = pkb
 end
-* the extra tail current of the two cells for iq 1.0 -> 1.5 x IQ_MAX, less the
-* bench's own extra iq current, against the (12 + 9) x 0.5 x IQ_MAX that the 12:1 and 9:1
-* mirrors would add with no clamp
-let extra = (ic - ib - 2*0.5*iqfs)*1e6
-let unclamped = (12+9)*0.5*iqfs*1e6
-let frac = extra/unclamped
-* the kick must be seen at the output (tens of mV), or the bench proves nothing
+let extra = (ic - ib)*1e6
+* each kick must be seen at the output, or the bench proves nothing: the
+* differential one with tens of mV, the common-mode one with at least 0.1 mV
 if kick < 1
-  echo "osc: the kick did not reach the output (under 1 mV); no figures"
+  echo "osc: the differential kick did not reach the output (under 1 mV); no figures"
+  quit 1
+end
+if ckick < 0.1
+  echo "osc: the common-mode kick did not reach the output (under 0.1 mV); no figures"
   quit 1
 end
 echo "kick_response_mv = $&kick"
+echo "cm_kick_response_mv = $&ckick"
 echo "peak_tuned_mv = $&pka"
 echo "peak_code0_mv = $&pkb"
 echo "offset_mv = $&offa"
-echo "clamp_peak_mv = $&pkc"
-echo "clamp_extra_ua = $&extra"
-echo "clamp_pass_fraction = $&frac"
+echo "limit_peak_mv = $&pkc"
+echo "limit_extra_ua = $&extra"
 echo "vout_peak_mv = $&peak"
 .endc
 .end

@@ -26,8 +26,8 @@ alter @vt21[dc] = $&tn_v
 let tn_b = floor(tn_x/4) - 2*floor(tn_x/8)
 let tn_v = tn_b*$tn_vdd
 alter @vt22[dc] = $&tn_v
-alter @iq1[dc] = $tn_i1
-alter @iq2[dc] = $tn_i2
+alter @viq1[dc] = $tn_i1
+alter @viq2[dc] = $tn_i2
 set tn_before = "$curplot"
 ac lin 201 700e6 1100e6
 strcmp tn_same "$curplot" "$tn_before"

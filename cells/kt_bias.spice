@@ -8,7 +8,8 @@
 *   nbuf buffer sinks                          20 uA diode
 *   vg   pair gate bias: Vgs of a pair replica plus 0.3 V (the tail's Vds)
 *   ncas cascode gates: vg plus 0.25 V (the pair's Vds less the cascode's body effect)
-* en low pulls every line to vss, the PMOS mirror gate to vdd, and opens the
+* en low pulls every line to vss, the PMOS mirror gate to vdd, opens the
+* footers under the reference diode and its copy (iref floats), and opens the
 * PMOS mirror's supply switch (L=0.35, 40 um: about 60 mV drop at 0.3 mA).
 * Supply current: 10 + 10 + 40 + 40 + 20 + 160 = 280 uA nominal (plus iref).
 * Ports: vdd vss en iref nb1 nb2 ncas vg nbuf
@@ -20,9 +21,14 @@ XIN enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 p
 *    here would need nwc, which needs the PMOS mirror, which needs this branch, and the
 *    generator would not start from the off state. 4 um2 a device: at 0.5 um x 0.25 um
 *    one mismatch sample at ff_cold (-40 C, near weak inversion) copied half the current.
-XM0 iref iref vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XM0 iref iref f0 vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * -- copy to the PMOS mirror: 10 uA out of the PMOS diode pg
-XM1 pg iref vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XM1 pg iref f1 vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* -- enable footers (design review FC4): with en low the iref input floats, so an outside
+*    reference left on draws nothing. One under the diode and a matched one under its copy:
+*    2 um at Vgs = vdd is about 0.3 kohm, 3 mV at 10 uA, the same in both
+XF0 f0 en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XF1 f1 en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * PMOS at L=0.15: its threshold is 0.7 V there against 1.0 V at L >= 0.35, which
 * the 1.62 V supply cannot afford; unit 2 um a 10 uA. Each mirror device is two
 * L=0.15 devices in series (A over B): a single one copied 35 uA at tt and 62 uA
@@ -78,7 +84,6 @@ XBST vg gb vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=6
 XCD ncas vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * -- enable: every line to vss, the PMOS mirror off
 XPU pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XD0 iref enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XD1 nwc enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XD2 nb1 enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XD3 nb2 enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58

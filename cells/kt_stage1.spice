@@ -69,8 +69,9 @@ XI2P tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1
 XI2N tb2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 XG2P g2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XG2N g2 tb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-* -- Q enhancement
-XNG vss en tp tn iq nb kt_neggm wm=12 wcl=6.5
+* -- Q enhancement: 12 mirror fingers (6:1): full scale 128-138 uA over the corners,
+*    limit 145-182 uA, below tank 1's onset (about 200 uA at ff_cold, code 0)
+XNG vss en tp tn iq nb kt_neggm nm=12
 * -- estimated wire loads until stage 1 is drawn (removed with the layout's extraction):
 *    tank nodes 30 fF a side (about 150 um of wide metal to the coil pads), gate nodes 10 fF
 CWTP tp vss 30f

@@ -65,7 +65,8 @@ XI2P tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1
 XI2N tb2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 XG2P g2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XG2N g2 tb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-* -- Q enhancement: three quarters of the stage-1 mirror and clamp: tank 2 needs
-*    about half of tank 1's negative conductance at tt, and most of it at ff_hot
-XNG vss en tp tn iq nb kt_neggm wm=9 wcl=5
+* -- Q enhancement: 8 mirror fingers (4:1) against stage 1's 12: tank 2 needs about half
+*    of tank 1's negative conductance at tt, and its onset is the lowest of the two
+*    (about 125-130 uA at ff_cold, code 0): full scale 86-92 uA, limit 97-122 uA
+XNG vss en tp tn iq nb kt_neggm nm=8
 .ends kt_stage2
