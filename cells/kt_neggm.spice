@@ -21,8 +21,8 @@
 * cross-coupled pair: W=8 at L=0.15, weak to moderate inversion at 40 to 90 uA a side
 XMX1 tp tn sx vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
 XMX2 tn tp sx vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
-* series enable switch: 10 um, Vgs = vdd less the tail node (about 0.8 V at ss_cold): under
-* 1 kohm there, 0.15 V at full scale, which the cross-coupled pair's headroom absorbs
+* series enable switch: 10 um; at full scale about 0.5 kohm at ss_cold (70 mV at 138 uA,
+* operating point, codes 0), 85 mV at tt: the cross-coupled pair's headroom absorbs it
 XMEN sx en sa vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=2.17 as=2.17 pd=8.37 ps=8.37
 * mirror: nm fingers of 1 um at L=1 (the diode's finger), about 20 uA a finger at full scale
 XMM sa iq rm vss sky130_fd_pr__nfet_01v8 l=1 w={nm} nf={nm} ad={0.29*nm} as={0.29*nm} pd={1.58*nm} ps={1.58*nm}

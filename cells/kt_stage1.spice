@@ -18,7 +18,9 @@ XRGN gn vg vss sky130_fd_pr__res_high_po w=1 l=15
 *    noise a side, 200 um 62 ohm, and 260 um took 0.2 dB more off (design notes)
 XM1 cp gp cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=260 nf=52 ad=38.4 as=38.4 pd=147 ps=147
 XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=260 nf=52 ad=38.4 as=38.4 pd=147 ps=147
-* -- cascodes: same size as the pair; isolate the tank from the gate (no negative input conductance)
+* -- cascodes: 100 um, narrower than the pair (260 um): 2.8 mA a side, Vdsat 0.1 V against a
+*    Vds of 1.15-1.27 V (operating point, ss_cold and tt), with less drain capacitance on the
+*    tank; they isolate the tank from the gate (no negative input conductance)
 XM3 tp ncas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
 XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
 * -- tail: 260 um at L=0.25 on nb: 5 mA nominal, 5.6 mA at tt (operating point); 1 mA
