@@ -11,7 +11,7 @@
 *  1. one run at codes 3/3, iq at half scale; each stage's pole and Q are
 *     read from its tank-to-gate ratio in the chain;
 *  2. two code corrections toward the designed poles (850 and 948 MHz), at
-*     2.0 % of f a code;
+*     2.5 % of f a code;
 *  3. six bisection steps of iq1 and iq2 together toward the designed Q
 *     (10.5 and 11.0), between 0 and IQ_MAX, never above;
 *  4. the nine code pairs around the result, each scored by its worst margin
@@ -46,7 +46,7 @@ end
 source $tn_dir/tune_run.ctl
 * -- step 2: codes toward the designed poles
 repeat 2
-  let tn_x = floor($tn_c1 + ($tn_f1 - 850e6)/(0.020*850e6) + 0.5)
+  let tn_x = floor($tn_c1 + ($tn_f1 - 850e6)/(0.025*850e6) + 0.5)
   if tn_x < 0
     let tn_x = 0
   end
@@ -56,7 +56,7 @@ repeat 2
   if $tn_fix1 < 0
     set tn_c1 = "$&tn_x"
   end
-  let tn_x = floor($tn_c2 + ($tn_f2 - 948e6)/(0.020*948e6) + 0.5)
+  let tn_x = floor($tn_c2 + ($tn_f2 - 948e6)/(0.025*948e6) + 0.5)
   if tn_x < 0
     let tn_x = 0
   end

@@ -9,10 +9,20 @@
 * -- input coupling: 4 pF against about 0.3 pF at the gate keeps 93 % of the signal at
 *    the gate (2 pF kept 89 % and cost 0.4 dB of noise figure, design notes);
 *    5 kohm gate bias adds under 0.1 dB of noise figure
-XCCP gp inp sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-XCCN gn inn sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-XRGP gp vg vss sky130_fd_pr__res_high_po w=1 l=15
-XRGN gn vg vss sky130_fd_pr__res_high_po w=1 l=15
+*    Drawn as 4 parallel MIM units of 22.15 um a side (the generator's largest is 30 um):
+*    4 x 998 fF = 3.99 pF, as one 44.5 um square (3.99 pF)
+XCCP1 gp inp sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
+XCCP2 gp inp sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
+XCCP3 gp inp sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
+XCCP4 gp inp sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
+XCCN1 gn inn sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
+XCCN2 gn inn sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
+XCCN3 gn inn sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
+XCCN4 gn inn sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
+*    (5.26 kohm: high-po at w=0.69, l=10.035, one of the kit's drawn widths; the same
+*    value as w=1, l=15 within 0.01 %)
+XRGP gp vg vss sky130_fd_pr__res_high_po w=0.69 l=10.035
+XRGN gn vg vss sky130_fd_pr__res_high_po w=0.69 l=10.035
 * -- input pair: 2.7 mA a side at about 11 uA/um gives gm 38 mS at tt (33 mS at ss_hot),
 *    Cgg 0.19 pF; the noise figure sets the width: 100 um at 2.4 mA was 87 ohm of input
 *    noise a side, 200 um 62 ohm, and 260 um took 0.2 dB more off (design notes)
@@ -26,38 +36,72 @@ XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd
 * -- tail: 260 um at L=0.25 on nb: 5 mA nominal, 5.6 mA at tt (operating point); 1 mA
 *    above the plan's 4 mA bought about 0.4 dB of noise figure (design notes)
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=260 nf=26 ad=39 as=39 pd=143 ps=143
-* -- fixed tank capacitance, differential: 0.82 pF between tp and tn = 1.65 pF a side
-XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=20.15 l=20.15
-* -- tuning bank: bit k = 2^k unit MIMs (6.7 x 6.7 um, 94 fF) a side, joined by an NMOS switch.
-*    Step 94 fF a side is 4.0 % of 2.34 pF, 2.0 % of f. Switch Ron is under 1/40 of the
-*    bit's reactance (bit 2: 25 um, about 20 ohm, against 500 ohm), so the bank costs
-*    under 0.05 mS of tank loss. Off, the switch terminals sit at vdd (reverse-biased
+* -- fixed tank capacitance, differential: 0.78 pF between tp and tn = 1.57 pF a side
+XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=19.65 l=19.65
+* -- tuning bank: bit k = 2^k unit MIMs (7.5 x 7.5 um, 117 fF) a side, joined by an NMOS switch.
+*    Step 117 fF a side is 5.0 % of 2.34 pF, 2.5 % of f: the corners span about 4.8 codes, so
+*    every corner keeps a spare code at each end (at 2.0 % they spanned 5.8 of the 7; design
+*    notes). Switches 7.5, 15 and 30 um (bit 2: about 14 ohm at tt, shared by both sides,
+*    against 380 ohm of reactance): the whole bank adds under 0.1 mS of tank loss (estimate).
+*    Off, the switch terminals sit at vdd (reverse-biased
 *    junctions, least off-capacitance); on, at vss; through 100 kohm, which adds
 *    under 0.01 mS a bit to the tank.
-XC0P tp a0 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XC0N tn b0 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XS0 a0 g0 b0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
-XC1P1 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XC1P2 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XC1N1 tn b1 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XC1N2 tn b1 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XS1 a1 g1 b1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad=2.61 as=2.61 pd=9.87 ps=9.87
-XC2P1 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XC2P2 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XC2P3 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XC2P4 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XC2N1 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XC2N2 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XC2N3 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XC2N4 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-XS2 a2 g2 b2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=25 nf=5 ad=4.35 as=4.35 pd=16.7 ps=16.7
-* terminal bias: 100 kohm (300 squares of high-po) to the inverted code
-XRA0 a0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=105
-XRB0 b0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=105
-XRA1 a1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=105
-XRB1 b1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=105
-XRA2 a2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=105
-XRB2 b2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=105
+XC0P tp a0 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC0N tn b0 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XS0 a0 g0 b0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=8.08 ps=8.08
+XC1P1 tp a1 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC1P2 tp a1 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC1N1 tn b1 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC1N2 tn b1 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XS1 a1 g1 b1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=2 ad=3.26 as=3.26 pd=12.1 ps=12.1
+XC2P1 tp a2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC2P2 tp a2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC2P3 tp a2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC2P4 tp a2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC2N1 tn b2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC2N2 tn b2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC2N3 tn b2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC2N4 tn b2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XS2 a2 g2 b2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=5.1 as=5.1 pd=18.9 ps=18.9
+* terminal bias: 100 kohm (300 squares of high-po) to the inverted code. Each resistor is
+* drawn as 6 series segments of w=0.35, l=16.695 (each with its own contact heads):
+* 105.6 kohm, as one l=105 resistor (105.6 kohm) within 0.01 %
+XRA0A a0 ra0_1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA0B ra0_1 ra0_2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA0C ra0_2 ra0_3 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA0D ra0_3 ra0_4 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA0E ra0_4 ra0_5 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA0F ra0_5 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB0A b0 rb0_1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB0B rb0_1 rb0_2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB0C rb0_2 rb0_3 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB0D rb0_3 rb0_4 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB0E rb0_4 rb0_5 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB0F rb0_5 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA1A a1 ra1_1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA1B ra1_1 ra1_2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA1C ra1_2 ra1_3 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA1D ra1_3 ra1_4 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA1E ra1_4 ra1_5 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA1F ra1_5 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB1A b1 rb1_1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB1B rb1_1 rb1_2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB1C rb1_2 rb1_3 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB1D rb1_3 rb1_4 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB1E rb1_4 rb1_5 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB1F rb1_5 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA2A a2 ra2_1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA2B ra2_1 ra2_2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA2C ra2_2 ra2_3 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA2D ra2_3 ra2_4 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA2E ra2_4 ra2_5 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA2F ra2_5 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB2A b2 rb2_1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB2B rb2_1 rb2_2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB2C rb2_2 rb2_3 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB2D rb2_3 rb2_4 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB2E rb2_4 rb2_5 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB2F rb2_5 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
 * switch drivers: t -> tb (terminal bias) -> g (switch gate); minimum inverters, no static current
 XI0P tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XI0N tb0 t0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
@@ -74,10 +118,4 @@ XG2N g2 tb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 
 * -- Q enhancement: 12 mirror fingers (6:1): full scale 128-138 uA over the corners,
 *    limit 145-182 uA, below tank 1's onset (about 200 uA at ff_cold, code 0)
 XNG vss en tp tn iq nb kt_neggm nm=12
-* -- estimated wire loads until stage 1 is drawn (removed with the layout's extraction):
-*    tank nodes 30 fF a side (about 150 um of wide metal to the coil pads), gate nodes 10 fF
-CWTP tp vss 30f
-CWTN tn vss 30f
-CWGP gp vss 10f
-CWGN gn vss 10f
 .ends kt_stage1

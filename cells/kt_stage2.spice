@@ -20,31 +20,33 @@ XM3 tp ncas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=
 XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=47.4 ps=47.4
 * -- tail: 144 um at L=0.25 on nb: 3 mA (21 uA/um at its Vds of about 0.3 V)
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=144 nf=16 ad=22 as=22 pd=81 ps=81
-* -- fixed tank capacitance, differential: 0.69 pF between tp and tn = 1.38 pF a side
-XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=18.45 l=18.45
-* -- tuning bank: bit k = 2^k unit MIMs (6 x 6 um, 76 fF) a side, joined by an NMOS switch.
-*    Step 76 fF a side is 4.0 % of 1.88 pF, 2.0 % of f. Switch Ron is under 1/40 of the
-*    bit's reactance (bit 2: 25 um, about 20 ohm, against 500 ohm), so the bank costs
-*    under 0.05 mS of tank loss. Off, the switch terminals sit at vdd (reverse-biased
+* -- fixed tank capacitance, differential: 0.67 pF between tp and tn = 1.33 pF a side
+XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14
+* -- tuning bank: bit k = 2^k unit MIMs (6.7 x 6.7 um, 94 fF) a side, joined by an NMOS switch.
+*    Step 94 fF a side is 5.0 % of 1.88 pF, 2.5 % of f: the corners span about 4.8 codes, so
+*    every corner keeps a spare code at each end (at 2.0 % they spanned 5.8 of the 7; design
+*    notes). Switches 7.5, 15 and 30 um (bit 2: about 14 ohm at tt, shared by both sides,
+*    against 470 ohm of reactance): the whole bank adds under 0.1 mS of tank loss (estimate).
+*    Off, the switch terminals sit at vdd (reverse-biased
 *    junctions, least off-capacitance); on, at vss; through 100 kohm, which adds
 *    under 0.01 mS a bit to the tank.
-XC0P tp a0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XC0N tn b0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XS0 a0 g0 b0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
-XC1P1 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XC1P2 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XC1N1 tn b1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XC1N2 tn b1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XS1 a1 g1 b1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad=2.61 as=2.61 pd=9.87 ps=9.87
-XC2P1 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XC2P2 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XC2P3 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XC2P4 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XC2N1 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XC2N2 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XC2N3 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XC2N4 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XS2 a2 g2 b2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=25 nf=5 ad=4.35 as=4.35 pd=16.7 ps=16.7
+XC0P tp a0 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC0N tn b0 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XS0 a0 g0 b0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=8.08 ps=8.08
+XC1P1 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC1P2 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC1N1 tn b1 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC1N2 tn b1 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XS1 a1 g1 b1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=2 ad=3.26 as=3.26 pd=12.1 ps=12.1
+XC2P1 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2P2 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2P3 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2P4 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2N1 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2N2 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2N3 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XC2N4 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+XS2 a2 g2 b2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=5.1 as=5.1 pd=18.9 ps=18.9
 * terminal bias: 100 kohm (300 squares of high-po) to the inverted code
 XRA0 a0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=105
 XRB0 b0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=105
