@@ -8,20 +8,26 @@ hand-written cells) unless a note says otherwise.
 ## Departures from the plan
 
 - **kt_neggm has a sixth port, nb.** The plan lists `vss en tp tn iq`. The
-  clamp needs a reference that does not scale with iq; the cell takes the
-  stage's tail line nb, so the clamp follows the tails' current density.
+  tail limit needs a reference that does not scale with iq; the cell takes the
+  stage's tail line nb, on which its two limiters sit (failure 11).
 - **kt_stage1 and kt_stage2 each `.include kt_neggm.spice`.** signoff reads
   each listed cell from its own schematic file, which must hold every
   subcircuit the cell uses. kowtune.spice includes both stages, so ngspice
   warns that the second kt_neggm definition is ignored; the two are the same
   file.
-- **Bank step 2.0 % of f, not 1.8-1.9 %.** MIM capacitance moves +-11.5 %
+- **Bank step 2.5 % of f, not 1.8-1.9 %.** MIM capacitance moves +-11.5 %
   between the cap corners (about +-5.7 % of f); with the transistor
-  capacitances, ss corners need code 1 and ff corners code 6 to 7. The
-  largest step the plan allows keeps one code spare at each end.
-- **kt_neggm takes its mirror and clamp widths as parameters (wm, wcl)**:
-  stage 1 12 / 6.5 um, stage 2 9 / 5 um. Tank 2 needs about half of tank
-  1's negative conductance at tt and most of it at ff_hot (failure 9).
+  capacitances the five corners need 5.8 codes of 2.0 % (continuous code
+  that puts each pole on its target: stage 1 0.64 at ss_cold to 6.39 at
+  ff_cold, stage 2 0.73 to 6.69; `signoff sim ... ac`, schematic, codes and
+  poles read off the trim search), so at 2.0 % the schematic tuned ss to
+  code 1 and ff to code 7 and no placement of the fixed capacitance could
+  leave a spare code at both ends. At 2.5 % the span is 4.8 codes (stage 1
+  1.38 to 6.17 before re-centring, stage 2 1.07 to 5.83), and the fixed
+  capacitance is centred on it (failure 12).
+- **kt_neggm takes its mirror finger count as a parameter (nm)**: stage 1
+  12 (6:1), stage 2 8 (4:1). Tank 2 needs about half of tank 1's negative
+  conductance at tt, and its onset is the lower of the two (failure 11).
 - **Stage-1 input pair 260 um, tail 5 mA, coupling caps 4 pF** (plan: gm >= 21 mS; no
   width or Cc given for stage 1). See the noise-figure note below.
 
@@ -110,6 +116,52 @@ hand-written cells) unless a note says otherwise.
    is not yet third-order alone (a low-frequency beat on a shared node is
    suspected, not shown). Open.
 
+11. **The neg-gm tail had no limit** (first-cut review FC1). Osc bench at
+   ff_cold, codes 0, iq1 = iq2 = 10 x IQ_MAX: 17.2 mV at the output. Cause:
+   the series clamp (gate on nb, under the mirror) only limits once it
+   saturates, and its drop came off the mirror's Vgs; at 200 uA of iq the
+   mirror's gate rose to 1.9 V, the clamp's drain with it, and its channel-
+   length modulation let the tail through: stage 2 carried 132 uA at
+   ff_cold against an onset between 111 and 132 uA. Fix: the input is a
+   replica of the tail stack: the iq diode sits on its own limiter (2 x 1.26
+   um at L=1 on nb), the mirror's output on an identical limiter nm/2 times
+   wider, so both drop the same voltage and the copy keeps its ratio; once
+   the input limiter saturates its drain ri rises and a shunt (gate on ri)
+   takes the excess pin current before it reaches the diode. Tail currents
+   (operating point of the whole chain, codes 0, by hand with ngspice and
+   the corner's models, schematic), stage 1 / stage 2, at iq = IQ_MAX and at
+   10 x IQ_MAX: tt 132 / 88 and 160 / 107 uA; ss_hot 130 / 87 and 145 / 97;
+   ss_cold 138 / 92 and 163 / 109; ff_cold 134 / 90 and 182 / 122; ff_hot
+   129 / 86 and 170 / 114. The first cut gave 107-118 / 80-88 uA at IQ_MAX,
+   so full scale is not lowered except stage 2 at ff_hot (88 to 86 uA, where
+   the trim search sets iq2 to 16.4 uA). Onsets at ff_cold, codes 0 (AC
+   impedance peak of each tank against an ideal tail current, extrapolated
+   to zero net conductance): about 200 uA (tank 1) and 125-135 uA (tank 2).
+   The osc bench's run C (10 x IQ_MAX, pushed from a 3.3 V reference supply)
+   is stable at every corner (row neggm_limit); the planted fault
+   neggm_limiter_on_en (both limiters' gates on en) gives 1218 mV there
+   (signoff sim osc, ff_cold). The window at ff_cold is narrow for stage 2:
+   limit 122 uA against an onset of about 125-135 uA.
+12. **Two sizes of the kit's NMOS model give nonsense currents.** While
+   sizing the limiters: 9 fingers of 0.74 um at L=0.25 carried 44 uA/um,
+   twice the 20 uA/um of 10 fingers of the same width; 0.6 and 0.63 um
+   fingers at L=0.25 stopped the run (BSIM4 'Fatal: Dsub is negative' at
+   ss_hot) or gave 116 uA/um. Cause: the kit's model bins for narrow fingers
+   at L=0.25 (a single device at Vgs 0.88 V, Vds 0.3-0.5 V, tt, ff_cold,
+   ss_hot). Fix: the limiters use 1.26 um fingers at L=1, the mirror 1 um
+   fingers at L=1, where 1, 2, 9, 10 and 12 fingers agree per um within 5 %.
+   Also, a single finger carries about 17 % less per um than 12 fingers of
+   the same width at L=0.25 (the kit's finger-count stress terms); the 6:1
+   and 4:1 mirrors (2 against 12 and 8 fingers at L=1) copy about 6.6:1 and
+   4.4:1, likely for the same reason (not isolated).
+13. **With en low the shunt sank the outside iq reference** (power bench,
+   ff_hot, references left on: 36.6 uA off current). Cause: with the limiter
+   off the floating pin pulled ri up through the diode, and ri is the shunt's
+   gate. Fix: an enable switch in series with the shunt: 0.35 uA at ff_hot,
+   the first cut's figure. The iref input got footers under its diode and
+   its copy (matched, so the copy ratio holds) in place of the pull-down
+   that sank the reference (first-cut review FC4).
+
 ## Bench notes
 
 - ngspice's `if $a eq $b` on strings reads them as vector names; the decks
@@ -119,3 +171,6 @@ hand-written cells) unless a note says otherwise.
   (vecmax, vecmin, comparisons, interpolation by index) instead.
 - A voltage source's transient function can be altered only if the deck
   gave it one: the fixture's sources carry zero-amplitude sines.
+- A current reference modelled as `i = I*(1 - exp((v(pin) - v(vrs))/0.05))`
+  stopped the power bench's transient at its first time point; the fixture
+  uses `I*tanh((v(vrs) - v(pin))/0.05)`, bounded on both sides.
