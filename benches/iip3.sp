@@ -1,60 +1,173 @@
 * kowtune iip3 bench: two-tone input IP3 at 895 and 905 MHz, after the trim
-* search, enabled from the start (no wake-up). Each tone has -60 dBm of
-* available power from the 100 ohm differential source (0.894 mV peak
-* open-circuit). After 200 ns of settling, the output's tones and third-order
-* products (885 and 915 MHz) are read by a Fourier sum over 200 ns (one period
-* of the 5 MHz common divisor). IIP3 = Pin + (Pfund - Pim3)/2, the lower of the
-* two sides.
+* search, enabled from the start (no wake-up), at two input levels 10 dB apart.
+* Each tone has P dBm of available power from the 100 ohm differential source
+* (EMF Vpeak = sqrt(8 x 100 ohm x P), differential). At each level one
+* transient from the DC operating point with the tones switched on at t=0:
+* 100 ns of settling (the tanks' envelope time constant is about 4 ns; windows
+* from 50 ns on gave the same products within 5e-5), then two windows of
+* 200 ns each (one period of 5 MHz, the common divisor of the tones, the
+* third-order products at 885 and 915 MHz and the empty bins at 890 and 910
+* MHz), read by a Fourier sum on the 10 ps grid of `linearize` (the step that
+* the transient holds as its largest, so the grid is exact). On a behavioural
+* cubic of -50.0 dBm IIP3 this control section read slope 3.000, -49.99 dBm.
+* Levels: -85, -75, ... -45 dBm, from the bottom; a level whose products are
+* within 60 dB of the larger empty bin (numerical residue, leakage, drift) is
+* passed over, and the first two usable levels make the pair. The products of
+* the first cut are third-order from -85 to -75 dBm (slope 2.97 from -85 to -80,
+* 2.92 from -80 to -75, 2.75 from -75 to -70). From about -70 dBm on, tank 2's
+* swing drives its negative-gm pair (weak to moderate inversion, a linear range
+* of tens of mV) into limiting: the slope falls to 2.0 from -70 to -60 dBm and
+* 1.2 from -60 to -50 dBm, with fifth-order products at -44 dBc; the first
+* cut's -43.8 dBm at -60 dBm tones read that (design review FC3, design notes).
+* Checks, each of which fails the deck with its cause (exit 1):
+*  - the fresh plot and the grid (40001 points from 100 ns), the tones;
+*  - settling: each product the same in both windows within 0.1 dB;
+*  - two usable levels found;
+*  - the slope: each product (lower 2f1-f2, upper 2f2-f1) rises 3 +- 0.3 dB
+*    for each dB of input between the two levels; otherwise the slopes and
+*    dBc are printed, iip3_dbm is not.
+* iip3_dbm is extrapolated from the lower level, the worse side:
+* IIP3 = P + (Ptone - Pim3)/2.
 .include fixture.inc
 .control
 set num_threads=1
 source benches/tune.ctl
-* -60 dBm available from 100 ohm: Vpeak = sqrt(8 x 100 x 1e-9) = 0.894 mV differential
-alter @vsp[sin] = [ 0 0.44721m 895e6 ]
-alter @vsn[sin] = [ 0 -0.44721m 895e6 ]
-alter @vsp2[sin] = [ 0 0.44721m 905e6 ]
-alter @vsn2[sin] = [ 0 -0.44721m 905e6 ]
 option reltol=1e-5
 save outp outn
-set tn_before = "$curplot"
-tran 10p 400n 0 10p
-strcmp tn_same "$curplot" "$tn_before"
-if $tn_same = 0
-  echo "iip3: transient failed (no fresh plot); no figures"
+set ip_bad = 0
+set ip_k = 0
+foreach ip_p -85 -75 -65 -55 -45
+  if $ip_bad = 0 & $ip_k < 2
+    * per-side peak: half the differential EMF
+    let ip_v = sqrt(8*100*1e-3*10^($ip_p/10))/2
+    let ip_vn = -ip_v
+    alter @vsp[sin] = [ 0 $&ip_v 895e6 ]
+    alter @vsn[sin] = [ 0 $&ip_vn 895e6 ]
+    alter @vsp2[sin] = [ 0 $&ip_v 905e6 ]
+    alter @vsn2[sin] = [ 0 $&ip_vn 905e6 ]
+    set ip_before = "$curplot"
+    tran 10p 500n 100n 10p
+    strcmp ip_same "$curplot" "$ip_before"
+    if $ip_same = 0
+      echo "iip3: transient at $ip_p dBm failed (no fresh plot); no figures"
+      set ip_bad = 1
+    end
+    if $ip_bad = 0
+      let vd = v(outp) - v(outn)
+      linearize vd
+      let ip_t = time
+      let ip_n = length(ip_t)
+      let ip_t0 = ip_t[0]
+      if ip_n <> 40001 | abs(ip_t0 - 100e-9) > 1e-15
+        echo "iip3: grid at $ip_p dBm is not 40001 points from 100 ns; no figures"
+        set ip_bad = 1
+      end
+    end
+    if $ip_bad = 0
+      foreach ip_w 1 2
+        let ip_lo = ($ip_w - 1)*20000
+        let ip_hi = ip_lo + 19999
+        let ip_tw = ip_t[ip_lo,ip_hi]
+        let ip_vw = vd[ip_lo,ip_hi]
+        foreach ip_f 885 890 895 905 910 915
+          let ip_om = 2*pi*$ip_f*1e6
+          let ip_a = 2*sqrt(mean(ip_vw*cos(ip_om*ip_tw))^2 + mean(ip_vw*sin(ip_om*ip_tw))^2)
+          set ip_a{$ip_f}_{$ip_w} = "$&ip_a"
+        end
+      end
+      * the tones: a gain of at least 10 dB over the differential EMF
+      let ip_e = sqrt(8*100*1e-3*10^($ip_p/10))
+      if $ip_a895_2 < 3.16*ip_e | $ip_a905_2 < 3.16*ip_e
+        echo "iip3: tones at $ip_p dBm not found at the output; no figures"
+        set ip_bad = 1
+      end
+    end
+    if $ip_bad = 0
+      * floor: the larger empty bin against the smaller product (second window)
+      let ip_fl = $ip_a890_2
+      if $ip_a910_2 > ip_fl
+        let ip_fl = $ip_a910_2
+      end
+      let ip_pm = $ip_a885_2
+      if $ip_a915_2 < ip_pm
+        let ip_pm = $ip_a915_2
+      end
+      if ip_pm < 1000*ip_fl
+        if $ip_k > 0
+          echo "iip3: products at $ip_p dBm are within 60 dB of the empty bins, above a level where they were not; no iip3"
+          set ip_bad = 1
+        else
+          echo "iip3: products at $ip_p dBm are within 60 dB of the empty bins: level not used, 10 dB up"
+        end
+      else
+        * settling: the products in the two windows
+        let ip_d1 = abs(20*log10($ip_a885_1/$ip_a885_2))
+        let ip_d2 = abs(20*log10($ip_a915_1/$ip_a915_2))
+        if ip_d1 > 0.1 | ip_d2 > 0.1
+          echo "iip3: products at $ip_p dBm differ by more than 0.1 dB between the windows (not settled); no iip3"
+          set ip_bad = 1
+        else
+          * keep the second window's figures of this level
+          let ip_x = $ip_k + 1
+          set ip_k = "$&ip_x"
+          set ip_lv{$ip_k} = $ip_p
+          set ip_e{$ip_k} = "$&ip_e"
+          set ip_l{$ip_k} = "$ip_a885_2"
+          set ip_f{$ip_k} = "$ip_a895_2"
+          set ip_g{$ip_k} = "$ip_a905_2"
+          set ip_u{$ip_k} = "$ip_a915_2"
+        end
+      end
+    end
+  end
+end
+if $ip_bad = 0 & $ip_k < 2
+  echo "iip3: no two usable levels from -85 to -45 dBm; no iip3"
+  set ip_bad = 1
+end
+if $ip_bad = 1
   quit 1
 end
-linearize outp outn
-let vd = v(outp) - v(outn)
-let t = time
-let n = length(t)
-let win = t ge 200e-9
-let nw = mean(win)*n
-if nw < 1000
-  echo "iip3: window empty; no figures"
-  quit 1
+* figures from the second window of each level (l, u: lower and upper products;
+* f, g: the 895 and 905 MHz tones)
+let ip_dp = $ip_lv2 - ($ip_lv1)
+let im3_slope_lower = 20*log10($ip_l2/$ip_l1)/ip_dp
+let im3_slope_upper = 20*log10($ip_u2/$ip_u1)/ip_dp
+let im3_slope = im3_slope_lower
+if abs(im3_slope_upper - 3) > abs(im3_slope_lower - 3)
+  let im3_slope = im3_slope_upper
 end
-let w = 2*pi*885e6
-let a885 = 2*sqrt((mean(vd*cos(w*t)*win)*n/nw)^2 + (mean(vd*sin(w*t)*win)*n/nw)^2)
-let w = 2*pi*895e6
-let a895 = 2*sqrt((mean(vd*cos(w*t)*win)*n/nw)^2 + (mean(vd*sin(w*t)*win)*n/nw)^2)
-let w = 2*pi*905e6
-let a905 = 2*sqrt((mean(vd*cos(w*t)*win)*n/nw)^2 + (mean(vd*sin(w*t)*win)*n/nw)^2)
-let w = 2*pi*915e6
-let a915 = 2*sqrt((mean(vd*cos(w*t)*win)*n/nw)^2 + (mean(vd*sin(w*t)*win)*n/nw)^2)
-if a885 <= 0 | a915 <= 0 | a895 < 1e-3
-  echo "iip3: tones not found at the output; no figures"
-  quit 1
+* dBc of the worse side at each level
+let ip_cl = 20*log10($ip_l1/$ip_f1)
+let ip_cu = 20*log10($ip_u1/$ip_g1)
+let im3_dbc_low = ip_cl
+if ip_cu > ip_cl
+  let im3_dbc_low = ip_cu
 end
-let lo = -60 + 10*log10(a895/a885)
-let hi = -60 + 10*log10(a905/a915)
-let iip3_dbm = lo
-if hi < lo
-  let iip3_dbm = hi
+let ip_cl = 20*log10($ip_l2/$ip_f2)
+let ip_cu = 20*log10($ip_u2/$ip_g2)
+let im3_dbc_high = ip_cl
+if ip_cu > ip_cl
+  let im3_dbc_high = ip_cu
 end
-let tone_gain_db = 20*log10(a895/0.8944e-3)
-let im3_dbc = 20*log10(a885/a895)
+* tone gain at the lower level, the lower of the two tones, against the EMF
+let ip_x = 20*log10($ip_f1/$ip_e1)
+let tone_gain_db = 20*log10($ip_g1/$ip_e1)
+if ip_x < tone_gain_db
+  let tone_gain_db = ip_x
+end
+echo "im3_slope = $&im3_slope"
+echo "im3_slope_lower = $&im3_slope_lower"
+echo "im3_slope_upper = $&im3_slope_upper"
+echo "im3_dbc_low = $&im3_dbc_low"
+echo "im3_dbc_high = $&im3_dbc_high"
 echo "tone_gain_db = $&tone_gain_db"
-echo "im3_dbc = $&im3_dbc"
+echo "im3_level_low_dbm = $ip_lv1"
+if abs(im3_slope_lower - 3) > 0.3 | abs(im3_slope_upper - 3) > 0.3
+  echo "iip3: IM3 slope outside 3 +- 0.3 dB/dB between $ip_lv1 and $ip_lv2 dBm: the products are not third-order (limiting or a floor); no iip3"
+  quit 1
+end
+let iip3_dbm = $ip_lv1 - im3_dbc_low/2
 echo "iip3_dbm = $&iip3_dbm"
 .endc
 .end

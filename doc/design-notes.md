@@ -111,11 +111,31 @@ hand-written cells) unless a note says otherwise.
    2 pF MIM on the drain node; stage 2's mirror and clamp back to three
    quarters of stage 1's (9 / 5 um). Ten samples at ff_cold: worst 2.6e-8 mV,
    and the 1.5 x IQ_MAX runs are stable too.
-10. **IIP3 -43 dBm at -60 dBm tones, -34 dBm at -50 dBm tones** (stretch
-   -25). IM3 falls only 3 dB for 10 dB less input, not 20 dB: the product
-   is not yet third-order alone (a low-frequency beat on a shared node is
-   suspected, not shown). Open.
-
+10. **IIP3 read -43.8 dBm at -60 dBm tones, and IM3 did not scale 3:1**
+   (first-cut review FC3). Cause: tank 2's swing drives the stage-2
+   negative-gm cross-coupled pair (weak to moderate inversion, gm/Id about
+   16, a linear range of tens of mV) into limiting from about -70 dBm a
+   tone: the IM3 slope is 2.03 from -70 to -60 dBm and 1.21 from -60 to
+   -50 dBm, with fifth-order products at -44 dBc; with iq2 = 0, IM3 at -60
+   dBm fell by 20 dB and the slope was 2.98. Settling (windows 200-400 and
+   400-600 ns agree within 1e-5), leakage of the fundamentals (one tone: the
+   885/915 MHz bins 140 dB below it) and the time step (5 ps, reltol 1e-6:
+   0.06 %) were each ruled out by one run (tt, scratch decks). Fix of the
+   bench: levels from -85 dBm up in 10 dB steps, the first two usable levels
+   (products 60 dB above the empty bins) make the pair, settling checked
+   between two windows, slope 3 +- 0.3 dB/dB or no figure. Small-signal IIP3
+   -48.3 dBm at tt, slope 2.95 (signoff sim iip3, tt, schematic). Analysis at
+   ss_hot (1.62 V): the buffer compresses 1 dB at about 1.0 V differential
+   peak output (sink Vdsat 0.21 V, follower at 0.685 V), which allows about
+   -29 dBm at the chain's 40.4 dB; the stage-2 pair (Veff 0.19 V) about
+   -25 dBm; the stage-1 pair about -4 dBm; the stage-2 negative-gm pair
+   about -50 dBm estimated, -47 to -49 measured: it limits. Attempts (tt,
+   schematic, on copies, trim search, noise figure, power and stability not
+   run): stage-2 neg-gm pair 1 um (strong inversion) with 16 mirror fingers:
+   -33.5 dBm at 40.4 dB; and stage-1 neg-gm pair 2 um, 40 / 24 fingers:
+   -32.4 dBm at 40.8 dB (best); stage 2 halved for 35.4 dB gain: no figure
+   (products at -85 dBm not the same in both windows). Open: iip3_stretch
+   stays on the pending list.
 11. **The neg-gm tail had no limit** (first-cut review FC1). Osc bench at
    ff_cold, codes 0, iq1 = iq2 = 10 x IQ_MAX: 17.2 mV at the output. Cause:
    the series clamp (gate on nb, under the mirror) only limits once it
