@@ -1,25 +1,120 @@
-Design review cases held for the plan
-=====================================
+kowtune: the project's review table
+===================================
 
-Cases from the second review of the plan (nothing simulated by the
-reviewers) that held when checked against the plan and the project. Each
-keeps a row in the project's own pending list (``signoff/pending``) until it
-is closed.
+One table for every serious finding of the reviews: the design review of the
+architecture (DR1 to DR6, "Serious"), the second review of the plan (case 1)
+and the review of the first cut (FC1 to FC4). Each line gives the failing
+case, its severity, the fix (or the reason for none), the test or run that
+covers it and its status. Figures: `signoff run signoff/kowtune.toml` (make
+test) inside `bash .ci/run` on a clean clone, unless a line names another run;
+"extracted" figures have stage 1 extracted from its layout (C only), the
+other blocks from their schematics.
 
-Case 1: gain, passband and noise figure signed off on the schematic
--------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 7 25 22 16
 
-The specification binds gain at 900 MHz, the passband and the noise figure
-as extracted, at every corner. The plan's ac and noise decks include the top
-cell built from the hand-written cells, and nothing in the plan put the
-extracted stage 1 into them, so the three rows could pass on schematic
-figures whatever the drawn stage 1 does. The case holds: small layout
-resistance or capacitance on tank 1 moves its pole and eats the spare
-negative conductance at ss_hot.
-
-Rule now in the ac and noise bench descriptions: once kt_stage1 is drawn,
-``signoff/kowtune.toml`` carries its layout key with C-only extraction, so
-each sign-off run extracts stage 1 afresh and runs ac and noise with the
-extracted kt_stage1 in the chain at every corner, labelled extracted.
-Until then the three rows are listed as not signed off on extraction
-(``rows-on-extracted-stage1`` in ``signoff/pending``).
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR1
+     - trim tuned each stage without its real load: stage-1 pole two codes
+       low in the chain, about 30 dB at ss_hot
+     - serious
+     - benches/tune.ctl tunes on the whole chain, reading each stage's pole
+       and Q from its tank-to-gate ratio
+     - ac bench prints tune1, tune2, pole1_mhz, q1, pole2_mhz, q2 at every
+       corner
+     - STATUS_DR1
+   * - DR2
+     - buffer and neg-gm cell on when disabled: about 130 uA off at ff_hot
+     - serious
+     - PMOS drain switch in kt_buffer, series enable switch in kt_neggm
+     - power bench at ff_hot, load connected; fault buffer_no_enable_switch
+       must fail spec:current_off
+     - STATUS_DR2
+   * - DR3
+     - trim search with alterparam and reset: minutes a deck, stale vectors
+       after a failed operating point
+     - serious
+     - codes and iq by `alter` on sources, no reset; fresh-plot check on
+       every AC run; a failed operating point fails the deck
+     - the search prints tune_ac_runs; CI wall time in the README
+     - STATUS_DR3
+   * - DR4
+     - Butterworth placement for parallel tanks with nearest-code trim: drop
+       up to 3.1 dB
+     - serious
+     - poles 850 / 948 MHz, Q 10.5 / 11.0; codes and iq chosen jointly on the
+       chain's worst margin
+     - ac bench at every corner (gain_900, passband)
+     - STATUS_DR4
+   * - DR5
+     - oscillation bench could neither start nor read an oscillation
+     - serious
+     - kicks into each tank after enable; peak less mean from 1 us; offset
+       apart; the kick must reach the output
+     - osc bench; fault neggm_past_loss must fail spec:no_oscillation
+     - STATUS_DR5
+   * - DR6
+     - stability bound only at the tuned code; no bound above IQ_MAX
+     - serious
+     - bound at the highest-frequency state (codes 0); neg-gm tail limited
+       (see FC1)
+     - osc bench runs A (tuned codes) and B (codes 0) at IQ_MAX at every
+       corner and over 10 mismatch samples a corner
+     - STATUS_DR6
+   * - case 1
+     - gain, passband and noise figure signed off on the schematic, while the
+       specification binds them extracted
+     - serious
+     - stage 1 drawn (layout/kt_stage1.tcl); signoff/kowtune.toml gives
+       kt_stage1 its layout key (C-only extraction), so every bench runs with
+       the extracted stage 1 and signoff extracts it afresh each run
+     - signoff/kt_stage1.toml (DRC, LVS, the stage-1 row); ac and noise in
+       signoff/kowtune.toml, labelled extracted
+     - STATUS_CASE1
+   * - FC1
+     - neg-gm tail not bounded: ff_cold, codes 0, iq1 = iq2 = 10 x IQ_MAX
+       gave 17.2 mV at the output
+     - serious
+     - input replica of the tail stack: the iq diode on its own limiter (on
+       nb), the mirror on an identical limiter nm/2 times wider, a shunt that
+       takes the excess pin current once the input limiter saturates (design
+       notes, failure 11)
+     - row neggm_limit (osc bench run C: codes 0, 10 x IQ_MAX pushed from a
+       3.3 V reference supply, at most 1 mV, every corner); fault
+       neggm_limiter_on_en must fail it
+     - STATUS_FC1
+   * - FC2
+     - a common-mode oscillation hides from the differential figure
+     - serious
+     - the osc bench takes the larger of the differential output's and each
+       output's own peak less its mean, and kicks each tank in common mode
+       too
+     - osc bench (no_oscillation, no_oscillation_mismatch); fault
+       neggm_past_loss still caught
+     - STATUS_FC2
+   * - FC3
+     - IIP3 figure not third-order: IM3 fell 3 dB for 10 dB less input
+     - serious (bench)
+     - cause: the stage-2 neg-gm pair limits from about -70 dBm a tone; the
+       bench takes two levels 10 dB apart from -85 dBm up, checks settling
+       and the floor, prints iip3_dbm only at slope 3 +- 0.3 dB/dB
+     - iip3 bench at tt (stretch row iip3_stretch); design notes, failure 10
+     - STATUS_FC3
+   * - FC4
+     - off current with the references left on: the off pull-downs sank
+       them, 10 to 50 uA at ff_hot
+     - serious
+     - iref: footers under the reference diode and its copy, pull-down
+       removed; iq: the limiters on nb (pulled to vss with en low) and an
+       enable switch on the shunt; the fixture's references have a
+       compliance knee at their own supply
+     - power bench at ff_hot keeps iref, iq1, iq2 applied through the off
+       window and counts their supply; fault iref_footer_bypassed must fail
+       spec:current_off
+     - STATUS_FC4
