@@ -2,10 +2,13 @@
 # simulated), extracted or model. Only `signoff run` (make test) signs off.
 #
 #   make typ [TUNE1=n] [TUNE2=n] [IQ1=ua] [IQ2=ua]   whole chain, schematic, tt
-#   make tune [CORNER=name]                          the codes chosen at each corner
-#   make corners [CORNER=name]                       corners plus the mismatch row
-#   make iip3                                        two-tone IIP3 at tt
-#   make test                                        signoff run, then signoff/pending
+#   make tune [CORNER=name]                          the codes chosen at each corner (extracted stage 1)
+#   make corners [CORNER=name]                       corners plus the mismatch row (extracted stage 1)
+#   make iip3                                        two-tone IIP3 at tt (extracted stage 1)
+#   make crossings                                   the six crossing corners, schematic (outside CI)
+#   make layout pex                                  stage 1 drawn: GDS, DRC, LVS, extraction
+#   make layout-png                                  doc/kt_stage1_layout.png
+#   make test                                        signoff run (stage 1, then the chain), then signoff/pending
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -60,34 +63,34 @@ typ: check-inputs
 	done
 
 # -- the codes and iq that each corner's trim search chooses (schematic)
-tune: check-inputs
+tune: check-inputs layout
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
-	signoff sim $(CONFIG) ac --corner $$(echo $$c | tr ' ' ',') --schematic --out build/make/tune > build/make-tune.log 2>&1; \
-	sed -nE 's/^ac ([a-z_]+): (tune1=[0-9]+, tune2=[0-9]+, iq1_ua=[0-9.]+, iq2_ua=[0-9.]+, tune_ac_runs=[0-9]+).*/\1 (schematic): \2/p' \
+	signoff sim $(CONFIG) ac --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/tune > build/make-tune.log 2>&1; \
+	sed -nE 's/^ac ([a-z_]+): (tune1=[0-9]+, tune2=[0-9]+, iq1_ua=[0-9.]+, iq2_ua=[0-9.]+, tune_ac_runs=[0-9]+).*/\1 (extracted stage 1): \2/p' \
 	  build/make-tune.log > build/make-tune.txt; cat build/make-tune.txt; \
 	[ $$(wc -l < build/make-tune.txt) -eq $$(echo $$c | wc -w) ] || { echo "error: the search failed at some corner; see build/make-tune.log" >&2; exit 1; }
 
 # -- every corner: gain, passband, noise figure, wake-up time (schematic), then the mismatch row
-corners: check-inputs
+corners: check-inputs layout
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
-	signoff sim $(CONFIG) ac noise wake --corner $$(echo $$c | tr ' ' ',') --schematic --samples 0 \
+	signoff sim $(CONFIG) ac noise wake --corner $$(echo $$c | tr ' ' ',') -j 3 --samples 0 \
 	  --out build/make/corners > build/make-corners.log 2>&1; \
 	f=build/make/corners/spec/values.csv; [ -f $$f ] || { echo "error: no figures; see build/make-corners.log" >&2; exit 1; }; \
 	bad=0; for k in $$c; do \
-	  line="$$k (schematic):"; \
+	  line="$$k (extracted stage 1):"; \
 	  for r in gain_900:dB passband:dB noise_figure:dB wakeup:ns; do \
 	    v=$$(awk -F, -v r="$${r%%:*}" -v k="$$k" '$$1==r && $$2==k {print $$3}' $$f); \
 	    [ -n "$$v" ] || { v=FAILED; bad=1; }; \
 	    line="$$line $${r%%:*} $$v $${r#*:},"; \
 	  done; echo "$${line%,}"; \
 	done; \
-	signoff sim $(CONFIG) osc --corner $$(echo $$c | tr ' ' ',') --schematic --out build/make/mismatch > build/make-mismatch.log 2>&1; \
-	grep -E '^row no_oscillation' build/make-mismatch.log | sed 's/^/mismatch (schematic): /'; \
+	signoff sim $(CONFIG) osc --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/mismatch > build/make-mismatch.log 2>&1; \
+	grep -E '^row no_oscillation' build/make-mismatch.log | sed 's/^/mismatch (extracted stage 1): /'; \
 	grep -qE '^row no_oscillation_mismatch, met' build/make-mismatch.log || bad=1; \
 	[ $$bad -eq 0 ] || { echo "error: a figure is missing or the mismatch row is not met; see build/make-*.log" >&2; exit 1; }
 
-iip3:
-	@signoff sim $(CONFIG) iip3 --corner tt --schematic --out build/make/iip3 2>&1 | head -2
+iip3: layout
+	@signoff sim $(CONFIG) iip3 --corner tt --out build/make/iip3 2>&1 | head -2
 
 # -- the bad inputs above must each stop make with an error before anything runs
 test-inputs:
@@ -97,9 +100,102 @@ test-inputs:
 	$(MAKE) -s check-inputs TUNE1=3 TUNE2=5 IQ1=12.5 CORNER=ss_hot || { echo "test-inputs: good input refused" >&2; exit 1; }; \
 	echo "test-inputs: 6 bad inputs refused, 1 good input accepted"
 
-test: test-inputs
-	@mkdir -p build; set -o pipefail; \
-	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log; rc=$$?; \
+# the drawn stage 1 first (DRC, LVS, its own row), then the whole chain with it extracted
+test: test-inputs layout
+	@mkdir -p build; bad=0; \
+	for c in signoff/kt_stage1.toml $(CONFIG); do \
+	  n=$$(basename $$c .toml); \
+	  signoff run $$c 2>&1 | tee build/signoff-run-$$n.log; \
+	  v=$$(tail -n 1 build/signoff-run-$$n.log); \
+	  case "$$v" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make test: $$c: verdict is not PASS or OPEN: $$v" >&2; bad=1;; esac; \
+	done; \
 	echo; echo "== signoff/pending (what is not met or not built yet) =="; cat signoff/pending; \
-	v=$$(tail -n 1 build/signoff-run.log); \
-	case "$$v" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "make test: verdict is not PASS or OPEN: $$v" >&2; exit 1;; esac
+	exit $$bad
+
+# -- crossings (outside CI): the six crossing corners of signoff/crossings.toml (ff at 1.62 V
+#    and 85 C; ss at 1.98 V and -40 C; ff with res/cap high; ss with res/cap low), schematic,
+#    one run of each short bench. Prints the figures a corner a line and signoff's verdict on
+#    each row; fails when a figure or a row's verdict is missing or unreadable (a missed row is
+#    printed, not failed: these rows are the project's own look past the locked corners).
+#    -j 3: at most three simulations at once.
+XCORNERS := x_ff_lowv_hot x_ss_highv_cold x_ff_rchigh_cold x_ff_rchigh_hot x_ss_rclow_hot x_ss_rclow_cold
+XROWS := gain_900 passband noise_figure wakeup no_oscillation power_on current_off gain_900_stretch flatness_stretch
+
+.PHONY: crossings
+crossings:
+	@command -v signoff >/dev/null || { echo "error: signoff not found" >&2; exit 2; }
+	@mkdir -p build/make; \
+	cmd="signoff sim signoff/crossings.toml ac noise wake osc power --corner $$(echo $(XCORNERS) | tr ' ' ',') --schematic --samples 0 -j 3 --out build/make/crossings"; \
+	echo "$$cmd"; \
+	$$cmd > build/make-crossings.log 2>&1; rc=$$?; \
+	{ echo "# generated by make crossings (Makefile), $$(date -u '+%Y-%m-%d %H:%M UTC'), schematic; log build/make-crossings.log (signoff exit $$rc)"; \
+	  awk -v corners="$(XCORNERS)" -v rows="$(XROWS)" ' \
+	  BEGIN { nc = split(corners, C, " "); nr = split(rows, R, " "); \
+	    ncol = split("ac.gain_db ac.passband_drop_db ac.q1 ac.q2 ac.tune1/ac.tune2 ac.iq1_ua/ac.iq2_ua noise.nf_db wake.t_wake_ns osc.vout_peak_mv power.p_on_mw/power.i_off_ua", K, " "); \
+	    ncol = split("gain_db passband_drop_db q1 q2 tune1/tune2 iq1/iq2_ua nf_db t_wake_ns vout_peak_mv p_on_mw/i_off_ua", H, " ") } \
+	  /^(ac|noise|wake|osc|power) [a-z0-9_]+: / { \
+	    b = $$1; k = $$2; sub(/:$$/, "", k); s = $$0; sub(/^[^:]*: /, "", s); \
+	    n = split(s, P, ", "); \
+	    for (i = 1; i <= n; i++) { j = index(P[i], "="); nm = substr(P[i], 1, j - 1); v = substr(P[i], j + 1); \
+	      if (j > 1 && v ~ /^[-+]?[0-9]+([.][0-9]+)?([eE][-+]?[0-9]+)?$$/) V[b "." k "." nm] = v } } \
+	  /^row [a-z0-9_]+, / { r = $$2; sub(/,$$/, "", r); L[r] = $$0 } \
+	  END { bad = 0; line = "| corner |"; sep = "|---|"; \
+	    for (c = 1; c <= ncol; c++) { line = line " " H[c] " |"; sep = sep "---|" } \
+	    print line; print sep; \
+	    for (i = 1; i <= nc; i++) { line = "| " C[i] " (schematic) |"; \
+	      for (c = 1; c <= ncol; c++) { m = split(K[c], F, "/"); cell = ""; \
+	        for (f = 1; f <= m; f++) { split(F[f], BN, "."); key = BN[1] "." C[i] "." BN[2]; \
+	          if (key in V) x = V[key]; else { x = "MISSING"; bad = 1 } \
+	          cell = cell (f > 1 ? " / " : "") x } \
+	        line = line " " cell " |" } \
+	      print line } \
+	    print ""; \
+	    for (i = 1; i <= nr; i++) { \
+	      if (!(R[i] in L)) { print "row " R[i] ": MISSING (no verdict in the log)"; bad = 1 } \
+	      else { print L[R[i]]; if (L[R[i]] !~ /^row [a-z0-9_]+, (met|missed) on the schematic: /) bad = 1 } } \
+	    exit bad }' build/make-crossings.log; } > build/make-crossings.txt; bad=$$?; \
+	cat build/make-crossings.txt; \
+	[ $$bad -eq 0 ] || { echo "error: a figure or a row's verdict is missing; see build/make-crossings.log" >&2; exit 1; }
+
+# -- stage-1 layout
+#   make layout       layout/kt_stage1.tcl (Magic, the kit's device generators) -> build/gds/kt_stage1.gds
+#   make pex          DRC and LVS (signoff's report), extraction, and the wiring capacitance
+#                     of the tank nodes (tp, tn) and the gate nodes (gp, gn) from the extracted netlist
+#   make layout-png   doc/kt_stage1_layout.png from the GDS (layout/kt_stage1_png.py)
+S1CONFIG := signoff/kt_stage1.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout pex layout-png
+
+layout:
+	@command -v magic >/dev/null || { echo "error: magic not found" >&2; exit 2; }
+	@[ -f $(MAGICRC) ] || { echo "error: $(MAGICRC) not found (PDK_ROOT)" >&2; exit 2; }
+	@mkdir -p build/gds; rm -f build/gds/kt_stage1.gds
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/kt_stage1.tcl > build/layout.log 2>&1 < /dev/null \
+	  || { grep -h '^layout: ' build/layout.log >&2; echo "error: layout/kt_stage1.tcl failed; see build/layout.log" >&2; exit 1; }
+	@grep -q '^layout: wrote build/gds/kt_stage1.gds' build/layout.log && [ -s build/gds/kt_stage1.gds ] \
+	  || { echo "error: no GDS written; see build/layout.log" >&2; exit 1; }
+	@echo "layout: wrote build/gds/kt_stage1.gds (layout/kt_stage1.tcl, log build/layout.log)"
+
+pex:
+	@[ -s build/gds/kt_stage1.gds ] || { echo "error: build/gds/kt_stage1.gds missing: make layout first" >&2; exit 1; }
+	@signoff run $(S1CONFIG) --only drc,lvs > build/layout-checks.log 2>&1; rc=$$?; \
+	 grep -E '^(PASS|FAIL) +(drc|lvs) ' build/layout-checks.log | sed 's/^/pex: /'; \
+	 grep -E '^ +fail ' build/layout-checks.log | head -20; \
+	 n=$$(grep -cE '^PASS +(drc|lvs) ' build/layout-checks.log); \
+	 [ "$$n" -eq 2 ] || { echo "error: DRC or LVS did not pass (signoff exit $$rc); see build/layout-checks.log and build/signoff/kt_stage1/report.json" >&2; exit 1; }
+	@rm -f build/extracted/kt_stage1.spice
+	@signoff extract $(S1CONFIG) > build/layout-extract.log 2>&1 && [ -s build/extracted/kt_stage1.spice ] \
+	  || { echo "error: signoff extract failed; see build/layout-extract.log" >&2; exit 1; }
+	@awk 'BEGIN { split("tp tn gp gn", N, " ") } \
+	  /^C/ { if (NF != 4 || $$4 !~ /^[0-9.eE+-]+$$/) { print "error: unparsed line: " $$0 > "/dev/stderr"; bad = 1; next } \
+	    for (i = 2; i <= 3; i++) { o = (i == 2) ? $$3 : $$2; T[$$i] += $$4; P[$$i "," o] += $$4 } } \
+	  END { for (k = 1; k <= 4; k++) { n = N[k]; \
+	      if (!(n in T)) { print "error: no capacitance on " n " in build/extracted/kt_stage1.spice" > "/dev/stderr"; bad = 1; continue } \
+	      m = (n == "tp") ? "tn" : (n == "tn") ? "tp" : (n == "gp") ? "gn" : "gp"; \
+	      big = ""; bv = 0; for (k2 in P) { split(k2, Q, ","); if (Q[1] == n && Q[2] != "vss" && Q[2] != m && P[k2] > bv) { bv = P[k2]; big = Q[2] } } \
+	      printf "pex (extracted, C only, signoff extract): %s wiring %.1f fF (to vss %.1f, to %s %.1f, largest other: %s %.1f)\n", \
+	        n, T[n]*1e15, P[n ",vss"]*1e15, m, P[n "," m]*1e15, big, bv*1e15 } \
+	    exit bad }' build/extracted/kt_stage1.spice
+
+layout-png: layout
+	@py=$${PYTHON_EXE:-python3}; $$py layout/kt_stage1_png.py build/gds/kt_stage1.gds doc/kt_stage1_layout.png

@@ -1,0 +1,57 @@
+* stage1 bench: stage 1 alone at its pole, for signoff/kt_stage1.toml (extracted stage 1).
+* Stage 1 with its two tank coils (kt_coil, 15 nH to vdd on tp and tn), biased by kt_bias,
+* loaded by stage 2's input: a whole kt_stage2 instance with its own tank coils, so that
+* tank 1 sees stage 2's coupling caps, gate capacitance and 10 kohm gate bias exactly as
+* in the chain (an explicit model of that input would be one more thing to keep in step).
+* Codes held at 3 (t0 t1 high, t2 low) in both stages, iq1 and iq2 held at 10 uA (half of
+* IQ_MAX); no trim search: the row reads the stage as drawn, not as tuned.
+* Input: 1 V differential AC straight onto inp / inn (ideal sources; the coupling caps
+* are the stage's own). Prints the gain at the pole, |v(tp)-v(tn)| / |v(inp)-v(inn)| at
+* the peak of a 1 MHz-step AC sweep from 700 to 1100 MHz, and the pole frequency.
+* A peak at either end of the sweep, or a failed run, prints no figure.
+.include ../cells/kt_coil.spice
+.include ../cells/kt_bias.spice
+.include ../cells/kt_stage1.spice
+.include ../cells/kt_stage2.spice
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+IREF vdd iref 10u
+IQ1 vdd iq1 10u
+IQ2 vdd iq2 10u
+VT0 t0 0 {vdd}
+VT1 t1 0 {vdd}
+VT2 t2 0 0
+VIP inp 0 dc 0 ac 0.5
+VIN inn 0 dc 0 ac -0.5
+XB vdd 0 en iref nb1 nb2 ncas vg nbuf kt_bias
+XS1 vdd 0 en inp inn tp1 tn1 nb1 ncas vg iq1 t0 t1 t2 kt_stage1
+XL1P vdd tp1 kt_coil
+XL1N vdd tn1 kt_coil
+XS2 vdd 0 en tp1 tn1 tp2 tn2 nb2 ncas vg iq2 t0 t1 t2 kt_stage2
+XL2P vdd tp2 kt_coil
+XL2N vdd tn2 kt_coil
+.control
+set num_threads=1
+set s1_before = "$curplot"
+ac lin 401 700e6 1100e6
+strcmp s1_same "$curplot" "$s1_before"
+if $s1_same = 1
+  echo "stage1: AC run failed (no fresh plot); no figures"
+  quit 1
+end
+let g = db(mag(v(tp1)-v(tn1))/mag(v(inp)-v(inn)))
+let f = real(frequency)
+let n = length(f)
+let idx = vector(n)
+let gmax = vecmax(g)
+let ipk = vecmax(idx*(g ge gmax))
+if ipk < 1 | ipk > n - 2
+  echo "stage1: the peak lies at an end of 700-1100 MHz; no figures"
+  quit 1
+end
+let gain_pole_db = g[ipk]
+let pole_mhz = f[ipk]/1e6
+echo "gain_pole_db = $&gain_pole_db"
+echo "pole_mhz = $&pole_mhz"
+.endc
+.end
