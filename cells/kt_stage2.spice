@@ -16,8 +16,15 @@ XRGN gn vg vss sky130_fd_pr__res_high_po w=1 l=30
 XM1 cp gp cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=47.4 ps=47.4
 XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=47.4 ps=47.4
 * -- cascodes: same size as the pair; isolate the tank from the gate (no negative input conductance)
-XM3 tp ncas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=47.4 ps=47.4
-XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=47.4 ps=47.4
+XM3 tp ncl cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=47.4 ps=47.4
+XM4 tn ncl cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=47.4 ps=47.4
+* -- cascode gates on a local RC from the shared ncas line: 2 kohm (5.65 squares of high-po)
+*    and 1 pF, 2 ns, no DC current. Without it tank 2's common mode reached tank 1's through
+*    the stage-2 cascode gates, the shared ncas line (0.5 pF there, about 130 ohm at 2.5 GHz)
+*    and the stage-1 cascodes, and the chain oscillated in common mode near 2.5 GHz at codes 0
+*    (schematic: 181 mV at ff_cold, 370 mV at ss 1.62 V -40 C with res and cap low; design notes)
+XRNCL ncas ncl vss sky130_fd_pr__res_high_po w=1 l=5.65
+XCNCL ncl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * -- tail: 144 um at L=0.25 on nb: 3 mA (21 uA/um at its Vds of about 0.3 V)
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=144 nf=16 ad=22 as=22 pd=81 ps=81
 * -- fixed tank capacitance, differential: 0.67 pF between tp and tn = 1.33 pF a side
