@@ -24,7 +24,7 @@ hand-written cells) unless a note says otherwise.
   code 1 and ff to code 7 and no placement of the fixed capacitance could
   leave a spare code at both ends. At 2.5 % the span is 4.8 codes (stage 1
   1.38 to 6.17 before re-centring, stage 2 1.07 to 5.83), and the fixed
-  capacitance is centred on it (failure 12).
+  capacitance is centred on the extracted tank (failure 15).
 - **kt_neggm takes its mirror finger count as a parameter (nm)**: stage 1
   12 (6:1), stage 2 8 (4:1). Tank 2 needs about half of tank 1's negative
   conductance at tt, and its onset is the lower of the two (failure 11).
@@ -83,9 +83,9 @@ hand-written cells) unless a note says otherwise.
    soft; it only limits once it saturates, and the mirror's Vgs falls as the
    clamp's drop rises. Fix (first cut): mirror 12:1 (6 um) over a 6.5 um
    clamp (later 12 um at L=1 over a 1 um diode, failure 8): full scale
-  about 107 uA against an oscillation onset near 135 uA
-   at ff_cold, code 0 (tank 2), and 1.5 x IQ_MAX stays stable (clamp passes
-   16 %). A hard current limit (input-side min circuit) is still open.
+   about 107 uA against an oscillation onset near 135 uA at ff_cold, code 0
+   (tank 2), and 1.5 x IQ_MAX stays stable (clamp passes 16 %). The series
+   clamp was replaced by the hard limit of failure 11.
 7. **ff_hot does not reach the designed Q1 = 10.5 at IQ_MAX** (9.9 with
    iq1 = 19.8 uA). Cause: gm per unit tail current falls about 25 % from
    -40 C to 85 C, and the full scale is bounded at ff_cold (finding 6). The
@@ -182,6 +182,50 @@ hand-written cells) unless a note says otherwise.
    its copy (matched, so the copy ratio holds) in place of the pull-down
    that sank the reference (first-cut review FC4).
 
+14. **A 2.5 GHz common-mode oscillation at codes 0** (crossings, schematic).
+   `make crossings CROSS_VIEW=schematic` at 5b2bb0f: no_oscillation missed
+   at ss 1.62 V -40 C res/cap low (370 mV), ss 1.62 V 85 C res/cap low
+   (337 mV) and ff 1.62 V 85 C res/cap low (51 mV); `signoff sim osc
+   --schematic` at 5b8627f: ff_cold 181 mV. Only in the osc bench's run B
+   (codes 0, iq at IQ_MAX), both outputs together (differential peak about
+   1e-8 mV): purely common mode, caught by the per-output figure of FC2.
+   Cause, found by elimination on copies at ss 1.62 V -40 C res/cap low, run
+   B alone: tank 2's common mode reached the stage-2 cascode gates, the
+   shared ncas line (0.5 pF of decoupling, about 130 ohm at 2.5 GHz) and the
+   stage-1 cascodes, and came back through tank 1's common mode and the
+   stage-2 input pair; neither the neg-gm cell (iq2 = 0: still oscillating)
+   nor the buffer (follower gates replaced by their 25 fF: still
+   oscillating) is in the loop. Codes 0 and cap low leave the tanks the
+   least capacitance. With the drawn stage 1 extracted all six crossings
+   already passed (its wiring adds tank capacitance), but that margin was
+   layout's, not design's. Fix: stage 2's cascode gates on a local RC from
+   ncas (2 kohm, 1 pF, 2 ns): on the schematic the six crossings and the
+   five corners pass no_oscillation (worst 1.9e-4 mV), over 10 mismatch
+   samples a corner too (worst 2.2e-4 mV); wake-up at ss 1.98 V -40 C went
+   from 268 to 199 ns; the ac figures did not move. The case stays as the
+   no_oscillation row at every crossing in signoff/crossings.toml.
+15. **The drawn tank 1 sat 4.3-4.8 % lower than the schematic** (stage1
+   bench, codes 3: 823 against 861 MHz at tt; signoff run
+   signoff/kt_stage1.toml, extracted). Cause: the drawn tank wiring is about
+   0.15 pF a side (make pex: tp 153 fF, of which 33 fF to tn, which counts
+   twice in the differential mode, and about 30 fF from the metal over the
+   bank's plates to each bit's bottom plate), against the 30 fF estimate the
+   schematic carried. In the chain (signoff sim ac, extracted) the ss
+   corners then tuned stage 1 to code 0 with the pole still 8 MHz low and
+   the ff corners to code 4. Fix: the fixed tank capacitor from 19.65 to
+   18.4 um a side (0.78 to about 0.68 pF differential), which puts the ss
+   corners at code 2 and the ff corners at code 6 with the extracted stage
+   1. At 18.25 and 18.3 um the generator's contact array left contacts
+   narrower than Magic's MIM contact rule (via3.1 + 2 x via3.4) allows;
+   18.0, 18.4 and 18.5 um pass. The schematic of stage 1, which has lost its
+   estimated wire loads (LVS compares it with the layout), now tunes its ff
+   corners to code 7 with the pole above target: its figures are for
+   comparison only. Two slips met while drawing: the input pair's gate bars
+   crossing its guard ring's fully contacted side shorted gp to vss in LVS
+   (fix: partial contact coverage on that side); and Magic dropped an
+   instance that was moved, in two steps, onto an identical copy (fix: each
+   placement is one `move to`).
+
 ## Bench notes
 
 - ngspice's `if $a eq $b` on strings reads them as vector names; the decks
@@ -194,3 +238,10 @@ hand-written cells) unless a note says otherwise.
 - A current reference modelled as `i = I*(1 - exp((v(pin) - v(vrs))/0.05))`
   stopped the power bench's transient at its first time point; the fixture
   uses `I*tanh((v(vrs) - v(pin))/0.05)`, bounded on both sides.
+- A planted fault that rewires a cell inside the drawn stage 1 (kt_neggm's
+  limiter gates) makes its schematic differ from the layout in connectivity:
+  the extraction then keeps only the top cell's labels, the trim search's
+  probe of the stage-1 gate nodes (x1.xs1.gp) finds nothing, and the fault
+  is a crash, not a catch. The limiter fault rewires stage 2's instance of
+  the cell instead (stage 2 is not drawn); faults that change only sizes in
+  kt_neggm (neggm_past_loss) keep the nets matched.
