@@ -75,19 +75,24 @@ proc placec {inst cx cy} {
   move to [format %.3fum $llx] [format %.3fum $lly]
   select clear
 }
-# Generator cell named inst, its bounding box centred at (cx, cy). Records the
-# geometry the wiring needs in the array G(inst,*):
+# gen: the kit's generator cell dev named inst, its bounding box centred at
+# (cx, cy); records its half size in G(inst,gx), G(inst,gy).
+# mos: a transistor through gen. Records the geometry the wiring needs in the
+# array G(inst,*):
 #   strip positions (x of each source/drain metal strip), pad positions.
-proc mos {inst type wf l nf cx cy args} {
+proc gen {inst dev cx cy params} {
   global G
   box values 0 0 0 0
   units internal
-  magic::gencell sky130::sky130_fd_pr__$type $inst w $wf l $l nf $nf {*}$args
+  magic::gencell sky130::sky130_fd_pr__$dev $inst {*}$params
   placec $inst $cx $cy
-  set def [instance list celldef $inst]
-  set fb [cellname list property $def FIXED_BBOX]
+  set fb [cellname list property [instance list celldef $inst] FIXED_BBOX]
   set G($inst,gx) [expr {[lindex $fb 2]/200.0}]
   set G($inst,gy) [expr {[lindex $fb 3]/200.0}]
+}
+proc mos {inst type wf l nf cx cy args} {
+  global G
+  gen $inst $type $cx $cy [list w $wf l $l nf $nf {*}$args]
   set p [expr {$l + 0.29}]
   if {$nf > 1 && $l < 0.26 && $p < 0.48} {set p 0.48}
   set G($inst,pitch) $p
@@ -486,14 +491,8 @@ foreach side {p n} s {-1 1} {
 # ends, next to the gate connectors, so that gp and gn carry no long wire.
 proc resv {inst type W l nx cx cy args} {
   global G
-  box values 0 0 0 0
-  units internal
-  magic::gencell sky130::sky130_fd_pr__$type $inst w $W l $l nx $nx {*}$args
-  placec $inst $cx $cy
+  gen $inst $type $cx $cy [list w $W l $l nx $nx {*}$args]
   set G($inst,cx) $cx; set G($inst,cy) $cy; set G($inst,l) $l; set G($inst,nx) $nx
-  set def [instance list celldef $inst]
-  set fb [cellname list property $def FIXED_BBOX]
-  set G($inst,gx) [expr {[lindex $fb 2]/200.0}]; set G($inst,gy) [expr {[lindex $fb 3]/200.0}]
 }
 # segment k's terminal (top 1 / bottom 0): centre x, y of the contact metal
 proc rseg {inst k} { global G; expr {$G($inst,cx) + ($k - ($G($inst,nx)-1)/2.0)*$G($inst,pitch)} }
