@@ -6,7 +6,8 @@ architecture (DR1 to DR6, "Serious"), the second review of the plan (case 1)
 and the review of the first cut (FC1 to FC4). Each line gives the failing
 case, its severity, the fix (or the reason for none), the test or run that
 covers it and its status. Figures: `signoff run signoff/kowtune.toml` (make
-test) inside `bash .ci/run` on a clean clone, unless a line names another run;
+test) inside `bash .ci/run` on a clean clone of 05d0e1a (2026-12-25), unless a
+line names another run;
 "extracted" figures have stage 1 extracted from its layout (C only), the
 other blocks from their schematics.
 
@@ -28,14 +29,14 @@ other blocks from their schematics.
        and Q from its tank-to-gate ratio
      - ac bench prints tune1, tune2, pole1_mhz, q1, pole2_mhz, q2 at every
        corner
-     - STATUS_DR1
+     - met, extracted: poles 833-842 / 943-952 MHz, Q1 10.49-10.56 (9.24 at ff_hot, iq1 at IQ_MAX), Q2 10.98-11.03
    * - DR2
      - buffer and neg-gm cell on when disabled: about 130 uA off at ff_hot
      - serious
      - PMOS drain switch in kt_buffer, series enable switch in kt_neggm
      - power bench at ff_hot, load connected; fault buffer_no_enable_switch
        must fail spec:current_off
-     - STATUS_DR2
+     - met, extracted: 0.33 uA at ff_hot with the references left on (limit 2); fault caught (125.0 uA)
    * - DR3
      - trim search with alterparam and reset: minutes a deck, stale vectors
        after a failed operating point
@@ -43,7 +44,7 @@ other blocks from their schematics.
      - codes and iq by `alter` on sources, no reset; fresh-plot check on
        every AC run; a failed operating point fails the deck
      - the search prints tune_ac_runs; CI wall time in the README
-     - STATUS_DR3
+     - covered: 21-24 AC runs a search; CI time in the README
    * - DR4
      - Butterworth placement for parallel tanks with nearest-code trim: drop
        up to 3.1 dB
@@ -51,14 +52,14 @@ other blocks from their schematics.
      - poles 850 / 948 MHz, Q 10.5 / 11.0; codes and iq chosen jointly on the
        chain's worst margin
      - ac bench at every corner (gain_900, passband)
-     - STATUS_DR4
+     - met, extracted: worst gain 38.6 dB (ss_hot), worst drop 0.87 dB (ff_hot)
    * - DR5
      - oscillation bench could neither start nor read an oscillation
      - serious
      - kicks into each tank after enable; peak less mean from 1 us; offset
        apart; the kick must reach the output
      - osc bench; fault neggm_past_loss must fail spec:no_oscillation
-     - STATUS_DR5
+     - met, extracted: worst 1.9e-4 mV at the five corners; kicks reach the output (tens of mV); fault caught (97.5 mV at ff_cold)
    * - DR6
      - stability bound only at the tuned code; no bound above IQ_MAX
      - serious
@@ -66,7 +67,7 @@ other blocks from their schematics.
        (see FC1)
      - osc bench runs A (tuned codes) and B (codes 0) at IQ_MAX at every
        corner and over 10 mismatch samples a corner
-     - STATUS_DR6
+     - met, extracted: runs A and B at every corner, worst of 50 mismatch samples 2.7e-4 mV; the tail limit is FC1
    * - case 1
      - gain, passband and noise figure signed off on the schematic, while the
        specification binds them extracted
@@ -76,7 +77,7 @@ other blocks from their schematics.
        the extracted stage 1 and signoff extracts it afresh each run
      - signoff/kt_stage1.toml (DRC, LVS, the stage-1 row); ac and noise in
        signoff/kowtune.toml, labelled extracted
-     - STATUS_CASE1
+     - closed: signoff/kt_stage1.toml SIGNOFF PASS (DRC zero, LVS match, stage-1 row met at every corner, layout fault caught); gain_900, passband and noise_figure met with the extracted stage 1 at every corner (worst 38.6 dB, 0.87 dB, 4.67 dB)
    * - FC1
      - neg-gm tail not bounded: ff_cold, codes 0, iq1 = iq2 = 10 x IQ_MAX
        gave 17.2 mV at the output
@@ -88,7 +89,7 @@ other blocks from their schematics.
      - row neggm_limit (osc bench run C: codes 0, 10 x IQ_MAX pushed from a
        3.3 V reference supply, at most 1 mV, every corner); fault
        neggm_limiter_on_en must fail it
-     - STATUS_FC1
+     - met, extracted: run C at most 1.9e-4 mV at the five corners (tail at 10 x IQ_MAX, stage 1 / 2: 145-182 / 97-122 uA, operating point; design notes failure 11); fault caught (260-695 mV at every corner)
    * - FC2
      - a common-mode oscillation hides from the differential figure
      - serious
@@ -97,7 +98,7 @@ other blocks from their schematics.
        too
      - osc bench (no_oscillation, no_oscillation_mismatch); fault
        neggm_past_loss still caught
-     - STATUS_FC2
+     - met, extracted; the per-output figure caught a 2.5 GHz common-mode loop at codes 0 on the schematic at ff_cold and at three crossings, mended in stage 2 (design notes failure 14)
    * - FC3
      - IIP3 figure not third-order: IM3 fell 3 dB for 10 dB less input
      - serious (bench)
@@ -105,7 +106,7 @@ other blocks from their schematics.
        bench takes two levels 10 dB apart from -85 dBm up, checks settling
        and the floor, prints iip3_dbm only at slope 3 +- 0.3 dB/dB
      - iip3 bench at tt (stretch row iip3_stretch); design notes, failure 10
-     - STATUS_FC3
+     - bench fixed: slope 2.96, IIP3 -47.6 dBm at tt, extracted; stretch row missed (limit -25 dBm), on signoff/pending with three attempts (best -32.4 dBm)
    * - FC4
      - off current with the references left on: the off pull-downs sank
        them, 10 to 50 uA at ff_hot
@@ -117,4 +118,4 @@ other blocks from their schematics.
      - power bench at ff_hot keeps iref, iq1, iq2 applied through the off
        window and counts their supply; fault iref_footer_bypassed must fail
        spec:current_off
-     - STATUS_FC4
+     - met, extracted: 0.33 uA at ff_hot with iref, iq1, iq2 applied; fault caught (10.3 uA)

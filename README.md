@@ -6,7 +6,9 @@ maximally flat 860-940 MHz passband, full gain within 300 ns of enable, and
 almost nothing drawn when off. It is a fully differential chain of two
 stagger-tuned cascode stages (poles 850 and 948 MHz) whose tanks are
 Q-enhanced by cross-coupled negative-gm cells, with a bias generator with
-enable and a source-follower buffer driving the detector load.
+enable and a source-follower buffer driving the detector load. Stage 1, with
+its negative-gm cell and tuning bank, is drawn (Magic) and signed off
+extracted.
 
 ```
  iref  en                 iq1                         iq2
@@ -19,61 +21,97 @@ enable and a source-follower buffer driving the detector load.
 
 ## Results
 
-Schematic figures (hand-written cells, estimated wire loads on stage 1;
-nothing is drawn or extracted yet), each after its own corner's trim search,
-from `signoff run signoff/kowtune.toml` as `make test` runs it in
-`bash .ci/run` on a clean clone of commit eee6c33 (2026-12-24). The
-specification binds gain, passband and noise figure as extracted: those are
-not signed off until stage 1 is drawn (signoff/pending).
+Each figure after its own corner's trim search. **Extracted**: stage 1 drawn
+(layout/kt_stage1.tcl) and extracted afresh by signoff (C only), the other
+blocks from their schematics; from `signoff run signoff/kowtune.toml` as `make
+test` runs it in `bash .ci/run` on a clean clone of commit 05d0e1a
+(2026-12-25). signoff's own table writes "schematic" on these rows because
+three blocks are not drawn; its run notes name kt_bias, kt_stage2 and
+kt_buffer as the blocks simulated from SPICE, and the netlist it simulated for
+kt_stage1 is the extraction. **Schematic**: every block from its schematic
+(`signoff sim signoff/kowtune.toml ac noise wake --schematic` on the same cells);
+stage 1's schematic has no wire loads (LVS compares it with the layout), and
+its fixed tank capacitance is centred on the drawn tank, so the schematic's
+ff corners run to the end of the bank: those figures are for comparison only.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | figure |
+| row | limit | view | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| gain at 900 MHz | >= 30 dB | 42.2 | 40.4 | 43.3 | 42.1 | 39.3 | schematic |
-| passband drop 860-940 MHz | <= 3 dB | 0.46 | 0.49 | 0.49 | 0.44 | 0.74 | schematic |
-| noise figure at 900 MHz | <= 6 dB | 3.85 | 4.65 | 3.11 | 3.27 | 4.77 | schematic |
-| wake-up time | <= 300 ns | 183 | 206 | 211 | 135 | 141 | schematic |
-| oscillation from 1 us after enable, full-scale neg-gm | <= 1 mV | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | < 1e-7 | schematic |
-| the same, worst of 10 mismatch samples | <= 1 mV | 2.0e-6 | 1.0e-5 | 1.8e-5 | 2.6e-8 | 4.4e-8 | schematic |
-| enabled power | <= 20 mW | 17.5 | | | | | schematic |
-| disabled current | <= 2 uA | | | | | 0.36 | schematic |
-| model gain error | <= 1 dB | not built | | | | | |
-| on-off keyed record | 0 bits | not built | | | | | |
-| stretch: gain | >= 35 dB | 42.2 | 40.4 | 43.3 | 42.1 | 39.3 | schematic |
-| stretch: IIP3 (-60 dBm tones) | >= -25 dBm | -43.8 (missed) | | | | | schematic |
-| stretch: ripple | <= 1 dB | 0.46 | 0.49 | 0.49 | 0.44 | 0.74 | schematic |
+| gain at 900 MHz | >= 30 dB | extracted | 40.3 | 38.6 | 41.5 | 42.3 | 39.4 |
+| | | schematic | 42.5 | 40.8 | 43.7 | 42.9 | 41.7 |
+| passband drop 860-940 MHz | <= 3 dB | extracted | 0.59 | 0.51 | 0.55 | 0.40 | 0.87 |
+| | | schematic | 0.50 | 0.51 | 0.53 | 1.28 | 1.90 |
+| noise figure at 900 MHz | <= 6 dB | extracted | 3.73 | 4.58 | 2.94 | 3.10 | 4.67 |
+| | | schematic | 3.67 | 4.50 | 2.89 | 3.06 | 4.61 |
+| wake-up time | <= 300 ns | extracted | 193 | 218 | 221 | 143 | 148 |
+| | | schematic | 188 | 212 | 215 | 138 | 143 |
+| oscillation 1 us after enable, full-scale neg-gm | <= 1 mV | extracted | 3.0e-5 | 1.2e-4 | 1.9e-4 | 3.8e-7 | 9.8e-7 |
+| the same, worst of 10 mismatch samples | <= 1 mV | extracted | 3.9e-5 | 1.6e-4 | 2.7e-4 | 6.1e-7 | 1.3e-6 |
+| neg-gm limit: the same at 10 x IQ_MAX, codes 0 (project row) | <= 1 mV | extracted | 3.0e-5 | 1.2e-4 | 1.9e-4 | 3.7e-7 | 9.6e-7 |
+| enabled power | <= 20 mW | extracted | 17.5 | | | | |
+| disabled current, references left on | <= 2 uA | extracted | | | | | 0.33 |
+| model gain error | <= 1 dB | | not built | | | | |
+| on-off keyed record | 0 bits | | not built | | | | |
+| control logic rows (5) | | | not built | | | | |
+| stretch: gain | >= 35 dB | extracted | 40.3 | 38.6 | 41.5 | 42.3 | 39.4 |
+| stretch: IIP3 | >= -25 dBm | extracted | -47.6 (missed) | | | | |
+| stretch: ripple | <= 1 dB | extracted | 0.59 | 0.51 | 0.55 | 0.40 | 0.87 |
 
-Codes chosen (tune1/tune2): 3/3 at tt, 1/1 at ss_hot and ss_cold, 7/7 at
-ff_cold and ff_hot; the in-chain poles lie at 840-852 MHz and 943-955 MHz.
-The whole `make test` took 390 s on this 8-core machine.
+Codes chosen (tune1/tune2), extracted: 4/3 at tt, 2/1 at ss_hot and ss_cold,
+6/6 at ff_cold and ff_hot: every corner keeps a spare code at each end of
+the bank. In-chain poles 833-842 MHz (stage 1) and 943-952 MHz (stage 2),
+Q1 10.5 (9.2 at ff_hot, where iq1 reaches IQ_MAX) and Q2 11.0. IIP3 at tt:
+IM3 slope 2.96 between -85 and -75 dBm tones.
+
+Stage 1 alone (`signoff run signoff/kt_stage1.toml`, SIGNOFF PASS in the same
+CI run): DRC zero (KLayout and Magic), LVS match, gain at its pole with its
+two coils and stage 2 as load 26.8 / 24.5 / 26.9 / 28.3 / 25.4 dB (tt,
+ss_hot, ss_cold, ff_cold, ff_hot; limit 20 dB, the project's own), 18,909
+um2; the planted layout fault is caught by LVS. Wiring (make pex): 153 fF on
+each tank node, 247 fF on each gate node (193 fF of it across the coupling
+capacitor).
+
+![stage 1 as drawn](doc/kt_stage1_layout.png)
+
+Crossings (`make crossings`, outside CI; extracted stage 1; ff at 1.62 V 85 C,
+ss at 1.98 V -40 C, ff and ss with res/cap crossed): gain, passband, noise figure, wake-up, oscillation and off current met at all six; weakest x_ff_lowv_hot (ff, 1.62 V, 85 C, res/cap low): 36.3 dB, drop 1.00 dB, NF 5.19 dB; enabled power 21-23 mW at 1.98 V (the specification sets power at typical). Table and findings in doc/design-notes.md, "Corners closed at the crossings".
+
+CI: `bash .ci/run` took 1593 s (26.5 min) for 05d0e1a on this 8-core machine (`make test`: the
+layout, both sign-off runs and the pending list), with an empty HOME.
 
 ## Tools
 
 The project needs `signoff`, the sign-off tool of this workplace: it judges
 the specification's rows (signoff/kowtune.limits.toml, an equal copy of the
-locked limits) on the project's cells and benches. Only a run that ends in
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on
-signoff/pending. Also ngspice 45 and the sky130A kit under $PDK_ROOT.
+locked limits) on the project's cells, layout and benches. Only a run that
+ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
+stands on signoff/pending. Also ngspice 45, Magic (the layout script and
+extraction) and the sky130A kit under $PDK_ROOT.
 
 ## Use
 
     make typ            # whole chain, schematic, tt: ac, noise and wake figures
-    make test           # signoff run, then prints signoff/pending
+    make layout pex     # stage 1 drawn: GDS, DRC and LVS, extraction and its wiring capacitance
+    make corners        # gain, passband, noise figure, wake-up at each corner, and the mismatch row (extracted stage 1)
+    make test           # make layout, signoff run on both configurations, then signoff/pending
 
 `make typ TUNE1=3 TUNE2=5` holds the tank codes (0 to 7) and `IQ1=`/`IQ2=`
 hold the neg-gm currents in uA (0 to IQ_MAX = 20 uA); otherwise the trim
 search chooses them. `make tune` prints the codes chosen at each corner,
-`make corners` the gain, passband, noise figure and wake-up time at each
-corner and the mismatch row, `make iip3` the two-tone IIP3 at tt. A code
-outside 0..7, an iq above IQ_MAX or an unknown corner (`CORNER=`) stops make
-with an error before anything runs.
+`make iip3` the two-tone IIP3 at tt, `make crossings` the crossing corners
+(outside CI), `make layout-png` the picture above. A code outside 0..7, an iq
+above IQ_MAX or an unknown corner (`CORNER=`) stops make with an error before
+anything runs.
 
 ## Layout of the project
 
 - cells/: one block a file, hand-written SPICE (kt_bias, kt_stage1,
   kt_stage2, kt_neggm, kt_buffer, kt_coil, and the top kowtune.spice)
-- benches/: plain ngspice decks (ac, noise, wake, osc, power, iip3), the
-  shared fixture and the trim search (tune.ctl, tune_run.ctl)
-- signoff/: the configuration, the limits copy and the pending list
+- layout/: kt_stage1.tcl (Magic, the kit's device generators, placed and
+  wired by the script) and kt_stage1_png.py (the picture)
+- benches/: plain ngspice decks (ac, noise, wake, osc, power, iip3, stage1),
+  the shared fixture and the trim search (tune.ctl, tune_run.ctl)
+- signoff/: kowtune.toml (the chain), kt_stage1.toml (stage 1 drawn),
+  crossings.toml (outside CI), the limits copy and the pending list
 - tests/faults/: planted faults, applied by signoff to a copy
-- docs/: review table (review.md) and design notes (design-notes.md);
-  doc/design_review.rst: review cases that held for the plan
+- doc/: design notes (design-notes.md), the review table (design_review.rst)
+  and the layout picture

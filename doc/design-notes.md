@@ -31,6 +31,93 @@ hand-written cells) unless a note says otherwise.
 - **Stage-1 input pair 260 um, tail 5 mA, coupling caps 4 pF** (plan: gm >= 21 mS; no
   width or Cc given for stage 1). See the noise-figure note below.
 
+## Schematic against extracted
+
+Extracted: `signoff run signoff/kowtune.toml` in `bash .ci/run` on a clean
+clone of 05d0e1a (stage 1 drawn and extracted, C only; the other blocks from
+their schematics). Schematic: `signoff sim signoff/kowtune.toml ac noise wake
+--schematic --corner <each>` on the same cells. Each after its own trim
+search; codes tune1/tune2.
+
+| corner | gain dB sch / ext | pole1 MHz | Q1 | pole2 MHz | Q2 | NF dB | codes | wake-up ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | 42.5 / 40.3 | 853 / 833 | 10.48 / 10.53 | 952 / 952 | 10.98 / 10.98 | 3.67 / 3.73 | 5/3 / 4/3 | 188 / 193 |
+| ss_hot | 40.8 / 38.6 | 853 / 834 | 10.50 / 10.54 | 950 / 950 | 10.98 / 10.98 | 4.50 / 4.58 | 3/1 / 2/1 | 212 / 218 |
+| ss_cold | 43.7 / 41.5 | 852 / 834 | 10.46 / 10.49 | 950 / 950 | 11.03 / 11.03 | 2.89 / 2.94 | 3/1 / 2/1 | 215 / 221 |
+| ff_cold | 42.9 / 42.3 | 863 / 842 | 10.46 / 10.56 | 964 / 944 | 11.05 / 11.02 | 3.06 / 3.10 | 7/5 / 6/6 | 138 / 143 |
+| ff_hot | 41.7 / 39.4 | 863 / 842 | 9.65 / 9.24 | 943 / 943 | 10.99 / 10.99 | 4.61 / 4.67 | 7/6 / 6/6 | 143 / 148 |
+
+What moved, and why:
+- Tank 1 gained about 0.15 pF a side of wiring (failure 15); the fixed
+  capacitor is centred on the drawn tank, so the extracted chain keeps a
+  spare code at each end (stage 1 codes 2 to 6) while the schematic, which
+  lacks that wiring, runs its ff corners to code 7 with pole 1 at 863 MHz,
+  above its target.
+- Gain: 2.2-2.3 dB lower extracted at tt, ss_hot, ss_cold and ff_hot, 0.6 dB
+  at ff_cold, against the 1.5 dB expected. Stage 1 alone loses only 0.2 dB at
+  its pole (stage1 bench: 27.0 dB schematic at 861 MHz, 26.8 dB extracted at
+  858 MHz, tt). The rest is where the trim search puts pole 1: with the
+  extracted stage 1 the codes fall 21 MHz apart around 850 MHz (tt: code 3
+  at 854, code 4 at 833 MHz), and the search, which scores the worst margin
+  (the passband's, about 2.4 dB, against the gain's, about 9 dB), takes the
+  flatter, lower one. Tried: the fixed capacitor at 18.0 um (pole 1 at
+  844-847 MHz at tt and ss, gain 41.4 dB at tt and 39.9 dB at ss_hot), but
+  the ff corners then took code 7, the end of the bank; 18.4 um kept.
+- Noise figure: 0.04-0.08 dB higher extracted (the gate wiring, 28 fF to
+  vss on each gate node); expected within 0.3 dB.
+- Q1 at ff_hot: 9.24 extracted (iq1 at IQ_MAX), failure 7.
+- Wake-up: 5-6 ns longer extracted (the larger tank and gate capacitance).
+- Off current with the references left on: 0.33 uA at ff_hot (first cut 0.36
+  uA, references switched off with en).
+
+## Corners closed at the crossings
+
+`make crossings` (signoff/crossings.toml, outside CI: `signoff sim
+signoff/crossings.toml ac noise wake osc power --corner <six> --samples 0 -j 3`)
+at b5784fb, 2026-12-25 01:30 UTC; stage 1 extracted, the other blocks from
+their schematics. x_ff_lowv_hot: ff, 1.62 V, 85 C, res/cap low;
+x_ss_highv_cold: ss, 1.98 V, -40 C, res/cap high; x_ff_rchigh_cold / _hot:
+ff, 1.98 V, -40 / 85 C, res/cap high; x_ss_rclow_hot / _cold: ss, 1.62 V, 85
+/ -40 C, res/cap low. The locked rows are judged at each crossing (power_on
+and current_off too, which the specification sets at tt and ff_hot alone).
+
+| crossing | gain dB | drop dB | Q1 | Q2 | codes | iq1 / iq2 uA | NF dB | wake-up ns | osc mV | power mW / off uA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| x_ff_lowv_hot | 36.3 | 1.00 | 8.96 | 10.99 | 6/6 | 19.8 / 18.0 | 5.19 | 175 | 1.5e-6 | 15.1 / 0.18 |
+| x_ss_highv_cold | 44.0 | 0.54 | 10.51 | 11.04 | 2/1 | 13.3 / 8.3 | 2.66 | 203 | 2.3e-4 | 21.1 / 0.00 |
+| x_ff_rchigh_cold | 42.0 | 0.46 | 10.55 | 10.95 | 2/1 | 14.2 / 8.9 | 2.87 | 184 | 1.3e-4 | 19.4 / 0.01 |
+| x_ff_rchigh_hot | 39.2 | 0.76 | 9.44 | 11.01 | 2/1 | 19.8 / 14.8 | 4.37 | 192 | 2.4e-4 | 23.3 / 0.33 |
+| x_ss_rclow_hot | 38.2 | 0.47 | 9.98 | 11.00 | 6/6 | 19.5 / 14.8 | 4.93 | 157 | 1.7e-6 | 15.0 / 0.01 |
+| x_ss_rclow_cold | 41.2 | 0.47 | 10.01 | 10.98 | 6/6 | 13.9 / 10.2 | 3.17 | 159 | 1.1e-6 | 13.9 / 0.00 |
+
+Gain, passband, noise figure, wake-up, no_oscillation and current_off are
+met at every crossing. Weakest: x_ff_lowv_hot, the issue's reading (36.2 dB,
+1.03 dB, Q1 8.85 with iq1 at IQ_MAX, reproduced at 22:56 before any change):
+now 36.3 dB, 1.00 dB, Q1 8.96. Its noise figure, 5.19 dB, is the closest to
+the 6 dB limit anywhere. Beside the rows:
+- Enabled power at 1.98 V: 21.1 and 23.3 mW (the specification sets power at
+  typical, 17.5 mW). The tail and buffer currents follow vdd through the
+  L=0.15 PMOS mirror copies and vg (supply current 9.25 mA at 1.62 V, 11.37
+  mA at 1.98 V, ff 85 C; power bench at 5b8627f, schematic): power goes
+  roughly with vdd squared. Not mended.
+- Q1 below 10.5 with iq1 at IQ_MAX at the hot crossings (8.96, 9.44, 9.98):
+  not headroom (the neg-gm tail keeps 127 uA at x_ff_lowv_hot against 131 uA
+  at tt; its mirror saturated, Vds 0.52 V, Vdsat 0.29 V; operating point from
+  the benches' decks at 5b8627f, schematic),
+  but the cross-coupled pair's gm falling with temperature (0.83 mS a device
+  against 0.94 mS at tt): failure 7. No row is missed; a full scale that
+  tracks temperature would help, within FC1's limit.
+- vg falls to 1.02-1.10 V at 1.62 V with res low (1.11-1.18 V elsewhere):
+  its 0.3 V offset is I x R on a high-po resistor (XRV) that follows the res
+  corner. Closest to leaving saturation: the stage-2 tail, Vds 0.206 V
+  against Vdsat 0.189 V at x_ff_lowv_hot (operating point at 5b8627f,
+  schematic). No device leaves
+  saturation. Not mended.
+- Stretch: flatness 1.003 dB at x_ff_lowv_hot (limit 1, stretch).
+On the schematic before the stage-2 cascode-gate RC, three crossings
+oscillated in common mode (failure 14); that case stays as the crossings'
+no_oscillation row.
+
 ## Failures, causes, fixes
 
 1. **The bias generator did not start from the off state.** Wake bench, tt:
