@@ -26,7 +26,7 @@ XM0 iref iref f0 vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=2.5
 XM1 pg iref f1 vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * -- enable footers (design review FC4): with en low the iref input floats, so an outside
 *    reference left on draws nothing. One under the diode and a matched one under its copy:
-*    2 um at Vgs = vdd is about 0.3 kohm, 3 mV at 10 uA, the same in both
+*    2 um at Vgs = vdd is about 0.3 kohm (estimate), 3 mV at 10 uA, the same in both
 XF0 f0 en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XF1 f1 en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * PMOS at L=0.15: its threshold is 0.7 V there against 1.0 V at L >= 0.35, which

@@ -9,8 +9,8 @@
 *    its ratio up to the limit (the first cut's series clamp had no input
 *    replica and took its drop off the mirror's Vgs);
 *  - hard limit (design review FC1): the input limiter XMLI (2 x 1.26 um at
-*    L=1 on nb) passes at most about 23-28 uA over the corners (signoff sim on
-*    the neg-gm curve, design notes); past that its drain ri rises, XEX opens and
+*    L=1 on nb) passes at most about 23-28 uA over the corners (operating point
+*    of the chain, design notes failure 11); past that its drain ri rises, XEX opens and
 *    takes the rest of the pin current from the diode, so the diode, and with it
 *    the mirror, never carries more: the tail stops at nm/2 times that, whatever
 *    iq is. Full scale (iq = IQ_MAX = 20 uA) lies below the knee at every corner;
