@@ -586,13 +586,20 @@ foreach k {0 1 2} {
 }
 row A 88.0 vss $gyA {a0 a1 a2 b0 b1 b2 g0 g1 g2 tb0 tb1 tb2 t0 t1 t2}
 set x0 [expr {-[lindex $tvx 0]+0.9+0.7+0.79}]
-set x $x0
-foreach k {2 1 0} {
-  rdev A xi${k}n nfet_01v8 0.5 0.15 1 $x t$k vss tb$k
-  set x [expr {$x+3.98}]
-  rdev A xg${k}n nfet_01v8 0.5 0.15 1 $x tb$k vss g$k
-  set x [expr {$x+3.98}]
+# the bank drivers of one row (NMOS in row A, PMOS in row B), from x0 at a 3.98 um pitch:
+# t -> tb (terminal bias) -> g (switch gate) for bits 2, 1, 0; returns the next x
+proc drivers {row type w rail x0} {
+  set s [string index $type 0]
+  set x $x0
+  foreach k {2 1 0} {
+    rdev $row xi$k$s ${type}_01v8 $w 0.15 1 $x t$k $rail tb$k
+    set x [expr {$x+3.98}]
+    rdev $row xg$k$s ${type}_01v8 $w 0.15 1 $x tb$k $rail g$k
+    set x [expr {$x+3.98}]
+  }
+  return $x
 }
+set x [drivers A nfet 0.5 vss $x0]
 # links between row A and row B tracks, in the gap after the drivers
 set xlink [expr {$x-3.98+0.79+0.7+1.0}]
 set x [expr {$xlink+9*0.7+0.3+0.7}]
@@ -609,13 +616,7 @@ rowwires A [expr {-$xbin+0.5}] [expr {$xbin-0.5}]
 # row B: the drivers' PMOS, above their NMOS; its t tracks leave over the bank's top
 set yB [expr {$ybtop + 0.8 - (1.33+1.2+6*0.9)}]
 row B $yB vdd 1.33 {tb0 tb1 tb2 g0 g1 g2 t0 t1 t2}
-set x $x0
-foreach k {2 1 0} {
-  rdev B xi${k}p pfet_01v8 1 0.15 1 $x t$k vdd tb$k
-  set x [expr {$x+3.98}]
-  rdev B xg${k}p pfet_01v8 1 0.15 1 $x tb$k vdd g$k
-  set x [expr {$x+3.98}]
-}
+set x [drivers B pfet 1 vdd $x0]
 set xBend [expr {$xlink+9*0.7}]
 rowwires B [expr {$x0-2.0}] $xBend
 set x $xlink
