@@ -75,8 +75,9 @@ capacitor).
 Crossings (`make crossings`, outside CI; extracted stage 1; ff at 1.62 V 85 C,
 ss at 1.98 V -40 C, ff and ss with res/cap crossed): gain, passband, noise figure, wake-up, oscillation and off current met at all six; weakest x_ff_lowv_hot (ff, 1.62 V, 85 C, res/cap low): 36.3 dB, drop 1.00 dB, NF 5.19 dB; enabled power 21-23 mW at 1.98 V (the specification sets power at typical). Table and findings in doc/design-notes.md, "Corners closed at the crossings".
 
-CI: `bash .ci/run` took 1593 s (26.5 min) for 05d0e1a on this 8-core machine (`make test`: the
-layout, both sign-off runs and the pending list), with an empty HOME.
+CI: `bash .ci/run` took 1593 s (26.5 min) for 05d0e1a and 2372 s (39.5 min) for 5bd94ca, the
+same cells and benches, on this 8-core machine (`make test`: the layout, both sign-off runs and
+the pending list), with an empty HOME; the sign-off run's simulations take most of it.
 
 ## Tools
 
