@@ -8,6 +8,11 @@
 #   make crossings [CROSS_VIEW=schematic]            the six crossing corners, extracted stage 1 (outside CI)
 #   make layout pex                                  stage 1 drawn: GDS, DRC, LVS, extraction
 #   make layout-png                                  doc/kt_stage1_layout.png
+#   make model [CORNER=name]                         fit the Verilog-A model to the chain (extracted stage 1), both errors
+#   make ook                                         64-bit on-off keyed record on the model fitted at tt, and the level sweep
+#   make ctrl                                        kt_ctrl's self-checking bench (Icarus)
+#   make flow                                        kt_ctrl through the kit's stock OpenROAD flow, slack and violations
+#   make datasheet                                   doc/datasheet.md and its plots, from the last make test
 #   make test                                        signoff run (stage 1, then the chain), then signoff/pending
 
 SHELL := /bin/bash
@@ -206,3 +211,33 @@ pex:
 
 layout-png: layout
 	@py=$${PYTHON_EXE:-python3}; $$py layout/kt_stage1_png.py build/gds/kt_stage1.gds doc/kt_stage1_layout.png
+
+# -- the Verilog-A model (model/kt_model.va): the model bench at each corner fits it to the
+#    chain with the extracted stage 1 and prints the fit and both errors, labelled model.
+.PHONY: model ook ctrl flow datasheet
+model: check-inputs layout
+	@command -v openvaf >/dev/null || { echo "error: openvaf not found" >&2; exit 2; }
+	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
+	signoff sim $(CONFIG) model --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/model > build/make-model.log 2>&1; \
+	sed -nE 's/^model ([a-z_]+): (.*)/model (fitted at \1 to the chain, extracted stage 1): \2/p' build/make-model.log; \
+	grep -E '^row model_gain' build/make-model.log | sed 's/^/model: /'; \
+	n=$$(grep -cE '^model [a-z_]+: tune1=' build/make-model.log); \
+	[ "$$n" -eq $$(echo $$c | wc -w) ] || { echo "error: the model bench failed at some corner; see build/make-model.log" >&2; exit 1; }
+
+# -- the on-off keyed record at -70 dBm on the model fitted at tt, then the level sweep
+ook: layout
+	@command -v iverilog >/dev/null && command -v openvaf >/dev/null || { echo "error: iverilog or openvaf not found" >&2; exit 2; }
+	@KT_OOK_SWEEP=1 signoff sim $(CONFIG) ook --corner tt --out build/make/ook > build/make-ook.log 2>&1; \
+	f=build/make/ook/spec/ook/tt/command.log; \
+	[ -f $$f ] && grep -qE '^bit_errors = ' $$f || { echo "error: the record failed; see build/make-ook.log" >&2; exit 1; }; \
+	grep -E '^(bit_errors|wake_rises|wake_at_end|level_dbm|slicer_mv|noise_out_mv_rms|env_one_mv_min|env_zero_mv_max) = ' $$f | sed 's/^/ook (model, tt): /'; \
+	grep -E '^ook sweep' $$f; \
+	grep -E '^lowest_level_dbm = ' $$f | sed 's/^/ook sweep (model, tt): /'; \
+	grep -qE '^(lowest_level_dbm = |ook sweep \(model, tt\): (no bit error down|bit errors already))' $$f \
+	  || { echo "error: the level sweep gave no result; see $$f" >&2; exit 1; }
+
+ctrl:
+	@bash benches/ctrl.sh
+
+flow:
+	@bash benches/flow.sh

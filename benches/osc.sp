@@ -15,9 +15,13 @@
 *   run C: codes 0 with iq at 10 x IQ_MAX (200 uA) from references on a 3.3 V
 *          supply, so the pins really carry it: the neg-gm limit (FC1)
 * vout_peak_mv is the larger of runs A and B; limit_peak_mv is run C's.
+* Run C serves the neg-gm limit row alone, which has no mismatch samples: in a
+* mismatch sample (the kit's MC_MM_SWITCH = 1) it is not run and its figures
+* are not printed; runs A and B, which the mismatch row reads, always run.
 * limit_extra_ua is the supply current that run C draws above run B: the
 * extra tail current that ten times the full-scale iq still buys.
 .include fixture.inc
+.csparam osc_mm={MC_MM_SWITCH}
 IK1 x1.tp1 x1.tn1 dc 0 pulse(0 100u 300n 0.1n 0.1n 1n 10u)
 IK2 x1.tp2 x1.tn2 dc 0 pulse(0 100u 320n 0.1n 0.1n 1n 10u)
 IKC1P x1.tp1 0 dc 0 pulse(0 100u 340n 0.1n 0.1n 1n 10u)
@@ -29,7 +33,12 @@ set num_threads=1
 source benches/tune.ctl
 alter @ven[pulse] = [ 0 $tn_vdd 20n 1n 1n 10u 20u ]
 save outp outn vdd#branch
-foreach run a b c
+set osc_runs = ( a b c )
+if osc_mm > 0
+  set osc_runs = ( a b )
+  echo "osc: mismatch sample: run C (the neg-gm limit row has no mismatch samples) not run"
+end
+foreach run $osc_runs
   let iqr = $tn_iqmax
   strcmp osc_isa "$run" "a"
   strcmp osc_isc "$run" "c"
@@ -92,17 +101,13 @@ foreach run a b c
 end
 let pka = $osc_pk_a
 let pkb = $osc_pk_b
-let pkc = $osc_pk_c
 let offa = $osc_off_a
-let ib = $osc_i_b
-let ic = $osc_i_c
 let kick = $osc_kick_a
 let ckick = $osc_ckick_a
 let peak = pka
 if pkb > pka
   let peak = pkb
 end
-let extra = (ic - ib)*1e6
 * each kick must be seen at the output, or the bench proves nothing: the
 * differential one with tens of mV, the common-mode one with at least 0.1 mV
 if kick < 1
@@ -118,8 +123,14 @@ echo "cm_kick_response_mv = $&ckick"
 echo "peak_tuned_mv = $&pka"
 echo "peak_code0_mv = $&pkb"
 echo "offset_mv = $&offa"
-echo "limit_peak_mv = $&pkc"
-echo "limit_extra_ua = $&extra"
+if osc_mm = 0
+  let pkc = $osc_pk_c
+  let ib = $osc_i_b
+  let ic = $osc_i_c
+  let extra = (ic - ib)*1e6
+  echo "limit_peak_mv = $&pkc"
+  echo "limit_extra_ua = $&extra"
+end
 echo "vout_peak_mv = $&peak"
 .endc
 .end

@@ -1,0 +1,50 @@
+#!/usr/bin/env bash
+# ctrl bench: kt_ctrl's self-checking Icarus bench (tb/kt_ctrl_tb.sv).
+# Compiles rtl/kt_ctrl.sv and the bench into $SIGNOFF_DIR (build/ctrl when
+# unset), runs it, and prints its two figures on stdout:
+#   failures = N          failed checks
+#   unknown_outputs = N   output bits seen x or z after the first reset
+# The bench's FAIL lines go to stderr. A missing tool, a failed compile, a run
+# that stops before its end (the bench's clk-cycle limit) or a figure line
+# missing or unparsed exits non-zero with no figures.
+set -u -o pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=${SIGNOFF_DIR:-$root/build/ctrl}
+
+die() {
+  echo "ctrl: $*; no figures" >&2
+  exit 1
+}
+
+command -v iverilog >/dev/null 2>&1 || die "iverilog not found"
+command -v vvp >/dev/null 2>&1 || die "vvp not found"
+mkdir -p "$out" || die "cannot create $out"
+rm -f "$out/kt_ctrl_tb.vvp" "$out/compile.log" "$out/sim.log"  # nothing stale is read
+
+if ! iverilog -g2012 -Wall -s kt_ctrl_tb -o "$out/kt_ctrl_tb.vvp" \
+    "$root/rtl/kt_ctrl.sv" "$root/tb/kt_ctrl_tb.sv" >"$out/compile.log" 2>&1; then
+  cat "$out/compile.log" >&2
+  die "compile failed"
+fi
+[ -s "$out/compile.log" ] && cat "$out/compile.log" >&2  # warnings, if any
+
+# run from $out so that nothing the run writes lands in the repository
+(cd "$out" && vvp -n kt_ctrl_tb.vvp) >"$out/sim.log" 2>&1
+rc=$?
+grep '^FAIL: ' "$out/sim.log" >&2
+[ "$rc" -eq 0 ] || { tail -n 5 "$out/sim.log" >&2; die "vvp exited with $rc"; }
+
+# each figure exactly once, as the whole line
+fig() {
+  local lines
+  lines=$(grep -E "^$1 = " "$out/sim.log")
+  [ "$(printf '%s\n' "$lines" | grep -c .)" -eq 1 ] || die "'$1' not printed exactly once"
+  printf '%s\n' "$lines" | grep -Eq "^$1 = [0-9]+$" || die "'$1' line unparsed: $lines"
+  printf '%s\n' "${lines#"$1 = "}"
+}
+failures=$(fig failures) || exit 1
+unknown=$(fig unknown_outputs) || exit 1
+
+echo "failures = $failures"
+echo "unknown_outputs = $unknown"

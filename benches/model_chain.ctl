@@ -1,0 +1,134 @@
+*ng_script
+* model_chain.ctl: the transistor chain's runs that the model is fitted from
+* (benches/model.py writes the deck around it: $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
+* the coils, the top cell and the fixture). One corner, after the trim search:
+*  1. AC, 600-1200 MHz on a 1 MHz grid: the differential node voltages that give
+*     the input admittance, the input network's and the coupling's ratios and
+*     each tank-to-gate transfer (written to chain_ac.txt as real and imaginary
+*     parts);
+*  2. .noise at 900 MHz: the chain's differential output noise (source
+*     resistors noiseless, as in the noise bench);
+*  3. the wake transient of the wake bench, shortened to 1.02 us on a 50 ps
+*     step: en steps up at 20 ns with a 100 uV differential 900 MHz tone at the
+*     input; the output amplitude by I/Q over a 10 ns window (chain_wake.txt),
+*     its settled value from 0.8-1.0 us, and the supply current (vdd and the
+*     references' supply), the output common mode and the voltages of the
+*     reference pins iref, iq1, iq2 over the same window; the energy drawn from
+*     both supplies in the first 400 ns after the enable edge (one duty-cycle
+*     window, turn-on included).
+* In: md_dir, the run folder (set by the deck). Any failed run ends the deck
+* with exit code 1 and prints no figure.
+source benches/tune.ctl
+set tn_before = "$curplot"
+ac lin 601 600e6 1200e6
+strcmp tn_same "$curplot" "$tn_before"
+if $tn_same = 0
+  echo "model: chain AC run failed (no fresh plot); no figures"
+  quit 1
+end
+let f = real(frequency)
+let vin = v(inp) - v(inn)
+let iin = (v(sp) - v(inp))/50
+let vg1 = v(x1.xs1.gp) - v(x1.xs1.gn)
+let vt1 = v(x1.tp1) - v(x1.tn1)
+let vg2 = v(x1.xs2.gp) - v(x1.xs2.gn)
+let vt2 = v(x1.tp2) - v(x1.tn2)
+let vo = v(outp) - v(outn)
+let vin_re = real(vin)
+let vin_im = imag(vin)
+let iin_re = real(iin)
+let iin_im = imag(iin)
+let vg1_re = real(vg1)
+let vg1_im = imag(vg1)
+let vt1_re = real(vt1)
+let vt1_im = imag(vt1)
+let vg2_re = real(vg2)
+let vg2_im = imag(vg2)
+let vt2_re = real(vt2)
+let vt2_im = imag(vt2)
+let vo_re = real(vo)
+let vo_im = imag(vo)
+set wr_singlescale
+set wr_vecnames
+wrdata $md_dir/chain_ac.txt f vin_re vin_im iin_re iin_im vg1_re vg1_im vt1_re vt1_im vg2_re vg2_im vt2_re vt2_im vo_re vo_im
+set tn_before = "$curplot"
+noise v(outp,outn) vsp lin 3 899e6 901e6
+strcmp tn_same "$curplot" "$tn_before"
+if $tn_same = 0
+  echo "model: chain .noise run failed (no fresh plot); no figures"
+  quit 1
+end
+setplot previous
+let on = onoise_spectrum[1]
+if on <= 0
+  echo "model: no output noise from the chain, which cannot be; no figures"
+  quit 1
+end
+echo "chain_onoise_v_rthz = $&on"
+* -- wake transient (the wake bench's method on a shorter run)
+alter @vsp[sin] = [ 0 50u 900e6 ]
+alter @vsn[sin] = [ 0 -50u 900e6 ]
+alter @ven[pulse] = [ 0 $tn_vdd 20n 1n 1n 10u 20u ]
+save outp outn iref iq1 iq2 vdd#branch vrs#branch
+set tn_before = "$curplot"
+tran 50p 1.02u 0 50p
+strcmp tn_same "$curplot" "$tn_before"
+if $tn_same = 0
+  echo "model: chain wake transient failed (no fresh plot); no figures"
+  quit 1
+end
+linearize outp outn iref iq1 iq2 vdd#branch vrs#branch
+let vd = v(outp) - v(outn)
+let t = time
+let n = length(t)
+* 200 points of 50 ps: the 10 ns window of the wake bench
+let w = 200
+let si = integ(vd*cos(2*pi*900e6*t))
+let sq = integ(vd*sin(2*pi*900e6*t))
+let m = n - w
+let ai = (si[w,n-1] - si[0,m-1])/10e-9
+let aq = (sq[w,n-1] - sq[0,m-1])/10e-9
+let amp = 2*sqrt(ai*ai + aq*aq)
+let te = t[w,n-1]
+let late = (te ge 0.8e-6) & (te le 1.0e-6)
+let nl = mean(late)*m
+if nl < 10
+  echo "model: chain settled window empty; no figures"
+  quit 1
+end
+let aset = mean(amp*late)*m/nl
+if aset < 1e-4
+  echo "model: no output tone from the chain (under 0.1 mV settled); no figures"
+  quit 1
+end
+let lo = aset*10^(-1/20)
+let hi = aset*10^(1/20)
+let outside = ((amp lt lo) | (amp gt hi)) & (te gt 20e-9)
+let k = vecmax(vector(m)*outside)
+let t_wake_ns = (te[k] - 20e-9)*1e9
+let isup = -vdd#branch - vrs#branch
+let wl = (t ge 0.8e-6) & (t le 1.0e-6)
+let nwl = mean(wl)*n
+let i_on = mean(isup*wl)*n/nwl
+let i_on_ma = i_on*1e3
+let vcm = mean((v(outp) + v(outn))*wl)*n/nwl/2
+let v_iref = mean(v(iref)*wl)*n/nwl
+let v_iq1 = mean(v(iq1)*wl)*n/nwl
+let v_iq2 = mean(v(iq2)*wl)*n/nwl
+let qsup = integ(isup)
+let k0 = vecmax(vector(n)*(t le 20e-9))
+let k1 = vecmax(vector(n)*(t le 420e-9))
+let e_win_nj = (qsup[k1] - qsup[k0])*$tn_vdd*1e9
+let env_t_ns = (te - 20e-9)*1e9
+let env_rel = amp/aset
+unset wr_singlescale
+set wr_vecnames
+wrdata $md_dir/chain_wake.txt env_t_ns env_rel
+echo "chain_settled_mv = $&aset"
+echo "chain_t_wake_ns = $&t_wake_ns"
+echo "chain_i_on_ma = $&i_on_ma"
+echo "chain_vocm_v = $&vcm"
+echo "chain_v_iref_v = $&v_iref"
+echo "chain_v_iq1_v = $&v_iq1"
+echo "chain_v_iq2_v = $&v_iq2"
+echo "chain_e_window_nj = $&e_win_nj"

@@ -1,0 +1,480 @@
+`timescale 1ns/1ps
+// kt_ctrl_tb: self-checking bench of kt_ctrl (Icarus, iverilog -g2012).
+//
+// Programs kt_ctrl through its serial port only and reads it back through its
+// outputs and its register names. Checks, in order: reset values; writes read
+// back, ignored addresses, frames of 11 and 13 bits discarded; en/strobe
+// timing by cycle at four settings, and no sample when STROBE + 3 = PERIOD;
+// wake on a 64-bit record equal to the pattern, none on records one bit off
+// nor before the bit count reaches 64; a code write and a WINDOW write during
+// a record; reset asserted during a run and released.
+// det comes from a slicer model: it latches the record's next bit at strobe's
+// rising edge and holds it.
+// No randomness: every stimulus is a fixed word. The run is bounded by a clk
+// cycle count; reaching it ends the run with no figures.
+// At the end it prints "failures = N" and "unknown_outputs = N"; each failed
+// check prints one "FAIL: ..." line as it happens.
+
+module kt_ctrl_tb;
+
+  localparam int MAX_CYCLES = 100000;  // whole run, about 5 ms of clk
+  localparam int NB = 256;             // bits the timing record holds
+  localparam logic [63:0] PAT  = 64'hB5E3_2C9A_71D4_0F68;  // wake pattern
+  localparam logic [63:0] LEAD = 64'h6A0D_3F71_C258_94EB;  // bits before a record
+
+  logic rst_n;  // x until the run drives it to 0 at time 0: a falling edge
+  logic clk = 1'b0, sclk = 1'b0, sdi = 1'b0, csb = 1'b1, det = 1'b0;
+  logic en, strobe, wake;
+  logic [2:0] t1, t2;
+
+  kt_ctrl dut (.clk(clk), .rst_n(rst_n), .sclk(sclk), .sdi(sdi), .csb(csb), .det(det),
+               .en(en), .t1(t1), .t2(t2), .strobe(strobe), .wake(wake));
+
+  always #25 clk = ~clk;  // 20 MHz; rising edges at 25 + 50k ns
+
+  // ---------------------------------------------------------------- checks
+  int failures = 0, nchecks = 0;
+  task automatic check(input bit ok, input string what);
+    nchecks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL: %s", what);
+    end
+  endtask
+
+  // ---------------------------------------------------------------- cycle limit
+  int cycles = 0;
+  realtime t_pos = 0.0;  // time of the last clk rising edge
+  always @(posedge clk) begin
+    t_pos = $realtime;
+    cycles++;
+    if (cycles > MAX_CYCLES) begin
+      $display("ERROR: cycle limit of %0d reached before the end; no figures", MAX_CYCLES);
+      $fatal(1);
+    end
+  end
+
+  // ---------------------------------------------------------------- unknown outputs
+  // From the release of the first reset: every output change and every clk edge.
+  bit mon_on = 1'b0;
+  logic [8:0] xseen = 9'd0;
+  wire  [8:0] outs = {wake, strobe, t2, t1, en};
+  task automatic mon();
+    for (int i = 0; i < 9; i++)
+      if (outs[i] !== 1'b0 && outs[i] !== 1'b1) xseen[i] = 1'b1;
+  endtask
+  always @(outs) if (mon_on) mon();
+  always @(clk) if (mon_on) mon();
+
+  // ---------------------------------------------------------------- register names
+  wire [94:0] regs = {dut.reg_codes, dut.reg_window, dut.reg_strobe, dut.reg_period,
+                      dut.reg_run, dut.reg_pattern};
+
+  // ---------------------------------------------------------------- serial port
+  realtime t_csb_rise = 0.0;
+  // Sends v[n-1] .. v[0], MSB first: sclk 420 ns period (below clk/8), sdi
+  // changes while sclk is low. Every edge lies 3.7 ns + 10 ns multiples after
+  // a clk rising edge, never on a clk edge. Returns 420 ns after csb rises.
+  task automatic send(input logic [31:0] v, input int n);
+    @(posedge clk);
+    #3.7;
+    csb = 1'b0;
+    for (int i = n - 1; i >= 0; i--) begin
+      sdi = v[i];
+      #210 sclk = 1'b1;
+      #210 sclk = 1'b0;
+    end
+    #210 csb = 1'b1;
+    t_csb_rise = $realtime;
+    sdi = 1'b0;
+    #420;
+  endtask
+  task automatic wr(input logic [3:0] a, input logic [7:0] d);
+    send({20'd0, a, d}, 12);
+  endtask
+
+  // ---------------------------------------------------------------- bit timing
+  // At each clk falling edge (outputs settled): a bit starts where en rises;
+  // per bit: cycles (period), en-high cycles, strobe cycles and position.
+  bit meas_on = 1'b0, in_bit = 1'b0;
+  logic en_p = 1'b0;
+  int nb = 0, cyc = 0;  // nb: index of the bit in progress; 0..nb-1 complete
+  int b_len[NB], b_en[NB], b_stbn[NB], b_stbpos[NB];
+  realtime b_t0[NB];    // time of the clk edge that starts the bit
+  always @(negedge clk) begin
+    if (!meas_on) begin
+      in_bit = 1'b0;
+      nb = 0;
+    end else begin
+      if (en === 1'b1 && en_p !== 1'b1) begin
+        if (in_bit) nb++;
+        in_bit = 1'b1;
+        cyc = 0;
+        if (nb < NB) begin
+          b_t0[nb] = t_pos;
+          b_len[nb] = 0; b_en[nb] = 0; b_stbn[nb] = 0; b_stbpos[nb] = -1;
+        end
+      end
+      if (in_bit && nb < NB) begin
+        b_len[nb]++;
+        if (en === 1'b1) b_en[nb]++;
+        if (strobe === 1'b1) begin
+          b_stbn[nb]++;
+          b_stbpos[nb] = cyc;
+        end
+      end
+      cyc++;
+    end
+    en_p = en;
+  end
+
+  // waits until n bits are complete, at most lim clk cycles
+  task automatic wait_bits(input int n, input int lim, input string what);
+    int k;
+    k = 0;
+    while (nb < n && k < lim) begin
+      @(posedge clk);
+      k++;
+    end
+    check(nb >= n, $sformatf("%s: %0d complete bits expected within %0d cycles, saw %0d",
+                             what, n, lim, nb));
+  endtask
+
+  // bits first..last: period P, en for W cycles from the start, one strobe in cycle S
+  task automatic check_bits(input int first, input int last, input int w, input int s,
+                            input int p, input string what);
+    for (int b = first; b <= last; b++) begin
+      if (b >= nb || b >= NB) begin
+        check(1'b0, $sformatf("%s: bit %0d not measured", what, b));
+      end else begin
+        check(b_len[b] == p, $sformatf("%s: bit %0d period %0d cycles, expected %0d",
+                                       what, b, b_len[b], p));
+        check(b_en[b] == w, $sformatf("%s: bit %0d en high %0d cycles, expected %0d",
+                                      what, b, b_en[b], w));
+        check(b_stbn[b] == 1 && b_stbpos[b] == s,
+              $sformatf("%s: bit %0d strobe %0d cycle(s), last in cycle %0d, expected one in cycle %0d",
+                        what, b, b_stbn[b], b_stbpos[b], s));
+      end
+    end
+  endtask
+
+  // one setting: program it with run = 0, start, measure 6 bits, stop
+  task automatic timing_case(input int w, input int s, input int p);
+    string what;
+    what = $sformatf("timing WINDOW %0d STROBE %0d PERIOD %0d", w, s, p);
+    wr(4'h1, 8'(w));
+    wr(4'h2, 8'(s));
+    wr(4'h3, 8'(p));
+    meas_on = 1'b1;
+    wr(4'h4, 8'h01);
+    wait_bits(6, 8 * p + 400, what);
+    check_bits(0, 5, w, s, p, what);
+    wr(4'h4, 8'h00);
+    meas_on = 1'b0;
+    stopped_quiet(what);
+  endtask
+
+  // run = 0: en and strobe stay low, cnt held at 0, for 64 cycles
+  task automatic stopped_quiet(input string what);
+    bit ok;
+    ok = 1'b1;
+    repeat (64) begin
+      @(negedge clk);
+      if (en !== 1'b0 || strobe !== 1'b0 || dut.cnt !== 8'd0) ok = 1'b0;
+    end
+    check(ok, {what, ": after run = 0, en, strobe or cnt not held at 0"});
+  endtask
+
+  // ---------------------------------------------------------------- slicer and record
+  // At strobe's rising edge: first compare wake with the reference (all bits
+  // presented before), then latch the next bit onto det (2.3 ns later).
+  bit tx[NB];
+  int tx_n = 0, pres_n = 0;
+  logic [63:0] ref_sr = 64'd0, ref_pat = PAT;  // reference record and pattern
+  int ref_n = 0;
+  bit ref_wake = 1'b0, ref_ok = 1'b1;
+  int wake_rises = 0, wake_rise_at = -1;
+  always @(posedge strobe) begin
+    logic b;
+    if (wake !== ref_wake) ref_ok = 1'b0;
+    b = (pres_n < tx_n) ? tx[pres_n] : 1'b0;  // 0 after the queue
+    det <= #2.3 b;
+    pres_n++;
+    ref_sr = {ref_sr[62:0], b};
+    if (ref_n < 64) ref_n++;
+    if (ref_n == 64 && ref_sr == ref_pat) ref_wake = 1'b1;
+  end
+  always @(posedge wake) begin
+    wake_rises++;
+    wake_rise_at = pres_n;  // bits presented when wake rose
+  end
+
+  // stop and clear, queue lead bits of LEAD, then n bits of rec (rec[n-1]
+  // first: rec[63] is a full record's oldest bit), then 4 bits of LEAD; run
+  task automatic record_start(input logic [63:0] rec, input int n, input int lead,
+                              input bit meas);
+    wr(4'h4, 8'h02);  // run = 0, clear
+    meas_on = 1'b0;   // bit timing restarts with this run when meas is set
+    @(negedge clk);
+    @(negedge clk);
+    meas_on = meas;
+    tx_n = 0;
+    for (int i = 0; i < lead; i++) begin tx[tx_n] = LEAD[63 - i]; tx_n++; end
+    for (int i = n - 1; i >= 0; i--) begin tx[tx_n] = rec[i]; tx_n++; end
+    for (int i = 0; i < 4; i++) begin tx[tx_n] = LEAD[i]; tx_n++; end
+    pres_n = 0;
+    ref_sr = 64'd0; ref_n = 0; ref_wake = 1'b0; ref_ok = 1'b1;
+    wake_rises = 0; wake_rise_at = -1;
+    wr(4'h4, 8'h01);  // run
+  endtask
+
+  // waits for en to rise (run = 1); returns 1 ns after that clk edge
+  task automatic wait_bit_start(input string what);
+    int k;
+    logic p;
+    k = 0;
+    p = 1'b1;
+    while (!(en === 1'b1 && p === 1'b0) && k < 300) begin
+      p = en;
+      @(posedge clk);
+      #1;
+      k++;
+    end
+    check(en === 1'b1 && p === 1'b0, {what, ": no bit start seen within 300 cycles"});
+  endtask
+
+  task automatic wait_pres(input int n, input string what);
+    int k;
+    k = 0;
+    while (pres_n < n && k < 100 * n + 2000) begin
+      @(posedge clk);
+      k++;
+    end
+    check(pres_n >= n, $sformatf("%s: %0d bits expected, %0d presented", what, n, pres_n));
+  endtask
+
+  // after a record run: wake once at its last bit, or never; reference agrees
+  task automatic record_end(input int lead, input bit expect_wake, input string what);
+    wait_pres(lead + 64 + 2, what);
+    check(ref_wake == expect_wake, {what, ": bench error, the stimulus does not give the expected wake"});
+    check(ref_ok, {what, ": wake differs from the reference at a strobe"});
+    if (expect_wake) begin
+      check(wake_rises == 1 && wake_rise_at == lead + 64,
+            $sformatf("%s: wake rose %0d time(s), last after bit %0d; expected once after bit %0d",
+                      what, wake_rises, wake_rise_at, lead + 64));
+      check(wake === 1'b1, {what, ": wake not high after the record"});
+    end else begin
+      check(wake_rises == 0 && wake === 1'b0,
+            $sformatf("%s: wake rose %0d time(s) (after bit %0d), expected none",
+                      what, wake_rises, wake_rise_at));
+    end
+    check(dut.nrec === 7'd64, $sformatf("%s: bit count %0d, expected 64 (saturated)", what, dut.nrec));
+  endtask
+
+  // ---------------------------------------------------------------- reset
+  bit rel_on_edge = 1'b0;
+  always @(posedge dut.rst_sync_n) rel_on_edge = ($realtime == t_pos);
+
+  task automatic reset_values(input string what);
+    check(en === 1'b0 && strobe === 1'b0 && wake === 1'b0 && t1 === 3'd3 && t2 === 3'd3,
+          $sformatf("%s: outputs en %b strobe %b wake %b t1 %b t2 %b, expected 0 0 0 011 011",
+                    what, en, strobe, wake, t1, t2));
+    check(regs === {6'o33, 8'd8, 8'd7, 8'd20, 1'b0, 64'd0},
+          {what, ": registers not at their reset values"});
+    check(dut.sr === 64'd0 && dut.nrec === 7'd0, {what, ": record not cleared"});
+  endtask
+
+  // releases rst_n between clk edges; the synchronised reset must rise on
+  // the second clk rising edge after it
+  task automatic release_reset(input string what);
+    int k;
+    @(posedge clk);
+    #17.9 rst_n = 1'b1;
+    mon_on = 1'b1;  // unknown outputs are counted from the first release on
+    mon();
+    rel_on_edge = 1'b0;
+    k = 0;
+    while (dut.rst_sync_n !== 1'b1 && k < 4) begin
+      @(posedge clk);
+      #1;
+      k++;
+    end
+    check(dut.rst_sync_n === 1'b1 && k == 2 && rel_on_edge,
+          $sformatf("%s: reset released after %0d clk edge(s), on an edge %b; expected on the 2nd edge",
+                    what, k, rel_on_edge));
+  endtask
+
+  // ---------------------------------------------------------------- the run
+  logic [94:0] snap;
+  realtime t_codes = 0.0, t_win = 0.0;
+  always @(t1 or t2) t_codes = $realtime;
+  always @(dut.reg_window) t_win = $realtime;
+
+  initial begin
+    int k, c0;
+    logic [7:0] d;
+
+    // -- first reset, asserted at time 0
+    rst_n = 1'b0;
+    #1;
+    reset_values("reset at start, before any clk edge");
+    repeat (3) @(posedge clk);
+    #1;
+    reset_values("reset at start, clk running");
+    release_reset("first reset");
+    reset_values("after the first reset");
+
+    // -- writes read back
+    for (int i = 0; i < 4; i++) begin
+      d = {2'b11 ^ 2'(i), 3'(7 - 2 * i), 3'(i * 3 + 1)};  // [7:6] ignored
+      wr(4'h0, d);
+      check(t1 === d[2:0] && t2 === d[5:3] && dut.reg_codes === d[5:0],
+            $sformatf("CODES write 0x%h: t1 %b t2 %b reg %b", d, t1, t2, dut.reg_codes));
+    end
+    wr(4'h0, 8'h1B);
+    check(t1 === 3'd3 && t2 === 3'd3, "CODES write 0x1b: t1/t2 not 3/3");
+    wr(4'h1, 8'hA5);
+    check(dut.reg_window === 8'hA5, "WINDOW write 0xa5 not read back");
+    wr(4'h1, 8'h5A);
+    check(dut.reg_window === 8'h5A, "WINDOW write 0x5a not read back");
+    wr(4'h2, 8'hC3);
+    check(dut.reg_strobe === 8'hC3, "STROBE write 0xc3 not read back");
+    wr(4'h2, 8'h3C);
+    check(dut.reg_strobe === 8'h3C, "STROBE write 0x3c not read back");
+    wr(4'h3, 8'h96);
+    check(dut.reg_period === 8'h96, "PERIOD write 0x96 not read back");
+    wr(4'h3, 8'h69);
+    check(dut.reg_period === 8'h69, "PERIOD write 0x69 not read back");
+    for (int i = 0; i < 8; i++) wr(4'(8 + i), LEAD[8 * i +: 8]);
+    check(dut.reg_pattern === LEAD, "PATTERN writes (0x8..0xF) not read back");
+    for (int i = 0; i < 8; i++) wr(4'(8 + i), PAT[8 * i +: 8]);
+    check(dut.reg_pattern === PAT, "PATTERN rewrite not read back");
+    wr(4'h4, 8'h01);
+    check(dut.reg_run === 1'b1, "CTRL run = 1 not read back");
+    wr(4'h4, 8'h00);
+    check(dut.reg_run === 1'b0, "CTRL run = 0 not read back");
+    // ignored addresses
+    for (int a = 5; a < 8; a++) begin
+      snap = regs;
+      wr(4'(a), 8'hFF);
+      check(regs === snap, $sformatf("write to ignored address 0x%0h changed a register", a));
+    end
+    // discarded frames: 11 bits (a CODES write cut short), 13 bits (a CODES
+    // write and one more bit; one bit then a CODES write)
+    snap = regs;
+    send(32'h03F >> 1, 11);
+    check(regs === snap && t1 === 3'd3 && t2 === 3'd3, "frame of 11 bits not discarded");
+    send({19'd0, 12'h03F, 1'b1}, 13);
+    check(regs === snap && t1 === 3'd3 && t2 === 3'd3, "frame of 13 bits (12 valid + 1) not discarded");
+    send({19'd0, 1'b0, 12'h03F}, 13);
+    check(regs === snap && t1 === 3'd3 && t2 === 3'd3, "frame of 13 bits (1 + 12 valid) not discarded");
+    // a 12-bit frame after the discarded ones is taken
+    wr(4'h0, 8'h2C);
+    check(t1 === 3'd4 && t2 === 3'd5, "CODES write after discarded frames not taken");
+    wr(4'h0, 8'h1B);
+
+    // -- window and strobe timing by cycle
+    timing_case(8, 7, 20);   // reset values
+    timing_case(5, 2, 13);
+    timing_case(12, 11, 31);
+    timing_case(3, 9, 16);   // strobe after the window
+    // out of range: STROBE + 3 = PERIOD gives no sample
+    wr(4'h4, 8'h02);
+    wr(4'h2, 8'd17);
+    wr(4'h3, 8'd20);
+    wr(4'h4, 8'h01);
+    repeat (200) @(posedge clk);
+    check(dut.nrec === 7'd0, $sformatf("STROBE 17 PERIOD 20: %0d samples, expected none", dut.nrec));
+    wr(4'h4, 8'h00);
+    wr(4'h1, 8'd8);
+    wr(4'h2, 8'd7);
+    wr(4'h3, 8'd20);
+
+    // -- wake on the pattern (timing at reset values)
+    record_start(PAT, 64, 0, 1'b0);
+    record_end(0, 1'b1, "record = pattern, right after clear");
+    wr(4'h4, 8'h00);
+    check(wake === 1'b1, "wake not sticky after run = 0");
+    record_start(PAT, 64, 9, 1'b0);
+    record_end(9, 1'b1, "record = pattern after 9 other bits");
+    wr(4'h4, 8'h02);
+    check(wake === 1'b0 && dut.sr === 64'd0 && dut.nrec === 7'd0 && dut.reg_run === 1'b0,
+          "CTRL clear: wake, shift register or bit count not cleared");
+    record_start(PAT ^ (64'd1 << 63), 64, 9, 1'b0);
+    record_end(9, 1'b0, "record off at its first bit");
+    record_start(PAT ^ 64'd1, 64, 9, 1'b0);
+    record_end(9, 1'b0, "record off at its last bit");
+    record_start(PAT ^ (64'd1 << 31), 64, 9, 1'b0);
+    record_end(9, 1'b0, "record off at bit 31");
+    record_start(PAT ^ (64'd1 << 62), 64, 9, 1'b0);
+    record_end(9, 1'b0, "record off at its second bit");
+    record_start(PAT ^ (64'd1 << 63), 64, 0, 1'b0);
+    record_end(0, 1'b0, "record off at its first bit, right after clear");
+    // count below 64: a pattern whose oldest byte is 0 equals sr after its
+    // 56 newest bits alone, which must not wake
+    wr(4'hF, 8'h00);
+    ref_pat = PAT & 64'h00FF_FFFF_FFFF_FFFF;
+    record_start(ref_pat, 56, 0, 1'b0);
+    record_end(0, 1'b0, "record of 56 bits, pattern's oldest byte 0 (bit count below 64)");
+    ref_pat = PAT;
+    wr(4'hF, PAT[63:56]);
+
+    // -- a code write and a WINDOW write during a record
+    record_start(PAT, 64, 3, 1'b1);
+    wait_pres(3 + 24, "write during a record");
+    wr(4'h0, 8'h0E);  // t1 = 6, t2 = 1
+    check(t1 === 3'd6 && t2 === 3'd1 && t_codes > t_csb_rise && t_codes <= t_csb_rise + 250.0,
+          $sformatf("write during a record: codes t1 %0d t2 %0d, changed %0.1f ns after csb rose (at most 250)",
+                    t1, t2, t_codes - t_csb_rise));
+    // the WINDOW write lands in cycle 4 of a bit, inside the window: the frame
+    // starts on the 16th clk edge after a bit start and takes 108 edges
+    wait_bit_start("write during a record");
+    repeat (15) @(posedge clk);
+    wr(4'h1, 8'd11);
+    record_end(3, 1'b1, "write during a record");
+    // the bit in progress at the WINDOW write keeps 8, the next ones have 11
+    k = -1;
+    for (int b = 0; b + 1 < nb && b + 1 < NB; b++)
+      if (b_t0[b] <= t_win && t_win < b_t0[b + 1]) k = b;
+    check(k >= 0, "write during a record: WINDOW write not inside a measured bit");
+    if (k >= 0) begin
+      check((t_win - b_t0[k]) / 50.0 >= 1.0 && (t_win - b_t0[k]) / 50.0 <= 6.0,
+            $sformatf("write during a record: bench error, the WINDOW write landed %0.1f cycles into its bit, not inside the window",
+                      (t_win - b_t0[k]) / 50.0));
+      check_bits(0, k, 8, 7, 20, "write during a record, up to the bit in progress");
+      check_bits(k + 1, nb - 1, 11, 7, 20, "write during a record, bits after the write");
+      check(nb - 1 >= k + 3, $sformatf("write during a record: only %0d bits after the write", nb - 1 - k));
+    end
+
+    // -- reset asserted during the run (record shifting, wake high, codes
+    // 6/1, WINDOW 11), between clk edges, one cycle after a bit starts
+    wait_bit_start("reset mid-record");
+    @(posedge clk);
+    #10.3;
+    check(en === 1'b1 && wake === 1'b1 && t1 === 3'd6 && t2 === 3'd1 && dut.reg_run === 1'b1
+          && dut.nrec === 7'd64 && dut.sr !== 64'd0,
+          "reset mid-record: state before the reset not as set up (run, en, wake, codes 6/1, record)");
+    c0 = cycles;
+    rst_n = 1'b0;
+    #1;
+    check(cycles == c0 && clk === 1'b1, "reset mid-record: a clk edge came before the check");
+    reset_values("reset asserted mid-record, before any clk edge");
+    meas_on = 1'b0;
+    repeat (4) @(posedge clk);
+    #1;
+    reset_values("reset held, clk running");
+    release_reset("reset mid-record");
+    reset_values("after the reset mid-record");
+    // runs again at reset values
+    timing_case(8, 7, 20);
+
+    // -- end
+    if ($test$plusargs("checks")) $display("checks run: %0d", nchecks);
+    k = 0;
+    for (int i = 0; i < 9; i++) k += xseen[i];
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", k);
+    $finish;
+  end
+
+endmodule
