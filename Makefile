@@ -241,3 +241,15 @@ ctrl:
 
 flow:
 	@bash benches/flow.sh
+
+# -- the datasheet (doc/datasheet.md) and its plots, from the last sign-off run (make test);
+#    matplotlib goes into a venv under build/
+DS_RUN ?= build/signoff/kowtune
+datasheet:
+	@mkdir -p build; \
+	if ! build/venv-doc/bin/python -c 'import matplotlib' 2>/dev/null; then \
+	  { python3 -m venv build/venv-doc && build/venv-doc/bin/pip install matplotlib; } > build/venv-doc.log 2>&1 \
+	    || { echo "error: no venv with matplotlib; see build/venv-doc.log" >&2; exit 2; }; \
+	fi
+	@build/venv-doc/bin/python doc/datasheet_plots.py $(DS_RUN)
+	@build/venv-doc/bin/python doc/make_datasheet.py $(DS_RUN)

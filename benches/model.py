@@ -300,24 +300,14 @@ alter @ven[pulse] = [ 0 {vdd} 20n 1n 1n 10u 20u ]
 tran 50p 1.02u 0 50p
 linearize outp outn
 let vd = v(outp) - v(outn)
-let t = time
-let n = length(t)
-let w = 200
-let si = integ(vd*cos(2*pi*900e6*t))
-let sq = integ(vd*sin(2*pi*900e6*t))
-let m = n - w
-let ai = (si[w,n-1] - si[0,m-1])/10e-9
-let aq = (sq[w,n-1] - sq[0,m-1])/10e-9
-let amp = 2*sqrt(ai*ai + aq*aq)
-let te = t[w,n-1]
-let late = (te ge 0.8e-6) & (te le 1.0e-6)
-let nl = mean(late)*m
-let aset = mean(amp*late)*m/nl
-let lo = aset*10^(-1/20)
-let hi = aset*10^(1/20)
-let outside = ((amp lt lo) | (amp gt hi)) & (te gt 20e-9)
-let k = vecmax(vector(m)*outside)
-let t_wake_ns = (te[k] - 20e-9)*1e9
+set env_w = 200
+set env_lo = 0.8e-6
+set env_hi = 1.0e-6
+source benches/envelope.ctl
+if $env_ok = 0
+  echo "model: model wake transient: no figures"
+  quit 1
+end
 let env_t_ns = (te - 20e-9)*1e9
 let env_rel = amp/aset
 unset wr_singlescale

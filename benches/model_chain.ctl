@@ -79,33 +79,15 @@ if $tn_same = 0
 end
 linearize outp outn iref iq1 iq2 vdd#branch vrs#branch
 let vd = v(outp) - v(outn)
-let t = time
-let n = length(t)
-* 200 points of 50 ps: the 10 ns window of the wake bench
-let w = 200
-let si = integ(vd*cos(2*pi*900e6*t))
-let sq = integ(vd*sin(2*pi*900e6*t))
-let m = n - w
-let ai = (si[w,n-1] - si[0,m-1])/10e-9
-let aq = (sq[w,n-1] - sq[0,m-1])/10e-9
-let amp = 2*sqrt(ai*ai + aq*aq)
-let te = t[w,n-1]
-let late = (te ge 0.8e-6) & (te le 1.0e-6)
-let nl = mean(late)*m
-if nl < 10
-  echo "model: chain settled window empty; no figures"
+* 200 points of 50 ps: the wake bench's 10 ns window
+set env_w = 200
+set env_lo = 0.8e-6
+set env_hi = 1.0e-6
+source benches/envelope.ctl
+if $env_ok = 0
+  echo "model: chain wake transient: no figures"
   quit 1
 end
-let aset = mean(amp*late)*m/nl
-if aset < 1e-4
-  echo "model: no output tone from the chain (under 0.1 mV settled); no figures"
-  quit 1
-end
-let lo = aset*10^(-1/20)
-let hi = aset*10^(1/20)
-let outside = ((amp lt lo) | (amp gt hi)) & (te gt 20e-9)
-let k = vecmax(vector(m)*outside)
-let t_wake_ns = (te[k] - 20e-9)*1e9
 let isup = -vdd#branch - vrs#branch
 let wl = (t ge 0.8e-6) & (t le 1.0e-6)
 let nwl = mean(wl)*n

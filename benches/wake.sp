@@ -27,33 +27,15 @@ if $tn_same = 0
 end
 linearize outp outn
 let vd = v(outp) - v(outn)
-let t = time
-let n = length(t)
-let w = 400
-* I/Q over a 10 ns window ending at each point
-let si = integ(vd*cos(2*pi*900e6*t))
-let sq = integ(vd*sin(2*pi*900e6*t))
-let m = n - w
-let ai = (si[w,n-1] - si[0,m-1])/10e-9
-let aq = (sq[w,n-1] - sq[0,m-1])/10e-9
-let amp = 2*sqrt(ai*ai + aq*aq)
-let te = t[w,n-1]
-let late = (te ge 1.8e-6) & (te le 2.0e-6)
-let nl = mean(late)*m
-if nl < 10
-  echo "wake: settled window empty; no figures"
+* 400 points of 25 ps: the 10 ns window
+set env_w = 400
+set env_lo = 1.8e-6
+set env_hi = 2.0e-6
+source benches/envelope.ctl
+if $env_ok = 0
+  echo "wake: no figures"
   quit 1
 end
-let aset = mean(amp*late)*m/nl
-if aset < 1e-4
-  echo "wake: no output tone (settled amplitude under 0.1 mV); no figures"
-  quit 1
-end
-let lo = aset*10^(-1/20)
-let hi = aset*10^(1/20)
-let outside = ((amp lt lo) | (amp gt hi)) & (te gt 20e-9)
-let k = vecmax(vector(m)*outside)
-let t_wake_ns = (te[k] - 20e-9)*1e9
 let gset = 20*log10(aset/100e-6)
 echo "settled_gain_db = $&gset"
 echo "t_wake_ns = $&t_wake_ns"

@@ -1,0 +1,870 @@
+#!/usr/bin/env python3
+"""kowtune datasheet: writes doc/datasheet.md from the last sign-off run.
+
+    python3 doc/make_datasheet.py [RUN] [--stage1 DIR] [--ook-sweep DIR] [--out FILE]
+
+RUN is the folder that `signoff run signoff/kowtune.toml` (make test) writes,
+build/signoff/kowtune by default; --stage1 is the stage-1 run (RUN/../kt_stage1),
+--ook-sweep the folder of make ook (build/make/ook, optional). The plots
+(doc/datasheet_plots.py) must have been made from the same run. Run from the
+project's root. Anything missing (a file, a figure, a row at a corner, a
+plot) stops it with exit code 1, naming what is missing, and nothing is
+written; only the level sweep of make ook may be absent, and the datasheet
+then says it was not run.
+"""
+import argparse
+import csv
+import datetime
+import hashlib
+import json
+import math
+import os
+import re
+import struct
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "signoff/kowtune.toml"
+RUN_CMD = "signoff run signoff/kowtune.toml"
+PINS = ["vdd", "vss", "en", "inp", "inn", "outp", "outn", "iref", "iq1", "iq2",
+        "t1_0", "t1_1", "t1_2", "t2_0", "t2_1", "t2_2"]
+NUMBER = {1: "one", 2: "two", 3: "three", 4: "four"}
+PLOTS = ["ds_gain.png", "ds_wake.png", "ds_nf_current.png"]
+FIG = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$")
+# the view of each bench's figures
+VIEW = {"ac": "extracted", "noise": "extracted", "wake": "extracted", "power": "extracted",
+        "osc": "extracted", "iip3": "extracted", "model": "model", "ook": "model",
+        "ctrl": "RTL (Icarus)", "flow": "routed (OpenROAD)"}
+MODEL_FIGS = ["tune1", "tune2", "iq1_ua", "iq2_ua", "chain_gain_db", "model_gain_db",
+              "pole1_mhz", "q1", "pole2_mhz", "q2", "gin_ms", "cin_ff", "kin", "gm1_ms",
+              "c1_ff", "g1_us", "k12", "gm2_ms", "c2_ff", "g2_us", "ab", "vocm_v", "tau_ns",
+              "son", "chain_t_half_ns", "model_t_half_ns", "chain_t_wake_ns",
+              "model_t_wake_ns", "chain_env_350ns", "model_env_350ns", "chain_nf_db",
+              "chain_i_on_ma", "chain_e_window_nj", "v_iref_v", "v_iq1_v", "v_iq2_v",
+              "zin_r_kohm", "zin_c_ff", "gain_from_vin_db", "gain_matched_db",
+              "band_error_db", "gain_error_db"]
+OOK_FIGS = ["model_gain_db", "tau_ns", "noise_in_nv_rthz", "noise_out_mv_rms",
+            "noise_out_meas_mv_rms", "slicer_mv", "level_dbm", "env_one_mv_min",
+            "env_zero_mv_max", "en_window_ns", "strobe_ns", "bit_period_ns", "wake_rises",
+            "wake_at_end", "bit_errors"]
+AC_FIGS = ["tune1", "tune2", "iq1_ua", "iq2_ua", "gain_db", "pole1_mhz", "q1", "pole2_mhz",
+           "q2", "f3lo_mhz", "f3hi_mhz"]
+
+
+class Missing(Exception):
+    pass
+
+
+def rel(p):
+    """A path as the datasheet names it: relative to the project's root when inside it."""
+    a = os.path.abspath(p)
+    return os.path.relpath(a, ROOT) if a.startswith(ROOT + os.sep) else a
+
+
+def read_text(path, what):
+    try:
+        with open(path) as f:
+            return f.read()
+    except OSError as e:
+        raise Missing(f"{what}: cannot read {rel(path)} ({e.strerror})")
+
+
+def read_figures(path, names, what):
+    """Figures `name = number` of a bench log; the last occurrence counts."""
+    figs = {}
+    for line in read_text(path, what).splitlines():
+        m = FIG.match(line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    lost = [n for n in names if n not in figs]
+    if lost:
+        raise Missing(f"{what}: {rel(path)} has no figure {', '.join(lost)}")
+    return figs
+
+
+def bench_log(run, bench, corner, names, command=True):
+    f = "command.log" if command else "run.log"
+    return read_figures(os.path.join(run, "spec", bench, corner, f), names, f"{bench} bench at {corner}")
+
+
+def fmt(v, digits=3):
+    """digits significant figures, trailing zeros kept; whole numbers as integers."""
+    if v is None:
+        return ""
+    if isinstance(v, int) or (float(v).is_integer() and abs(v) < 1e6):
+        return str(int(v))
+    a = abs(v)
+    if a < 1e-2:
+        return f"{v:.{digits - 2}e}"
+    d = max(0, digits - 1 - math.floor(math.log10(a)))
+    return f"{v:.{d}f}"
+
+
+def table(head, rows):
+    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for r in rows:
+        out.append("| " + " | ".join(str(x) for x in r) + " |")
+    return "\n".join(out)
+
+
+def load_toml(path):
+    try:
+        with open(path, "rb") as f:
+            return tomllib.load(f)
+    except OSError as e:
+        raise Missing(f"cannot read {rel(path)} ({e.strerror})")
+
+
+def limits_and_rows():
+    """The corners and [[spec]] rows: the limits file (included) first, then the project's own."""
+    conf = load_toml(os.path.join(ROOT, CONFIG))
+    inc = conf.get("include")
+    if not inc:
+        raise Missing(f"{CONFIG} includes no limits file")
+    lim_path = os.path.join(ROOT, inc)
+    lim = load_toml(lim_path)
+    corners = lim.get("corner", [])
+    if not corners:
+        raise Missing(f"{inc} has no [[corner]]")
+    # each corner's purpose: the comment on its name line
+    why = dict(re.findall(r'^name = "(\w+)"[ \t]*#[ \t]*(.*)$', read_text(lim_path, "limits"), re.M))
+    for c in corners:
+        c["why"] = why.get(c["name"], "")
+    rows = []
+    for r in lim.get("spec", []):
+        r["own"] = False
+        rows.append(r)
+    for r in conf.get("spec", []):
+        r["own"] = True
+        rows.append(r)
+    return conf, inc, corners, rows
+
+
+def read_values(path, what):
+    vals = {}
+    try:
+        with open(path, newline="") as f:
+            rd = csv.DictReader(f)
+            need = {"row", "where", "value", "unit", "netlist"}
+            if not need <= set(rd.fieldnames or []):
+                raise Missing(f"{what}: {rel(path)} lacks the columns {', '.join(sorted(need))}")
+            for r in rd:
+                vals[(r["row"], r["where"])] = (float(r["value"]), r["unit"], r["netlist"])
+    except OSError as e:
+        raise Missing(f"{what}: cannot read {rel(path)} ({e.strerror})")
+    return vals
+
+
+def read_report(path, what):
+    try:
+        with open(path) as f:
+            rep = json.load(f)
+    except OSError as e:
+        raise Missing(f"{what}: cannot read {rel(path)} ({e.strerror})")
+    except ValueError:
+        raise Missing(f"{what}: {rel(path)} is not JSON")
+    for k in ("verdict", "checks"):
+        if k not in rep:
+            raise Missing(f"{what}: {rel(path)} has no {k}")
+    rep["_time"] = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
+    return rep
+
+
+def run_date(rep):
+    return rep["_time"].strftime("%Y-%m-%d %H:%M UTC")
+
+
+def git_state(rep):
+    """The tree's commit, whether it is clean, and how many of the run's inputs differ from it."""
+    def git(*a):
+        p = subprocess.run(["git", "-C", ROOT, *a], capture_output=True, text=True)
+        if p.returncode != 0:
+            raise Missing(f"git {' '.join(a)} failed: {p.stderr.strip()}")
+        return p.stdout.strip()
+    head = git("rev-parse", "--short", "HEAD")
+    dirty = [l for l in git("status", "--porcelain", "--untracked-files=no").splitlines() if l.strip()]
+    inputs = rep.get("inputs", {})
+    differ = []
+    for p, h in sorted(inputs.items()):
+        q = os.path.join(ROOT, os.path.normpath(p))
+        try:
+            with open(q, "rb") as f:
+                if hashlib.sha256(f.read()).hexdigest() != h:
+                    differ.append(os.path.normpath(p))
+        except OSError:
+            differ.append(os.path.normpath(p))
+    return head, dirty, len(inputs), sorted(set(differ))
+
+
+def png_description(path):
+    """The Description text chunk of a PNG (datasheet_plots.py writes the run there)."""
+    try:
+        with open(path, "rb") as f:
+            data = f.read()
+    except OSError as e:
+        raise Missing(f"plot {rel(path)}: cannot read it ({e.strerror}); run doc/datasheet_plots.py")
+    if data[:8] != b"\x89PNG\r\n\x1a\n":
+        raise Missing(f"plot {rel(path)} is not a PNG")
+    i = 8
+    while i + 8 <= len(data):
+        n, kind = struct.unpack(">I4s", data[i:i + 8])
+        body = data[i + 8:i + 8 + n]
+        if kind == b"tEXt":
+            key, _, text = body.partition(b"\0")
+            if key == b"Description":
+                return text.decode("latin-1")
+        i += 12 + n
+    raise Missing(f"plot {rel(path)} names no run (no Description); run doc/datasheet_plots.py")
+
+
+def run_tag(run, rep):
+    """What a plot records of its run, so that the datasheet can tell it is the same run."""
+    return f"{rel(run)} (report.json of {rep['_time'].strftime('%Y-%m-%dT%H:%M:%SZ')})"
+
+
+def stage1_view(run):
+    """Stage 1 extracted and the blocks simulated from their schematics, from the run's netlists."""
+    nd = os.path.join(run, "netlists")
+    try:
+        files = sorted(os.listdir(nd))
+    except OSError:
+        raise Missing(f"the run's netlists folder {rel(nd)} is missing")
+    sch = [f[:-len(".schematic.spice")] for f in files if f.endswith(".schematic.spice")]
+    if "kt_stage1.spice" not in files or "kt_stage1" in sch:
+        raise Missing(f"{rel(nd)} holds no extracted kt_stage1.spice: the run did not simulate stage 1 extracted")
+    return sch
+
+
+def header_comment(path, lead, what):
+    """The leading comment block of a source file, its comment marks stripped."""
+    out = []
+    for line in read_text(path, what).splitlines():
+        if line.startswith(lead):
+            out.append(line[len(lead):])
+        elif out:
+            break
+    return out
+
+
+def kt_ctrl_header():
+    lines = header_comment(os.path.join(ROOT, "rtl/kt_ctrl.sv"), "//", "kt_ctrl")
+    paras, cur = [], []
+    for l in lines:
+        if l.strip():
+            cur.append(l)
+        elif cur:
+            paras.append(cur)
+            cur = []
+    if cur:
+        paras.append(cur)
+    regs, tail, found = [], [], False
+    for p in paras:
+        if p[0].strip().startswith("Register map"):
+            found = True
+            for l in p[1:]:
+                m = re.match(r"^\s{2,4}(0x[0-9A-Fa-f]+(?:\.\.0x[0-9A-Fa-f]+)?)\s+([A-Z]+)\s+(.*)$", l)
+                if m:
+                    regs.append([m.group(1), m.group(2), m.group(3).strip()])
+                elif re.match(r"^\s{5,}\S", l) and regs:
+                    regs[-1][2] += " " + l.strip()
+                else:
+                    tail.append(l.strip())
+    if not found or not regs:
+        raise Missing("rtl/kt_ctrl.sv: its header comment has no register map")
+    text = {}
+    for key in ("One clock domain", "3-wire serial write", "Duty cycle", "Detector"):
+        hit = [p for p in paras if p[0].strip().startswith(key)]
+        if not hit:
+            raise Missing(f"rtl/kt_ctrl.sv: its header comment has no paragraph '{key}'")
+        text[key] = " ".join(l.strip() for l in hit[0])
+    return regs, " ".join(tail), text
+
+
+def tune_header():
+    lines = header_comment(os.path.join(ROOT, "benches/tune.ctl"), "*", "trim search")
+    h = " ".join(l.strip() for l in lines)
+    facts = {}
+    for key, pat in [("poles", r"designed poles \(([0-9.]+) and ([0-9.]+) MHz\)"),
+                     ("q", r"designed Q\s*\(([0-9.]+) and ([0-9.]+)\)"),
+                     ("step", r"at ([0-9.]+) % of f a code"),
+                     ("runs", r"about ([0-9]+) AC runs"),
+                     ("bisect", r"(\w+) bisection steps of iq1 and iq2"),
+                     ("pairs", r"the (\w+) code pairs around the result")]:
+        m = re.search(pat, h)
+        if not m:
+            raise Missing(f"benches/tune.ctl: its header comment no longer says '{pat}'")
+        facts[key] = m.groups()
+    return facts
+
+
+def fixture():
+    t = read_text(os.path.join(ROOT, "benches/fixture.inc"), "bench fixture")
+    m = re.search(r"^\.param\s+iqmax\s*=\s*([0-9.]+)u\b", t, re.M)
+    if not m:
+        raise Missing("benches/fixture.inc has no `.param iqmax=...u`")
+    iqmax = float(m.group(1))
+    m = re.search(r"^VIREF\s+\S+\s+0\s+([0-9.]+)u\b", t, re.M)
+    if not m:
+        raise Missing("benches/fixture.inc has no VIREF source in uA")
+    iref = float(m.group(1))
+    m = re.search(r"^BIREF\s+vrs\s+iref\s+i\s*=.*tanh\(\(v\(vrs\) - v\(iref\)\)/([0-9.]+)\)", t, re.M)
+    if not m:
+        raise Missing("benches/fixture.inc has no BIREF knee (tanh((v(vrs) - v(iref))/knee))")
+    knee = float(m.group(1)) * 1e3
+    m = re.search(r"^RSP\s+\S+\s+inp\s+([0-9.]+)\b", t, re.M)
+    if not m:
+        raise Missing("benches/fixture.inc has no RSP source resistor")
+    rs = 2 * float(m.group(1))
+    m1 = re.search(r"^RLP\s+outp\s+0\s+([0-9.]+)k\b", t, re.M)
+    m2 = re.search(r"^CLP\s+outp\s+0\s+([0-9.]+)f\b", t, re.M)
+    if not (m1 and m2):
+        raise Missing("benches/fixture.inc has no RLP/CLP load")
+    return {"iqmax": iqmax, "iref": iref, "knee_mv": knee, "rs": rs,
+            "rl_k": float(m1.group(1)), "cl_f": float(m2.group(1))}
+
+
+def coil():
+    t = read_text(os.path.join(ROOT, "cells/kt_coil.spice"), "coil model")
+    body = re.search(r"^\.subckt kt_coil .*?^\.ends", t, re.M | re.S)
+    if not body:
+        raise Missing("cells/kt_coil.spice has no .subckt kt_coil")
+    b = body.group(0)
+    ml = re.search(r"^L\S*\s+\S+\s+\S+\s+([0-9.]+)n\s*$", b, re.M)
+    mr = re.search(r"^R\S*\s+\S+\s+\S+\s+([0-9.]+)(\s.*)?$", b, re.M)
+    mc = re.search(r"^C\S*\s+\S+\s+\S+\s+([0-9.]+)p\s*$", b, re.M)
+    if not (ml and mr and mc):
+        raise Missing("cells/kt_coil.spice: L (nH), R and C (pF) not found")
+    l, r, c = float(ml.group(1)), float(mr.group(1)), float(mc.group(1))
+    tc = bool(mr.group(2) and re.search(r"\btc", mr.group(2)))
+    q = 2 * math.pi * 900e6 * l * 1e-9 / r
+    srf = 1 / (2 * math.pi * math.sqrt(l * 1e-9 * c * 1e-12)) / 1e9
+    return l, r, c, q, srf, tc
+
+
+def top_ports():
+    t = read_text(os.path.join(ROOT, "cells/kowtune.spice"), "top cell")
+    m = re.search(r"^\.subckt\s+kowtune\s+(.*)$", t, re.M)
+    if not m:
+        raise Missing("cells/kowtune.spice has no .subckt kowtune line")
+    return m.group(1).split()
+
+
+def block_diagram():
+    t = read_text(os.path.join(ROOT, "README.md"), "README")
+    m = re.search(r"^```\n(.*?)^```", t, re.M | re.S)
+    if not m or "kt_bias" not in m.group(1):
+        raise Missing("README.md has no block diagram (a ``` block with kt_bias)")
+    return m.group(1).rstrip("\n")
+
+
+def pending_rows():
+    t = read_text(os.path.join(ROOT, "signoff/pending"), "pending list")
+    rows = []
+    for line in t.splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, why = line.strip().partition(" ")
+            rows.append((key, why.strip()))
+    return rows
+
+
+def limit_text(r):
+    if "min" in r:
+        s = f"≥ {fmt(r['min'])} {r['unit']}"
+    elif "max" in r:
+        s = f"≤ {fmt(r['max'])} {r['unit']}"
+    else:
+        raise Missing(f"row {r['name']} has neither min nor max")
+    return ("project's own bound: " + s) if r.get("own") else s
+
+
+def worst(r, xs):
+    return min(xs) if "min" in r else max(xs)
+
+
+def main():
+    ap = argparse.ArgumentParser(description="kowtune datasheet from a sign-off run")
+    ap.add_argument("run", nargs="?", default="build/signoff/kowtune")
+    ap.add_argument("--stage1", help="the stage-1 run (default RUN/../kt_stage1)")
+    ap.add_argument("--ook-sweep", default="build/make/ook", help="make ook's folder (optional)")
+    ap.add_argument("--out", default="doc/datasheet.md")
+    a = ap.parse_args()
+    os.chdir(ROOT)
+    run = a.run.rstrip("/")
+    st1 = a.stage1 or os.path.join(os.path.dirname(os.path.abspath(run)), "kt_stage1")
+    try:
+        md = build(run, st1, a.ook_sweep)
+    except Missing as e:
+        print(f"make_datasheet: missing: {e}; no datasheet written", file=sys.stderr)
+        return 1
+    with open(a.out, "w") as f:
+        f.write(md)
+    print(f"make_datasheet: wrote {a.out} from {rel(run)}")
+    return 0
+
+
+def build(run, st1, sweep_dir):
+    conf, lim_file, corners, rows = limits_and_rows()
+    cn = [c["name"] for c in corners]
+    cv = {c["name"]: c for c in corners}
+    rep = read_report(os.path.join(run, "report.json"), "the sign-off run")
+    vals = read_values(os.path.join(run, "spec", "values.csv"), "the sign-off run")
+    if not os.path.isfile(os.path.join(run, "spec", "table.md")):
+        raise Missing(f"the sign-off run: {rel(run)}/spec/table.md is missing")
+    rep1 = read_report(os.path.join(st1, "report.json"), "the stage-1 run")
+    vals1 = read_values(os.path.join(st1, "spec", "values.csv"), "the stage-1 run")
+    st1_conf = load_toml(os.path.join(ROOT, "signoff/kt_stage1.toml"))
+    head, dirty, n_in, differ = git_state(rep)
+    sch_blocks = stage1_view(run)
+    verdict = "SIGNOFF " + str(rep["verdict"]).upper()
+    verdict1 = "SIGNOFF " + str(rep1["verdict"]).upper()
+    date = run_date(rep)
+    tag = run_tag(run, rep)
+
+    # ---- bench figures
+    model = {c: bench_log(run, "model", c, MODEL_FIGS) for c in cn}
+    acf = {c: bench_log(run, "ac", c, AC_FIGS, command=False) for c in cn}
+    ook = bench_log(run, "ook", "tt", OOK_FIGS)
+    ctrl = bench_log(run, "ctrl", "tt", ["failures", "unknown_outputs"])
+    flow_log = os.path.join(run, "spec", "flow", "tt", "command.log")
+    flow = read_figures(flow_log, ["setup_slack_ns", "hold_slack_ns", "route_violations"], "flow bench")
+    ft = read_text(flow_log, "flow bench")
+    m_sh = re.findall(r"^flow: worst setup at (\w+), worst hold at (\w+)\s*$", ft, re.M)
+    m_sz = re.findall(r"^flow: ([0-9]+) cells \(([0-9]+) flops\), ([0-9.]+) um2 of cells, die ([0-9.]+) um2\s*$", ft, re.M)
+    if not m_sh or not m_sz:
+        raise Missing(f"flow bench: {rel(flow_log)} lacks the lines 'flow: worst setup at ...' and 'flow: N cells ...'")
+    fits = {}
+    for c in cn:
+        p = os.path.join(run, "spec", "model", c, "fit.txt")
+        card = [l for l in read_text(p, f"model bench at {c}").splitlines() if l.startswith(".model")]
+        if not card:
+            raise Missing(f"model bench at {c}: {rel(p)} has no .model card")
+        fits[c] = card[0]
+    fix = fixture()
+    l_nh, r_coil, c_pf, q_coil, srf, coil_tc = coil()
+    ports = top_ports()
+    if ports != PINS:
+        raise Missing(f"the pin table lists {' '.join(PINS)} but cells/kowtune.spice's .subckt kowtune has {' '.join(ports)}")
+    regs, reg_tail, ctrl_text = kt_ctrl_header()
+    tune = tune_header()
+    pend = pending_rows()
+    diagram = block_diagram()
+
+    # ---- every locked row at each of its corners, from values.csv
+    res = []  # (row, {corner: value}, worst, corners)
+    for r in rows:
+        rc = r.get("corners", cn)
+        for c in rc:
+            if c not in cn:
+                raise Missing(f"row {r['name']} names corner {c}, which {lim_file} does not list")
+        got = {}
+        for c in rc:
+            if r.get("samples"):
+                xs = [vals.get((r["name"], f"{c} sample {k}")) for k in range(1, r["samples"] + 1)]
+                lost = [k + 1 for k, x in enumerate(xs) if x is None]
+                if lost:
+                    raise Missing(f"values.csv: row {r['name']} at {c} sample {lost[0]}")
+                got[c] = worst(r, [x[0] for x in xs])
+            else:
+                x = vals.get((r["name"], c))
+                if x is None:
+                    raise Missing(f"values.csv: row {r['name']} at {c}")
+                got[c] = x[0]
+        bench = r["figure"].split(".")[0]
+        if bench not in VIEW:
+            raise Missing(f"row {r['name']}: no view is known for bench {bench}")
+        res.append((r, got, rc, VIEW[bench]))
+    status = {i["name"]: i for i in rep["checks"].get("spec", {}).get("items", [])}
+    stretch_note = {}
+    for n in rep["checks"].get("spec", {}).get("notes", []):
+        m = re.match(r"^stretch row (\w+), (met|missed)\b", n)
+        if m:
+            stretch_note[m.group(1)] = (m.group(2), n)
+    s1_rows = st1_conf.get("spec", [])
+    if not s1_rows:
+        raise Missing("signoff/kt_stage1.toml has no [[spec]] row")
+    s1 = s1_rows[0]
+    s1v = {}
+    for c in cn:
+        x = vals1.get((s1["name"], c))
+        if x is None:
+            raise Missing(f"the stage-1 run's values.csv: row {s1['name']} at {c}")
+        s1v[c] = x[0]
+    s1_status = {i["name"]: i for i in rep1["checks"].get("spec", {}).get("items", [])}
+    vv = lambda name, c: vals[(name, c)][0]
+
+    def row_status(r):
+        if r.get("stretch"):
+            if r["name"] not in stretch_note:
+                raise Missing(f"report.json has no note on stretch row {r['name']}")
+            return stretch_note[r["name"]][0]
+        if r["name"] not in status:
+            raise Missing(f"report.json has no item for row {r['name']}")
+        return status[r["name"]]["status"]
+
+    o = []
+    w = o.append
+    w(f"<!-- generated by doc/make_datasheet.py from {rel(run)} ({RUN_CMD}, {verdict}, {date}, "
+      f"commit {head}{' with local changes' if dirty else ''}); do not edit -->")
+    w("# kowtune: 900 MHz duty-cycled RF gain block, SKY130\n")
+    w("## The run\n")
+    cks = ", ".join(f"{k} {v.get('status')}" for k, v in rep["checks"].items())
+    tree = f"commit {head}, " + (f"{len(dirty)} tracked files changed" if dirty else "clean")
+    match = (f"all {n_in} input files that report.json lists match this tree" if not differ else
+             f"{len(differ)} of the {n_in} input files that report.json lists differ from this tree "
+             f"({', '.join(differ[:6])}{', ...' if len(differ) > 6 else ''}): the run was not of this tree")
+    w(table(["item", "value"], [
+        ["command", f"`{RUN_CMD}` (make test)"],
+        ["run folder", f"{rel(run)}; report.json written {date}; signoff {rep.get('version', '?')}"],
+        ["verdict", f"**{verdict}** (only SIGNOFF PASS is signed off)"],
+        ["checks", cks],
+        ["tree", f"{tree}; {match}"],
+        ["stage 1 alone", f"`signoff run signoff/kt_stage1.toml`, {rel(st1)}, {verdict1}, {run_date(rep1)}"],
+    ]))
+    w("")
+    w("Views. **extracted**: stage 1 drawn and extracted afresh by signoff "
+      f"(parasitics \"{conf_parasitics(conf)}\"), {', '.join(sch_blocks)} from their schematics "
+      f"(the run's netlists folder); signoff's own table writes \"schematic\" on these rows because "
+      f"{NUMBER.get(len(sch_blocks), len(sch_blocks))} blocks are not drawn. **model**: the Verilog-A model fitted at the corner. "
+      "**RTL (Icarus)**: kt_ctrl's RTL in Icarus. **routed (OpenROAD)**: kt_ctrl after the kit's "
+      "stock OpenROAD flow. Every figure is taken after its own corner's trim search. Every "
+      f"figure below comes from this run unless its section names another; each table names "
+      f"its bench, corners and view.\n")
+
+    w("## What it is\n")
+    w("kowtune is a duty-cycled 900 MHz RF gain block on SKY130 for the wake-up receiver of a "
+      "wireless sensor chip. Its job is 30 dB of gain across a maximally flat passband of 860 to "
+      "940 MHz. It reaches full gain within 300 ns of enable and draws almost nothing when off. "
+      "It is a fully differential chain of two stagger-tuned cascode stages whose tanks are "
+      "Q-enhanced by cross-coupled negative-gm cells, with a cascode current-mirror bias "
+      "generator with enable and a differential source-follower buffer driving the detector "
+      "load (the specification: its opening paragraph and its list of blocks). The coils are lumped models with a Q "
+      "of 8, outside the drawn core.\n")
+    w("## Block diagram\n")
+    w("```\n" + diagram + "\n```\n")
+
+    # ---- pins
+    vr = lambda k: (min(model[c][k] for c in cn), max(model[c][k] for c in cn))
+    ion = vr("chain_i_on_ma")
+    vcm = vr("vocm_v")
+    ioff = vv("current_off", "ff_hot") if ("current_off", "ff_hot") in vals else None
+    if ioff is None:
+        raise Missing("values.csv: row current_off at ff_hot")
+    vdd_lo = min(c["vdd"] for c in corners)
+    vdd_hi = max(c["vdd"] for c in corners)
+    iqm = fix["iqmax"]
+    rng = lambda k: f"{fmt(vr(k)[0])} to {fmt(vr(k)[1])} V"
+    pin_rows = {
+        "vdd": ["supply", f"{fmt(vdd_lo)} to {fmt(vdd_hi)} V; on {fmt(ion[0])} to {fmt(ion[1])} mA "
+                "(with the references' supply); off " + fmt(ioff) + " uA at ff_hot (row current_off)", ""],
+        "vss": ["ground", "0 V", ""],
+        "en": ["in", "CMOS level at vdd; high: on", ""],
+        "inp": ["RF in", f"differential, {fmt(fix['rs'])} ohm source; AC-coupled inside (stage 1's coupling capacitors)", ""],
+        "inn": ["RF in", "as inp", ""],
+        "outp": ["RF out", f"differential, source followers; common mode {fmt(vcm[0])} to {fmt(vcm[1])} V (model bench); "
+                 f"load {fmt(fix['cl_f'])} fF || {fmt(fix['rl_k'])} kohm a side", ""],
+        "outn": ["RF out", "as outp", ""],
+        "iref": ["current in", f"{fmt(fix['iref'])} uA into the pin", rng("v_iref_v")],
+        "iq1": ["current in", f"0 to IQ_MAX = {fmt(iqm)} uA into the pin (stage 1 neg-gm); the tail is limited whatever the pin carries", rng("v_iq1_v")],
+        "iq2": ["current in", f"0 to IQ_MAX = {fmt(iqm)} uA into the pin (stage 2 neg-gm); the tail is limited whatever the pin carries", rng("v_iq2_v")],
+    }
+    for s in (1, 2):
+        for b in range(3):
+            pin_rows[f"t{s}_{b}"] = ["in", f"CMOS level at vdd; bit {b} of the stage-{s} tank code (t{s}_0 the LSB)", ""]
+    if sorted(pin_rows) != sorted(PINS):
+        raise Missing("the pin table's rows differ from its pin list")
+    w("## Pins\n")
+    w("Ports of the top cell kowtune, in the order of its `.subckt` line.\n")
+    w(table(["pin", "direction", "level or range", "pin voltage, on (5 corners)"],
+            [[f"`{p}`", *pin_rows[p]] for p in ports]))
+    w("")
+    w(f"Compliance of iref, iq1 and iq2: the outside reference must deliver its current into "
+      f"the pin voltage below (model bench, extracted, mean over 0.8-1.0 us after enable). With en "
+      f"low the pins float up to the reference's own supply and draw nothing. iq above "
+      f"IQ_MAX: the row neggm_limit runs 10 x IQ_MAX into both pins at codes 0.\n")
+    w(table(["corner", "v(iref) V", "v(iq1) V", "v(iq2) V", "iq1 uA", "iq2 uA"],
+            [[c, fmt(model[c]["v_iref_v"]), fmt(model[c]["v_iq1_v"]), fmt(model[c]["v_iq2_v"]),
+              fmt(model[c]["iq1_ua"]), fmt(model[c]["iq2_ua"])] for c in cn]))
+    w("")
+
+    # ---- operating conditions
+    w("## Operating conditions\n")
+    w(f"Supply {fmt(vdd_lo)} to {fmt(vdd_hi)} V, temperature -40 to 85 C; "
+      f"{fmt(fix['rs'])} ohm differential source; load {fmt(fix['cl_f'])} fF || {fmt(fix['rl_k'])} kohm a side "
+      f"(the specification). The sign-off corners ({lim_file.split('/')[-1]}, the specification's limits):\n")
+    w(table(["corner", "process", "vdd V", "temp C", "res", "cap", "for"],
+            [[c["name"], c["process"], fmt(c["vdd"]), fmt(c["temp"]), c.get("res", "typ"),
+              c.get("cap", "typ"), c["why"] or "typical"] for c in corners]))
+    w("")
+
+    # ---- tuning
+    w("## Tuning\n")
+    w(f"The tank codes (0 to 7 each) and iq1, iq2 are chosen per corner on the whole chain by the "
+      f"trim search that every tuned bench runs for itself (about {tune['runs'][0]} AC runs): one "
+      f"run at codes 3/3 and half-scale iq gives each stage's pole and Q from its tank-to-gate "
+      f"ratio; the codes move toward the designed poles ({tune['poles'][0]} and {tune['poles'][1]} "
+      f"MHz, {tune['step'][0]} % of f a code); {tune['bisect'][0]} bisection steps set iq1 and iq2 "
+      f"toward the designed Q ({tune['q'][0]} and {tune['q'][1]}), never above IQ_MAX; the "
+      f"{tune['pairs'][0]} code pairs around the result are scored by their worst margin on gain "
+      f"and passband, and iq is bisected again at the best pair. The user sets the codes through "
+      f"kt_ctrl's CODES register (below) and the iq currents through the pins. Chosen at each corner "
+      f"(ac bench: run.log; model bench: command.log; extracted; each bench searches by itself):\n")
+    w(table(["corner", "tune1/tune2 (ac)", "iq1/iq2 uA (ac)", "tune1/tune2 (model)", "iq1/iq2 uA (model)",
+             "pole 1 MHz, Q1", "pole 2 MHz, Q2", "-3 dB band MHz"],
+            [[c, f"{fmt(acf[c]['tune1'])}/{fmt(acf[c]['tune2'])}",
+              f"{fmt(acf[c]['iq1_ua'])}/{fmt(acf[c]['iq2_ua'])}",
+              f"{fmt(model[c]['tune1'])}/{fmt(model[c]['tune2'])}",
+              f"{fmt(model[c]['iq1_ua'])}/{fmt(model[c]['iq2_ua'])}",
+              f"{fmt(acf[c]['pole1_mhz'])}, {fmt(acf[c]['q1'])}",
+              f"{fmt(acf[c]['pole2_mhz'])}, {fmt(acf[c]['q2'])}",
+              f"{fmt(acf[c]['f3lo_mhz'])}-{fmt(acf[c]['f3hi_mhz'])}"] for c in cn]))
+    w("")
+
+    # ---- results
+    w("## Results by corner\n")
+    w(f"From `{RUN_CMD}` ({rel(run)}, {date}, commit {head}): each locked row's value at each "
+      f"corner as values.csv gives it; rows over mismatch show the worst of their samples; "
+      f"\"signoff\" is the row's status in report.json. The logic rows bear no corner "
+      f"(locked at tt).\n")
+    hdr = ["row", "limit", "view", *cn, "signoff"]
+    trs = []
+    for r, got, rc, view in res:
+        if r.get("stretch"):
+            continue
+        name = r["name"] + (f" (worst of {r['samples']} samples)" if r.get("samples") else "")
+        trs.append([name, limit_text(r), view, *[fmt(got[c]) if c in got else "" for c in cn], row_status(r)])
+    s1lim = (f"project's own bound: ≥ {fmt(s1['min'])} {s1['unit']}" if "min" in s1 else
+             f"project's own bound: ≤ {fmt(s1['max'])} {s1['unit']}")
+    trs.append([f"{s1['name']} (stage 1 alone)", s1lim, "extracted (drawn stage 1)",
+                *[fmt(s1v[c]) for c in cn], s1_status.get(s1["name"], {}).get("status", "?")])
+    for r, got, rc, view in res:
+        if r.get("stretch"):
+            trs.append([f"stretch: {r['name']}", limit_text(r), view,
+                        *[fmt(got[c]) if c in got else "" for c in cn], row_status(r)])
+    w(table(hdr, trs))
+    w("")
+    w(table(["row", "what it measures (the row's about)"],
+            [[r["name"], r.get("about", "")] for r, *_ in res] +
+            [[s1["name"], s1.get("about", "") + f" (`signoff run signoff/kt_stage1.toml`, {run_date(rep1)})"]]))
+    w("")
+    w(f"![gain against frequency](ds_gain.png)\n\n*Gain against frequency, 700-1100 MHz: the "
+      f"transistor chain (extracted) at the five corners, model bench's chain_gain.txt, and the "
+      f"model fitted at tt (model_ac.txt) dashed; `{RUN_CMD}`, {rel(run)}, commit {head}.*\n")
+    w(f"![noise figure and supply current by corner](ds_nf_current.png)\n\n*Noise figure at 900 MHz "
+      f"(row noise_figure, noise bench) and enabled supply current (model bench, chain_i_on_ma, vdd and "
+      f"the references' supply) at each corner, extracted; `{RUN_CMD}`, {rel(run)}, commit {head}.*\n")
+
+    # ---- input impedance and gain
+    w("## Input impedance and gain at 900 MHz\n")
+    w("Input impedance, differential, as a parallel R and C (model bench, extracted: I_in / V_in "
+      "at 900 MHz in the tuned chain). Gain from the source voltage (row gain_900, the "
+      "specification's gain: load voltage over the source's open-circuit voltage); from the "
+      "voltage at the input pins; and from the source voltage through a lossless conjugate match "
+      f"to the {fmt(fix['rs'])} ohm source (|v_in / v_src| = 1 / sqrt(4 x 100 ohm x G_in)).\n")
+    w(table(["corner", "R_in kohm", "C_in fF", "gain from source dB", "gain from input pins dB",
+             "gain, matched source dB"],
+            [[c, fmt(model[c]["zin_r_kohm"]), fmt(model[c]["zin_c_ff"]), fmt(vv("gain_900", c)),
+              fmt(model[c]["gain_from_vin_db"]), fmt(model[c]["gain_matched_db"])] for c in cn]))
+    w("")
+
+    # ---- energy
+    ew = {c: model[c]["chain_e_window_nj"] for c in cn}
+    cw = max(cn, key=lambda c: ew[c])
+    win, per = ook["en_window_ns"], ook["bit_period_ns"]
+    if (win, per) != (400, 1000):
+        raise Missing(f"ook bench: en window {fmt(win)} ns of {fmt(per)} ns; the energy figure is for 400 ns of 1000 ns")
+    toff = per - win
+    w("## Energy per duty-cycled bit\n")
+    w(f"One bit at kt_ctrl's reset values: en high {fmt(win)} ns of a {fmt(per)} ns bit. On part: "
+      f"chain_e_window_nj (model bench, extracted), the energy from vdd and the references' supply "
+      f"in the first 400 ns after the enable edge, turn-on included. Off part: bounded by the row "
+      f"current_off ({fmt(ioff)} uA at ff_hot, 1.98 V, 85 C) times the corner's vdd times {fmt(toff)} ns.\n")
+    erows = []
+    for c in dict.fromkeys(["tt", cw]):
+        eoff = ioff * 1e-6 * cv[c]["vdd"] * toff * 1e-9 * 1e9
+        tot = ew[c] + eoff
+        erows.append([c + (" (largest)" if c == cw else ""), fmt(ew[c]), f"{eoff * 1e3:.2g}",
+                      fmt(tot), fmt(tot / per * 1e3)])
+    w(table(["corner", "on, 400 ns nJ", "off, 600 ns pJ (bound)", "per bit nJ", "mean power mW"], erows))
+    w("\nThe off part is below 0.1 % of the on part at both corners." if all(
+        ioff * cv[c]["vdd"] * toff * 1e-6 < 1e-3 * ew[c] for c in ("tt", cw)) else "")
+    w("")
+
+    # ---- ook record
+    w("## On-off keyed record\n")
+    w(f"The ook bench (`{RUN_CMD}`, ook at tt): the model fitted at tt, kt_ctrl's RTL in the loop "
+      f"(Icarus through d_cosim), 64 bits at {fmt(ook['bit_period_ns'])} ns a bit, en {fmt(ook['en_window_ns'])} ns, "
+      f"strobe at {fmt(ook['strobe_ns'])} ns, a 900 MHz tone for each 1 at {fmt(ook['level_dbm'])} dBm "
+      f"available from the {fmt(fix['rs'])} ohm source, the chain's noise from .noise added. The envelope "
+      f"detector and slicer are bench parts.\n")
+    w(table(["figure", "value"], [
+        ["bit errors (row ook_record)", fmt(ook["bit_errors"])],
+        ["wake rises / at the record's end", f"{fmt(ook['wake_rises'])} / {'yes' if ook['wake_at_end'] == 1 else 'no'}"],
+        ["model gain at 900 MHz", f"{fmt(ook['model_gain_db'])} dB"],
+        ["input noise (source and chain)", f"{fmt(ook['noise_in_nv_rthz'])} nV/rtHz"],
+        ["output noise, from .noise / measured", f"{fmt(ook['noise_out_mv_rms'])} / {fmt(ook['noise_out_meas_mv_rms'])} mV rms"],
+        ["slicer threshold", f"{fmt(ook['slicer_mv'])} mV"],
+        ["detector at strobe: lowest 1 / highest 0", f"{fmt(ook['env_one_mv_min'])} / {fmt(ook['env_zero_mv_max'])} mV"],
+    ]))
+    w("")
+    w(level_sweep(sweep_dir))
+
+    # ---- the model
+    w("## The model\n")
+    w(f"model/kt_model.va (OpenVAF), fitted at each corner by the model bench (`{RUN_CMD}`) to the transistor "
+      f"chain (extracted) from block runs: gain, pole frequencies and Q, input network, coupling, "
+      f"buffer gain and the enable state. gain_error_db: |model - chain| at 900 MHz (row "
+      f"model_gain); band_error_db: the worst over 860-940 MHz.\n")
+    keys = [("pole1_mhz", "pole 1 MHz"), ("q1", "Q1"), ("pole2_mhz", "pole 2 MHz"), ("q2", "Q2"),
+            ("gm1_ms", "gm1 mS"), ("c1_ff", "c1 fF"), ("g1_us", "g1 uS"), ("gm2_ms", "gm2 mS"),
+            ("c2_ff", "c2 fF"), ("g2_us", "g2 uS"), ("k12", "k12"), ("ab", "ab"),
+            ("gin_ms", "gin mS"), ("cin_ff", "cin fF"), ("kin", "kin"), ("vocm_v", "vocm V"),
+            ("tau_ns", "tau ns"), ("son", "son"), ("chain_gain_db", "chain gain dB"),
+            ("model_gain_db", "model gain dB"), ("gain_error_db", "gain_error_db"),
+            ("band_error_db", "band_error_db")]
+    w(table(["fit", *cn], [[n, *[fmt(model[c][k]) for c in cn]] for k, n in keys]))
+    w("")
+    w("Envelope after the enable edge, 900 MHz tone (chain: extracted; model: fitted at the same corner):\n")
+    w(table(["corner", "half, chain/model ns", "within 1 dB, chain/model ns", "at 350 ns, chain/model"],
+            [[c, f"{fmt(model[c]['chain_t_half_ns'])}/{fmt(model[c]['model_t_half_ns'])}",
+              f"{fmt(model[c]['chain_t_wake_ns'])}/{fmt(model[c]['model_t_wake_ns'])}",
+              f"{model[c]['chain_env_350ns']:.3f}/{model[c]['model_env_350ns']:.3f}"] for c in cn]))
+    w("")
+    cs = max(cn, key=lambda c: model[c]["chain_t_wake_ns"])
+    w(f"![wake-up envelope](ds_wake.png)\n\n*Envelope relative to its settled value against time "
+      f"from the enable edge at tt and {cs} (the slowest corner), the transistor chain (extracted) "
+      f"and the model fitted at that corner, with the 1 dB band and the 300 ns limit; model bench "
+      f"(chain_wake.txt, model_wake.txt), `{RUN_CMD}`, {rel(run)}, commit {head}.*\n")
+    w("The model card fitted at tt (fit.txt):\n")
+    w("```\n" + fits["tt"] + "\n```\n")
+
+    # ---- control logic
+    w("## Control logic (kt_ctrl)\n")
+    w(ctrl_text["One clock domain"] + "\n")
+    w(ctrl_text["3-wire serial write"] + "\n")
+    w("Register map (reset value), from the header of rtl/kt_ctrl.sv:\n")
+    w(table(["address", "register", "contents"], regs))
+    if reg_tail:
+        w("\n" + reg_tail[0].upper() + reg_tail[1:])
+    w("")
+    w(ctrl_text["Duty cycle"] + "\n")
+    w(ctrl_text["Detector"] + "\n")
+    sz = m_sz[-1]
+    w(table(["figure", "view", "value"], [
+        ["failed checks of the self-checking bench (ctrl_bench)", "RTL (Icarus)", fmt(ctrl["failures"])],
+        ["outputs unknown after reset (ctrl_reset)", "RTL (Icarus)", fmt(ctrl["unknown_outputs"])],
+        [f"worst setup slack (at {m_sh[-1][0]})", "routed (OpenROAD)", f"{fmt(flow['setup_slack_ns'])} ns"],
+        [f"worst hold slack (at {m_sh[-1][1]})", "routed (OpenROAD)", f"{fmt(flow['hold_slack_ns'])} ns"],
+        ["routing DRC violations", "routed (OpenROAD)", fmt(flow["route_violations"])],
+        ["cells (flops), cell area, die", "routed (OpenROAD)", f"{sz[0]} ({sz[1]}), {sz[2]} um2, {sz[3]} um2"],
+    ]))
+    w(f"\nctrl and flow benches of `{RUN_CMD}` ({rel(run)}/spec/ctrl, spec/flow), sky130hd.\n")
+
+    # ---- layout
+    w("## Stage 1 layout\n")
+    items1 = {k: v for k, v in rep1["checks"].items()}
+    lay = []
+    for k in ("drc", "lvs", "pex"):
+        if k not in items1:
+            raise Missing(f"the stage-1 run's report.json has no {k} check")
+        t = "; ".join(f"{i['name']}: {i['text']}" for i in items1[k].get("items", []))
+        lay.append([k.upper() if k != "pex" else "extraction", items1[k]["status"], t])
+    w(table(["check", "status", "signoff"], lay))
+    w(f"\n`signoff run signoff/kt_stage1.toml` ({rel(st1)}, {verdict1}, {run_date(rep1)}). Stage 1 with "
+      "its neg-gm cell and tuning bank, drawn by layout/kt_stage1.tcl (Magic, the kit's device "
+      "generators), common-centroid pairs and bank; the coils are outside the core.\n")
+    w("![stage 1 as drawn](kt_stage1_layout.png)\n")
+
+    # ---- assumptions
+    w("## Assumptions\n")
+    w(f"- Coils: a lumped model (cells/kt_coil.spice, the model, not drawn): {fmt(l_nh)} nH, "
+      f"{fmt(r_coil)} ohm in series, {fmt(c_pf)} pF across; Q = {fmt(q_coil)} at 900 MHz, "
+      f"self-resonance {fmt(srf)} GHz. "
+      + ("The resistor has a temperature coefficient." if coil_tc else
+         "The resistor has no temperature coefficient: Q 8 at every temperature."))
+    w(f"- References: iref, iq1 and iq2 come from ideal current sources on their own supply with a "
+      f"{fmt(fix['knee_mv'])} mV compliance knee below it (benches/fixture.inc); with en low the pins "
+      f"float up to that supply.")
+    w(f"- Source {fmt(fix['rs'])} ohm differential, noiseless in the benches, its noise at 290 K "
+      f"added by formula; load {fmt(fix['cl_f'])} fF || {fmt(fix['rl_k'])} kohm a side.")
+    w("- The envelope detector and slicer of the ook record are bench parts.")
+    mm = [f"{r['name']} ({r['samples']} samples a corner)" for r in rows if r.get("samples")]
+    w("- Mismatch: run on " + (", ".join(mm) if mm else "no row") + " only; the other rows are "
+      "at the corners without mismatch.\n")
+
+    # ---- not signed off
+    w("## Not signed off\n")
+    if rep["verdict"] != "PASS":
+        w(f"The run's verdict is **{verdict}** (report.json): this datasheet's figures are not "
+          f"signed off; only SIGNOFF PASS is.\n")
+    else:
+        w(f"The run's verdict is **{verdict}** (report.json).\n")
+    failed = [i for i in status.values() if i["status"] != "pass"]
+    if failed:
+        w("Rows that did not pass in this run (report.json):\n")
+        for i in failed:
+            w(f"- {i['name']}: {i['status']}: {i['text']}" + (f" (pending: {i['pending']})" if i.get("pending") else ""))
+        w("")
+    w("Every row of signoff/pending:\n")
+    if pend:
+        for k, why in pend:
+            w(f"- `{k}`: \"{why}\"")
+    else:
+        w("- none")
+    w("")
+    missed = [(n, t) for n, (s, t) in stretch_note.items() if s == "missed"]
+    w("Stretch rows missed:\n")
+    if missed:
+        for n, t in missed:
+            w(f"- {n}: {t.split(': ', 1)[-1]}")
+    else:
+        w("- none")
+    w("")
+    w("## Sources\n")
+    w(f"Read: {rel(run)}/report.json, spec/values.csv, spec/ac/<corner>/run.log, "
+      f"spec/model/<corner>/command.log and fit.txt, spec/ook/tt, spec/ctrl/tt, spec/flow/tt "
+      f"command.log; {rel(st1)}/report.json and spec/values.csv; {CONFIG}, {lim_file}, "
+      f"signoff/kt_stage1.toml, signoff/pending; cells/kowtune.spice, cells/kt_coil.spice, "
+      f"benches/fixture.inc, benches/tune.ctl, rtl/kt_ctrl.sv, README.md (block diagram); git"
+      + (f"; {rel(sweep_dir)}/spec/ook/tt/command.log (make ook). " if os.path.isdir(sweep_dir) else ". ") +
+      f"Plots: doc/datasheet_plots.py from the same run.")
+
+    for p in PLOTS:
+        d = png_description(os.path.join(ROOT, "doc", p))
+        if tag not in d:
+            raise Missing(f"plot doc/{p} was made from another run ({d}); run doc/datasheet_plots.py {rel(run)}")
+    if not os.path.isfile(os.path.join(ROOT, "doc/kt_stage1_layout.png")):
+        raise Missing("doc/kt_stage1_layout.png (make layout-png)")
+    return "\n".join(o) + "\n"
+
+
+def conf_parasitics(conf):
+    for c in conf.get("cell", []):
+        if c.get("name") == "kt_stage1":
+            return c.get("parasitics", "?")
+    raise Missing(f"{CONFIG} gives kt_stage1 no layout ([[cell]])")
+
+
+def level_sweep(d):
+    log = os.path.join(d, "spec", "ook", "tt", "command.log")
+    if not os.path.isdir(d):
+        return (f"Level sweep: not run ({rel(d)} is absent; `make ook` runs it).\n")
+    t = read_text(log, "make ook's level sweep")
+    steps = re.findall(r"^ook sweep \(model, tt\): (-?[0-9.]+) dBm: ([0-9]+) bit errors, wake (.*)$", t, re.M)
+    low = re.findall(r"^lowest_level_dbm = (-?[0-9.]+)\s*$", t, re.M)
+    edge = re.findall(r"^ook sweep \(model, tt\): (no bit error down to .*|bit errors already at .*)$", t, re.M)
+    if not (low or edge):
+        raise Missing(f"make ook's level sweep: {rel(log)} gives no result (lowest_level_dbm or its end line)")
+    when = datetime.datetime.fromtimestamp(os.path.getmtime(log), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    s = [f"Level sweep (`make ook`: the record again at lower levels, model fitted at tt; {rel(log)}, {when}):\n"]
+    f = read_figures(log, ["level_dbm", "bit_errors", "wake_at_end"], "make ook's level sweep")
+    first = [fmt(f["level_dbm"]) + " (the record)", fmt(f["bit_errors"]),
+             "at the end" if f["wake_at_end"] == 1 else "not at the end"]
+    s.append(table(["level dBm", "bit errors", "wake"], [first] + [[a, b, c] for a, b, c in steps]))
+    s.append("\n" + (f"Lowest level with no bit error: {low[-1]} dBm." if low else edge[-1][0].upper() + edge[-1][1:] + "."))
+    return "\n".join(s) + "\n"
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,7 +8,11 @@ stagger-tuned cascode stages (poles 850 and 948 MHz) whose tanks are
 Q-enhanced by cross-coupled negative-gm cells, with a bias generator with
 enable and a source-follower buffer driving the detector load. Stage 1, with
 its negative-gm cell and tuning bank, is drawn (Magic) and signed off
-extracted.
+extracted. A Verilog-A model (OpenVAF), fitted to the chain at each corner,
+carries a 64-bit on-off keyed record with the control logic kt_ctrl
+(SystemVerilog: serial code write, duty cycle, pattern match and wake-up),
+which is synthesised and routed on sky130hd by the kit's OpenROAD flow. The
+datasheet is doc/datasheet.md.
 
 ```
  iref  en                 iq1                         iq2
@@ -86,13 +90,22 @@ the specification's rows (signoff/kowtune.limits.toml, an equal copy of the
 locked limits) on the project's cells, layout and benches. Only a run that
 ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 stands on signoff/pending. Also ngspice 45, Magic (the layout script and
-extraction) and the sky130A kit under $PDK_ROOT.
+extraction), OpenVAF (the model), Icarus Verilog (kt_ctrl's bench, and
+kt_ctrl inside the record through ngspice's d_cosim), Yosys and OpenROAD with
+OpenROAD-flow-scripts in $FLOW_HOME (kt_ctrl's flow), python3 (the model and
+record benches) and the sky130A kit under $PDK_ROOT; `make datasheet`
+installs matplotlib into a venv under build/.
 
 ## Use
 
     make typ            # whole chain, schematic, tt: ac, noise and wake figures
     make layout pex     # stage 1 drawn: GDS, DRC and LVS, extraction and its wiring capacitance
     make corners        # gain, passband, noise figure, wake-up at each corner, and the mismatch row (extracted stage 1)
+    make model          # fit the Verilog-A model to the chain at each corner, print the fit and its errors
+    make ook            # 64-bit on-off keyed record on the model fitted at tt, then the level sweep
+    make ctrl           # kt_ctrl's self-checking bench (Icarus)
+    make flow           # kt_ctrl through the kit's stock OpenROAD flow: slack at both corners, violations
+    make datasheet      # doc/datasheet.md and its plots, from the last make test
     make test           # make layout, signoff run on both configurations, then signoff/pending
 
 `make typ TUNE1=3 TUNE2=5` holds the tank codes (0 to 7) and `IQ1=`/`IQ2=`
@@ -113,6 +126,12 @@ anything runs.
   the shared fixture and the trim search (tune.ctl, tune_run.ctl)
 - signoff/: kowtune.toml (the chain), kt_stage1.toml (stage 1 drawn),
   crossings.toml (outside CI), the limits copy and the pending list
+- model/: kt_model.va, the Verilog-A model (compiled into build/ by the
+  benches, never committed)
+- rtl/: kt_ctrl.sv, the control logic; tb/: its self-checking bench
+- flow/: kt_ctrl's OpenROAD flow (run.sh, config.mk, kt_ctrl.sdc)
+- benches/ also: the command benches model.py (the fit), ook.py (the
+  record; kt_ctrl_cosim.sv wraps kt_ctrl for d_cosim), ctrl.sh and flow.sh
 - tests/faults/: planted faults, applied by signoff to a copy
 - doc/: design notes (design-notes.md), the review table (design_review.rst)
   and the layout picture

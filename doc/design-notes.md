@@ -118,6 +118,39 @@ On the schematic before the stage-2 cascode-gate RC, three crossings
 oscillated in common mode (failure 14); that case stays as the crossings'
 no_oscillation row.
 
+## Model, record and logic
+
+- **Model** (model/kt_model.va; benches/model.py, one command bench at each
+  corner): fitted from the chain itself at its tuned point, with the
+  extracted stage 1: the input admittance and the gate ratio at 900 MHz,
+  each tank's in-chain pole, Q and peak (tank-to-gate ratio) matched by its
+  C and net G across the two coils of cells/kt_coil.spice, the coupling and
+  buffer ratios at 900 MHz, and the enable state's tau and son from the
+  chain's envelope (failure 16). No parameter is a stored number. Gain error
+  at 900 MHz 0.04-0.05 dB, worst over 860-940 MHz 0.10-0.12 dB (signoff sim
+  model, five corners; limit 1 dB).
+- **Record** (benches/ook.py, tt): the transmitter's bit grid is taken as
+  locked to kt_ctrl's (the 1 us slot of each bit starts 250 ns before its
+  en window, and the bench fails if en's first rise lies more than 150 ns
+  off that grid): the record tests the receiver's decisions, not
+  acquisition. The envelope detector (full wave into a 20 ns RC) and the
+  slicer (latched at strobe's rising edge) are bench parts, the detector
+  and slicer being later work. The slicer's threshold is twice the rms
+  noise at the load, from .noise through the model's gain, so it follows
+  the chain's noise and not the signal's level; a fault that only lowers
+  the gain lowers the noise as much and is not caught by the record
+  (failure 18).
+- **kt_ctrl** (rtl/kt_ctrl.sv): one clock domain; the serial port is
+  oversampled at clk (sclk at most clk/8), so the flow times a single
+  clock. WINDOW, STROBE and PERIOD take effect at a bit boundary, so a write
+  during a record leaves the bit in progress alone. Wake needs 64 strobed
+  bits since reset or clear, so no partial record can match.
+- **Flow** (flow/): the kit has no sky130hd Liberty at 1.62 or 1.98 V; the
+  slow corner is ss at 1.60 V and -40 C (slower there than at 100 C for
+  this block) and the fast corner ff at 1.95 V and -40 C, 30 mV inside the
+  top of the supply range. Hold margin 0.1 ns in the flow; the 5 % derate
+  is in the SDC, so every repair step works against it.
+
 ## Failures, causes, fixes
 
 1. **The bias generator did not start from the off state.** Wake bench, tt:
@@ -312,6 +345,40 @@ no_oscillation row.
    (fix: partial contact coverage on that side); and Magic dropped an
    instance that was moved, in two steps, onto an identical copy (fix: each
    placement is one `move to`).
+16. **The first enable model ran ahead of the chain.** The model's gain
+   first rose as s^3 from the enable edge, with tau set so that its 1 dB
+   time matched the chain's. With stage 2's gate bias slowed (the planted
+   fault stage2_gate_bias_slow; signoff sim ook, tt, on a copy) the chain's
+   envelope was 0.15 of its settled value at the strobe (350 ns) and the
+   model's 0.52: the record passed on the model while the chain would have
+   missed its 1s. At every corner the chain's wake-up is a delay (nothing
+   for about 100 ns while the bias lines charge) and then a rise (signoff
+   sim model, five corners: half-amplitude at 100-166 ns, 1 dB at 142-221
+   ns). Cause: a first-order rise from zero has no delay. Fix: each stage's
+   transconductance follows h(s), zero until s passes son and one at s = 1;
+   tau and son are fitted so that the model's half-amplitude and 1 dB times
+   both match the chain's (son 0.87-0.97, tau 23-34 ns). The fault's
+   record then misses all 32 ones.
+17. **The record took 12 minutes** (signoff sim ook, tt). Cause: white noise
+   from trrandom at a 50 ps step, as wide as the 900 MHz carrier needs,
+   puts a breakpoint every 50 ps through the 64 us record: 6 million time
+   points. Fix: the noise is narrowband about the carrier, nI cos + nQ sin
+   with nI and nQ from trrandom at 1 ns a step (density droop 0.09 dB at
+   +-80 MHz, where the tanks have passed most of it): 2 minutes for the
+   whole bench, fit included. The record's check: the rms of the load
+   voltage over its 0 bits' windows, 2.70 mV against the 2.81 mV that .noise
+   and the model's gain give.
+18. **The bias fast start, removed, did not slow the wake-up enough to
+   plant a model fault.** Without XBST (signoff sim ook, tt, on a copy) the
+   fitted tau went from 57 to 63 ns (first enable model) and the record
+   still read every bit: the 160 uA stack charges the coupling capacitors
+   nearly as fast alone (failure 2: the fast start took 17 ns off at tt).
+   A stack ten times weaker (its PMOS at 3.2 um) cut the gain by 20 dB and
+   still passed the record, because the slicer's threshold is referred to
+   the noise at the output, which falls with the gain. The planted model
+   fault is stage 2's gate bias at 100 kohm (a ten times slower gate bias
+   after enable): the chain's half-amplitude time 450 ns, the record 32
+   bits wrong.
 
 ## Bench notes
 
@@ -332,3 +399,10 @@ no_oscillation row.
   is a crash, not a catch. The limiter fault rewires stage 2's instance of
   the cell instead (stage 2 is not drawn); faults that change only sizes in
   kt_neggm (neggm_past_loss) keep the nets matched.
+- d_cosim with Icarus maps its digital nodes onto one input and one output
+  vector, the first node listed on the most significant bit (a two-node
+  test deck: the constant bits of the output came out in that order);
+  benches/kt_ctrl_cosim.sv wraps kt_ctrl so.
+- A command bench's folder holds the model bench's curves (chain and model
+  gain, envelopes): the datasheet's plots read them from the last sign-off
+  run; benches share no results.
