@@ -28,8 +28,11 @@ datasheet is doc/datasheet.md.
 Each figure after its own corner's trim search. **Extracted**: stage 1 drawn
 (layout/kt_stage1.tcl) and extracted afresh by signoff (C only), the other
 blocks from their schematics; from `signoff run signoff/kowtune.toml` as `make
-test` runs it in `bash .ci/run` on a clean clone of commit 05d0e1a
-(2026-12-25). signoff's own table writes "schematic" on these rows because
+test` runs it in `bash .ci/run` on a clean clone of commit da56d88
+(2026-12-25; every transistor figure the same to the last digit as in the
+runs of 05d0e1a and cde37a1). **Model**: the Verilog-A model fitted by the
+model bench to the chain with the extracted stage 1, at each corner, in the
+same run. signoff's own table writes "schematic" on these rows because
 three blocks are not drawn; its run notes name kt_bias, kt_stage2 and
 kt_buffer as the blocks simulated from SPICE, and the netlist it simulated for
 kt_stage1 is the extraction. **Schematic**: every block from its schematic
@@ -53,9 +56,13 @@ ff corners run to the end of the bank: those figures are for comparison only.
 | neg-gm limit: the same at 10 x IQ_MAX, codes 0 (project row) | <= 1 mV | extracted | 3.0e-5 | 1.2e-4 | 1.9e-4 | 3.7e-7 | 9.6e-7 |
 | enabled power | <= 20 mW | extracted | 17.5 | | | | |
 | disabled current, references left on | <= 2 uA | extracted | | | | | 0.33 |
-| model gain error | <= 1 dB | | not built | | | | |
-| on-off keyed record | 0 bits | | not built | | | | |
-| control logic rows (5) | | | not built | | | | |
+| model gain error at 900 MHz (fitted at each corner) | <= 1 dB | model | 0.05 | 0.04 | 0.05 | 0.05 | 0.05 |
+| the same, worst over 860-940 MHz (the bench's own figure) | | model | 0.12 | 0.10 | 0.11 | 0.10 | 0.12 |
+| on-off keyed record, 64 bits at -70 dBm, kt_ctrl in the loop | 0 bits | model | 0 (wake once, at the end) | | | | |
+| lowest level with no bit error (`make ook`, outside CI) | | model | -78 dBm | | | | |
+| kt_ctrl bench: failed checks / unknown outputs after reset | 0 / 0 | RTL (Icarus) | 0 / 0 | | | | |
+| kt_ctrl routed: setup / hold slack, worst of ss 1.60 V -40 C and ff 1.95 V -40 C, 5 % derate | >= 0 ns | routed (OpenROAD) | 35.57 / 0.131 | | | | |
+| kt_ctrl routed: DRC violations | 0 | routed (OpenROAD) | 0 | | | | |
 | stretch: gain | >= 35 dB | extracted | 40.3 | 38.6 | 41.5 | 42.3 | 39.4 |
 | stretch: IIP3 | >= -25 dBm | extracted | -47.6 (missed) | | | | |
 | stretch: ripple | <= 1 dB | extracted | 0.59 | 0.51 | 0.55 | 0.40 | 0.87 |
@@ -79,9 +86,12 @@ capacitor).
 Crossings (`make crossings`, outside CI; extracted stage 1; ff at 1.62 V 85 C,
 ss at 1.98 V -40 C, ff and ss with res/cap crossed): gain, passband, noise figure, wake-up, oscillation and off current met at all six; weakest x_ff_lowv_hot (ff, 1.62 V, 85 C, res/cap low): 36.3 dB, drop 1.00 dB, NF 5.19 dB; enabled power 21-23 mW at 1.98 V (the specification sets power at typical). Table and findings in doc/design-notes.md, "Corners closed at the crossings".
 
-CI: `bash .ci/run` took 1593 s (26.5 min) for 05d0e1a and 2372 s (39.5 min) for 5bd94ca, the
-same cells and benches, on this 8-core machine (`make test`: the layout, both sign-off runs and
-the pending list), with an empty HOME; the sign-off run's simulations take most of it.
+CI: `bash .ci/run` took 1717 s (28.6 min) for da56d88 (`make test`: the layout, both sign-off
+runs with the model, the record, kt_ctrl's bench and its flow, and the pending list), on this
+8-core machine with an empty HOME; `signoff run signoff/kowtune.toml` ended in SIGNOFF PASS, its
+rows 1012 s and its six faults 695 s. The osc bench leaves out its limiter run (run C, for the
+neg-gm limit row, which has no mismatch samples) in the 50 mismatch samples, which took the rows
+from 1758 s (cde37a1) to 1012 s.
 
 ## Tools
 
