@@ -68,7 +68,7 @@ typ: check-inputs
 	done
 
 # -- the codes and iq that each corner's trim search chooses (schematic)
-tune: check-inputs layout
+tune: check-inputs build/gds/kt_stage1.gds
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
 	signoff sim $(CONFIG) ac --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/tune > build/make-tune.log 2>&1; \
 	sed -nE 's/^ac ([a-z_]+): (tune1=[0-9]+, tune2=[0-9]+, iq1_ua=[0-9.]+, iq2_ua=[0-9.]+, tune_ac_runs=[0-9]+).*/\1 (extracted stage 1): \2/p' \
@@ -76,7 +76,7 @@ tune: check-inputs layout
 	[ $$(wc -l < build/make-tune.txt) -eq $$(echo $$c | wc -w) ] || { echo "error: the search failed at some corner; see build/make-tune.log" >&2; exit 1; }
 
 # -- every corner: gain, passband, noise figure, wake-up time (schematic), then the mismatch row
-corners: check-inputs layout
+corners: check-inputs build/gds/kt_stage1.gds
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
 	signoff sim $(CONFIG) ac noise wake --corner $$(echo $$c | tr ' ' ',') -j 3 --samples 0 \
 	  --out build/make/corners > build/make-corners.log 2>&1; \
@@ -94,7 +94,7 @@ corners: check-inputs layout
 	grep -qE '^row no_oscillation_mismatch, met' build/make-mismatch.log || bad=1; \
 	[ $$bad -eq 0 ] || { echo "error: a figure is missing or the mismatch row is not met; see build/make-*.log" >&2; exit 1; }
 
-iip3: layout
+iip3: build/gds/kt_stage1.gds
 	@signoff sim $(CONFIG) iip3 --corner tt --out build/make/iip3 2>&1 | head -2
 
 # -- the bad inputs above must each stop make with an error before anything runs
@@ -209,23 +209,38 @@ pex:
 	        n, T[n]*1e15, P[n ",vss"]*1e15, m, P[n "," m]*1e15, big, bv*1e15 } \
 	    exit bad }' build/extracted/kt_stage1.spice
 
+# the GDS as a file: the benches that need it (tune, corners, iip3, model, ook) draw it
+# only when it is missing or older than its script, so that they simulate the layout
+# that the last sign-off run judged; make layout (and make test) always draws it afresh
+build/gds/kt_stage1.gds: layout/kt_stage1.tcl
+	@$(MAKE) -s layout
+
 layout-png: layout
 	@py=$${PYTHON_EXE:-python3}; $$py layout/kt_stage1_png.py build/gds/kt_stage1.gds doc/kt_stage1_layout.png
 
 # -- the Verilog-A model (model/kt_model.va): the model bench at each corner fits it to the
 #    chain with the extracted stage 1 and prints the fit and both errors, labelled model.
 .PHONY: model ook ctrl flow datasheet
-model: check-inputs layout
+model: check-inputs build/gds/kt_stage1.gds
 	@command -v openvaf >/dev/null || { echo "error: openvaf not found" >&2; exit 2; }
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
 	signoff sim $(CONFIG) model --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/model > build/make-model.log 2>&1; \
-	sed -nE 's/^model ([a-z_]+): (.*)/model (fitted at \1 to the chain, extracted stage 1): \2/p' build/make-model.log; \
+	bad=0; for k in $$c; do \
+	  f=build/make/model/spec/model/$$k/command.log; \
+	  if ! grep -qE '^gain_error_db = ' $$f 2>/dev/null; then echo "model ($$k): FAILED, see $$f" >&2; bad=1; continue; fi; \
+	  for g in "fit:tune1 tune2 iq1_ua iq2_ua pole1_mhz q1 pole2_mhz q2 gm1_ms gm2_ms kin k12 ab gin_ms cin_ff tau_ns son" \
+	           "chain and model:chain_gain_db model_gain_db chain_t_half_ns model_t_half_ns chain_t_wake_ns model_t_wake_ns" \
+	           "errors:gain_error_db band_error_db"; do \
+	    line=""; for v in $${g#*:}; do x=$$(sed -nE "s/^$$v = ([-+0-9.eE]+)$$/\1/p" $$f | tail -1); \
+	      [ -n "$$x" ] || { x=MISSING; bad=1; }; line="$$line $$v=$$x"; done; \
+	    echo "model ($$k, fitted to the chain with the extracted stage 1), $${g%%:*}:$$line"; \
+	  done; \
+	done; \
 	grep -E '^row model_gain' build/make-model.log | sed 's/^/model: /'; \
-	n=$$(grep -cE '^model [a-z_]+: tune1=' build/make-model.log); \
-	[ "$$n" -eq $$(echo $$c | wc -w) ] || { echo "error: the model bench failed at some corner; see build/make-model.log" >&2; exit 1; }
+	[ $$bad -eq 0 ] || { echo "error: the model bench failed or a figure is missing; see build/make-model.log" >&2; exit 1; }
 
 # -- the on-off keyed record at -70 dBm on the model fitted at tt, then the level sweep
-ook: layout
+ook: build/gds/kt_stage1.gds
 	@command -v iverilog >/dev/null && command -v openvaf >/dev/null || { echo "error: iverilog or openvaf not found" >&2; exit 2; }
 	@KT_OOK_SWEEP=1 signoff sim $(CONFIG) ook --corner tt --out build/make/ook > build/make-ook.log 2>&1; \
 	f=build/make/ook/spec/ook/tt/command.log; \

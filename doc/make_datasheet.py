@@ -184,7 +184,10 @@ def git_state(rep):
             raise Missing(f"git {' '.join(a)} failed: {p.stderr.strip()}")
         return p.stdout.strip()
     head = git("rev-parse", "--short", "HEAD")
-    dirty = [l for l in git("status", "--porcelain", "--untracked-files=no").splitlines() if l.strip()]
+    # this generator's and the plot script's own outputs do not count as changes of the tree
+    own = re.compile(r"^doc/(datasheet\.md|ds_[a-z_]+\.png)$")
+    dirty = [l for l in git("status", "--porcelain", "--untracked-files=no").splitlines()
+             if l.strip() and not own.match(l[3:].strip())]
     inputs = rep.get("inputs", {})
     differ = []
     for p, h in sorted(inputs.items()):
