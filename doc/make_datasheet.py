@@ -187,7 +187,7 @@ def git_state(rep):
     # this generator's and the plot script's own outputs do not count as changes of the tree
     own = re.compile(r"^doc/(datasheet\.md|ds_[a-z_]+\.png)$")
     dirty = [l for l in git("status", "--porcelain", "--untracked-files=no").splitlines()
-             if l.strip() and not own.match(l[3:].strip())]
+             if l.strip() and not own.match(l.split(None, 1)[-1])]
     inputs = rep.get("inputs", {})
     differ = []
     for p, h in sorted(inputs.items()):
@@ -513,7 +513,10 @@ def build(run, st1, sweep_dir):
     w("# kowtune: 900 MHz duty-cycled RF gain block, SKY130\n")
     w("## The run\n")
     cks = ", ".join(f"{k} {v.get('status')}" for k, v in rep["checks"].items())
-    tree = f"commit {head}, " + (f"{len(dirty)} tracked files changed" if dirty else "clean")
+    names = [l.split(None, 1)[-1] for l in dirty]
+    tree = f"commit {head}, " + (
+        (f"{len(dirty)} tracked file{'s' if len(dirty) > 1 else ''} changed "
+         f"({', '.join(names[:4])}{', ...' if len(names) > 4 else ''})") if dirty else "clean")
     match = (f"all {n_in} input files that report.json lists match this tree" if not differ else
              f"{len(differ)} of the {n_in} input files that report.json lists differ from this tree "
              f"({', '.join(differ[:6])}{', ...' if len(differ) > 6 else ''}): the run was not of this tree")
