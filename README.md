@@ -89,9 +89,9 @@ ss at 1.98 V -40 C, ff and ss with res/cap crossed): gain, passband, noise figur
 CI: `bash .ci/run` took 1717 s (28.6 min) for da56d88 1804 s (30.1 min) for f283956 and 1634 s (27.2 min) for be64435 (`make test`: the layout, both sign-off
 runs with the model, the record, kt_ctrl's bench and its flow, and the pending list), on this
 8-core machine with an empty HOME; `signoff run signoff/kowtune.toml` ended in SIGNOFF PASS each
-time (da56d88: its rows 1012 s and its six faults 695 s). On the clean clone of be64435, after
-`make test`: `make model` 1.5 min, `make ook` 5.3 min, `make datasheet` 10 s (doc/datasheet.md
-and its plots are from that run). The osc bench leaves out its limiter run (run C, for the
+time (da56d88: its rows 1012 s and its six faults 695 s). On the clean clones of f283956 and
+be64435, after `make test`, `make model`, `make ook` and `make datasheet` ran (on f283956's: 1.5
+min, 5.3 min and 10 s); doc/datasheet.md and its plots are from be64435's. The osc bench leaves out its limiter run (run C, for the
 neg-gm limit row, which has no mismatch samples) in the 50 mismatch samples, which took the rows
 from 1758 s (cde37a1) to 1012 s.
 
