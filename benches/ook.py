@@ -298,7 +298,8 @@ def main():
     for lv in levels:
         e = results[lv]["bit_errors"]
         print(f"ook sweep (model, tt): {lv:g} dBm: {e} bit errors, wake {'at the end' if results[lv]['wake_at_end'] else 'not at the end'}")
-    for lv in levels:
+    # the lowest level of the unbroken run of error-free levels from -70 dBm down
+    for lv in levels if lowest is not None else []:
         if results[lv]["bit_errors"] != 0:
             break
         lowest = lv
