@@ -5,9 +5,15 @@
 * in the chain (an explicit model of that input would be one more thing to keep in step).
 * Codes held at 3 (t0 t1 high, t2 low) in both stages, iq1 and iq2 held at 10 uA (half of
 * IQ_MAX); no trim search: the row reads the stage as drawn, not as tuned.
-* Input: 1 V differential AC straight onto inp / inn (ideal sources; the coupling caps
-* are the stage's own). Prints the gain at the pole, |v(tp)-v(tn)| / |v(inp)-v(inn)| at
-* the peak of a 1 MHz-step AC sweep from 700 to 1100 MHz, and the pole frequency.
+* Input: the 100 ohm differential source (1 V open-circuit AC, 50 ohm a side, noiseless:
+* its noise at 290 K is added by formula, as the chain's noise bench does). Prints:
+*   gain_pole_db  |v(tp)-v(tn)| / |v(inp)-v(inn)| (from the input pins) at the peak of a
+*                 1 MHz-step AC sweep from 700 to 1100 MHz, and the pole frequency;
+*   nf_db         the noise figure at 900 MHz from the source to the tank (tp - tn):
+*                 F = 1 + (tank noise) / (|A|^2 * 4 k 290 K * 100 ohm), A the gain from
+*                 the source's open-circuit voltage, .noise and AC at the same point.
+*                 The tank's noise holds stage 1's own (pair, tail, cascodes, gate bias,
+*                 bank, neg-gm, wiring), stage 2's gate bias and the coils'.
 * A peak at either end of the sweep, or a failed run, prints no figure.
 .include ../cells/kt_coil.spice
 .include ../cells/kt_bias.spice
@@ -21,8 +27,10 @@ IQ2 vdd iq2 10u
 VT0 t0 0 {vdd}
 VT1 t1 0 {vdd}
 VT2 t2 0 0
-VIP inp 0 dc 0 ac 0.5
-VIN inn 0 dc 0 ac -0.5
+VIP sp 0 dc 0 ac 0.5
+VIN sn 0 dc 0 ac -0.5
+RSP sp inp 50 noisy=0
+RSN sn inn 50 noisy=0
 XB vdd 0 en iref nb1 nb2 ncas vg nbuf kt_bias
 XS1 vdd 0 en inp inn tp1 tn1 nb1 ncas vg iq1 t0 t1 t2 kt_stage1
 XL1P vdd tp1 kt_coil
@@ -35,7 +43,7 @@ set num_threads=1
 set s1_before = "$curplot"
 ac lin 401 700e6 1100e6
 strcmp s1_same "$curplot" "$s1_before"
-if $s1_same = 1
+if $s1_same = 0
   echo "stage1: AC run failed (no fresh plot); no figures"
   quit 1
 end
@@ -51,7 +59,37 @@ if ipk < 1 | ipk > n - 2
 end
 let gain_pole_db = g[ipk]
 let pole_mhz = f[ipk]/1e6
-echo "gain_pole_db = $&gain_pole_db"
-echo "pole_mhz = $&pole_mhz"
+set s1_gain = "$&gain_pole_db"
+set s1_pole = "$&pole_mhz"
+* the gain from the source at 900 MHz, then the tank's noise there
+set s1_before = "$curplot"
+ac lin 3 899e6 901e6
+strcmp s1_same "$curplot" "$s1_before"
+if $s1_same = 0
+  echo "stage1: AC run at 900 MHz failed (no fresh plot); no figures"
+  quit 1
+end
+let a = mag(v(tp1)-v(tn1))
+let a9 = a[1]
+set s1_a9 = "$&a9"
+set s1_before = "$curplot"
+noise v(tp1,tn1) vip lin 3 899e6 901e6
+strcmp s1_same "$curplot" "$s1_before"
+if $s1_same = 0
+  echo "stage1: .noise run failed (no fresh plot); no figures"
+  quit 1
+end
+* the noise run leaves two plots: the spectrum is the first of them
+setplot previous
+let on = onoise_spectrum[1]
+let a9 = $s1_a9
+if on*on <= 0
+  echo "stage1: no noise on the tank, which cannot be; no figures"
+  quit 1
+end
+let nf_db = 10*log10(1 + on*on/(a9*a9*4*1.380649e-23*290*100))
+echo "gain_pole_db = $s1_gain"
+echo "pole_mhz = $s1_pole"
+echo "nf_db = $&nf_db"
 .endc
 .end

@@ -25,9 +25,13 @@ XRGP gp vg vss sky130_fd_pr__res_high_po w=0.69 l=10.035
 XRGN gn vg vss sky130_fd_pr__res_high_po w=0.69 l=10.035
 * -- input pair: 2.7 mA a side at about 11 uA/um gives gm 38 mS at tt (33 mS at ss_hot),
 *    Cgg 0.19 pF; the noise figure sets the width: 100 um at 2.4 mA was 87 ohm of input
-*    noise a side, 200 um 62 ohm, and 260 um took 0.2 dB more off (design notes)
-XM1 cp gp cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=260 nf=52 ad=38.4 as=38.4 pd=147 ps=147
-XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=260 nf=52 ad=38.4 as=38.4 pd=147 ps=147
+*    noise a side, 200 um 62 ohm, and 260 um took 0.2 dB more off (design notes).
+*    Fingers of 2 um: at L = 0.15 the kit's generator contacts each finger at one end
+*    only, so a finger's gate is its poly (48.2 ohm/sq, a third of it seen from the end)
+*    plus one 152 ohm poly contact: 366 ohm a finger, 2.8 ohm for 130 fingers, within the
+*    5 ohm a side from the 50 ohm source side (5 um fingers gave 13 ohm: review RV1)
+XM1 cp gp cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=260 nf=130 ad=38.4 as=38.4 pd=172.5 ps=172.5
+XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=260 nf=130 ad=38.4 as=38.4 pd=172.5 ps=172.5
 * -- cascodes: 100 um, narrower than the pair (260 um): 2.8 mA a side, Vdsat 0.1 V against a
 *    Vds of 1.15-1.27 V (operating point, ss_cold and tt), with less drain capacitance on the
 *    tank; they isolate the tank from the gate (no negative input conductance)
