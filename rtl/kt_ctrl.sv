@@ -21,10 +21,17 @@
 //   0x1 WINDOW  en window, clk cycles (8 = 400 ns)
 //   0x2 STROBE  cycle of the bit in which strobe is high (7 = 350 ns)
 //   0x3 PERIOD  bit period, clk cycles (20 = 1 us); 0 acts as 256
-//   0x4 CTRL    bit0 run (0); bit1 clear: writing 1 clears the shift
-//               register, its bit count and wake (not stored)
+//   0x4 CTRL    bit0 run (0): its rise (1 written while 0) clears the
+//               shift register and its bit count; bit1 clear: writing 1
+//               clears the shift register, its bit count and wake (not
+//               stored)
+//   0x5 ERRORS  [6:0] bit errors allowed in the 64-bit record (0: exact
+//               match); 64..127 let any full record wake
 //   0x8..0xF    PATTERN byte k = addr - 8 holds pattern[8k+7:8k] (0)
-//   other addresses are ignored.
+//   other addresses (0x6, 0x7) are ignored.
+// Each PATTERN byte has a flag, set by its first write and cleared only by
+// reset; a byte written again counts once. No wake until all eight are set,
+// so the reset pattern (64 zeros, a quiet channel) never wakes.
 //
 // Duty cycle (run = 1): cnt runs 0..PERIOD-1 and wraps; en = 1 while
 // cnt < WINDOW, strobe = 1 while cnt == STROBE. The flops take their next
@@ -40,11 +47,15 @@
 // must settle within one clk cycle (50 ns) of that edge. det (synchronised)
 // is shifted in at the end of cycle cnt == STROBE + 3:
 // sr <= {sr[62:0], det}, a bit count saturating at 64. STROBE + 3 >= PERIOD
-// gives no sample at all.
-// Wake: set when the count is 64 and sr == pattern (pattern[63] the oldest
-// bit, pattern[0] the newest), compared in the cycle after each shift, so
-// wake rises in cycle STROBE + 5 after the record's last bit starts (600 ns
-// at reset values). Sticky until CTRL.clear or reset.
+// gives no sample at all. The write that takes run from 0 to 1 clears sr and
+// its count (as CTRL.clear does, wake aside), so a record holds only bits
+// sampled since run last rose; run = 0 keeps them.
+// Wake: set when all eight PATTERN bytes have been written, the count is 64
+// and sr differs from pattern (pattern[63] the oldest bit, pattern[0] the
+// newest) in at most ERRORS bits: the number of ones of sr ^ pattern, a
+// balanced adder tree, compared in the cycle after each shift, so wake rises
+// in cycle STROBE + 5 after the record's last bit starts (600 ns at reset
+// values). Sticky until CTRL.clear or reset; run off and on keeps it.
 
 module kt_ctrl (
     input  logic       clk,
@@ -94,7 +105,7 @@ module kt_ctrl (
   // ---- serial frame
   logic [11:0] frame;  // addr[3:0], data[7:0]
   logic [3:0]  nbit;   // bits in this frame, saturating at 15 (> 12 discards)
-  logic        sclk_rise, csb_rise, wr, clr;
+  logic        sclk_rise, csb_rise, wr, clr, run_rise;
   logic [3:0]  wa;
   logic [7:0]  wd;
   assign sclk_rise = sclk_q[1] & ~sclk_d;
@@ -118,7 +129,9 @@ module kt_ctrl (
   logic [5:0]  reg_codes;
   logic [7:0]  reg_window, reg_strobe, reg_period;
   logic        reg_run;
+  logic [6:0]  reg_errors;
   logic [63:0] reg_pattern;
+  logic [7:0]  pat_wr;    // PATTERN byte k written since reset
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -127,7 +140,9 @@ module kt_ctrl (
       reg_strobe  <= 8'd7;
       reg_period  <= 8'd20;
       reg_run     <= 1'b0;
+      reg_errors  <= 7'd0;
       reg_pattern <= 64'd0;
+      pat_wr      <= 8'd0;
     end else if (wr) begin
       case (wa)
         4'h0: reg_codes  <= wd[5:0];
@@ -135,6 +150,7 @@ module kt_ctrl (
         4'h2: reg_strobe <= wd;
         4'h3: reg_period <= wd;
         4'h4: reg_run    <= wd[0];
+        4'h5: reg_errors <= wd[6:0];
         4'h8: reg_pattern[7:0]   <= wd;
         4'h9: reg_pattern[15:8]  <= wd;
         4'hA: reg_pattern[23:16] <= wd;
@@ -143,11 +159,13 @@ module kt_ctrl (
         4'hD: reg_pattern[47:40] <= wd;
         4'hE: reg_pattern[55:48] <= wd;
         4'hF: reg_pattern[63:56] <= wd;
-        default: ;            // 0x5..0x7: ignored
+        default: ;            // 0x6, 0x7: ignored
       endcase
+      if (wa[3]) pat_wr[wa[2:0]] <= 1'b1;
     end
 
-  assign clr = wr & (wa == 4'h4) & wd[1];  // CTRL.clear: a one-cycle pulse
+  assign clr      = wr & (wa == 4'h4) & wd[1];             // CTRL.clear: a one-cycle pulse
+  assign run_rise = wr & (wa == 4'h4) & wd[0] & ~reg_run;  // the write that starts a run
   assign t1  = reg_codes[2:0];             // flop outputs, no logic after
   assign t2  = reg_codes[5:3];
 
@@ -193,6 +211,33 @@ module kt_ctrl (
   // stopped cnt is 0 < STROBE + 3, so no sample is taken
   assign smp = {1'b0, cnt} == {1'b0, stb_w} + 9'd3;
 
+  // bit errors: ones of sr ^ pattern, summed in pairs, then sums of
+  // 4, 8, 16, 32 and 64 bits: six adder levels between the record and wake
+  logic [63:0] miss;
+  logic [63:0] s2;   // 32 sums of 2 bits, 2 bits each
+  logic [47:0] s4;   // 16 sums of 4 bits, 3 bits each
+  logic [31:0] s8;   //  8 sums of 8 bits, 4 bits each
+  logic [19:0] s16;  //  4 sums of 16 bits, 5 bits each
+  logic [11:0] s32;  //  2 sums of 32 bits, 6 bits each
+  logic [6:0]  nerr; // 0..64
+  assign miss = sr ^ reg_pattern;
+  for (genvar i = 0; i < 32; i++) begin : g_s2
+    assign s2[2*i +: 2] = {1'b0, miss[2*i]} + {1'b0, miss[2*i+1]};
+  end
+  for (genvar i = 0; i < 16; i++) begin : g_s4
+    assign s4[3*i +: 3] = {1'b0, s2[4*i +: 2]} + {1'b0, s2[4*i+2 +: 2]};
+  end
+  for (genvar i = 0; i < 8; i++) begin : g_s8
+    assign s8[4*i +: 4] = {1'b0, s4[6*i +: 3]} + {1'b0, s4[6*i+3 +: 3]};
+  end
+  for (genvar i = 0; i < 4; i++) begin : g_s16
+    assign s16[5*i +: 5] = {1'b0, s8[8*i +: 4]} + {1'b0, s8[8*i+4 +: 4]};
+  end
+  for (genvar i = 0; i < 2; i++) begin : g_s32
+    assign s32[6*i +: 6] = {1'b0, s16[10*i +: 5]} + {1'b0, s16[10*i+5 +: 5]};
+  end
+  assign nerr = {1'b0, s32[5:0]} + {1'b0, s32[11:6]};
+
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       sr   <= 64'd0;
@@ -204,13 +249,18 @@ module kt_ctrl (
       nrec <= 7'd0;
       chk  <= 1'b0;
       wake <= 1'b0;
+    end else if (run_rise) begin  // a new run starts a new record; wake stays
+      sr   <= 64'd0;
+      nrec <= 7'd0;
+      chk  <= 1'b0;
     end else begin
       chk <= smp;  // compare in the cycle after the shift: flop to flop
       if (smp) begin
         sr <= {sr[62:0], det_q[1]};
         if (!nrec[6]) nrec <= nrec + 7'd1;
       end
-      if (chk && nrec[6] && sr == reg_pattern) wake <= 1'b1;  // all 64 bits
+      // all 64 bits, within ERRORS of the pattern, once it is all written
+      if (chk && nrec[6] && &pat_wr && nerr <= reg_errors) wake <= 1'b1;
     end
 
 endmodule

@@ -2,14 +2,20 @@
 // kt_ctrl_tb: self-checking bench of kt_ctrl (Icarus, iverilog -g2012).
 //
 // Programs kt_ctrl through its serial port only and reads it back through its
-// outputs and its register names. Checks, in order: reset values; writes read
-// back, ignored addresses, frames of 11 and 13 bits discarded; en/strobe
-// timing by cycle at four settings, and no sample when STROBE + 3 = PERIOD;
-// wake on a 64-bit record equal to the pattern, none on records one bit off
-// nor before the bit count reaches 64; a code write and a WINDOW write during
-// a record; reset asserted during a run and released.
+// outputs and its register names. Checks, in order: reset values; no wake
+// before all eight PATTERN bytes are written (a quiet channel against the
+// reset pattern; seven bytes written, one of them twice); writes read back,
+// ignored addresses, frames of 11 and 13 bits discarded; en/strobe timing by
+// cycle at four settings, and no sample when STROBE + 3 = PERIOD; wake on a
+// 64-bit record equal to the pattern, none on records one bit off nor before
+// the bit count reaches 64; stale bits: a record cut by run off and on counts
+// only the bits after run rose; ERRORS at 1, 5, 12 and 0: wake at that many
+// bit errors, none at one more; a code write and a WINDOW write during a
+// record; reset asserted during a run and released.
 // det comes from a slicer model: it latches the record's next bit at strobe's
-// rising edge and holds it.
+// rising edge and holds it. A reference model follows every write and every
+// bit presented and gives the wake expected at each strobe; at each compare
+// the bit-error sum inside kt_ctrl is checked against a count of its own.
 // No randomness: every stimulus is a fixed word. The run is bounded by a clk
 // cycle count; reaching it ends the run with no figures.
 // At the end it prints "failures = N" and "unknown_outputs = N"; each failed
@@ -21,6 +27,12 @@ module kt_ctrl_tb;
   localparam int NB = 256;             // bits the timing record holds
   localparam logic [63:0] PAT  = 64'hB5E3_2C9A_71D4_0F68;  // wake pattern
   localparam logic [63:0] LEAD = 64'h6A0D_3F71_C258_94EB;  // bits before a record
+  // bit errors: E5 and E12 at 5 and 12 bits (the record's first and last
+  // among them), E6 and E13 one bit more
+  localparam logic [63:0] E5  = 64'h8000_8000_4000_1001;
+  localparam logic [63:0] E6  = 64'h8000_8000_4020_1001;
+  localparam logic [63:0] E12 = 64'h8410_8210_4208_4101;
+  localparam logic [63:0] E13 = 64'h8410_8210_4208_4109;
 
   logic rst_n;  // x until the run drives it to 0 at time 0: a falling edge
   logic clk = 1'b0, sclk = 1'b0, sdi = 1'b0, csb = 1'b1, det = 1'b0;
@@ -67,8 +79,8 @@ module kt_ctrl_tb;
   always @(clk) if (mon_on) mon();
 
   // ---------------------------------------------------------------- register names
-  wire [94:0] regs = {dut.reg_codes, dut.reg_window, dut.reg_strobe, dut.reg_period,
-                      dut.reg_run, dut.reg_pattern};
+  wire [101:0] regs = {dut.reg_codes, dut.reg_window, dut.reg_strobe, dut.reg_period,
+                       dut.reg_run, dut.reg_errors, dut.reg_pattern};
 
   // ---------------------------------------------------------------- serial port
   realtime t_csb_rise = 0.0;
@@ -91,6 +103,7 @@ module kt_ctrl_tb;
   endtask
   task automatic wr(input logic [3:0] a, input logic [7:0] d);
     send({20'd0, a, d}, 12);
+    ref_write(a, d);
   endtask
 
   // ---------------------------------------------------------------- bit timing
@@ -190,9 +203,10 @@ module kt_ctrl_tb;
   // presented before), then latch the next bit onto det (2.3 ns later).
   bit tx[NB];
   int tx_n = 0, pres_n = 0;
-  logic [63:0] ref_sr = 64'd0, ref_pat = PAT;  // reference record and pattern
-  int ref_n = 0;
-  bit ref_wake = 1'b0, ref_ok = 1'b1;
+  logic [63:0] ref_sr = 64'd0, ref_pat = 64'd0;  // reference record and pattern
+  logic [7:0] ref_pw = 8'd0;                     // PATTERN bytes written since reset
+  int ref_n = 0, ref_errs = 0;                   // record's bit count, ERRORS
+  bit ref_run = 1'b0, ref_wake = 1'b0, ref_ok = 1'b1;
   int wake_rises = 0, wake_rise_at = -1;
   always @(posedge strobe) begin
     logic b;
@@ -202,8 +216,47 @@ module kt_ctrl_tb;
     pres_n++;
     ref_sr = {ref_sr[62:0], b};
     if (ref_n < 64) ref_n++;
-    if (ref_n == 64 && ref_sr == ref_pat) ref_wake = 1'b1;
+    if (ref_n == 64 && ref_pw == 8'hFF && $countones(ref_sr ^ ref_pat) <= ref_errs)
+      ref_wake = 1'b1;
   end
+  // a write, as the register map gives it; kt_ctrl takes it about 150 ns
+  // after csb rises, and no strobe falls between that and wr's return
+  task automatic ref_write(input logic [3:0] a, input logic [7:0] d);
+    if (a == 4'h4) begin
+      if (d[1]) begin
+        ref_sr = 64'd0; ref_n = 0; ref_wake = 1'b0;
+      end
+      if (d[0] && !ref_run) begin  // run's rise: a new record
+        ref_sr = 64'd0; ref_n = 0;
+      end
+      ref_run = d[0];
+    end
+    if (a == 4'h5) ref_errs = d[6:0];
+    if (a[3]) begin
+      ref_pat[8 * a[2:0] +: 8] = d;
+      ref_pw[a[2:0]] = 1'b1;
+    end
+  endtask
+  always @(negedge rst_n) begin
+    ref_sr = 64'd0; ref_pat = 64'd0; ref_pw = 8'd0;
+    ref_n = 0; ref_errs = 0; ref_run = 1'b0; ref_wake = 1'b0;
+  end
+
+  // the bit-error sum inside kt_ctrl at each compare (the cycle after a
+  // shift), against a count of the ones of record ^ pattern
+  int nerr_n = 0, nerr_bad = 0, nerr_max = -1;
+  always @(negedge clk)
+    if (mon_on && dut.chk === 1'b1) begin
+      int c;
+      c = $countones(dut.sr ^ dut.reg_pattern);
+      nerr_n++;
+      if (dut.nerr !== 7'(c)) begin
+        nerr_bad++;
+        if (nerr_bad <= 3)
+          $display("note: bit-error sum %0d at a compare, the record has %0d", dut.nerr, c);
+      end
+      if (c > nerr_max) nerr_max = c;
+    end
   always @(posedge wake) begin
     wake_rises++;
     wake_rise_at = pres_n;  // bits presented when wake rose
@@ -223,7 +276,7 @@ module kt_ctrl_tb;
     for (int i = n - 1; i >= 0; i--) begin tx[tx_n] = rec[i]; tx_n++; end
     for (int i = 0; i < 4; i++) begin tx[tx_n] = LEAD[i]; tx_n++; end
     pres_n = 0;
-    ref_sr = 64'd0; ref_n = 0; ref_wake = 1'b0; ref_ok = 1'b1;
+    ref_ok = 1'b1;
     wake_rises = 0; wake_rise_at = -1;
     wr(4'h4, 8'h01);  // run
   endtask
@@ -271,6 +324,45 @@ module kt_ctrl_tb;
     check(dut.nrec === 7'd64, $sformatf("%s: bit count %0d, expected 64 (saturated)", what, dut.nrec));
   endtask
 
+  // the pattern twice then 4 bits of LEAD; run stops in cycle 4 of a bit
+  // (before its strobe) after at least 30 bits, and starts again; wake must
+  // rise once, at the end of the second copy, 128 bits in
+  task automatic stale_bits(input string what);
+    int m;
+    logic [63:0] mask;
+    wr(4'h4, 8'h02);  // run = 0, clear
+    tx_n = 0;
+    for (int c = 0; c < 2; c++)
+      for (int i = 63; i >= 0; i--) begin tx[tx_n] = PAT[i]; tx_n++; end
+    for (int i = 0; i < 4; i++) begin tx[tx_n] = LEAD[i]; tx_n++; end
+    pres_n = 0;
+    ref_ok = 1'b1;
+    wake_rises = 0; wake_rise_at = -1;
+    wr(4'h4, 8'h01);
+    wait_pres(30, what);
+    // the frame starts on the 16th clk edge after a bit start and takes 108
+    // edges: run falls in cycle 4 of a bit, before that bit's strobe
+    wait_bit_start(what);
+    repeat (15) @(posedge clk);
+    wr(4'h4, 8'h00);
+    m = pres_n;
+    mask = (64'd1 << m) - 64'd1;
+    check(m >= 30 && m < 64 && dut.nrec === 7'(m) && (dut.sr & mask) === (PAT >> (64 - m)),
+          $sformatf("%s: bench error, at the stop the record holds %0d bits, %0d presented, not the pattern's first ones",
+                    what, dut.nrec, m));
+    repeat (100) @(posedge clk);
+    check(dut.nrec === 7'(m) && (dut.sr & mask) === (PAT >> (64 - m)),
+          $sformatf("%s: run = 0 did not keep the record (%0d bits, %0d before)", what, dut.nrec, m));
+    wr(4'h4, 8'h01);
+    check(dut.nrec === 7'd0 && dut.sr === 64'd0,
+          $sformatf("%s: run's rise left %0d bits in the record", what, dut.nrec));
+    wait_pres(128 + 2, what);
+    check(ref_wake && ref_ok, {what, ": wake differs from the reference at a strobe"});
+    check(wake_rises == 1 && wake_rise_at == 128 && wake === 1'b1,
+          $sformatf("%s: %0d bits before the stop; wake rose %0d time(s), last after bit %0d; expected once after bit 128",
+                    what, m, wake_rises, wake_rise_at));
+  endtask
+
   // ---------------------------------------------------------------- reset
   bit rel_on_edge = 1'b0;
   always @(posedge dut.rst_sync_n) rel_on_edge = ($realtime == t_pos);
@@ -279,8 +371,8 @@ module kt_ctrl_tb;
     check(en === 1'b0 && strobe === 1'b0 && wake === 1'b0 && t1 === 3'd3 && t2 === 3'd3,
           $sformatf("%s: outputs en %b strobe %b wake %b t1 %b t2 %b, expected 0 0 0 011 011",
                     what, en, strobe, wake, t1, t2));
-    check(regs === {6'o33, 8'd8, 8'd7, 8'd20, 1'b0, 64'd0},
-          {what, ": registers not at their reset values"});
+    check(regs === {6'o33, 8'd8, 8'd7, 8'd20, 1'b0, 7'd0, 64'd0} && dut.pat_wr === 8'd0,
+          {what, ": registers or PATTERN written flags not at their reset values"});
     check(dut.sr === 64'd0 && dut.nrec === 7'd0, {what, ": record not cleared"});
   endtask
 
@@ -305,7 +397,7 @@ module kt_ctrl_tb;
   endtask
 
   // ---------------------------------------------------------------- the run
-  logic [94:0] snap;
+  logic [101:0] snap;
   realtime t_codes = 0.0, t_win = 0.0;
   always @(t1 or t2) t_codes = $realtime;
   always @(dut.reg_window) t_win = $realtime;
@@ -323,6 +415,32 @@ module kt_ctrl_tb;
     reset_values("reset at start, clk running");
     release_reset("first reset");
     reset_values("after the first reset");
+
+    // -- no pattern written: a quiet channel (det = 0) equals the reset
+    // pattern, 64 zeros, and must not wake
+    record_start(64'd0, 0, 0, 1'b0);  // nothing queued: det stays 0
+    tx_n = 0;
+    wait_pres(80, "no PATTERN byte written, quiet channel");
+    check(dut.nrec === 7'd64 && dut.sr === 64'd0 && dut.reg_pattern === 64'd0,
+          "no PATTERN byte written, quiet channel: bench error, the record is not 64 zeros against a pattern of zeros");
+    check(ref_ok && wake_rises == 0 && wake === 1'b0,
+          $sformatf("no PATTERN byte written, quiet channel: wake rose %0d time(s) in 80 bits, expected none",
+                    wake_rises));
+    wr(4'h4, 8'h00);
+    // seven bytes written (the newest written twice: eight writes), the
+    // oldest byte still at its reset value 0; a record equal to the pattern
+    // register must not wake. Then the eighth byte: the pattern wakes.
+    for (int i = 0; i < 7; i++) wr(4'(8 + i), PAT[8 * i +: 8]);
+    wr(4'h8, PAT[7:0]);
+    check(dut.pat_wr === 8'h7F && dut.reg_pattern === (PAT & 64'h00FF_FFFF_FFFF_FFFF),
+          "seven PATTERN bytes written: written flags or pattern not as written");
+    record_start(PAT & 64'h00FF_FFFF_FFFF_FFFF, 64, 9, 1'b0);
+    record_end(9, 1'b0, "seven of eight PATTERN bytes written, one twice: record = pattern register");
+    wr(4'hF, PAT[63:56]);
+    check(dut.pat_wr === 8'hFF, "eighth PATTERN byte written: written flags not all set");
+    record_start(PAT, 64, 9, 1'b0);
+    record_end(9, 1'b1, "all eight PATTERN bytes written: record = pattern");
+    wr(4'h4, 8'h02);
 
     // -- writes read back
     for (int i = 0; i < 4; i++) begin
@@ -353,8 +471,14 @@ module kt_ctrl_tb;
     check(dut.reg_run === 1'b1, "CTRL run = 1 not read back");
     wr(4'h4, 8'h00);
     check(dut.reg_run === 1'b0, "CTRL run = 0 not read back");
+    wr(4'h5, 8'hA3);
+    check(dut.reg_errors === 7'h23, "ERRORS write 0xa3: bits [6:0] not read back as 0x23");
+    wr(4'h5, 8'h5C);
+    check(dut.reg_errors === 7'h5C, "ERRORS write 0x5c not read back");
+    wr(4'h5, 8'h00);
+    check(dut.reg_errors === 7'h00, "ERRORS write 0 not read back");
     // ignored addresses
-    for (int a = 5; a < 8; a++) begin
+    for (int a = 6; a < 8; a++) begin
       snap = regs;
       wr(4'(a), 8'hFF);
       check(regs === snap, $sformatf("write to ignored address 0x%0h changed a register", a));
@@ -413,11 +537,44 @@ module kt_ctrl_tb;
     // count below 64: a pattern whose oldest byte is 0 equals sr after its
     // 56 newest bits alone, which must not wake
     wr(4'hF, 8'h00);
-    ref_pat = PAT & 64'h00FF_FFFF_FFFF_FFFF;
-    record_start(ref_pat, 56, 0, 1'b0);
+    record_start(PAT & 64'h00FF_FFFF_FFFF_FFFF, 56, 0, 1'b0);
     record_end(0, 1'b0, "record of 56 bits, pattern's oldest byte 0 (bit count below 64)");
-    ref_pat = PAT;
     wr(4'hF, PAT[63:56]);
+
+    // -- stale bits: the pattern twice in a row; run stops part way through
+    // the first copy and starts again. Kept across the stop, the bits before
+    // it would complete the pattern with the rest of the first copy; cleared
+    // at run's rise, the record must wait for the whole second copy.
+    stale_bits("stale bits: run off and on part way through a record");
+
+    // -- bit errors allowed: at ERRORS, a record with that many bits off the
+    // pattern wakes and one with one more does not
+    wr(4'h5, 8'd1);
+    record_start(PAT ^ (64'd1 << 63), 64, 9, 1'b0);
+    record_end(9, 1'b1, "ERRORS 1: record off at its first bit");
+    record_start(PAT ^ 64'd1, 64, 9, 1'b0);
+    record_end(9, 1'b1, "ERRORS 1: record off at its last bit");
+    record_start(PAT ^ (64'd1 << 63) ^ 64'd1, 64, 9, 1'b0);
+    record_end(9, 1'b0, "ERRORS 1: record off at its first and last bits");
+    wr(4'h5, 8'd5);
+    record_start(PAT ^ E5, 64, 9, 1'b0);
+    record_end(9, 1'b1, "ERRORS 5: record off at 5 bits");
+    record_start(PAT ^ E6, 64, 9, 1'b0);
+    record_end(9, 1'b0, "ERRORS 5: record off at 6 bits");
+    wr(4'h5, 8'd12);
+    record_start(PAT ^ E12, 64, 9, 1'b0);
+    record_end(9, 1'b1, "ERRORS 12: record off at 12 bits");
+    record_start(PAT ^ E13, 64, 9, 1'b0);
+    record_end(9, 1'b0, "ERRORS 12: record off at 13 bits");
+    record_start(~PAT, 64, 0, 1'b0);
+    record_end(0, 1'b0, "ERRORS 12: record off at all 64 bits, right after clear");
+    wr(4'h5, 8'd0);
+    record_start(PAT ^ E5, 64, 9, 1'b0);
+    record_end(9, 1'b0, "ERRORS written back to 0: record off at 5 bits");
+    record_start(PAT ^ (64'd1 << 40), 64, 9, 1'b0);
+    record_end(9, 1'b0, "ERRORS written back to 0: record off at bit 40");
+    record_start(PAT, 64, 9, 1'b0);
+    record_end(9, 1'b1, "ERRORS written back to 0: record = pattern");
 
     // -- a code write and a WINDOW write during a record
     record_start(PAT, 64, 3, 1'b1);
@@ -469,6 +626,10 @@ module kt_ctrl_tb;
     timing_case(8, 7, 20);
 
     // -- end
+    // the bit-error sum: every compare of the run, up to 64 errors
+    check(nerr_n > 0 && nerr_bad == 0 && nerr_max == 64,
+          $sformatf("bit-error sum wrong at %0d of %0d compares (most errors seen %0d, expected 64)",
+                    nerr_bad, nerr_n, nerr_max));
     if ($test$plusargs("checks")) $display("checks run: %0d", nchecks);
     k = 0;
     for (int i = 0; i < 9; i++) k += xseen[i];

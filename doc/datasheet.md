@@ -266,10 +266,11 @@ Register map (reset value), from the header of rtl/kt_ctrl.sv:
 | 0x1 | WINDOW | en window, clk cycles (8 = 400 ns) |
 | 0x2 | STROBE | cycle of the bit in which strobe is high (7 = 350 ns) |
 | 0x3 | PERIOD | bit period, clk cycles (20 = 1 us); 0 acts as 256 |
-| 0x4 | CTRL | bit0 run (0); bit1 clear: writing 1 clears the shift register, its bit count and wake (not stored) |
+| 0x4 | CTRL | bit0 run (0): its rise (1 written while 0) clears the shift register and its bit count; bit1 clear: writing 1 clears the shift register, its bit count and wake (not stored) |
+| 0x5 | ERRORS | [6:0] bit errors allowed in the 64-bit record (0: exact match); 64..127 let any full record wake |
 | 0x8..0xF | PATTERN | byte k = addr - 8 holds pattern[8k+7:8k] (0) |
 
-Other addresses are ignored.
+Other addresses (0x6, 0x7) are ignored. Each PATTERN byte has a flag, set by its first write and cleared only by reset; a byte written again counts once. No wake until all eight are set, so the reset pattern (64 zeros, a quiet channel) never wakes.
 
 Duty cycle (run = 1): cnt runs 0..PERIOD-1 and wraps; en = 1 while cnt < WINDOW, strobe = 1 while cnt == STROBE. The flops take their next values from the next cnt, so en rises at the clk edge that starts a bit. WINDOW, STROBE and PERIOD are copied into working copies at a bit boundary or when run goes 0 -> 1 only, so a write never disturbs the bit in progress. run = 0 holds cnt at 0 with en = strobe = 0. WINDOW 0 gives no en; WINDOW >= PERIOD keeps en high. At reset values: en high in cycles 0..7 of each 20-cycle bit (400 ns of 1 us), strobe high in cycle 7 (350 ns to 400 ns after en rises).
 
