@@ -245,9 +245,9 @@ ook: build/gds/kt_stage1.gds
 	@KT_OOK_SWEEP=1 signoff sim $(CONFIG) ook --corner tt --out build/make/ook > build/make-ook.log 2>&1; \
 	f=build/make/ook/spec/ook/tt/command.log; \
 	[ -f $$f ] && grep -qE '^bit_errors = ' $$f || { echo "error: the record failed; see build/make-ook.log" >&2; exit 1; }; \
-	grep -E '^(bit_errors|wake_rises|wake_at_end|level_dbm|slicer_mv|noise_out_mv_rms|env_one_mv_min|env_zero_mv_max) = ' $$f | sed 's/^/ook (model, tt): /'; \
+	grep -E '^ook: detector ' $$f | sed 's/^ook: /ook (model, tt): /'; \
+	grep -E '^(bit_errors|wake_rises|wake_at_end|level_dbm|det_noise_nv_rthz|det_noise_mv_rms|det_offset_mv|slicer_mv|tx_phase_ns|tx_tolerance_ns|noise_out_mv_rms|env_one_mv_min|env_zero_mv_max) = ' $$f | sed 's/^/ook (model, tt): /'; \
 	grep -E '^ook sweep' $$f; \
-	grep -E '^lowest_level_dbm = ' $$f | sed 's/^/ook sweep (model, tt): /'; \
 	grep -qE '^(lowest_level_dbm = |ook sweep \(model, tt\): (no bit error down|bit errors already))' $$f \
 	  || { echo "error: the level sweep gave no result; see $$f" >&2; exit 1; }
 

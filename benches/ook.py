@@ -19,28 +19,39 @@ signoff runs it at tt as a command bench (cell = the four leaf blocks). Steps:
      took ten minutes a record; the 1 ns steps take about one.)
   3. the record deck: kt_ctrl (rtl/kt_ctrl.sv, Icarus through ngspice's
      d_cosim, benches/kt_ctrl_cosim.sv) is reset, written through its 3-wire
-     port (the codes of the fit, the 64-bit pattern, then run), and then
-     drives the model's en (400 ns of each 1 us bit) and the strobe (350 ns);
-     the source sends the pattern, a 900 MHz tone for each 1 (a 1 us slot from
-     250 ns before each bit's en window), at the given
-     level available from the 100 ohm source (-70 dBm: 283 uV peak open-circuit).
-     Bench parts, labelled so (the detector and slicer are later work): a
-     full-wave envelope detector on the load (|v_out| into a 20 ns RC) and a
-     slicer that latches the detector against its threshold at strobe's
-     rising edge and holds det for kt_ctrl. The threshold is referred to the
-     noise: twice the rms output noise of the model (S_in through the model's
-     AC gain, 600-1200 MHz), so it does not follow the signal's level.
+     port in the order codes (those of the fit), timing (WINDOW 8, STROBE 7,
+     PERIOD 20: 400 ns of each 1 us bit, strobe 350 ns after en rises), the
+     eight PATTERN bytes, then run; it then drives the model's en and the
+     strobe. The source sends the pattern, a 900 MHz tone for each 1 in a 1 us
+     slot, at the given level available from the 100 ohm source (-70 dBm:
+     283 uV peak open-circuit). The transmitter's bit grid is its own: its
+     slots start 250 ns before kt_ctrl's en windows give or take a phase drawn
+     (seeded) within +-175 ns of the bench's estimate of en's first rise, the
+     estimate checked within 75 ns in the run, so that the phase met lies
+     inside the stated timing tolerance of +-250 ns; the phase met is printed
+     (tx_phase_ns).
+     Bench parts, labelled so (the detector is not designed yet): an envelope
+     detector on the load with a stated input-referred noise (20 nV/rtHz,
+     differential, drawn like the source's noise about the carrier from two
+     more seeded trrandom sources: 0.63 mV rms over the 1 GHz it spans) and a
+     stated input offset (5 mV), both in series with its input, then a
+     full-wave rectifier into a 20 ns RC; and a slicer that latches the
+     detector against a fixed threshold (10 mV, chosen from the detector's
+     offset and the nominal 1 at -70 dBm, not from the chain's noise; see
+     DET_* and SLICER_V) at strobe's rising edge and holds det for kt_ctrl.
   4. From the run: the slicer's decision after each strobe of the record,
      against the bits sent: bit_errors (row ook_record); wake's rising edges
      (wake_rises) and whether the one rise came at the record's end
      (wake_at_end: within one bit after the 64th strobe).
 With --sweep or KT_OOK_SWEEP=1 (make ook) it runs the record again at lower
-levels in 2 dB steps (12 levels, three at a time) and prints the lowest level
-from -70 dBm down with no bit error (lowest_level_dbm).
+levels in 2 dB steps (8 levels, OOK_JOBS at a time, 3 unless set) and prints
+the lowest level from -70 dBm down with no bit error (lowest_level_dbm) and
+a line that names the detector and slicer it assumes.
 Any failed step prints no figure and exits non-zero.
 """
 import math
 import os
+import random
 import re
 import subprocess
 import sys
@@ -53,10 +64,50 @@ import model as mb  # noqa: E402  the model bench's procedure
 PATTERN = 0xB38F5A1CE9720D64
 LEVEL_DBM = -70.0
 BIT_S = 1e-6
+WINDOW, STROBE, PERIOD = 8, 7, 20   # kt_ctrl's timing, clk cycles: en 400 ns, strobe at 350 ns, 1 us
 TS_NOISE = 1e-9          # step of the noise sources nI, nQ
 SCLK_HALF = 250e-9        # 2 MHz serial clock, under kt_ctrl's clk/8
 CLK_PERIOD = 50e-9        # kt_ctrl's 20 MHz clock
-SEED = 7                  # the record's noise draw
+SEED = 7                  # the record's noise draw and the transmitter's phase
+
+# ---- bench part: the envelope detector on the load (150 fF || 20 kohm a side),
+# stated, not designed yet. Both figures are what a low-power detector on SKY130
+# at that load would have (estimates from the kit's figures, not a drawn circuit):
+# - input offset 5 mV: its input pair may take about half the load's 150 fF, so
+#   about 8 um2 of gate a device (nfet_01v8, about 8 fF/um2); the kit's vth0
+#   mismatch, 3.36 mV um a device (sky130_fd_pr__nfet_01v8 mismatch corner,
+#   vth0_slope), gives sqrt(2) * 3.36 / sqrt(8) = 1.7 mV sigma for the pair;
+#   stated at 3 sigma. A DC voltage in series with the input: a 0 then reads
+#   |offset| and a 1 barely moves (either sign gives the same after the rectifier).
+# - input noise 20 nV/rtHz, differential: the pair at 5 uA a side in weak
+#   inversion, gm = I / (n UT) = 0.15 mS (n 1.3), 2qI / gm^2 gives 8.2 nV/rtHz a
+#   device, 12 for the pair; its loads and the rectifier about double the noise
+#   power (17), rounded up. Only noise near the carrier reaches the envelope, so
+#   the bench draws it as the source's noise is drawn (nI cos + nQ sin at 1 ns a
+#   step): one-sided density sigma^2 T at 900 MHz, so sigma = e_n / sqrt(T), the
+#   rms over the 1 GHz (1 / T) the draw spans: 0.63 mV.
+DET_EN = 20e-9            # V/rtHz, input-referred, differential
+DET_VOS = 5e-3            # V, input-referred
+# ---- bench part: the slicer's threshold, fixed in volts, from the detector and
+# the nominal signal, never from the chain's noise (design review RV4). The
+# detector's floor is its offset (a 0 reads 5 mV, moved little by its own
+# 0.63 mV of noise). The nominal 1 at -70 dBm: 283 uV peak from the source times
+# the chain's 40.3 dB at tt (signoff sim ac, tt, stage 1 extracted: 40.27 dB) is
+# 29 mV peak at the load, 18.5 mV after the full-wave rectifier (2 / pi of the
+# peak). The threshold sits at their geometric mean, sqrt(5 * 18.5) = 9.6 mV,
+# rounded to 10 mV: a 0 at the offset is 6 dB under it, and a 1 needs 15.7 mV
+# peak at the load, a gain of 34.9 dB from the source at -70 dBm, so the record
+# reads with 5.4 dB of gain to spare at tt and fails a larger loss.
+SLICER_V = 10e-3
+# ---- the transmitter's bit grid: its own clock, its slots (each 1's tone for
+# 1 us) nominally from 250 ns before kt_ctrl's en windows. Timing tolerance
+# stated: +-250 ns (a 1's tone then starts 0 to 500 ns before en rises and
+# spans the strobe at 350 ns with 150 ns to spare; the next slot starts at least
+# 150 ns after the strobe). The phase is drawn within +-175 ns of the bench's
+# estimate of en's first rise, whose error the run checks within 75 ns.
+TX_TOL = 250e-9
+TX_DRAW = 175e-9
+EN_EST_TOL = 75e-9
 
 
 def level_to_vpk(dbm):
@@ -107,21 +158,28 @@ def pwl(points):
     return "pwl(" + " ".join(f"{a:.6e} {b:g}" for a, b in points) + ")"
 
 
-def record_deck(path, fitres, vvp, vdd, dbm, sig_side, vth, d):
+def record_deck(path, fitres, vvp, vdd, dbm, sig_side, d):
     p = fitres["p"]
     tune1, tune2 = int(fitres["chain"]["tune1"]), int(fitres["chain"]["tune2"])
+    # the write order: codes, timing, all eight PATTERN bytes, then run (kt_ctrl
+    # wakes only on a record taken after the whole pattern is written)
     frames = [(0x0, (tune2 << 3) | tune1)]
+    frames += [(0x1, WINDOW), (0x2, STROBE), (0x3, PERIOD)]
     frames += [(0x8 + k, (PATTERN >> (8 * k)) & 0xFF) for k in range(8)]
     frames += [(0x4, 0x01)]
     t_ser0 = 400e-9
     csb, sclk, sdi, t_cs = serial_pwl(frames, t_ser0)
-    # en's first rise: csb's rising edge through two synchroniser flops, the
-    # write and the run flop, about five clk edges; checked against the run
-    t0 = t_cs + 250e-9
+    # en's first rise, estimated: csb's rising edge through two synchroniser
+    # flops, the write and the run flop (178 ns after it in the run of b6d3961);
+    # checked against the run within EN_EST_TOL
+    t0 = t_cs + 175e-9
+    # the transmitter's bit grid, at its own seeded phase
+    phase = random.Random(SEED).uniform(-TX_DRAW, TX_DRAW)
+    slot0 = t0 - 0.25 * BIT_S + phase
     bits = [(PATTERN >> (63 - k)) & 1 for k in range(64)]
     bp = [(0, 0)]
     for k, b in enumerate(bits):
-        a = t0 + k * BIT_S - 0.25 * BIT_S
+        a = slot0 + k * BIT_S
         if bp[-1][1] != b:
             bp.append((a, bp[-1][1]))
             bp.append((a + 2e-9, b))
@@ -139,6 +197,12 @@ def record_deck(path, fitres, vvp, vdd, dbm, sig_side, vth, d):
             for q in ("i", "q"):
                 f.write(f"VN{side.upper()}{q.upper()} n{side}{q} 0 dc 0 "
                         f"trrandom(2 {TS_NOISE:g} {td_noise:.6e} {sig_side:.6e} 0)\n")
+        f.write(f"* bench part (detector, stated): input-referred noise {DET_EN*1e9:g} nV/rtHz "
+                f"differential, {det_sigma()*1e3:.3g} mV rms over the {1e-9/TS_NOISE:g} GHz "
+                f"about the carrier that its draw spans\n")
+        for q in ("i", "q"):
+            f.write(f"VDN{q.upper()} dn{q} 0 dc 0 "
+                    f"trrandom(2 {TS_NOISE:g} {td_noise:.6e} {det_sigma():.6e} 0)\n")
         w0 = "2*pi*900e6*time"
         f.write(f"BSP sp 0 v = {0.5 * vpk:.6e}*v(bits)*sin({w0}) + v(npi)*cos({w0}) + v(npq)*sin({w0})\n")
         f.write(f"BSN sn 0 v = {-0.5 * vpk:.6e}*v(bits)*sin({w0}) + v(nni)*cos({w0}) + v(nnq)*sin({w0})\n")
@@ -146,10 +210,12 @@ def record_deck(path, fitres, vvp, vdd, dbm, sig_side, vth, d):
         f.write("* load: 150 fF || 20 kohm a side\n")
         f.write("RLP outp 0 20k\nRLN outn 0 20k\nCLP outp 0 150f\nCLN outn 0 150f\n")
         f.write("NM inp inn outp outn ena ktm\n")
-        f.write("* bench part, later work: envelope detector, full-wave into a 20 ns RC\n")
-        f.write("BDR dr 0 v = abs(v(outp) - v(outn))\nRDT dr env 1k\nCDT env 0 20p\n")
-        f.write("* bench part, later work: slicer, latched at strobe's rising edge\n")
-        f.write(f".model slc adc_bridge in_low={vth:.6e} in_high={vth:.6e}\n")
+        f.write(f"* bench part (detector, stated): its input offset {DET_VOS*1e3:g} mV and noise in "
+                f"series with its input, a full-wave rectifier, a 20 ns RC\n")
+        f.write(f"BDR dr 0 v = abs(v(outp) - v(outn) + {DET_VOS:.6e} + v(dni)*cos({w0}) + v(dnq)*sin({w0}))\n")
+        f.write("RDT dr env 1k\nCDT env 0 20p\n")
+        f.write(f"* bench part (slicer): fixed threshold {SLICER_V*1e3:g} mV, latched at strobe's rising edge\n")
+        f.write(f".model slc adc_bridge in_low={SLICER_V:.6e} in_high={SLICER_V:.6e}\n")
         f.write("ACMP [env] [cmp] slc\n")
         f.write(".model latch d_dff\n")
         f.write("ALAT cmp strobe NULL NULL det NULL latch\n")
@@ -174,7 +240,7 @@ def record_deck(path, fitres, vvp, vdd, dbm, sig_side, vth, d):
         f.write("set wr_singlescale\nset wr_vecnames\n")
         f.write(f"wrdata {d}/record.txt ena stba deta wakea env outp outn c10 c11 c12 c20 c21 c22\n")
         f.write("echo \"ook: record done\"\n.endc\n.end\n")
-    return {"t0": t0, "bits": bits, "t_stop": t_stop, "t_cs": t_cs, "vpk": vpk,
+    return {"t0": t0, "slot0": slot0, "bits": bits, "t_stop": t_stop, "t_cs": t_cs, "vpk": vpk,
             "codes": (tune1, tune2)}
 
 
@@ -196,9 +262,14 @@ def read_record(d, info, vdd):
     wk_up, _ = edges(t, tab["wakea"], 0.5)
     if len(en_up) < 64 or len(st_up) < 64 or len(en_dn) < 64:
         raise mb.BenchError(f"kt_ctrl gave {len(en_up)} en windows and {len(st_up)} strobes, not 64")
-    if abs(en_up[0] - info["t0"]) > 150e-9:
-        raise mb.BenchError(f"en first rose at {en_up[0]*1e9:.0f} ns, not within 150 ns of the "
-                            f"source's bit grid ({info['t0']*1e9:.0f} ns)")
+    if abs(en_up[0] - info["t0"]) > EN_EST_TOL:
+        raise mb.BenchError(f"en first rose at {en_up[0]*1e9:.0f} ns, not within {EN_EST_TOL*1e9:.0f} ns "
+                            f"of the bench's estimate ({info['t0']*1e9:.0f} ns): the transmitter's "
+                            f"phase is not held within its tolerance")
+    # the transmitter's phase met: its first slot's start against 250 ns before en's first rise
+    tx_phase = info["slot0"] - (en_up[0] - 0.25 * BIT_S)
+    if abs(tx_phase) > TX_TOL:
+        raise mb.BenchError(f"the transmitter's phase {tx_phase*1e9:.0f} ns lies outside +-{TX_TOL*1e9:.0f} ns")
     codes = []
     for g in (("c10", "c11", "c12"), ("c20", "c21", "c22")):
         codes.append(sum((1 << i) for i, n in enumerate(g) if tab[n][-1] > 0.5))
@@ -236,6 +307,7 @@ def read_record(d, info, vdd):
         "env_zero_mv_max": max(env0) * 1e3 if env0 else float("nan"),
         "codes": codes,
         "noise_out_meas_mv_rms": math.sqrt(acc / cnt) * 1e3,
+        "tx_phase_ns": tx_phase * 1e9,
     }
 
 
@@ -246,10 +318,20 @@ def noise_setup(r):
     return s_in, sig_side
 
 
-def record(root, d, r, vvp, vdd, dbm, sig_side, vth):
+def det_sigma():
+    """The sigma of each of the detector's nI, nQ sources: its density at the carrier is sigma^2 T."""
+    return DET_EN / math.sqrt(TS_NOISE)
+
+
+def detector_words():
+    return (f"detector (bench part): input noise {DET_EN*1e9:g} nV/rtHz ({det_sigma()*1e3:.2f} mV rms), "
+            f"input offset {DET_VOS*1e3:g} mV; slicer {SLICER_V*1e3:g} mV")
+
+
+def record(root, d, r, vvp, vdd, dbm, sig_side):
     os.makedirs(d, exist_ok=True)
     deck = os.path.join(d, "record.sp")
-    info = record_deck(deck, r, vvp, vdd, dbm, sig_side, vth, d)
+    info = record_deck(deck, r, vvp, vdd, dbm, sig_side, d)
     text = mb.run_ngspice(deck, os.path.join(d, "record.log"), root)
     if "ook: record done" not in text:
         raise mb.BenchError(f"the record at {dbm} dBm did not finish; see {d}/record.log")
@@ -269,14 +351,19 @@ def main():
     s_in, sig_side = noise_setup(r)
     fm, gm = mb.model_ac(root, d, r["osdi"], r["p"], vdd)
     df = fm[1] - fm[0]
+    # the chain's noise at the load (for the record's check against the measured rms;
+    # the slicer's threshold does not use it)
     sig_out = math.sqrt(sum(s_in * 10 ** (g / 10) * df for g in gm))
-    vth = 2 * sig_out
-    res = record(root, d, r, vvp, vdd, LEVEL_DBM, sig_side, vth)
+    res = record(root, d, r, vvp, vdd, LEVEL_DBM, sig_side)
+    print(f"ook: {detector_words()}")
     out = [("model_gain_db", gm[mb.index_of(fm, mb.F_MID)]),
            ("tau_ns", r["p"]["tau"] * 1e9),
            ("noise_in_nv_rthz", math.sqrt(s_in) * 1e9),
            ("noise_out_mv_rms", sig_out * 1e3),
-           ("noise_out_meas_mv_rms", res["noise_out_meas_mv_rms"]), ("slicer_mv", vth * 1e3),
+           ("noise_out_meas_mv_rms", res["noise_out_meas_mv_rms"]),
+           ("det_noise_nv_rthz", DET_EN * 1e9), ("det_noise_mv_rms", det_sigma() * 1e3),
+           ("det_offset_mv", DET_VOS * 1e3), ("slicer_mv", SLICER_V * 1e3),
+           ("tx_phase_ns", res["tx_phase_ns"]), ("tx_tolerance_ns", TX_TOL * 1e9),
            ("level_dbm", LEVEL_DBM),
            ("env_one_mv_min", res["env_one_mv_min"]), ("env_zero_mv_max", res["env_zero_mv_max"]),
            ("en_window_ns", res["en_window_ns"]), ("strobe_ns", res["strobe_ns"]),
@@ -287,10 +374,10 @@ def main():
         print(f"{k} = {v:.6g}")
     if not sweep:
         return
-    levels = [LEVEL_DBM - 2 * k for k in range(1, 13)]
+    levels = [LEVEL_DBM - 2 * k for k in range(1, 9)]
 
     def one(lv):
-        return lv, record(root, os.path.join(d, f"sweep_{-lv:g}"), r, vvp, vdd, lv, sig_side, vth)
+        return lv, record(root, os.path.join(d, f"sweep_{-lv:g}"), r, vvp, vdd, lv, sig_side)
 
     lowest = LEVEL_DBM if res["bit_errors"] == 0 else None
     with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("OOK_JOBS", "3"))) as ex:
@@ -304,11 +391,13 @@ def main():
             break
         lowest = lv
     if lowest is None:
-        print("ook sweep (model, tt): bit errors already at -70 dBm")
+        print(f"ook sweep (model, tt): bit errors already at -70 dBm, {detector_words()}")
     elif lowest == levels[-1]:
-        print(f"ook sweep (model, tt): no bit error down to {lowest:g} dBm, the sweep's last level")
+        print(f"ook sweep (model, tt): no bit error down to {lowest:g} dBm, the sweep's last level, "
+              f"{detector_words()}")
     else:
         print(f"lowest_level_dbm = {lowest:g}")
+        print(f"ook sweep (model, tt): lowest level with no bit error {lowest:g} dBm, {detector_words()}")
 
 
 if __name__ == "__main__":

@@ -46,7 +46,8 @@ MODEL_FIGS = ["tune1", "tune2", "iq1_ua", "iq2_ua", "chain_gain_db", "model_gain
               "zin_r_kohm", "zin_c_ff", "gain_from_vin_db", "gain_matched_db",
               "band_error_db", "gain_error_db"]
 OOK_FIGS = ["model_gain_db", "tau_ns", "noise_in_nv_rthz", "noise_out_mv_rms",
-            "noise_out_meas_mv_rms", "slicer_mv", "level_dbm", "env_one_mv_min",
+            "noise_out_meas_mv_rms", "det_noise_nv_rthz", "det_noise_mv_rms", "det_offset_mv",
+            "slicer_mv", "tx_phase_ns", "tx_tolerance_ns", "level_dbm", "env_one_mv_min",
             "env_zero_mv_max", "en_window_ns", "strobe_ns", "bit_period_ns", "wake_rises",
             "wake_at_end", "bit_errors"]
 AC_FIGS = ["tune1", "tune2", "iq1_ua", "iq2_ua", "gain_db", "pole1_mhz", "q1", "pole2_mhz",
@@ -699,18 +700,37 @@ def build(run, st1, sweep_dir):
 
     # ---- ook record
     w("## On-off keyed record\n")
+    # the gain at which a 1 at the record's level meets the slicer's threshold
+    v_src = math.sqrt(8 * fix["rs"] * 1e-3 * 10 ** (ook["level_dbm"] / 10))
+    need_db = 20 * math.log10(ook["slicer_mv"] * 1e-3 * math.pi / 2 / v_src)
     w(f"The ook bench (`{RUN_CMD}`, ook at tt): the model fitted at tt, kt_ctrl's RTL in the loop "
       f"(Icarus through d_cosim), 64 bits at {fmt(ook['bit_period_ns'])} ns a bit, en {fmt(ook['en_window_ns'])} ns, "
       f"strobe at {fmt(ook['strobe_ns'])} ns, a 900 MHz tone for each 1 at {fmt(ook['level_dbm'])} dBm "
-      f"available from the {fmt(fix['rs'])} ohm source, the chain's noise from .noise added. The envelope "
-      f"detector and slicer are bench parts.\n")
+      f"available from the {fmt(fix['rs'])} ohm source, the chain's noise from .noise added.\n")
+    w(f"The envelope detector and the slicer are bench parts, stated, not designed: the detector has an "
+      f"input-referred noise of {fmt(ook['det_noise_nv_rthz'])} nV/rtHz, differential "
+      f"({fmt(ook['det_noise_mv_rms'])} mV rms over the 1 GHz about the carrier that the bench draws it in), "
+      f"and an input offset of {fmt(ook['det_offset_mv'])} mV, both in series with its input, then a "
+      f"full-wave rectifier and a 20 ns RC; the slicer's threshold is fixed at {fmt(ook['slicer_mv'])} mV, "
+      f"chosen from the detector's offset and the nominal 1 at -70 dBm, not from the chain's noise, "
+      f"so a loss of gain fails the record: at {fmt(ook['level_dbm'])} dBm a 1 reaches the threshold "
+      f"(rectified mean, 2 / pi of the peak) with about {fmt(need_db)} dB from the source's open-circuit "
+      f"voltage to the load, against the model's {fmt(ook['model_gain_db'])} dB; the planted fault "
+      f"stage2_tail_mirror_slip (a slip in stage 2's tail mirror that takes more than 10 dB off the gain) "
+      f"must fail row ook_record.\n")
+    w(f"Transmitter timing tolerance: its bit grid within +-{fmt(ook['tx_tolerance_ns'])} ns of kt_ctrl's "
+      f"(each 1's tone nominally from 250 ns before its en window); the record runs at one seeded phase in "
+      f"that range, {fmt(ook['tx_phase_ns'])} ns.\n")
     w(table(["figure", "value"], [
         ["bit errors (row ook_record)", fmt(ook["bit_errors"])],
         ["wake rises / at the record's end", f"{fmt(ook['wake_rises'])} / {'yes' if ook['wake_at_end'] == 1 else 'no'}"],
         ["model gain at 900 MHz", f"{fmt(ook['model_gain_db'])} dB"],
         ["input noise (source and chain)", f"{fmt(ook['noise_in_nv_rthz'])} nV/rtHz"],
         ["output noise, from .noise / measured", f"{fmt(ook['noise_out_mv_rms'])} / {fmt(ook['noise_out_meas_mv_rms'])} mV rms"],
-        ["slicer threshold", f"{fmt(ook['slicer_mv'])} mV"],
+        ["detector input noise (bench part)", f"{fmt(ook['det_noise_nv_rthz'])} nV/rtHz, {fmt(ook['det_noise_mv_rms'])} mV rms"],
+        ["detector input offset (bench part)", f"{fmt(ook['det_offset_mv'])} mV"],
+        ["slicer threshold (fixed)", f"{fmt(ook['slicer_mv'])} mV"],
+        ["transmitter phase / tolerance", f"{fmt(ook['tx_phase_ns'])} / +-{fmt(ook['tx_tolerance_ns'])} ns"],
         ["detector at strobe: lowest 1 / highest 0", f"{fmt(ook['env_one_mv_min'])} / {fmt(ook['env_zero_mv_max'])} mV"],
     ]))
     w("")
@@ -794,7 +814,9 @@ def build(run, st1, sweep_dir):
       f"float up to that supply.")
     w(f"- Source {fmt(fix['rs'])} ohm differential, noiseless in the benches, its noise at 290 K "
       f"added by formula; load {fmt(fix['cl_f'])} fF || {fmt(fix['rl_k'])} kohm a side.")
-    w("- The envelope detector and slicer of the ook record are bench parts.")
+    w(f"- The envelope detector and slicer of the ook record are bench parts: input noise "
+      f"{fmt(ook['det_noise_nv_rthz'])} nV/rtHz, input offset {fmt(ook['det_offset_mv'])} mV, "
+      f"threshold {fmt(ook['slicer_mv'])} mV.")
     mm = [f"{r['name']} ({r['samples']} samples a corner)" for r in rows if r.get("samples")]
     w("- Mismatch: run on " + (", ".join(mm) if mm else "no row") + " only; the other rows are "
       "at the corners without mismatch.\n")
@@ -859,16 +881,22 @@ def level_sweep(d):
     t = read_text(log, "make ook's level sweep")
     steps = re.findall(r"^ook sweep \(model, tt\): (-?[0-9.]+) dBm: ([0-9]+) bit errors, wake (.*)$", t, re.M)
     low = re.findall(r"^lowest_level_dbm = (-?[0-9.]+)\s*$", t, re.M)
-    edge = re.findall(r"^ook sweep \(model, tt\): (no bit error down to .*|bit errors already at .*)$", t, re.M)
+    edge = re.findall(r"^ook sweep \(model, tt\): (no bit error down to .*?|bit errors already at .*?)"
+                      r"(?:, detector \(bench part\).*)?$", t, re.M)
     if not (low or edge):
         raise Missing(f"make ook's level sweep: {rel(log)} gives no result (lowest_level_dbm or its end line)")
     when = datetime.datetime.fromtimestamp(os.path.getmtime(log), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     s = [f"Level sweep (`make ook`: the record again at lower levels, model fitted at tt; {rel(log)}, {when}):\n"]
-    f = read_figures(log, ["level_dbm", "bit_errors", "wake_at_end"], "make ook's level sweep")
+    f = read_figures(log, ["level_dbm", "bit_errors", "wake_at_end", "det_noise_nv_rthz",
+                           "det_noise_mv_rms", "det_offset_mv", "slicer_mv"], "make ook's level sweep")
     first = [fmt(f["level_dbm"]) + " (the record)", fmt(f["bit_errors"]),
              "at the end" if f["wake_at_end"] == 1 else "not at the end"]
     s.append(table(["level dBm", "bit errors", "wake"], [first] + [[a, b, c] for a, b, c in steps]))
-    s.append("\n" + (f"Lowest level with no bit error: {low[-1]} dBm." if low else edge[-1][0].upper() + edge[-1][1:] + "."))
+    det = (f"the detector of the bench (input noise {fmt(f['det_noise_nv_rthz'])} nV/rtHz, "
+           f"{fmt(f['det_noise_mv_rms'])} mV rms; input offset {fmt(f['det_offset_mv'])} mV) and the slicer "
+           f"at {fmt(f['slicer_mv'])} mV")
+    s.append("\n" + (f"Lowest level with no bit error: {low[-1]} dBm, for {det}." if low
+                     else f"{edge[-1][0].upper() + edge[-1][1:]} (for {det})."))
     return "\n".join(s) + "\n"
 
 
