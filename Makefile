@@ -169,11 +169,15 @@ crossings: $(if $(filter extracted,$(CROSS_VIEW)),layout)
 	cat build/make-crossings.txt; \
 	[ $$bad -eq 0 ] || { echo "error: a figure or a row's verdict is missing; see build/make-crossings.log" >&2; exit 1; }
 
-# -- stage-1 layout
-#   make layout       layout/kt_stage1.tcl (Magic, the kit's device generators) -> build/gds/kt_stage1.gds
-#   make pex          DRC and LVS (signoff's report), extraction, and the wiring capacitance
-#                     of the tank nodes (tp, tn) and the gate nodes (gp, gn) from the extracted netlist
+# -- the drawn stages: one script, layout/kt_stage.tcl, with the stage as its parameter
+#   make layout       Magic with the kit's device generators -> build/gds/kt_stageN.gds for each
+#                     drawn stage; prints each budgeted path's resistance and stops on any path
+#                     over its budget or any strap or via array over the kit's current density
+#   make pex          DRC and LVS (signoff's report), extraction (R+C), and the wiring
+#                     capacitance of the tank nodes (tp, tn) and the gate nodes (gp, gn), summed
+#                     over each net's pieces in the extracted netlist
 #   make layout-png   doc/kt_stage1_layout.png from the GDS (layout/kt_stage1_png.py)
+STAGES_DRAWN := 1
 S1CONFIG := signoff/kt_stage1.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout pex layout-png
@@ -181,12 +185,15 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@command -v magic >/dev/null || { echo "error: magic not found" >&2; exit 2; }
 	@[ -f $(MAGICRC) ] || { echo "error: $(MAGICRC) not found (PDK_ROOT)" >&2; exit 2; }
-	@mkdir -p build/gds; rm -f build/gds/kt_stage1.gds
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/kt_stage1.tcl > build/layout.log 2>&1 < /dev/null \
-	  || { grep -h '^layout: ' build/layout.log >&2; echo "error: layout/kt_stage1.tcl failed; see build/layout.log" >&2; exit 1; }
-	@grep -q '^layout: wrote build/gds/kt_stage1.gds' build/layout.log && [ -s build/gds/kt_stage1.gds ] \
-	  || { echo "error: no GDS written; see build/layout.log" >&2; exit 1; }
-	@echo "layout: wrote build/gds/kt_stage1.gds (layout/kt_stage1.tcl, log build/layout.log)"
+	@mkdir -p build/gds; for st in $(STAGES_DRAWN); do \
+	  c=kt_stage$$st; rm -f build/gds/$$c.gds; \
+	  KT_STAGE=$$st magic -dnull -noconsole -rcfile $(MAGICRC) layout/kt_stage.tcl > build/layout-$$c.log 2>&1 < /dev/null \
+	    || { grep -h '^layout: ' build/layout-$$c.log | grep -v density >&2; echo "error: layout/kt_stage.tcl (stage $$st) failed; see build/layout-$$c.log" >&2; exit 1; }; \
+	  grep -q "^layout: wrote build/gds/$$c.gds" build/layout-$$c.log && [ -s build/gds/$$c.gds ] \
+	    || { echo "error: no GDS written for $$c; see build/layout-$$c.log" >&2; exit 1; }; \
+	  grep -h '^layout: budget' build/layout-$$c.log | sed "s/^layout: budget  */layout $$c (drawn geometry, kit sheet values): /"; \
+	  echo "layout: wrote build/gds/$$c.gds (layout/kt_stage.tcl, log build/layout-$$c.log)"; \
+	done
 
 pex:
 	@[ -s build/gds/kt_stage1.gds ] || { echo "error: build/gds/kt_stage1.gds missing: make layout first" >&2; exit 1; }
@@ -200,19 +207,20 @@ pex:
 	  || { echo "error: signoff extract failed; see build/layout-extract.log" >&2; exit 1; }
 	@awk 'BEGIN { split("tp tn gp gn", N, " ") } \
 	  /^C/ { if (NF != 4 || $$4 !~ /^[0-9.eE+-]+$$/) { print "error: unparsed line: " $$0 > "/dev/stderr"; bad = 1; next } \
-	    for (i = 2; i <= 3; i++) { o = (i == 2) ? $$3 : $$2; T[$$i] += $$4; P[$$i "," o] += $$4 } } \
+	    for (i = 2; i <= 3; i++) { a = $$i; sub(/__.*/, "", a); o = (i == 2) ? $$3 : $$2; sub(/__.*/, "", o); \
+	      if (a == o) continue; T[a] += $$4; P[a "," o] += $$4 } } \
 	  END { for (k = 1; k <= 4; k++) { n = N[k]; \
 	      if (!(n in T)) { print "error: no capacitance on " n " in build/extracted/kt_stage1.spice" > "/dev/stderr"; bad = 1; continue } \
 	      m = (n == "tp") ? "tn" : (n == "tn") ? "tp" : (n == "gp") ? "gn" : "gp"; \
 	      big = ""; bv = 0; for (k2 in P) { split(k2, Q, ","); if (Q[1] == n && Q[2] != "vss" && Q[2] != m && P[k2] > bv) { bv = P[k2]; big = Q[2] } } \
-	      printf "pex (extracted, C only, signoff extract): %s wiring %.1f fF (to vss %.1f, to %s %.1f, largest other: %s %.1f)\n", \
+	      printf "pex (extracted R+C, signoff extract; each net'"'"'s pieces summed): %s wiring %.1f fF (to vss %.1f, to %s %.1f, largest other: %s %.1f)\n", \
 	        n, T[n]*1e15, P[n ",vss"]*1e15, m, P[n "," m]*1e15, big, bv*1e15 } \
 	    exit bad }' build/extracted/kt_stage1.spice
 
 # the GDS as a file: the benches that need it (tune, corners, iip3, model, ook) draw it
-# only when it is missing or older than its script, so that they simulate the layout
-# that the last sign-off run judged; make layout (and make test) always draws it afresh
-build/gds/kt_stage1.gds: layout/kt_stage1.tcl
+# only when it is missing or older than its script or its cells, so that they simulate
+# the layout that the last sign-off run judged; make layout (and make test) always draws it afresh
+build/gds/kt_stage1.gds: layout/kt_stage.tcl cells/kt_stage1.spice cells/kt_neggm.spice
 	@$(MAKE) -s layout
 
 layout-png: layout
