@@ -11,6 +11,9 @@
 * to vrs and draws nothing (design review FC4). Their currents are set in volts
 * (1 V for 1 A) by VIREF, VIQ1 and VIQ2, which the benches alter.
 .include ../cells/kowtune.spice
+* the series loss of the four coils (ohm): 10.6, the specification's Q 8 (kt_coil's
+* default); the coil-window bench (osc_coil) redefines it
+.param coil_rs=10.6
 * IQ_MAX, the full-scale iq that the neg-gm clamp is designed for
 .param iqmax=20u
 * codes and iq that the trim search holds (-1: search); make typ overrides them
@@ -49,4 +52,4 @@ RLP outp 0 20k
 RLN outn 0 20k
 CLP outp 0 150f
 CLN outn 0 150f
-X1 vdd 0 en inp inn outp outn iref iq1 iq2 t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 kowtune
+X1 vdd 0 en inp inn outp outn iref iq1 iq2 t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 kowtune rcoil={coil_rs}

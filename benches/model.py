@@ -71,12 +71,22 @@ def spice_number(s):
 
 
 def coil_values(root):
-    """L and series R of one kt_coil, from its cell: the model's coils are two in series."""
-    vals = {}
+    """L and series R of one kt_coil, from its cell: the model's coils are two in series.
+    R1 is the parameter rs ({rs}); its default on the .subckt line (the specification's
+    Q 8) is the loss that the fixture gives every coil unless a bench changes it."""
+    vals, params = {}, {}
     for line in open(os.path.join(root, "cells", "kt_coil.spice")):
         f = line.split()
+        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1].lower() == "kt_coil":
+            params = {k.lower(): v for k, v in (x.split("=", 1) for x in f[2:] if "=" in x)}
         if len(f) >= 4 and f[0].upper() in ("L1", "R1"):
-            vals[f[0].upper()] = spice_number(f[3])
+            v = f[3]
+            m = re.fullmatch(r"\{\s*(\w+)\s*\}", v)
+            if m:
+                if m.group(1).lower() not in params:
+                    raise BenchError(f"cells/kt_coil.spice: {f[0]} = {v} has no default on the .subckt line")
+                v = params[m.group(1).lower()]
+            vals[f[0].upper()] = spice_number(v)
     if set(vals) != {"L1", "R1"}:
         raise BenchError("cells/kt_coil.spice: L1 or R1 not found")
     return vals["L1"], vals["R1"]

@@ -20,8 +20,15 @@
 * are not printed; runs A and B, which the mismatch row reads, always run.
 * limit_extra_ua is the supply current that run C draws above run B: the
 * extra tail current that ten times the full-scale iq still buys.
+* With osc_tuned = 0 (the coil-window bench, benches/osc_coil.sp, which
+* includes this deck) only runs B and C are run, at codes 0, and the trim
+* search, which they do not use, is left out; the kicks are checked on run B,
+* and coil_peak_mv, the larger of runs B and C, is printed in place of
+* vout_peak_mv, peak_tuned_mv and offset_mv.
 .include fixture.inc
+.param osc_tuned=1
 .csparam osc_mm={MC_MM_SWITCH}
+.csparam osc_tun={osc_tuned}
 IK1 x1.tp1 x1.tn1 dc 0 pulse(0 100u 300n 0.1n 0.1n 1n 10u)
 IK2 x1.tp2 x1.tn2 dc 0 pulse(0 100u 320n 0.1n 0.1n 1n 10u)
 IKC1P x1.tp1 0 dc 0 pulse(0 100u 340n 0.1n 0.1n 1n 10u)
@@ -30,12 +37,24 @@ IKC2P x1.tp2 0 dc 0 pulse(0 100u 360n 0.1n 0.1n 1n 10u)
 IKC2N x1.tn2 0 dc 0 pulse(0 100u 360n 0.1n 0.1n 1n 10u)
 .control
 set num_threads=1
-source benches/tune.ctl
+if osc_tun > 0
+  source benches/tune.ctl
+  set osc_runs = ( a b c )
+  set osc_first = a
+else
+  set tn_vdd = "$&vddv"
+  set tn_iqmax = "$&iqmaxv"
+  set osc_runs = ( b c )
+  set osc_first = b
+  echo "osc: runs B and C only (codes 0): no trim search"
+end
 alter @ven[pulse] = [ 0 $tn_vdd 20n 1n 1n 10u 20u ]
 save outp outn vdd#branch
-set osc_runs = ( a b c )
 if osc_mm > 0
-  set osc_runs = ( a b )
+  set osc_runs = ( $osc_first b )
+  if osc_tun = 0
+    set osc_runs = ( b )
+  end
   echo "osc: mismatch sample: run C (the neg-gm limit row has no mismatch samples) not run"
 end
 foreach run $osc_runs
@@ -98,16 +117,15 @@ foreach run $osc_runs
   set osc_i_$run = "$&isup"
   set osc_kick_$run = "$&kick"
   set osc_ckick_$run = "$&ckick"
+  strcmp osc_isf "$run" "$osc_first"
+  if $osc_isf = 0
+    set osc_kick_f = "$&kick"
+    set osc_ckick_f = "$&ckick"
+  end
 end
-let pka = $osc_pk_a
 let pkb = $osc_pk_b
-let offa = $osc_off_a
-let kick = $osc_kick_a
-let ckick = $osc_ckick_a
-let peak = pka
-if pkb > pka
-  let peak = pkb
-end
+let kick = $osc_kick_f
+let ckick = $osc_ckick_f
 * each kick must be seen at the output, or the bench proves nothing: the
 * differential one with tens of mV, the common-mode one with at least 0.1 mV
 if kick < 1
@@ -120,9 +138,7 @@ if ckick < 0.1
 end
 echo "kick_response_mv = $&kick"
 echo "cm_kick_response_mv = $&ckick"
-echo "peak_tuned_mv = $&pka"
 echo "peak_code0_mv = $&pkb"
-echo "offset_mv = $&offa"
 if osc_mm = 0
   let pkc = $osc_pk_c
   let ib = $osc_i_b
@@ -131,6 +147,24 @@ if osc_mm = 0
   echo "limit_peak_mv = $&pkc"
   echo "limit_extra_ua = $&extra"
 end
-echo "vout_peak_mv = $&peak"
+if osc_tun > 0
+  let pka = $osc_pk_a
+  let offa = $osc_off_a
+  let peak = pka
+  if pkb > pka
+    let peak = pkb
+  end
+  echo "peak_tuned_mv = $&pka"
+  echo "offset_mv = $&offa"
+  echo "vout_peak_mv = $&peak"
+else
+  if osc_mm = 0
+    let peak = pkb
+    if pkc > pkb
+      let peak = pkc
+    end
+    echo "coil_peak_mv = $&peak"
+  end
+end
 .endc
 .end

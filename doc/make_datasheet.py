@@ -32,10 +32,13 @@ PINS = ["vdd", "vss", "en", "inp", "inn", "outp", "outn", "iref", "iq1", "iq2",
         "t1_0", "t1_1", "t1_2", "t2_0", "t2_1", "t2_2"]
 NUMBER = {1: "one", 2: "two", 3: "three", 4: "four"}
 PLOTS = ["ds_gain.png", "ds_wake.png", "ds_nf_current.png"]
+# the coil window's bottom, series loss in ohm (architecture, "Beyond the specification",
+# "Coil window"); its top is the loss that benches/osc_coil.sp sets
+COIL_WINDOW_BOTTOM_OHM = 12.5
 FIG = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$")
 # the view of each bench's figures
 VIEW = {"ac": "extracted", "noise": "extracted", "wake": "extracted", "power": "extracted",
-        "osc": "extracted", "iip3": "extracted", "model": "model", "ook": "model",
+        "osc": "extracted", "osc_coil": "extracted", "iip3": "extracted", "model": "model", "ook": "model",
         "ctrl": "RTL (Icarus)", "flow": "routed (OpenROAD)"}
 MODEL_FIGS = ["tune1", "tune2", "iq1_ua", "iq2_ua", "chain_gain_db", "model_gain_db",
               "pole1_mhz", "q1", "pole2_mhz", "q2", "gin_ms", "cin_ff", "kin", "gm1_ms",
@@ -334,6 +337,10 @@ def coil():
     if not body:
         raise Missing("cells/kt_coil.spice has no .subckt kt_coil")
     b = body.group(0)
+    # the series loss is the parameter rs: its default (the specification's Q 8) stands in R's place
+    mp = re.search(r"^\.subckt kt_coil\s.*\brs=([0-9.]+)\s*$", b, re.M)
+    if mp:
+        b = re.sub(r"^(R\S*\s+\S+\s+\S+\s+)\{\s*rs\s*\}", lambda m: m.group(1) + mp.group(1), b, flags=re.M)
     ml = re.search(r"^L\S*\s+\S+\s+\S+\s+([0-9.]+)n\s*$", b, re.M)
     mr = re.search(r"^R\S*\s+\S+\s+\S+\s+([0-9.]+)(\s.*)?$", b, re.M)
     mc = re.search(r"^C\S*\s+\S+\s+\S+\s+([0-9.]+)p\s*$", b, re.M)
@@ -351,7 +358,16 @@ def top_ports():
     m = re.search(r"^\.subckt\s+kowtune\s+(.*)$", t, re.M)
     if not m:
         raise Missing("cells/kowtune.spice has no .subckt kowtune line")
-    return m.group(1).split()
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def coil_window():
+    """The coil window's top: the series loss the coil-window bench (benches/osc_coil.sp) sets."""
+    t = read_text(os.path.join(ROOT, "benches/osc_coil.sp"), "coil-window bench")
+    m = re.findall(r"^\.param\s+coil_rs=([0-9.]+)\s*$", t, re.M)
+    if len(m) != 1:
+        raise Missing("benches/osc_coil.sp: no single .param coil_rs line")
+    return float(m[0])
 
 
 def block_diagram():
@@ -789,6 +805,20 @@ def build(run, st1, sweep_dir):
       f"self-resonance {fmt(srf)} GHz. "
       + ("The resistor has a temperature coefficient." if coil_tc else
          "The resistor has no temperature coefficient: Q 8 at every temperature."))
+    r_top, r_bot = coil_window(), COIL_WINDOW_BOTTOM_OHM
+    q_of = lambda r: 2 * math.pi * 900e6 * l_nh * 1e-9 / r
+    cw_row = next((x for x in res if x[0]["name"] == "coil_window"), None)
+    if cw_row is None:
+        raise Missing("the configuration has no row coil_window")
+    cw_got = ", ".join(f"{fmt(v)} mV at {c}" for c, v in cw_row[1].items())
+    w(f"- Coil window: the design holds coils of Q {fmt(q_of(r_bot), 2)} to {fmt(q_of(r_top), 2)} at "
+      f"900 MHz, a series loss of {fmt(r_bot)} to {fmt(r_top)} ohm (the specification's Q 8 +- 15 % and "
+      f"a little more at the top). At the top the tanks are least damped: row coil_window runs the osc "
+      f"bench's runs B and C (codes 0; IQ_MAX, then 10 x IQ_MAX into both iq pins) at ff_cold, the "
+      f"stability corner, with all four coils at {fmt(r_top)} ohm: {cw_got} (limit 1 mV; "
+      f"{row_status(cw_row[0])}). The bottom, {fmt(r_bot)} ohm, is not a row of this run: there full "
+      f"scale no longer brings tank 1 to its designed Q at ss_hot, while gain and passband still hold "
+      f"(figures and their run in the design notes, coil window).")
     w(f"- References: iref, iq1 and iq2 come from ideal current sources on their own supply with a "
       f"{fmt(fix['knee_mv'])} mV compliance knee below it (benches/fixture.inc); with en low the pins "
       f"float up to that supply.")
