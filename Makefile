@@ -6,7 +6,8 @@
 #   make corners [CORNER=name]                       corners plus the mismatch row (extracted stage 1)
 #   make iip3                                        two-tone IIP3 at tt (extracted stage 1)
 #   make crossings [CROSS_VIEW=schematic]            the six crossing corners, extracted stage 1 (outside CI)
-#   make layout pex                                  stage 1 drawn: GDS, DRC, LVS, extraction
+#   make rc [CORNERS=tt]                             the chain's ac and noise, both stages extracted R+C beside C only (outside CI)
+#   make layout pex                                  both stages drawn: GDS, budgets; stage 1's DRC, LVS, extraction
 #   make layout-png                                  doc/kt_stage1_layout.png
 #   make model [CORNER=name]                         fit the Verilog-A model to the chain (extracted stage 1), both errors
 #   make ook                                         64-bit on-off keyed record on the model fitted at tt, and the level sweep
@@ -19,6 +20,8 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIG := signoff/kowtune.toml
+# the drawn stages' GDS (make layout)
+GDS := build/gds/kt_stage1.gds build/gds/kt_stage2.gds
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # full-scale iq (IQ_MAX), uA: the neg-gm clamp is designed for it; the benches' .param iqmax
 IQ_MAX_UA := 20
@@ -68,7 +71,7 @@ typ: check-inputs
 	done
 
 # -- the codes and iq that each corner's trim search chooses (schematic)
-tune: check-inputs build/gds/kt_stage1.gds
+tune: check-inputs $(GDS)
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
 	signoff sim $(CONFIG) ac --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/tune > build/make-tune.log 2>&1; \
 	sed -nE 's/^ac ([a-z_]+): (tune1=[0-9]+, tune2=[0-9]+, iq1_ua=[0-9.]+, iq2_ua=[0-9.]+, tune_ac_runs=[0-9]+).*/\1 (extracted stage 1): \2/p' \
@@ -76,7 +79,7 @@ tune: check-inputs build/gds/kt_stage1.gds
 	[ $$(wc -l < build/make-tune.txt) -eq $$(echo $$c | wc -w) ] || { echo "error: the search failed at some corner; see build/make-tune.log" >&2; exit 1; }
 
 # -- every corner: gain, passband, noise figure, wake-up time (schematic), then the mismatch row
-corners: check-inputs build/gds/kt_stage1.gds
+corners: check-inputs $(GDS)
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
 	signoff sim $(CONFIG) ac noise wake --corner $$(echo $$c | tr ' ' ',') -j 3 --samples 0 \
 	  --out build/make/corners > build/make-corners.log 2>&1; \
@@ -94,7 +97,7 @@ corners: check-inputs build/gds/kt_stage1.gds
 	grep -qE '^row no_oscillation_mismatch, met' build/make-mismatch.log || bad=1; \
 	[ $$bad -eq 0 ] || { echo "error: a figure is missing or the mismatch row is not met; see build/make-*.log" >&2; exit 1; }
 
-iip3: build/gds/kt_stage1.gds
+iip3: $(GDS)
 	@signoff sim $(CONFIG) iip3 --corner tt --out build/make/iip3 2>&1 | head -2
 
 # -- the bad inputs above must each stop make with an error before anything runs
@@ -105,10 +108,10 @@ test-inputs:
 	$(MAKE) -s check-inputs TUNE1=3 TUNE2=5 IQ1=12.5 CORNER=ss_hot || { echo "test-inputs: good input refused" >&2; exit 1; }; \
 	echo "test-inputs: 6 bad inputs refused, 1 good input accepted"
 
-# the drawn stage 1 first (DRC, LVS, its own row), then the whole chain with it extracted
+# the drawn stages first (DRC, LVS, R+C, each its own row), then the whole chain with both extracted
 test: test-inputs layout
 	@mkdir -p build; bad=0; \
-	for c in signoff/kt_stage1.toml $(CONFIG); do \
+	for c in signoff/kt_stage1.toml signoff/kt_stage2.toml $(CONFIG); do \
 	  n=$$(basename $$c .toml); \
 	  signoff run $$c 2>&1 | tee build/signoff-run-$$n.log; \
 	  v=$$(tail -n 1 build/signoff-run-$$n.log); \
@@ -176,8 +179,8 @@ crossings: $(if $(filter extracted,$(CROSS_VIEW)),layout)
 #   make pex          DRC and LVS (signoff's report), extraction (R+C), and the wiring
 #                     capacitance of the tank nodes (tp, tn) and the gate nodes (gp, gn), summed
 #                     over each net's pieces in the extracted netlist
-#   make layout-png   doc/kt_stage1_layout.png from the GDS (layout/kt_stage1_png.py)
-STAGES_DRAWN := 1
+#   make layout-png   doc/kt_stageN_layout.png from the GDS (layout/kt_stage_png.py)
+STAGES_DRAWN := 1 2
 S1CONFIG := signoff/kt_stage1.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout pex layout-png
@@ -194,6 +197,11 @@ layout:
 	  grep -h '^layout: budget' build/layout-$$c.log | sed "s/^layout: budget  */layout $$c (drawn geometry, kit sheet values): /"; \
 	  echo "layout: wrote build/gds/$$c.gds (layout/kt_stage.tcl, log build/layout-$$c.log)"; \
 	done
+	@mkdir -p build/extracted; rm -f build/extracted/kt_stage*.spice; \
+	signoff extract signoff/kt_stages_c.toml > build/layout-extract-c.log 2>&1 \
+	  || { echo "error: signoff extract signoff/kt_stages_c.toml failed; see build/layout-extract-c.log" >&2; exit 1; }; \
+	for st in $(STAGES_DRAWN); do c=kt_stage$$st; \
+	  python3 layout/merge_fingers.py build/extracted/$$c.spice build/extracted/$$c.chain.spice || exit 1; done
 
 pex:
 	@[ -s build/gds/kt_stage1.gds ] || { echo "error: build/gds/kt_stage1.gds missing: make layout first" >&2; exit 1; }
@@ -220,16 +228,54 @@ pex:
 # the GDS as a file: the benches that need it (tune, corners, iip3, model, ook) draw it
 # only when it is missing or older than its script or its cells, so that they simulate
 # the layout that the last sign-off run judged; make layout (and make test) always draws it afresh
-build/gds/kt_stage1.gds: layout/kt_stage.tcl cells/kt_stage1.spice cells/kt_neggm.spice
+$(GDS) &: layout/kt_stage.tcl cells/kt_stage1.spice cells/kt_stage2.spice cells/kt_neggm.spice
 	@$(MAKE) -s layout
 
 layout-png: layout
-	@py=$${PYTHON_EXE:-python3}; $$py layout/kt_stage1_png.py build/gds/kt_stage1.gds doc/kt_stage1_layout.png
+	@py=$${PYTHON_EXE:-python3}; for st in $(STAGES_DRAWN); do \
+	  $$py layout/kt_stage_png.py build/gds/kt_stage$$st.gds doc/kt_stage$${st}_layout.png || exit 1; done
+
+# -- the chain with R+C (outside CI): the chain's ac and noise benches with both drawn stages
+#    extracted R+C (build/kowtune-rc.toml: signoff/kowtune.toml with each drawn cell's
+#    parasitics "rc", Magic's own netlist, and rshunt as in kt_stage1.toml), then the same
+#    benches as signoff/kowtune.toml runs them (C only, fingers merged), at
+#    CORNERS (make rc CORNERS=tt for one). Prints signoff's figure lines of each run and a
+#    table of gain and noise figure, C-only beside R+C, a corner a line. About 30 CPU-min a
+#    corner R+C; RC_JOBS simulations at once (default 4).
+RC_JOBS ?= 4
+.PHONY: rc
+rc: $(GDS)
+	@command -v signoff >/dev/null || { echo "error: signoff not found" >&2; exit 2; }
+	@mkdir -p build/make; \
+	sed -e 's/^parasitics = "c"$$/parasitics = "rc"/' -e '/^extracted = /d' $(CONFIG) > build/kowtune-rc.toml; \
+	[ $$(grep -c '^parasitics = "rc"$$' build/kowtune-rc.toml) -eq 2 ] || { echo "error: build/kowtune-rc.toml: not both stages set to rc" >&2; exit 1; }; \
+	printf '\n[spice]\noptions = "rshunt=1e12"\n' >> build/kowtune-rc.toml; \
+	c=$$(echo $(CORNERS) | tr ' ' ','); \
+	signoff sim build/kowtune-rc.toml ac noise --corner $$c -j $(RC_JOBS) --samples 0 --out build/make/rc > build/make-rc.log 2>&1; \
+	signoff sim $(CONFIG) ac noise --corner $$c -j $(RC_JOBS) --samples 0 --out build/make/rc-c > build/make-rc-c.log 2>&1; \
+	grep -E '^(ac|noise) [a-z_]+: ' build/make-rc.log | sed 's/^/rc (extracted R+C, both stages): /'; \
+	grep -E '^(ac|noise) [a-z_]+: ' build/make-rc-c.log | sed 's/^/rc (extracted C only, both stages): /'; \
+	awk -v corners="$(CORNERS)" ' \
+	  FNR == 1 { v = (FILENAME ~ /rc-c/) ? "c" : "rc" } \
+	  /^(ac|noise) [a-z_]+: / { k = $$2; sub(/:$$/, "", k); \
+	    if (match($$0, /gain_db=[-+0-9.eE]+/)) G[v, k] = substr($$0, RSTART + 8, RLENGTH - 8); \
+	    if (match($$0, /nf_db=[-+0-9.eE]+/)) N[v, k] = substr($$0, RSTART + 6, RLENGTH - 6) } \
+	  END { n = split(corners, C, " "); bad = 0; \
+	    print "| corner | gain_900 C only | gain_900 R+C | R+C - C (dB) | NF C only | NF R+C | R+C - C (dB) |"; \
+	    print "|---|---|---|---|---|---|---|"; \
+	    for (i = 1; i <= n; i++) { k = C[i]; \
+	      if (!((("c", k) in G) && (("rc", k) in G) && (("c", k) in N) && (("rc", k) in N))) { print "| " k " | MISSING | | | | | |"; bad = 1; continue } \
+	      printf "| %s | %.2f | %.2f | %+.2f | %.2f | %.2f | %+.2f |\n", k, G["c", k], G["rc", k], G["rc", k] - G["c", k], N["c", k], N["rc", k], N["rc", k] - N["c", k] } \
+	    exit bad }' build/make-rc-c.log build/make-rc.log > build/make-rc.tab; st=$$?; \
+	{ echo "# make rc (Makefile), $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD 2>/dev/null)$$(git diff --quiet HEAD -- 2>/dev/null || echo ' with local changes'), logs build/make-rc.log (R+C) and build/make-rc-c.log (C only)"; \
+	  cat build/make-rc.tab; } > build/make-rc.txt; cat build/make-rc.txt; \
+	grep -E '^row (gain_900|passband|noise_figure), ' build/make-rc.log | sed 's/^/rc (extracted R+C, both stages): /'; \
+	[ $$st -eq 0 ] || { echo "error: a figure is missing; see build/make-rc.log and build/make-rc-c.log" >&2; exit 1; }
 
 # -- the Verilog-A model (model/kt_model.va): the model bench at each corner fits it to the
 #    chain with the extracted stage 1 and prints the fit and both errors, labelled model.
 .PHONY: model ook ctrl flow datasheet
-model: check-inputs build/gds/kt_stage1.gds
+model: check-inputs $(GDS)
 	@command -v openvaf >/dev/null || { echo "error: openvaf not found" >&2; exit 2; }
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
 	signoff sim $(CONFIG) model --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/model > build/make-model.log 2>&1; \
@@ -248,7 +294,7 @@ model: check-inputs build/gds/kt_stage1.gds
 	[ $$bad -eq 0 ] || { echo "error: the model bench failed or a figure is missing; see build/make-model.log" >&2; exit 1; }
 
 # -- the on-off keyed record at -70 dBm on the model fitted at tt, then the level sweep
-ook: build/gds/kt_stage1.gds
+ook: $(GDS)
 	@command -v iverilog >/dev/null && command -v openvaf >/dev/null || { echo "error: iverilog or openvaf not found" >&2; exit 2; }
 	@KT_OOK_SWEEP=1 signoff sim $(CONFIG) ook --corner tt --out build/make/ook > build/make-ook.log 2>&1; \
 	f=build/make/ook/spec/ook/tt/command.log; \

@@ -8,7 +8,7 @@
 * Input: the 100 ohm differential source (1 V open-circuit AC, 50 ohm a side, noiseless:
 * its noise at 290 K is added by formula, as the chain's noise bench does). Prints:
 *   gain_pole_db  |v(tp)-v(tn)| / |v(inp)-v(inn)| (from the input pins) at the peak of a
-*                 1 MHz-step AC sweep from 700 to 1100 MHz, and the pole frequency;
+*                 2 MHz-step AC sweep from 700 to 1100 MHz, and the pole frequency;
 *   nf_db         the noise figure at 900 MHz from the source to the tank (tp - tn):
 *                 F = 1 + (tank noise) / (|A|^2 * 4 k 290 K * 100 ohm), A the gain from
 *                 the source's open-circuit voltage, .noise and AC at the same point.
@@ -41,7 +41,7 @@ XL2N vdd tn2 kt_coil
 .control
 set num_threads=1
 set s1_before = "$curplot"
-ac lin 401 700e6 1100e6
+ac lin 201 700e6 1100e6
 strcmp s1_same "$curplot" "$s1_before"
 if $s1_same = 0
   echo "stage1: AC run failed (no fresh plot); no figures"
@@ -61,16 +61,15 @@ let gain_pole_db = g[ipk]
 let pole_mhz = f[ipk]/1e6
 set s1_gain = "$&gain_pole_db"
 set s1_pole = "$&pole_mhz"
-* the gain from the source at 900 MHz, then the tank's noise there
-set s1_before = "$curplot"
-ac lin 3 899e6 901e6
-strcmp s1_same "$curplot" "$s1_before"
-if $s1_same = 0
-  echo "stage1: AC run at 900 MHz failed (no fresh plot); no figures"
+* the gain from the source at 900 MHz (point 100 of the sweep), then the tank's noise
+* there (each analysis solves its own operating point, the costly part with R+C)
+let a = mag(v(tp1)-v(tn1))
+let a9 = a[100]
+let f9 = f[100]
+if f9 < 899.9e6 | f9 > 900.1e6
+  echo "stage1: point 100 of the sweep is not 900 MHz; no figures"
   quit 1
 end
-let a = mag(v(tp1)-v(tn1))
-let a9 = a[1]
 set s1_a9 = "$&a9"
 set s1_before = "$curplot"
 noise v(tp1,tn1) vip lin 3 899e6 901e6

@@ -7,11 +7,23 @@
 .include kt_neggm.spice
 .subckt kt_stage2 vdd vss en inp inn tp tn nb ncas vg iq t0 t1 t2
 * -- input coupling from tank 1: 3 pF against about 0.1 pF at the gate loses 0.3 dB and
-*    puts about 0.1 pF on tank 1; 10 kohm gate bias adds 0.1 mS to tank 1's loss
-XCCP gp inp sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-XCCN gn inn sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-XRGP gp vg vss sky130_fd_pr__res_high_po w=1 l=30
-XRGN gn vg vss sky130_fd_pr__res_high_po w=1 l=30
+*    puts about 0.1 pF on tank 1; 10 kohm gate bias adds 0.1 mS to tank 1's loss.
+*    Drawn as 4 parallel MIM units of 19.22 um (the generator's largest is 30 um):
+*    4 x 750 fF = 3.00 pF, as one 38.6 um square (3.00 pF, tt)
+XCCP1 gp inp sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XCCP2 gp inp sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XCCP3 gp inp sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XCCP4 gp inp sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XCCN1 gn inn sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XCCN2 gn inn sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XCCN3 gn inn sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+XCCN4 gn inn sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22
+*    10.12 kohm as two series segments of high-po at w=0.69 (one of the kit's drawn widths),
+*    l=9.632 each (5.06 kohm with its heads): the value of one w=1, l=30 resistor (tt)
+XRGP1 gp rgp vss sky130_fd_pr__res_high_po w=0.69 l=9.632
+XRGP2 rgp vg vss sky130_fd_pr__res_high_po w=0.69 l=9.632
+XRGN1 gn rgn vss sky130_fd_pr__res_high_po w=0.69 l=9.632
+XRGN2 rgn vg vss sky130_fd_pr__res_high_po w=0.69 l=9.632
 * -- input pair: 1.5 mA a side at about 19 uA/um gives gm about 17 mS
 XM1 cp gp cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=47.4 ps=47.4
 XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=47.4 ps=47.4
@@ -23,12 +35,13 @@ XM4 tn ncl cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=4
 *    the stage-2 cascode gates, the shared ncas line (0.5 pF there, about 130 ohm at 2.5 GHz)
 *    and the stage-1 cascodes, and the chain oscillated in common mode near 2.5 GHz at codes 0
 *    (schematic: 181 mV at ff_cold, 370 mV at ss 1.62 V -40 C with res and cap low; design notes)
-XRNCL ncas ncl vss sky130_fd_pr__res_high_po w=1 l=5.65
+*    (2.21 kohm: high-po at w=0.69, l=3.587, the value of w=1, l=5.65, tt)
+XRNCL ncas ncl vss sky130_fd_pr__res_high_po w=0.69 l=3.587
 XCNCL ncl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * -- tail: 144 um at L=0.25 on nb: 3 mA (21 uA/um at its Vds of about 0.3 V)
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=144 nf=16 ad=22 as=22 pd=81 ps=81
 * -- fixed tank capacitance, differential: 0.67 pF between tp and tn = 1.33 pF a side
-XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14
+XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=16.55 l=16.55
 * -- tuning bank: bit k = 2^k unit MIMs (6.7 x 6.7 um, 94 fF) a side, joined by an NMOS switch.
 *    Step 94 fF a side is 5.0 % of 1.88 pF, 2.5 % of f: the corners span about 4.8 codes, so
 *    every corner keeps a spare code at each end (at 2.0 % they spanned 5.8 of the 7; design
@@ -54,13 +67,45 @@ XC2N2 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 XC2N3 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 XC2N4 tn b2 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 XS2 a2 g2 b2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=5.1 as=5.1 pd=18.9 ps=18.9
-* terminal bias: 100 kohm (300 squares of high-po) to the inverted code
-XRA0 a0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=105
-XRB0 b0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=105
-XRA1 a1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=105
-XRB1 b1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=105
-XRA2 a2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=105
-XRB2 b2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=105
+* terminal bias: 100 kohm (300 squares of high-po) to the inverted code. Each resistor is
+* drawn as 6 series segments of w=0.35, l=16.695 (each with its own contact heads), as in
+* kt_stage1: 105.6 kohm, as one l=105 resistor (105.6 kohm) within 0.01 %
+XRA0A a0 ra0_1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA0B ra0_1 ra0_2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA0C ra0_2 ra0_3 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA0D ra0_3 ra0_4 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA0E ra0_4 ra0_5 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA0F ra0_5 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB0A b0 rb0_1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB0B rb0_1 rb0_2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB0C rb0_2 rb0_3 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB0D rb0_3 rb0_4 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB0E rb0_4 rb0_5 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB0F rb0_5 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA1A a1 ra1_1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA1B ra1_1 ra1_2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA1C ra1_2 ra1_3 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA1D ra1_3 ra1_4 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA1E ra1_4 ra1_5 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA1F ra1_5 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB1A b1 rb1_1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB1B rb1_1 rb1_2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB1C rb1_2 rb1_3 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB1D rb1_3 rb1_4 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB1E rb1_4 rb1_5 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB1F rb1_5 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA2A a2 ra2_1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA2B ra2_1 ra2_2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA2C ra2_2 ra2_3 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA2D ra2_3 ra2_4 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA2E ra2_4 ra2_5 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRA2F ra2_5 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB2A b2 rb2_1 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB2B rb2_1 rb2_2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB2C rb2_2 rb2_3 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB2D rb2_3 rb2_4 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB2E rb2_4 rb2_5 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
+XRB2F rb2_5 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=16.695
 * switch drivers: t -> tb (terminal bias) -> g (switch gate); minimum inverters, no static current
 XI0P tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XI0N tb0 t0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08

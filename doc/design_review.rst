@@ -119,3 +119,61 @@ other blocks from their schematics.
        window and counts their supply; fault iref_footer_bypassed must fail
        spec:current_off
      - met, extracted: 0.33 uA at ff_hot with iref, iq1, iq2 applied; fault caught (10.3 uA)
+   * - RV1
+     - wiring resistance: the chain's signed-off figures were C only; stage 1
+       as drawn at b6d3961, extracted R+C, gave NF 5.55 / 6.36 / 6.56 dB (tt,
+       ss_hot, ff_hot; limit 6) and lost 2.6 dB of gain: an 11 ohm tail
+       return on one 0.5 um rail, 25-30 ohm gate feeds, 30 ohm a bank bit
+     - serious
+     - both stages redrawn by one script (layout/kt_stage.tcl) to resistance
+       budgets it computes and asserts: tail return to a vss port (band with
+       a port at each end) <= 1 ohm, coupling caps to gates <= 5 ohm a side
+       (pair in rows of 2 um fingers, metal3 gate straps on both sides of each
+       row), each bank bit <= 5 ohm besides its switch, tank band <= 2 ohm;
+       each stage signed off R+C in its own configuration
+     - kt_stage1.toml: stage1_gain_pole (>= 22 dB) and stage1_noise_figure
+       (<= 5.5 dB), R+C, which b6d3961's stage fails (21.5 dB, 6.45 dB);
+       kt_stage2.toml: stage2_gain_pole (>= 19 dB), R+C; make rc (outside
+       CI): the chain R+C beside C only; the budget lines of make layout
+     - RV1_STATUS
+   * - RV2
+     - current density: 11 mA/um in the tail's 0.5 um metal2 rail (limit 2.8),
+       1.1 mA a via2 cut (limit 0.48)
+     - serious
+     - every DC strap and via array sized from its current at ff_hot with no
+       duty-cycle credit (tails 7.0 / 3.8 mA, neg-gm 0.2 mA), the script
+       stopping on any over the kit's limits
+     - make layout (every run of the script, inside make test): the density
+       lines of build/layout-kt_stageN.log
+     - RV2_STATUS
+   * - RV3
+     - the neg-gm limit held only for a coil of exactly Q 8: ff_cold, codes
+       0, 10 x IQ_MAX, coils at 9.0 ohm (Q 9.4): 45.9 mV
+     - serious
+     - the coil's series loss a parameter of kt_coil; the window stated
+       (Q 6.8 to 9.4, 12.5 to 9.0 ohm); the limiters an L = 0.25 stack (knee
+       19.6-26.8 uA over the corners, was 23.3-28.1)
+     - kowtune.toml row coil_window (osc bench runs B and C, ff_cold, coils
+       at 9.0 ohm)
+     - RV3_STATUS
+   * - RV4
+     - the on-off keyed record could not fail on gain: its slicer followed
+       the model's own noise, so 20 dB less gain still read every bit
+     - serious
+     - a detector with a stated input noise (20 nV/rtHz) and offset (5 mV),
+       bench parts; a fixed 10 mV threshold; the transmitter's bit grid at a
+       seeded phase within +-250 ns
+     - ook bench (row ook_record); faults stage2_tail_mirror_slip (12 dB
+       less gain) and vg_line_slow (slow wake-up) must fail it; make ook's
+       lowest level names the detector
+     - RV4_STATUS
+   * - RV5
+     - kt_ctrl woke on a silent channel (PATTERN reset to 0) and kept stale
+       bits across run off and on; no bit-error tolerance
+     - serious
+     - a written flag a PATTERN byte (no wake until all eight), run's rise
+       clears the record and its count, register ERRORS (0x5): bit errors
+       allowed in the 64 (0 = exact, the reset value)
+     - ctrl bench (493 checks, the new cases for each), fault
+       ctrl_stale_record; flow bench (timing of the error sum)
+     - RV5_STATUS

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """kowtune datasheet: writes doc/datasheet.md from the last sign-off run.
 
-    python3 doc/make_datasheet.py [RUN] [--stage1 DIR] [--ook-sweep DIR] [--out FILE]
+    python3 doc/make_datasheet.py [RUN] [--ook-sweep DIR] [--rc FILE] [--out FILE]
 
 RUN is the folder that `signoff run signoff/kowtune.toml` (make test) writes,
-build/signoff/kowtune by default; --stage1 is the stage-1 run (RUN/../kt_stage1),
---ook-sweep the folder of make ook (build/make/ook, optional). The plots
+build/signoff/kowtune by default; the drawn stages' own runs are RUN/../kt_stage1
+and RUN/../kt_stage2; --ook-sweep the folder of make ook (build/make/ook,
+optional); --rc the table of make rc (build/make-rc.txt, required). The plots
 (doc/datasheet_plots.py) must have been made from the same run. Run from the
 project's root. Anything missing (a file, a figure, a row at a corner, a
 plot) stops it with exit code 1, naming what is missing, and nothing is
@@ -231,17 +232,33 @@ def run_tag(run, rep):
     return f"{rel(run)} (report.json of {rep['_time'].strftime('%Y-%m-%dT%H:%M:%SZ')})"
 
 
-def stage1_view(run):
-    """Stage 1 extracted and the blocks simulated from their schematics, from the run's netlists."""
+STAGES = ["kt_stage1", "kt_stage2"]
+
+
+def stages_view(run):
+    """The drawn stages extracted and the blocks simulated from their schematics, from the run's netlists."""
     nd = os.path.join(run, "netlists")
     try:
         files = sorted(os.listdir(nd))
     except OSError:
         raise Missing(f"the run's netlists folder {rel(nd)} is missing")
     sch = [f[:-len(".schematic.spice")] for f in files if f.endswith(".schematic.spice")]
-    if "kt_stage1.spice" not in files or "kt_stage1" in sch:
-        raise Missing(f"{rel(nd)} holds no extracted kt_stage1.spice: the run did not simulate stage 1 extracted")
+    for c in STAGES:
+        if f"{c}.spice" not in files or c in sch:
+            raise Missing(f"{rel(nd)} holds no extracted {c}.spice: the run did not simulate {c} extracted")
     return sch
+
+
+def rc_table(path):
+    """make rc's table (build/make-rc.txt): its first line names the run, then the markdown table."""
+    t = read_text(path, "make rc's table")
+    lines = t.splitlines()
+    if not lines or not lines[0].startswith("# make rc"):
+        raise Missing(f"{rel(path)} has no '# make rc' first line naming its run")
+    rows = [l for l in lines[1:] if l.startswith("|")]
+    if len(rows) < 3 or any("MISSING" in l for l in rows):
+        raise Missing(f"{rel(path)}: the table is missing or has a missing figure")
+    return lines[0][2:], rows
 
 
 def header_comment(path, lead, what):
@@ -406,15 +423,15 @@ def worst(r, xs):
 def main():
     ap = argparse.ArgumentParser(description="kowtune datasheet from a sign-off run")
     ap.add_argument("run", nargs="?", default="build/signoff/kowtune")
-    ap.add_argument("--stage1", help="the stage-1 run (default RUN/../kt_stage1)")
     ap.add_argument("--ook-sweep", default="build/make/ook", help="make ook's folder (optional)")
+    ap.add_argument("--rc", default="build/make-rc.txt", help="make rc's table")
     ap.add_argument("--out", default="doc/datasheet.md")
     a = ap.parse_args()
     os.chdir(ROOT)
     run = a.run.rstrip("/")
-    st1 = a.stage1 or os.path.join(os.path.dirname(os.path.abspath(run)), "kt_stage1")
+    sts = {c: os.path.join(os.path.dirname(os.path.abspath(run)), c) for c in STAGES}
     try:
-        md = build(run, st1, a.ook_sweep)
+        md = build(run, sts, a.ook_sweep, a.rc)
     except Missing as e:
         print(f"make_datasheet: missing: {e}; no datasheet written", file=sys.stderr)
         return 1
@@ -424,7 +441,7 @@ def main():
     return 0
 
 
-def build(run, st1, sweep_dir):
+def build(run, sts, sweep_dir, rc_path):
     conf, lim_file, corners, rows = limits_and_rows()
     cn = [c["name"] for c in corners]
     cv = {c["name"]: c for c in corners}
@@ -432,13 +449,17 @@ def build(run, st1, sweep_dir):
     vals = read_values(os.path.join(run, "spec", "values.csv"), "the sign-off run")
     if not os.path.isfile(os.path.join(run, "spec", "table.md")):
         raise Missing(f"the sign-off run: {rel(run)}/spec/table.md is missing")
-    rep1 = read_report(os.path.join(st1, "report.json"), "the stage-1 run")
-    vals1 = read_values(os.path.join(st1, "spec", "values.csv"), "the stage-1 run")
-    st1_conf = load_toml(os.path.join(ROOT, "signoff/kt_stage1.toml"))
+    st = {}   # each drawn stage's own run: report, values, configuration, verdict
+    for c in STAGES:
+        d = sts[c]
+        r_ = read_report(os.path.join(d, "report.json"), f"the {c} run")
+        st[c] = {"dir": d, "rep": r_, "vals": read_values(os.path.join(d, "spec", "values.csv"), f"the {c} run"),
+                 "conf": load_toml(os.path.join(ROOT, f"signoff/{c}.toml")),
+                 "verdict": "SIGNOFF " + str(r_["verdict"]).upper()}
+    rc_run, rc_rows = rc_table(os.path.join(ROOT, rc_path) if not os.path.isabs(rc_path) else rc_path)
     head, dirty, n_in, differ = git_state(rep)
-    sch_blocks = stage1_view(run)
+    sch_blocks = stages_view(run)
     verdict = "SIGNOFF " + str(rep["verdict"]).upper()
-    verdict1 = "SIGNOFF " + str(rep1["verdict"]).upper()
     date = run_date(rep)
     tag = run_tag(run, rep)
 
@@ -501,17 +522,20 @@ def build(run, st1, sweep_dir):
         m = re.match(r"^stretch row (\w+), (met|missed)\b", n)
         if m:
             stretch_note[m.group(1)] = (m.group(2), n)
-    s1_rows = st1_conf.get("spec", [])
-    if not s1_rows:
-        raise Missing("signoff/kt_stage1.toml has no [[spec]] row")
-    s1 = s1_rows[0]
-    s1v = {}
-    for c in cn:
-        x = vals1.get((s1["name"], c))
-        if x is None:
-            raise Missing(f"the stage-1 run's values.csv: row {s1['name']} at {c}")
-        s1v[c] = x[0]
-    s1_status = {i["name"]: i for i in rep1["checks"].get("spec", {}).get("items", [])}
+    st_rows = []   # (stage, row, {corner: value}, status)
+    for sc in STAGES:
+        rows_s = st[sc]["conf"].get("spec", [])
+        if not rows_s:
+            raise Missing(f"signoff/{sc}.toml has no [[spec]] row")
+        stat = {i["name"]: i for i in st[sc]["rep"]["checks"].get("spec", {}).get("items", [])}
+        for r in rows_s:
+            got = {}
+            for c in cn:
+                x = st[sc]["vals"].get((r["name"], c))
+                if x is None:
+                    raise Missing(f"the {sc} run's values.csv: row {r['name']} at {c}")
+                got[c] = x[0]
+            st_rows.append((sc, r, got, stat.get(r["name"], {}).get("status", "?")))
     vv = lambda name, c: vals[(name, c)][0]
 
     def row_status(r):
@@ -543,10 +567,11 @@ def build(run, st1, sweep_dir):
         ["verdict", f"**{verdict}** (only SIGNOFF PASS is signed off)"],
         ["checks", cks],
         ["tree", f"{tree}; {match}"],
-        ["stage 1 alone", f"`signoff run signoff/kt_stage1.toml`, {rel(st1)}, {verdict1}, {run_date(rep1)}"],
+        *[[f"{sc} alone", f"`signoff run signoff/{sc}.toml`, {rel(st[sc]['dir'])}, {st[sc]['verdict']}, "
+           f"{run_date(st[sc]['rep'])}"] for sc in STAGES],
     ]))
     w("")
-    w("Views. **extracted**: stage 1 drawn and extracted afresh by signoff "
+    w("Views. **extracted**: both stages drawn and extracted afresh by signoff "
       f"(parasitics \"{conf_parasitics(conf)}\"), {', '.join(sch_blocks)} from their schematics "
       f"(the run's netlists folder); signoff's own table writes \"schematic\" on these rows because "
       f"{NUMBER.get(len(sch_blocks), len(sch_blocks))} blocks are not drawn. **model**: the Verilog-A model fitted at the corner. "
@@ -657,10 +682,11 @@ def build(run, st1, sweep_dir):
             continue
         name = r["name"] + (f" (worst of {r['samples']} samples)" if r.get("samples") else "")
         trs.append([name, limit_text(r), view, *[fmt(got[c]) if c in got else "" for c in cn], row_status(r)])
-    s1lim = (f"project's own bound: ≥ {fmt(s1['min'])} {s1['unit']}" if "min" in s1 else
-             f"project's own bound: ≤ {fmt(s1['max'])} {s1['unit']}")
-    trs.append([f"{s1['name']} (stage 1 alone)", s1lim, "extracted (drawn stage 1)",
-                *[fmt(s1v[c]) for c in cn], s1_status.get(s1["name"], {}).get("status", "?")])
+    for sc, r, got, stt in st_rows:
+        lim = (f"project's own bound: ≥ {fmt(r['min'])} {r['unit']}" if "min" in r else
+               f"project's own bound: ≤ {fmt(r['max'])} {r['unit']}")
+        trs.append([f"{r['name']} ({sc} alone)", lim, f"extracted R+C ({sc} drawn)",
+                    *[fmt(got[c]) for c in cn], stt])
     for r, got, rc, view in res:
         if r.get("stretch"):
             trs.append([f"stretch: {r['name']}", limit_text(r), view,
@@ -669,7 +695,16 @@ def build(run, st1, sweep_dir):
     w("")
     w(table(["row", "what it measures (the row's about)"],
             [[r["name"], r.get("about", "")] for r, *_ in res] +
-            [[s1["name"], s1.get("about", "") + f" (`signoff run signoff/kt_stage1.toml`, {run_date(rep1)})"]]))
+            [[r["name"], r.get("about", "") + f" (`signoff run signoff/{sc}.toml`, {run_date(st[sc]['rep'])})"]
+             for sc, r, *_ in st_rows]))
+    w("")
+    w("### Extracted R+C beside C only\n")
+    w(f"The chain's ac and noise benches with both stages extracted R+C and C only, each after its "
+      f"own trim search ({rc_run}; outside CI, the R+C chain runs about 50 times slower). The "
+      f"sign-off run above extracts C only; each stage is signed off R+C on its own (the rows "
+      f"above). Where R+C and C only differ by more than 0.5 dB of gain or 0.3 dB of noise "
+      f"figure, the design notes give the cause (failure 20, and the README's R+C table).\n")
+    w("\n".join(rc_rows))
     w("")
     w(f"![gain against frequency](ds_gain.png)\n\n*Gain against frequency, 700-1100 MHz: the "
       f"transistor chain (extracted) at the five corners, model bench's chain_gain.txt, and the "
@@ -804,19 +839,26 @@ def build(run, st1, sweep_dir):
     w(f"\nctrl and flow benches of `{RUN_CMD}` ({rel(run)}/spec/ctrl, spec/flow), sky130hd.\n")
 
     # ---- layout
-    w("## Stage 1 layout\n")
-    items1 = {k: v for k, v in rep1["checks"].items()}
-    lay = []
-    for k in ("drc", "lvs", "pex"):
-        if k not in items1:
-            raise Missing(f"the stage-1 run's report.json has no {k} check")
-        t = "; ".join(f"{i['name']}: {i['text']}" for i in items1[k].get("items", []))
-        lay.append([k.upper() if k != "pex" else "extraction", items1[k]["status"], t])
-    w(table(["check", "status", "signoff"], lay))
-    w(f"\n`signoff run signoff/kt_stage1.toml` ({rel(st1)}, {verdict1}, {run_date(rep1)}). Stage 1 with "
-      "its neg-gm cell and tuning bank, drawn by layout/kt_stage1.tcl (Magic, the kit's device "
-      "generators), common-centroid pairs and bank; the coils are outside the core.\n")
-    w("![stage 1 as drawn](kt_stage1_layout.png)\n")
+    w("## Layout of the stages\n")
+    w("Both stages, each with its neg-gm cell and tuning bank, are drawn by one script, "
+      "layout/kt_stage.tcl (Magic, the kit's device generators), the stage as its parameter and "
+      "every size read from the stage's cell: common-centroid pair and bank, dummies, guard "
+      "rings; the coils are outside the core. The script sums each budgeted path's resistance "
+      "from the drawn geometry and the kit's sheet values, and checks each DC strap and via array "
+      "against the kit's current density at ff_hot; it stops on any miss (make layout prints the "
+      "budgets).\n")
+    for sc in STAGES:
+        items1 = st[sc]["rep"]["checks"]
+        lay = []
+        for k in ("drc", "lvs", "pex"):
+            if k not in items1:
+                raise Missing(f"the {sc} run's report.json has no {k} check")
+            t = "; ".join(f"{i['name']}: {i['text']}" for i in items1[k].get("items", []))
+            lay.append([k.upper() if k != "pex" else "extraction", items1[k]["status"], t])
+        w(f"**{sc}**: `signoff run signoff/{sc}.toml` ({rel(st[sc]['dir'])}, {st[sc]['verdict']}, "
+          f"{run_date(st[sc]['rep'])}).\n")
+        w(table(["check", "status", "signoff"], lay))
+        w(f"\n![{sc} as drawn]({sc}_layout.png)\n")
 
     # ---- assumptions
     w("## Assumptions\n")
@@ -882,8 +924,8 @@ def build(run, st1, sweep_dir):
     w("## Sources\n")
     w(f"Read: {rel(run)}/report.json, spec/values.csv, spec/ac/<corner>/run.log, "
       f"spec/model/<corner>/command.log and fit.txt, spec/ook/tt, spec/ctrl/tt, spec/flow/tt "
-      f"command.log; {rel(st1)}/report.json and spec/values.csv; {CONFIG}, {lim_file}, "
-      f"signoff/kt_stage1.toml, signoff/pending; cells/kowtune.spice, cells/kt_coil.spice, "
+      f"command.log; the stages' runs' report.json and spec/values.csv; {rel(rc_path)} (make rc); {CONFIG}, {lim_file}, "
+      f"signoff/kt_stage1.toml, signoff/kt_stage2.toml, signoff/pending; cells/kowtune.spice, cells/kt_coil.spice, "
       f"benches/fixture.inc, benches/tune.ctl, rtl/kt_ctrl.sv, README.md (block diagram); git"
       + (f"; {rel(sweep_dir)}/spec/ook/tt/command.log (make ook). " if os.path.isdir(sweep_dir) else ". ") +
       f"Plots: doc/datasheet_plots.py from the same run.")
@@ -892,16 +934,19 @@ def build(run, st1, sweep_dir):
         d = png_description(os.path.join(ROOT, "doc", p))
         if tag not in d:
             raise Missing(f"plot doc/{p} was made from another run ({d}); run doc/datasheet_plots.py {rel(run)}")
-    if not os.path.isfile(os.path.join(ROOT, "doc/kt_stage1_layout.png")):
-        raise Missing("doc/kt_stage1_layout.png (make layout-png)")
+    for sc in STAGES:
+        if not os.path.isfile(os.path.join(ROOT, f"doc/{sc}_layout.png")):
+            raise Missing(f"doc/{sc}_layout.png (make layout-png)")
     return "\n".join(o) + "\n"
 
 
 def conf_parasitics(conf):
-    for c in conf.get("cell", []):
-        if c.get("name") == "kt_stage1":
-            return c.get("parasitics", "?")
-    raise Missing(f"{CONFIG} gives kt_stage1 no layout ([[cell]])")
+    got = {c.get("name"): c.get("parasitics", "?") for c in conf.get("cell", [])}
+    for sc in STAGES:
+        if sc not in got:
+            raise Missing(f"{CONFIG} gives {sc} no layout ([[cell]])")
+    ps = sorted(set(got[sc] for sc in STAGES))
+    return ", ".join(ps)
 
 
 def level_sweep(d):

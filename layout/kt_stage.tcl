@@ -472,10 +472,10 @@ set hc [expr {$C(wf)/2.0}]
 set Ycc [expr {2*$Wc + 1.8}]                 ;# top of the coupling caps
 set yb1 [expr {$Ycc + 1.6}]; set yb2 [expr {$yb1 + 4.0}]   ;# the vss band (1.4 um off the MIMs)
 set Yt [expr {$yb2 + $ht + 1.5}]             ;# tail centre
-set Yrow(0) [expr {$Yt + $ht + $hp + 2.6}]   ;# pair rows
-for {set r 1} {$r < $P(rows)} {incr r} { set Yrow($r) [expr {$Yrow([expr {$r-1}]) + 2*$hp + 4.5}] }
+set Yrow(0) [expr {$Yt + $ht + $hp + 3.4}]   ;# pair rows
+for {set r 1} {$r < $P(rows)} {incr r} { set Yrow($r) [expr {$Yrow([expr {$r-1}]) + 2*$hp + 6.0}] }
 set rlast [expr {$P(rows)-1}]
-set Yrlo [expr {$Yrow(0) - $hp - 2.05}]; set Yrhi [expr {$Yrow($rlast) + $hp + 2.05}]
+set Yrlo [expr {$Yrow(0) - $hp - 2.85}]; set Yrhi [expr {$Yrow($rlast) + $hp + 2.85}]
 set Yc [expr {$Yrhi + 0.55 + $hc}]           ;# cascodes
 set Ybk [expr {$Yc + $hc + 3.0}]             ;# bottom of the bank
 set dY [expr {$Ybk - 84.0}]                  ;# the bank and what stands above it, from y = 84 + dY
@@ -625,14 +625,14 @@ for {set r 0} {$r < $P(rows)} {incr r} {
     # outer: via1 on each pad, a metal2 stub out to the metal2 bar, via2 along the bar
     foreach j $O {
       set x [fx $inst $j]
-      pt m2 [expr {$x-0.16}] [expr {$y0+$s*0.145}] [expr {$x+0.16}] [expr {$y0+$s*2.0}]
+      pt m2 [expr {$x-0.16}] [expr {$y0+$s*0.145}] [expr {$x+0.16}] [expr {$y0+$s*2.8}]
       pt via1 [expr {$x-0.16}] [expr {$y0+$s*0.145}] [expr {$x+0.16}] [expr {$y0+$s*0.405}]
     }
     set xc1 [expr {[fx $inst [lindex $O 0]]-0.16}]; set xc2 [expr {[fx $inst [lindex $O end]]+0.16}]
-    pt m2 $xc1 [expr {$y0+$s*1.5}] $xc2 [expr {$y0+$s*2.0}]
-    set nbar [varr via2 [expr {$xc1+0.05}] [expr {$y0+$s*1.55}] [expr {$xc2-0.05}] [expr {$y0+$s*1.95}]]
+    pt m2 $xc1 [expr {$y0+$s*2.3}] $xc2 [expr {$y0+$s*2.8}]
+    set nbar [varr via2 [expr {$xc1+0.05}] [expr {$y0+$s*2.35}] [expr {$xc2-0.05}] [expr {$y0+$s*2.75}]]
     # metal3 straps: A's (device 0) from the left connector, B's to the right one
-    foreach d [list $din [expr {1-$din}]] kind {in out} ya {0.45 1.45} yb {1.15 2.05} {
+    foreach d [list $din [expr {1-$din}]] kind {in out} ya {0.45 2.25} yb {1.15 2.85} {
       if {$kind eq "in"} { set xa [expr {[fx $inst [lindex $I 0]]-0.5}]; set xb [expr {[fx $inst [lindex $I end]]+0.5}]; set n [llength $I] } \
       else { set xa [expr {$xc1-0.3}]; set xb [expr {$xc2+0.3}]; set n [llength $O] }
       if {$d == 0} { set xa [expr {-$gxp-1.5}] } else { set xb [expr {$gxp+1.5}] }
@@ -663,7 +663,7 @@ foreach d {0 1} s {-1 1} {
 # own path (inner: stub, via1, via2; outer: via1, metal2 stub; the outer bar's via2 array)
 set rpoly [expr {$RSH(poly)*$P(wf)/(3*0.15)}]
 set rin [expr {$RCUT(licon) + $rpoly + [rs m1 0.84 0.29] + [rv via1 [ncuts via1 0.26 0.26]] + [rv via2 [ncuts via2 0.4 0.4]]}]
-set rout [expr {$RCUT(licon) + $rpoly + [rv via1 [ncuts via1 0.32 0.26]] + [rs m2 1.85 0.32]}]
+set rout [expr {$RCUT(licon) + $rpoly + [rv via1 [ncuts via1 0.32 0.26]] + [rs m2 2.65 0.32]}]
 foreach d {0 1} nm {gp gn} {
   set g 0.0
   foreach grp $GRP($d) {
@@ -678,6 +678,54 @@ foreach d {0 1} nm {gp gn} {
 set dr [expr {abs($RG(gp)-$RG(gn))/max($RG(gp),$RG(gn))}]
 puts [format "layout: budget  gp against gn                                  %6.1f %% (budget 10 %%)" [expr {100*$dr}]]
 if {$dr > 0.1} { error "layout: gp and gn differ by more than 10 %" }
+
+# ---- gate bias resistors (gp, gn to vg): one or two series segments a side, beside the
+# tail and under the rows; the gate end rises to metal5 and joins the gate's metal5 line,
+# the vg end goes down on metal2 to the vg line (metal2) just above the vss band.
+proc resv {inst type W l nx cx cy args} {
+  global G
+  gen $inst $type $cx $cy [list w $W l $l nx $nx {*}$args]
+  set G($inst,cx) $cx; set G($inst,cy) $cy; set G($inst,l) $l; set G($inst,nx) $nx
+}
+# segment k's terminal (top 1 / bottom 0): centre x, y of the contact metal
+proc rseg {inst k} { global G; expr {$G($inst,cx) + ($k - ($G($inst,nx)-1)/2.0)*$G($inst,pitch)} }
+proc rterm {inst side} { global G; expr {$G($inst,cy) + ($side ? 1 : -1)*($G($inst,l)/2.0 + 0.995)} }
+
+set yvg [expr {$yb2 + 0.6}]
+set yrgt [expr {$Yrow(0) - $hp - 3.8}]                    ;# the gate ends
+set yrgc [expr {$yrgt - $RG(l)/2.0 - 0.995}]
+foreach side {p n} s {-1 1} {
+  set inst xrg$side
+  set x [expr {$s*($gxt + 3.5)}]
+  resv $inst res_high_po_0p69 0.69 $RG(l) $RG(n) $x $yrgc viagb 100
+  set G($inst,pitch) 1.17
+  # segment order from the axis out: the first segment's top is the gate end
+  set k0 [expr {$s < 0 ? $RG(n)-1 : 0}]
+  set xg [rseg $inst $k0]
+  stack $xg $yrgt 1 5
+  hw m5 $xg [expr {$s*$xcon}] $yrgt 2.1
+  if {$RG(n) == 1} {
+    set xv $xg; set yv [rterm $inst 0]
+  } else {
+    set k1 [expr {1-$k0}]
+    set xv [rseg $inst $k1]; set yv $yrgt
+    pt m1 [expr {min($xg,$xv)-0.125}] [expr {[rterm $inst 0]-0.25}] [expr {max($xg,$xv)+0.125}] [expr {[rterm $inst 0]+0.25}]
+  }
+  stack $xv $yv 1 2
+  vw m2 $xv $yvg $yv 0.4
+  # ring (bottom side, metal1) down into the vss band
+  set yr [expr {$yrgc-$G($inst,gy)}]
+  set ytie [expr {min(max($yr-0.55, $yb1+0.4), $yb2-0.4)}]
+  if {$ytie > $yr - 0.2} { error "layout: the gate resistors' ring lies above the vss band" }
+  vw m1 $x $ytie $yr 0.44
+  stack $x $ytie 1 3
+}
+hw m2 -$XH [expr {$gxt+3.5+1.17}] $yvg 0.4
+
+# ---- nb: the tail's gate connector out to the left edge (metal4); up the edge to row C
+set ynb [expr {$Yt+1.0}]
+stack $xnb $ynb 1 4
+hw m4 -$XH $xnb $ynb 0.6
 
 # ---- cascodes XM3 (tp side, left) and XM4 (tn side, right), mirrored about x = 0, out
 # of the tail's width so that the cs columns rise between them
@@ -716,6 +764,23 @@ foreach d {xm3 xm4} s {-1 1} {
   set NCD2($d) [varr via2 [expr {$xl+0.1}] [expr {$Yc+0.55}] [expr {$xr-0.1}] [expr {$Yc+$hc-0.25}]]
   set NCD3($d) [varr via3 [expr {$xl+0.1}] [expr {$Yc+0.56}] [expr {$xr-0.1}] [expr {$Yc+$hc-0.26}]]
   set NCD4($d) [varr via4 [expr {$xl+0.1}] [expr {$Yc+0.5}] [expr {$xr-0.1}] [expr {$Yc+$hc-0.2}]]
+}
+# ---- stage 2: the cascode gates' local RC: its resistor XRNCL left of XM3's gate
+# connector, its top end on the ncl line (yncas), its bottom end on the ncas port line
+if {$NCL} {
+  set xrn [expr {-($Xc+$gxc+3.0)}]
+  set yrnc [expr {$yncas - $NCLc(l)/2.0 - 0.995}]
+  resv xrncl res_high_po_0p69 0.69 $NCLc(l) 1 $xrn $yrnc viagb 100
+  set G(xrncl,pitch) 0
+  stack $xrn $yncas 1 4
+  set yrnb [rterm xrncl 0]
+  stack $xrn $yrnb 1 4
+  # its ring (bottom side) to the left spine on metal2
+  set yr [expr {$yrnc-$G(xrncl,gy)}]
+  vw m1 $xrn [expr {$yr-0.7}] $yr 0.3
+  stack $xrn [expr {$yr-0.55}] 1 2
+  hw m2 $xrn -53.3 [expr {$yr-0.55}] 0.4
+  sq via2 -53.3 [expr {$yr-0.55}] 0.4
 }
 # rings to a vss bar between the cascodes (up to row A's rail further on)
 set xi [expr {$Xc-$gxc}]
@@ -777,53 +842,6 @@ jv "cascode drains, via4" via4 $NCD4(xm3) $ISIDE
 set nv1c [ncuts via1 0.26 [expr {$hc-0.9}]]
 jv "a cascode strip's via1" via1 $nv1c [expr {2*$ISIDE/$C(nf)}]
 jw "a cascode strip" m1 0.23 [expr {2*$ISIDE/$C(nf)}]
-
-# ---- gate bias resistors (gp, gn to vg): one or two series segments a side, beside the
-# tail and under the rows; the gate end rises to metal5 and joins the gate's metal5 line,
-# the vg end goes down on metal2 to the vg line (metal2) just above the vss band.
-proc resv {inst type W l nx cx cy args} {
-  global G
-  gen $inst $type $cx $cy [list w $W l $l nx $nx {*}$args]
-  set G($inst,cx) $cx; set G($inst,cy) $cy; set G($inst,l) $l; set G($inst,nx) $nx
-}
-# segment k's terminal (top 1 / bottom 0): centre x, y of the contact metal
-proc rseg {inst k} { global G; expr {$G($inst,cx) + ($k - ($G($inst,nx)-1)/2.0)*$G($inst,pitch)} }
-proc rterm {inst side} { global G; expr {$G($inst,cy) + ($side ? 1 : -1)*($G($inst,l)/2.0 + 0.995)} }
-
-set yvg [expr {$yb2 + 0.6}]
-set yrgt [expr {$Yrow(0) - $hp - 3.2}]                    ;# the gate ends
-set yrgc [expr {$yrgt - $RG(l)/2.0 - 0.995}]
-foreach side {p n} s {-1 1} {
-  set inst xrg$side
-  set x [expr {$s*($gxt + 3.5)}]
-  resv $inst res_high_po_0p69 0.69 $RG(l) $RG(n) $x $yrgc viagb 100
-  set G($inst,pitch) 1.17
-  # segment order from the axis out: the first segment's top is the gate end
-  set k0 [expr {$s < 0 ? $RG(n)-1 : 0}]
-  set xg [rseg $inst $k0]
-  stack $xg $yrgt 1 5
-  hw m5 $xg [expr {$s*$xcon}] $yrgt 2.1
-  if {$RG(n) == 1} {
-    set xv $xg; set yv [rterm $inst 0]
-  } else {
-    set k1 [expr {1-$k0}]
-    set xv [rseg $inst $k1]; set yv $yrgt
-    pt m1 [expr {min($xg,$xv)-0.125}] [expr {[rterm $inst 0]-0.25}] [expr {max($xg,$xv)+0.125}] [expr {[rterm $inst 0]+0.25}]
-  }
-  stack $xv $yv 1 2
-  vw m2 $xv $yvg $yv 0.4
-  # ring (bottom side, metal1) down into the vss band
-  set yr [expr {$yrgc-$G($inst,gy)}]
-  vw m1 $x [expr {$yr-0.7}] $yr 0.3
-  stack $x [expr {$yr-0.55}] 1 3
-  if {$yr - 0.8 < $yb1} { error "layout: the gate resistors' ring does not reach the vss band" }
-}
-hw m2 -$XH [expr {$gxt+3.5+1.17}] $yvg 0.4
-
-# ---- nb: the tail's gate connector out to the left edge (metal4); up the edge to row C
-set ynb [expr {$Yt+1.0}]
-stack $xnb $ynb 1 4
-hw m4 -$XH $xnb $ynb 0.6
 # ---- terminal bias resistors: each 100 kohm is 6 series segments (0.35 x 16.695 um);
 # RA0-2 (a side, tp half) in the left flank, RB0-2 mirrored in the right flank.
 # One generator array of 18 segments a side; segments chained by metal1 at the ends,
@@ -900,7 +918,7 @@ foreach k {0 1 2} {
   set SW($k) [list $wf $nf]
   set gyA [expr {max($gyA, $wf/2.0+0.785)}]
 }
-row A [expr {max(88.0+$dY, $yncas+1.2+0.9+$gyA)}] vss $gyA [list a2:$WT b2:$WT a1:$WT b1:$WT a0:$WT b0:$WT g0 g1 g2 tb0 tb1 tb2 t0 t1 t2]
+row A [expr {max(88.0+$dY, $yncas+($NCL ? 2.4 : 1.2)+0.9+$gyA)}] vss $gyA [list a2:$WT b2:$WT a1:$WT b1:$WT a0:$WT b0:$WT g0 g1 g2 tb0 tb1 tb2 t0 t1 t2]
 set DP 3.7
 set x0 [expr {-[lindex $tvx 0]+0.9+0.7+0.79}]
 # the bank drivers of one row (NMOS in row A, PMOS in row B), from x0 at a DP = 3.7 um pitch:
@@ -1084,25 +1102,46 @@ lassign [neggm [expr {$T(B,t2)+0.6}]] ycc1 ymtp yntn
 # ---- fixed tank capacitor XCT (tp top plate, tn bottom plate), on the axis above the neg-gm pair
 set Wt [spval $S xct w]
 expect $S xct l $Wt
-set yx [expr {$yntn + 1.05 + 2.0 + $Wt/2.0 + 0.2}]
+# the top region holds XCT and, in stage 2, the cascode gates' capacitor beside it
+set Htop [expr {$NCL ? max($Wt, $NCLc(w)) : $Wt}]
+set yx [expr {$yntn + 1.05 + 2.0 + $Htop/2.0 + 0.2}]
 mim xct $Wt 0 $yx 0
 topv4 xct
 lassign $G(xct,top) x1 y1 x2 y2
 pt m5 $x1 $y1 $x2 $y2
 lassign $G(xct,strip) sx1 sy1 sx2 sy2
-pt m4 $sx1 [expr {$yx-1.0}] [expr {$sx2+2.7}] [expr {$yx+1.0}]
-stack [expr {$sx2+1.8}] $yx 4 5
-hw m5 [expr {$sx2+0.75}] 51.5 $yx 2.1
-hw m5 -51.5 $x1 $yx 2.1
-set ytop [expr {$yx+$Wt/2.0+1.0}]
+# XCT carries half of the tank's capacitive current: its lines to the edge strips are 8 um
+# of metal5, and its bottom plate reaches metal5 through a via4 array
+set WL 8.0
+pt m4 $sx1 [expr {$yx-$WL/2.0}] [expr {$sx2+2.7}] [expr {$yx+$WL/2.0}]
+set nct4 [varr via4 [expr {$sx2+0.35}] [expr {$yx-$WL/2.0+0.2}] [expr {$sx2+2.55}] [expr {$yx+$WL/2.0-0.2}]]
+hw m5 [expr {$sx2+0.2}] 51.5 $yx $WL
+hw m5 -51.5 $x1 $yx $WL
+set ytop [expr {$yx+$Htop/2.0+1.0}]
+# ---- stage 2: the cascode gates' capacitor XCNCL (top plate ncl, bottom plate vss) left
+# of XCT, 1.34 um off XCT's plate; its bottom plate to the left spine on metal3, its top
+# plate down to the ncl line by a metal3 riser at the left edge
+if {$NCL} {
+  set Wn $NCLc(w)
+  set xn [expr {-(($Wt+1.86)/2.0 + 1.5 + ($Wn+1.86)/2.0)}]
+  mim xcncl $Wn $xn $yx 0
+  lassign $G(xcncl,m3) nx1 ny1 nx2 ny2
+  hw m3 -53.3 $nx1 $yx 2.0
+  lassign $G(xcncl,top) tx1 ty1 tx2 ty2
+  set yrise [expr {$ty1 + 1.0}]
+  hw m4 -51.7 [expr {$tx1+1.0}] $yrise 0.6
+  sq via3 -51.7 $yrise 0.4
+  vw m3 -51.7 $yncas $yrise 0.4
+  sq via3 -51.7 $yncas 0.4
+}
 
 # ---- tank planes (metal5): tp on the left half, tn its mirror image. A band over the
-# cascode drains up to the bank, a plate over each bank half, a 5 um strip up the outer
+# cascode drains up to the bank, a plate over each bank half, a 10 um strip up the outer
 # edge to the neg-gm pair and the fixed capacitor, which reach across to it.
 foreach s {-1 1} {
   pt m5 [expr {$s*51.5}] [expr {$Yc+0.5}] [expr {$s*1.0}] $Ybk
   pt m5 [expr {$s*51.5}] [expr {$Ybk-0.5}] [expr {$s*($xbin-0.2)}] [expr {$ybtop+0.3}]
-  pt m5 [expr {$s*51.5}] [expr {$ybtop+0.3}] [expr {$s*46.5}] [expr {$ytop-0.5}]
+  pt m5 [expr {$s*51.5}] [expr {$ybtop+0.3}] [expr {$s*41.5}] [expr {$ytop-0.5}]
 }
 # tank band from the cascode drains to the coil port: the drains' strips (half a finger
 # at most) and via1, the via2, via3 and via4 arrays, the band out to the edge strip (its
@@ -1110,22 +1149,30 @@ foreach s {-1 1} {
 set nv1c [ncuts via1 0.26 [expr {$hc-0.9}]]
 set Rtank [expr {[rs m1 [expr {$hc/2.0}] 0.23]/($C(nf)/2) + [rv via1 [expr {$nv1c*$C(nf)/2}]] \
   + [rv via2 $NCD2(xm3)] + [rv via3 $NCD3(xm3)] + [rv via4 $NCD4(xm3)] \
-  + [rs m5 [expr {49.0-$Xc}] [expr {$Ybk-$Yc-0.5}]] + [rs m5 [expr {$ytop-1.5-$Ybk}] 5.0]}]
+  + [rs m5 [expr {49.0-$Xc}] [expr {$Ybk-$Yc-0.5}]] + [rs m5 [expr {$ytop-1.5-$Ybk}] 10.0]}]
 budget "tank band, cascode drains to the coil port" $Rtank 2.0
 jw "tank band (metal5)" m5 [expr {$Ybk-$Yc-0.5}] $ISIDE
-jw "tank edge strip (metal5)" m5 5.0 $ISIDE
+jw "tank edge strip (metal5)" m5 10.0 $ISIDE
 
 # ---- ncas: both cascodes' gate connectors on one metal4 line, out to the left edge
-hw m4 -$XH $xcg(xm4) $yncas 0.6
+if {$NCL} {
+  # stage 2: ncas to the local RC's resistor, ncl from it to both connectors and to the riser
+  hw m4 -51.7 $xcg(xm4) $yncas 0.6
+  hw m4 -$XH $xrn $yrnb 0.6
+} else {
+  hw m4 -$XH $xcg(xm4) $yncas 0.6
+}
 # nb: up the left edge to row C's nb track
-vw m3 -52.2 $ynb $T(C,nb) 0.4
-sq via3 -52.2 $ynb 0.4
-sq via3 -52.2 $T(C,nb) 0.4
+if {[info exists T(C,nb)]} {
+  vw m3 -52.5 $ynb $T(C,nb) 0.4
+  sq via3 -52.5 $ynb 0.4
+  sq via3 -52.5 $T(C,nb) 0.4
+}
 
 # ---- vss: the band, the rows' rails, and a metal3 spine up each edge joining them
 foreach s {-1 1} {
   set x [expr {$s*53.3}]
-  vw m3 $x $yb1 [expr {$ycc1+1.0}] 0.6
+  vw m3 $x $yb1 [expr {$yx+1.0}] 0.6
   sq via2 $x $R(A) 0.4
 }
 sq via2 -53.3 $R(C) 0.4
@@ -1176,7 +1223,7 @@ lpin vss m4 53.2 [expr {($yb1+$yb2)/2.0}] 1.2
 lpin vdd m2 -53.7 $R(B)
 lpin vg m2 -53.7 $yvg
 lpin nb m4 -53.7 $ynb
-lpin ncas m4 -53.7 $yncas
+lpin ncas m4 -53.7 [expr {$NCL ? $yrnb : $yncas}]
 lpin en m4 -53.7 $T(C,en)
 lpin iq m4 -53.7 $T(C,iq)
 foreach n {t0 t1 t2} { lpin $n m4 -53.7 $T(B,$n) 0.3 }

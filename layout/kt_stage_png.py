@@ -1,7 +1,7 @@
-"""Picture of the stage-1 layout: reads build/gds/kt_stage1.gds (written by
-layout/kt_stage1.tcl, `make layout`) and writes doc/kt_stage1_layout.png with
+"""Picture of a drawn stage: reads build/gds/kt_stageN.gds (written by
+layout/kt_stage.tcl, `make layout`) and writes doc/kt_stageN_layout.png with
 the kit's KLayout layer colours. Run with $PYTHON_EXE (it has the klayout module):
-    $PYTHON_EXE layout/kt_stage1_png.py [GDS] [PNG]
+    $PYTHON_EXE layout/kt_stage_png.py [GDS] [PNG]
 """
 import os
 import sys
@@ -14,7 +14,7 @@ png = sys.argv[2] if len(sys.argv) > 2 else "doc/kt_stage1_layout.png"
 lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 if not os.path.isfile(gds):
-    sys.exit(f"kt_stage1_png: {gds} not found (run make layout first)")
+    sys.exit(f"kt_stage_png: {gds} not found (run make layout first)")
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -31,7 +31,7 @@ ann = lay.Annotation()
 ann.p1 = db.DPoint(bb.left, bb.bottom - 0.06 * bb.height())
 ann.p2 = db.DPoint(bb.right, bb.bottom - 0.06 * bb.height())
 ann.style = lay.Annotation.StyleLine
-ann.fmt = f"kt_stage1 as drawn, {bb.width():.0f} x {bb.height():.0f} um (make layout-png)"
+ann.fmt = f"{cv.layout().top_cell().name} as drawn, {bb.width():.0f} x {bb.height():.0f} um (make layout-png)"
 ann.fmt_x = ""
 ann.fmt_y = ""
 view.insert_annotation(ann)
@@ -39,6 +39,6 @@ view.zoom_box(bb.enlarged(0.05 * bb.width(), 0.1 * bb.height()))
 # 900 x 900 pixels keeps the file small (well under 300 kB) and the devices legible
 view.save_image(png, 900, 900)
 size = os.path.getsize(png)
-print(f"kt_stage1_png: wrote {png} ({size // 1024} kB) from {gds}")
+print(f"kt_stage_png: wrote {png} ({size // 1024} kB) from {gds}")
 if size > 300 * 1024:
-    sys.exit(f"kt_stage1_png: {png} is {size // 1024} kB, over 300 kB")
+    sys.exit(f"kt_stage_png: {png} is {size // 1024} kB, over 300 kB")

@@ -1,0 +1,57 @@
+* stage2 bench: stage 2 alone at its pole, for signoff/kt_stage2.toml (extracted stage 2).
+* Stage 2 with its two tank coils (kt_coil, 15 nH to vdd on tp and tn), biased by kt_bias,
+* loaded by the buffer and the detector load (150 fF || 20 kohm a side), as in the chain.
+* Codes held at 3 (t0 t1 high, t2 low), iq2 held at 10 uA (half of IQ_MAX); no trim
+* search: the row reads the stage as drawn, not as tuned.
+* Input: 1 V differential AC straight onto inp / inn (ideal sources: in the chain tank 1
+* drives them through the stage's own coupling caps). Prints the gain at the pole,
+* |v(tp)-v(tn)| / |v(inp)-v(inn)| at the peak of a 2 MHz-step AC sweep from 700 to
+* 1100 MHz, and the pole frequency. A peak at either end of the sweep, or a failed run,
+* prints no figure.
+.include ../cells/kt_coil.spice
+.include ../cells/kt_bias.spice
+.include ../cells/kt_stage2.spice
+.include ../cells/kt_buffer.spice
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+IREF vdd iref 10u
+IQ2 vdd iq2 10u
+VT0 t0 0 {vdd}
+VT1 t1 0 {vdd}
+VT2 t2 0 0
+VIP inp 0 dc 0 ac 0.5
+VIN inn 0 dc 0 ac -0.5
+XB vdd 0 en iref nb1 nb2 ncas vg nbuf kt_bias
+XS2 vdd 0 en inp inn tp2 tn2 nb2 ncas vg iq2 t0 t1 t2 kt_stage2
+XL2P vdd tp2 kt_coil
+XL2N vdd tn2 kt_coil
+XO vdd 0 en tp2 tn2 outp outn nbuf kt_buffer
+RLP outp 0 20k
+RLN outn 0 20k
+CLP outp 0 150f
+CLN outn 0 150f
+.control
+set num_threads=1
+set s2_before = "$curplot"
+ac lin 201 700e6 1100e6
+strcmp s2_same "$curplot" "$s2_before"
+if $s2_same = 0
+  echo "stage2: AC run failed (no fresh plot); no figures"
+  quit 1
+end
+let g = db(mag(v(tp2)-v(tn2))/mag(v(inp)-v(inn)))
+let f = real(frequency)
+let n = length(f)
+let idx = vector(n)
+let gmax = vecmax(g)
+let ipk = vecmax(idx*(g ge gmax))
+if ipk < 1 | ipk > n - 2
+  echo "stage2: the peak lies at an end of 700-1100 MHz; no figures"
+  quit 1
+end
+let gain_pole_db = g[ipk]
+let pole_mhz = f[ipk]/1e6
+echo "gain_pole_db = $&gain_pole_db"
+echo "pole_mhz = $&pole_mhz"
+.endc
+.end

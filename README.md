@@ -6,9 +6,10 @@ maximally flat 860-940 MHz passband, full gain within 300 ns of enable, and
 almost nothing drawn when off. It is a fully differential chain of two
 stagger-tuned cascode stages (poles 850 and 948 MHz) whose tanks are
 Q-enhanced by cross-coupled negative-gm cells, with a bias generator with
-enable and a source-follower buffer driving the detector load. Stage 1, with
-its negative-gm cell and tuning bank, is drawn (Magic) and signed off
-extracted. A Verilog-A model (OpenVAF), fitted to the chain at each corner,
+enable and a source-follower buffer driving the detector load. Both stages,
+each with its negative-gm cell and tuning bank, are drawn by one Magic script
+to resistance and current-density budgets, signed off extracted R+C on their
+own and extracted in the chain. A Verilog-A model (OpenVAF), fitted to the chain at each corner,
 carries a 64-bit on-off keyed record with the control logic kt_ctrl
 (SystemVerilog: serial code write, duty cycle, pattern match and wake-up),
 which is synthesised and routed on sky130hd by the kit's OpenROAD flow. The
@@ -111,14 +112,15 @@ installs matplotlib into a venv under build/.
 ## Use
 
     make typ            # whole chain, schematic, tt: ac, noise and wake figures
-    make layout pex     # stage 1 drawn: GDS, DRC and LVS, extraction and its wiring capacitance
+    make layout pex     # both stages drawn (GDS, resistance budgets); stage 1's DRC, LVS, extraction and wiring capacitance
+    make rc             # the chain's ac and noise with both stages extracted R+C, beside C only (outside CI)
     make corners        # gain, passband, noise figure, wake-up at each corner, and the mismatch row (extracted stage 1)
     make model          # fit the Verilog-A model to the chain at each corner, print the fit and its errors
     make ook            # 64-bit on-off keyed record on the model fitted at tt, then the level sweep
     make ctrl           # kt_ctrl's self-checking bench (Icarus)
     make flow           # kt_ctrl through the kit's stock OpenROAD flow: slack at both corners, violations
     make datasheet      # doc/datasheet.md and its plots, from the last make test
-    make test           # make layout, signoff run on both configurations, then signoff/pending
+    make test           # make layout, signoff run on the three configurations, then signoff/pending
 
 `make typ TUNE1=3 TUNE2=5` holds the tank codes (0 to 7) and `IQ1=`/`IQ2=`
 hold the neg-gm currents in uA (0 to IQ_MAX = 20 uA); otherwise the trim
@@ -132,11 +134,14 @@ anything runs.
 
 - cells/: one block a file, hand-written SPICE (kt_bias, kt_stage1,
   kt_stage2, kt_neggm, kt_buffer, kt_coil, and the top kowtune.spice)
-- layout/: kt_stage1.tcl (Magic, the kit's device generators, placed and
-  wired by the script) and kt_stage1_png.py (the picture)
-- benches/: plain ngspice decks (ac, noise, wake, osc, power, iip3, stage1),
+- layout/: kt_stage.tcl (Magic, the kit's device generators, placed and
+  wired by the script; the stage as its parameter, KT_STAGE=1 or 2) and
+  kt_stage_png.py (the pictures)
+- benches/: plain ngspice decks (ac, noise, wake, osc, osc_coil, power, iip3,
+  stage1, stage2),
   the shared fixture and the trim search (tune.ctl, tune_run.ctl)
-- signoff/: kowtune.toml (the chain), kt_stage1.toml (stage 1 drawn),
+- signoff/: kowtune.toml (the chain), kt_stage1.toml and kt_stage2.toml (the
+  drawn stages, R+C),
   crossings.toml (outside CI), the limits copy and the pending list
 - model/: kt_model.va, the Verilog-A model (compiled into build/ by the
   benches, never committed)
@@ -145,5 +150,5 @@ anything runs.
 - benches/ also: the command benches model.py (the fit), ook.py (the
   record; kt_ctrl_cosim.sv wraps kt_ctrl for d_cosim), ctrl.sh and flow.sh
 - tests/faults/: planted faults, applied by signoff to a copy
-- doc/: design notes (design-notes.md), the review table (design_review.rst)
-  and the layout picture
+- doc/: design notes (design-notes.md), the review table (design_review.rst),
+  the datasheet with its generator and plots, and the layout pictures

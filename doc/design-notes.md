@@ -378,7 +378,95 @@ no_oscillation row.
    the noise at the output, which falls with the gain. The planted model
    fault is stage 2's gate bias at 100 kohm (a ten times slower gate bias
    after enable): the chain's half-amplitude time 450 ns, the record 32
-   bits wrong.
+   bits wrong. (Since replaced: failure 24. The threshold no longer follows
+   the noise: failure 25.)
+
+19. **The drawn stage 1 lost gain and noise figure to its wiring resistance**
+   (design review RV1, RV2). With stage 1 as drawn at b6d3961 extracted R+C,
+   stage 1 alone (stage1 bench: codes 3, iq1 10 uA, 100 ohm source) read
+   23.5 / 21.5 / 23.5 / 24.9 / 22.5 dB and NF 5.46 / 6.28 / 4.54 / 4.72 /
+   6.45 dB (tt, ss_hot, ss_cold, ff_cold, ff_hot) against 26.8 ... 25.4 dB
+   and 3.67 ... 4.60 dB C only. Causes (from the drawn geometry and the kit's
+   sheet values): the 5.6 mA tail returned through one 0.5 um metal2 rail to
+   one vss port (about 11 ohm, the tail's current down a third, and 11 mA/um
+   against the kit's 2.8); the gates were fed through single cuts and 0.3 um
+   bars along 52 um rows (25-30 ohm a side against the 50 ohm source), and
+   each 5 um finger, contacted at one end (the kit's generator alternates the
+   pads at L = 0.15), added its poly; the bank bits sat behind about 30 ohm.
+   Fix: layout/kt_stage.tcl draws both stages with every budgeted path summed
+   and asserted: a 4 um metal3-and-metal4 vss band with a port at each end,
+   the tail's sources onto it through a via2 array (0.49 ohm); the pair in
+   two rows of 2 um fingers (130 a device: 366 ohm a finger with its poly
+   contact, 2.8 ohm a side) with metal3 gate straps on both sides of each row
+   (3.6 ohm a side, the sides within 0.1 %); cs, cp and cn on metal4 columns
+   with via3 onto metal3 straps; via arrays from the cascode drains into the
+   tank band; bank tracks of 2.5 um and 1.2 um stubs (3.9 to 4.8 ohm a bit
+   besides the switch). Each figure is in build/layout-kt_stageN.log.
+20. **The first redraw still lost 1.5 dB R+C, and its gate straps added 0.12 pF
+   across the input.** Stage 1 redrawn (stage1 bench, tt): 24.6 dB R+C
+   against 26.0 C only, NF 4.34 against 3.93 dB. Ablation on the R+C netlist
+   (each net's resistors scaled to a thousandth in turn, tt, 41 AC points):
+   the bank's a/b nets gave back 0.53 dB, the tank nets 0.35 dB, vss 0.29 dB,
+   cs, cp and cn 0.28 dB, the gate nets 0.20 dB of noise figure; all of them
+   1.47 dB and 0.41 dB. Fix for the tank: fixed capacitor XCT, which carries
+   half of the tank's capacitive current, reaches the edge strips by 8 um of
+   metal5 (2.1 um before) and a via4 array (one cut before), and the strips
+   are 10 um (tank band 0.80 ohm from 1.09). C only, the chain's noise
+   figure rose 0.3-0.4 dB against the old drawing: the gate nets carried
+   373 fF of wiring, 70 fF of it between gp and gn (inner and outer gate
+   straps of one side of a row 0.3 um apart), which counts twice across the
+   differential input and divides the signal at the gates. Fix: the outer
+   straps 1.1 um off the inner ones (gp to gn 51 fF). What is left of the
+   R+C loss, and where it comes from, is in the README's R+C table
+   (make rc).
+21. **With R+C the stage-1 bench's operating point at ff_cold ran for over 20
+   minutes** in gmin stepping (21,000 resistors; the other corners converged
+   in one or two). Fix: rshunt = 1e12 ohm in the R+C configurations (1e-12 S
+   a node against the tanks' 1e-3 S); ff_cold then converged. The stage-1
+   deck also takes its 900 MHz gain from the pole sweep (2 MHz steps), so
+   that each R+C run solves two operating points instead of three.
+22. **Stage 2's drawn tank sat 5.5 % low** (stage2 bench, C only, tt: pole
+   900 MHz at code 3 against 952 MHz on the schematic). Cause: the drawn
+   wiring, about 0.22 pF a side on a 1.88 pF tank. Fix: its fixed capacitor
+   XCT from 18.14 to 16.55 um (0.67 to 0.56 pF): pole 955 MHz; in the chain
+   (signoff sim ac, both stages extracted C only) the corners tune stage 2 to
+   codes 1 to 6 and stage 1 to codes 1 to 6, a spare code at each end.
+23. **Stage 2's local-RC resistor touched row A's vss rail** (LVS: ncl shorted
+   to vss). Cause: the resistor's top contact head reaches 1.05 um above its
+   terminal, and row A's rail sat 1.2 um above the ncl line. Fix: in stage 2
+   row A stands 2.4 um above the ncl line.
+24. **Planted faults that patched stage 2's cell no longer fit a drawn stage.**
+   stage2_gate_bias_slow changed stage 2's gate-bias resistors and
+   neggm_limiter_on_en stage 2's neg-gm instance; with stage 2 drawn, a patch
+   of its cell leaves the layout as it was. Fixes: the wake fault moves to
+   kt_bias (vg_line_slow: the vg line through a stray 20 kohm, the gate bias
+   of both stages settling through it; signoff sim ook on a patched copy, tt:
+   tau 159 ns, 32 bits wrong); neggm_limiter_on_en and neggm_past_loss patch
+   kt_neggm and rebuild the layout (build = make layout), which follows the
+   cell, so both drawn stages carry the slip; LVS of both stages matched on
+   the patched copies.
+25. **The record could not fail on gain** (design review RV4). The slicer's
+   threshold was twice the model's output noise, which falls with the gain,
+   so a chain 20 dB down still read every bit (failure 18). Fix: the
+   detector's input noise (20 nV/rtHz, 0.63 mV rms) and offset (5 mV) are
+   stated bench parts, and the threshold is fixed in volts between the
+   offset and the nominal 1 at -70 dBm (10 mV), so a 1 at -70 dBm needs about
+   35 dB from the source (signoff sim ook, tt, model). A tail-mirror slip in
+   kt_bias that costs 12.0 dB (planted fault stage2_tail_mirror_slip) gives
+   32 bit errors, and one that costs 8.8 dB (on a copy, not planted) too.
+   make ook's lowest level with no bit error is -74 dBm for that detector.
+26. **The neg-gm limit sat above the onset for coils of Q 9.4** (design review
+   RV3). Osc run C at ff_cold, codes 0, 10 x IQ_MAX, coils at 9.0 ohm: 45.9
+   mV. Cause: the L = 1 limiter passed the most current at ff_cold (28.1 uA),
+   where the gm per unit of current is highest and the onset lowest. Fix: a
+   3 um over 2 um stack at L = 0.25 on nb (the knee 19.6-26.8 uA over the
+   corners, 23.3-28.1 before): the stage-1 limit at ff_cold from 182 to 155
+   uA, and ss_hot still reaches its designed Q (tail 136 uA against the 125
+   uA it needs). The coil window stated: Q 6.8 to 9.4 (12.5 to 9.0 ohm); at
+   12.5 ohm and ss_hot Q1 reaches 8.40 at full scale, gain 37.8 dB, passband
+   drop 0.91 dB (a scratch ac deck, extracted stage 1 C only, not a row). The
+   row's margin rests on the drawn tank's capacitance: on the schematic run C
+   gives 0.154 mV.
 
 ## Bench notes
 
@@ -396,9 +484,12 @@ no_oscillation row.
   limiter gates) makes its schematic differ from the layout in connectivity:
   the extraction then keeps only the top cell's labels, the trim search's
   probe of the stage-1 gate nodes (x1.xs1.gp) finds nothing, and the fault
-  is a crash, not a catch. The limiter fault rewires stage 2's instance of
-  the cell instead (stage 2 is not drawn); faults that change only sizes in
-  kt_neggm (neggm_past_loss) keep the nets matched.
+  is a crash, not a catch. With both stages drawn, the neg-gm faults patch
+  kt_neggm and rebuild the layout (build = "make layout"), which draws the
+  patched cell: nets and sizes match again (failure 24).
+- kt_ctrl's bench wrote 0xFF to every unused address; once ERRORS took
+  address 0x5 that set it to 127 and gave 16 false wakes. The loop covers
+  0x6 and 0x7 only, and ERRORS has its own write-and-check cases.
 - d_cosim with Icarus maps its digital nodes onto one input and one output
   vector, the first node listed on the most significant bit (a two-node
   test deck: the constant bits of the output came out in that order);
