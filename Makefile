@@ -20,8 +20,9 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIG := signoff/kowtune.toml
-# the drawn stages' GDS (make layout)
+# the drawn stages' GDS (make layout) and the chain's netlists of them (make chain-netlist)
 GDS := build/gds/kt_stage1.gds build/gds/kt_stage2.gds
+CHAIN := build/extracted/kt_stage1.chain.spice build/extracted/kt_stage2.chain.spice
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # full-scale iq (IQ_MAX), uA: the neg-gm clamp is designed for it; the benches' .param iqmax
 IQ_MAX_UA := 20
@@ -71,7 +72,7 @@ typ: check-inputs
 	done
 
 # -- the codes and iq that each corner's trim search chooses (schematic)
-tune: check-inputs $(GDS)
+tune: check-inputs $(CHAIN)
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
 	signoff sim $(CONFIG) ac --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/tune > build/make-tune.log 2>&1; \
 	sed -nE 's/^ac ([a-z_]+): (tune1=[0-9]+, tune2=[0-9]+, iq1_ua=[0-9.]+, iq2_ua=[0-9.]+, tune_ac_runs=[0-9]+).*/\1 (extracted stage 1): \2/p' \
@@ -79,7 +80,7 @@ tune: check-inputs $(GDS)
 	[ $$(wc -l < build/make-tune.txt) -eq $$(echo $$c | wc -w) ] || { echo "error: the search failed at some corner; see build/make-tune.log" >&2; exit 1; }
 
 # -- every corner: gain, passband, noise figure, wake-up time (schematic), then the mismatch row
-corners: check-inputs $(GDS)
+corners: check-inputs $(CHAIN)
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
 	signoff sim $(CONFIG) ac noise wake --corner $$(echo $$c | tr ' ' ',') -j 3 --samples 0 \
 	  --out build/make/corners > build/make-corners.log 2>&1; \
@@ -97,7 +98,7 @@ corners: check-inputs $(GDS)
 	grep -qE '^row no_oscillation_mismatch, met' build/make-mismatch.log || bad=1; \
 	[ $$bad -eq 0 ] || { echo "error: a figure is missing or the mismatch row is not met; see build/make-*.log" >&2; exit 1; }
 
-iip3: $(GDS)
+iip3: $(CHAIN)
 	@signoff sim $(CONFIG) iip3 --corner tt --out build/make/iip3 2>&1 | head -2
 
 # -- the bad inputs above must each stop make with an error before anything runs
@@ -109,7 +110,7 @@ test-inputs:
 	echo "test-inputs: 6 bad inputs refused, 1 good input accepted"
 
 # the drawn stages first (DRC, LVS, R+C, each its own row), then the whole chain with both extracted
-test: test-inputs layout
+test: test-inputs layout chain-netlist
 	@mkdir -p build; bad=0; \
 	for c in signoff/kt_stage1.toml signoff/kt_stage2.toml $(CONFIG); do \
 	  n=$$(basename $$c .toml); \
@@ -133,13 +134,13 @@ XROWS := gain_900 passband noise_figure wakeup no_oscillation power_on current_o
 CROSS_VIEW ?= extracted
 
 .PHONY: crossings
-crossings: $(if $(filter extracted,$(CROSS_VIEW)),layout)
+crossings: $(if $(filter extracted,$(CROSS_VIEW)),$(CHAIN))
 	@command -v signoff >/dev/null || { echo "error: signoff not found" >&2; exit 2; }
 	@case "$(CROSS_VIEW)" in schematic) ;; \
-	  extracted) [ -s build/gds/kt_stage1.gds ] || { echo "error: build/gds/kt_stage1.gds missing: make layout first" >&2; exit 2; } ;; \
+	  extracted) [ -s build/extracted/kt_stage1.chain.spice ] && [ -s build/extracted/kt_stage2.chain.spice ] || { echo "error: the chain's netlists are missing: make layout chain-netlist first" >&2; exit 2; } ;; \
 	  *) echo "error: CROSS_VIEW=$(CROSS_VIEW): schematic or extracted" >&2; exit 2 ;; esac
 	@mkdir -p build/make; \
-	if [ "$(CROSS_VIEW)" = schematic ]; then flag=" --schematic"; label="schematic"; else flag=""; label="extracted kt_stage1, other blocks schematic"; fi; \
+	if [ "$(CROSS_VIEW)" = schematic ]; then flag=" --schematic"; label="schematic"; else flag=""; label="both stages extracted C only, other blocks schematic"; fi; \
 	cmd="signoff sim signoff/crossings.toml ac noise wake osc power --corner $$(echo $(XCORNERS) | tr ' ' ',')$$flag --samples 0 -j 3 --out build/make/crossings"; \
 	echo "$$cmd"; \
 	$$cmd > build/make-crossings.log 2>&1; rc=$$?; \
@@ -183,7 +184,7 @@ crossings: $(if $(filter extracted,$(CROSS_VIEW)),layout)
 STAGES_DRAWN := 1 2
 S1CONFIG := signoff/kt_stage1.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-.PHONY: layout pex layout-png
+.PHONY: layout chain-netlist pex layout-png
 
 layout:
 	@command -v magic >/dev/null || { echo "error: magic not found" >&2; exit 2; }
@@ -197,9 +198,14 @@ layout:
 	  grep -h '^layout: budget' build/layout-$$c.log | sed "s/^layout: budget  */layout $$c (drawn geometry, kit sheet values): /"; \
 	  echo "layout: wrote build/gds/$$c.gds (layout/kt_stage.tcl, log build/layout-$$c.log)"; \
 	done
+
+# the chain's netlists of the drawn stages (signoff/kowtune.toml, extracted = ...): Magic's
+# C-only extraction (signoff extract on signoff/kt_stages_c.toml, which also matches it with
+# the schematic) with each transistor's parallel fingers merged (layout/merge_fingers.py)
+chain-netlist:
 	@mkdir -p build/extracted; rm -f build/extracted/kt_stage*.spice; \
 	signoff extract signoff/kt_stages_c.toml > build/layout-extract-c.log 2>&1 \
-	  || { echo "error: signoff extract signoff/kt_stages_c.toml failed; see build/layout-extract-c.log" >&2; exit 1; }; \
+	  || { grep -E 'FAIL' build/layout-extract-c.log >&2; echo "error: signoff extract signoff/kt_stages_c.toml failed; see build/layout-extract-c.log" >&2; exit 1; }; \
 	for st in $(STAGES_DRAWN); do c=kt_stage$$st; \
 	  python3 layout/merge_fingers.py build/extracted/$$c.spice build/extracted/$$c.chain.spice || exit 1; done
 
@@ -230,6 +236,8 @@ pex:
 # the layout that the last sign-off run judged; make layout (and make test) always draws it afresh
 $(GDS) &: layout/kt_stage.tcl cells/kt_stage1.spice cells/kt_stage2.spice cells/kt_neggm.spice
 	@$(MAKE) -s layout
+$(CHAIN) &: $(GDS) layout/merge_fingers.py
+	@$(MAKE) -s chain-netlist
 
 layout-png: layout
 	@py=$${PYTHON_EXE:-python3}; for st in $(STAGES_DRAWN); do \
@@ -275,7 +283,7 @@ rc: $(GDS)
 # -- the Verilog-A model (model/kt_model.va): the model bench at each corner fits it to the
 #    chain with the extracted stage 1 and prints the fit and both errors, labelled model.
 .PHONY: model ook ctrl flow datasheet
-model: check-inputs $(GDS)
+model: check-inputs $(CHAIN)
 	@command -v openvaf >/dev/null || { echo "error: openvaf not found" >&2; exit 2; }
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
 	signoff sim $(CONFIG) model --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/model > build/make-model.log 2>&1; \
@@ -294,7 +302,7 @@ model: check-inputs $(GDS)
 	[ $$bad -eq 0 ] || { echo "error: the model bench failed or a figure is missing; see build/make-model.log" >&2; exit 1; }
 
 # -- the on-off keyed record at -70 dBm on the model fitted at tt, then the level sweep
-ook: $(GDS)
+ook: $(CHAIN)
 	@command -v iverilog >/dev/null && command -v openvaf >/dev/null || { echo "error: iverilog or openvaf not found" >&2; exit 2; }
 	@KT_OOK_SWEEP=1 signoff sim $(CONFIG) ook --corner tt --out build/make/ook > build/make-ook.log 2>&1; \
 	f=build/make/ook/spec/ook/tt/command.log; \
