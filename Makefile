@@ -243,42 +243,18 @@ layout-png: layout
 	@py=$${PYTHON_EXE:-python3}; for st in $(STAGES_DRAWN); do \
 	  $$py layout/kt_stage_png.py build/gds/kt_stage$$st.gds doc/kt_stage$${st}_layout.png || exit 1; done
 
-# -- the chain with R+C (outside CI): the chain's ac and noise benches with both drawn stages
-#    extracted R+C (build/kowtune-rc.toml: signoff/kowtune.toml with each drawn cell's
-#    parasitics "rc", Magic's own netlist, and rshunt as in kt_stage1.toml), then the same
-#    benches as signoff/kowtune.toml runs them (C only, fingers merged), at
-#    CORNERS (make rc CORNERS=tt for one). Prints signoff's figure lines of each run and a
-#    table of gain and noise figure, C-only beside R+C, a corner a line. About 30 CPU-min a
-#    corner R+C; RC_JOBS simulations at once (default 4).
+# -- the chain with R+C (outside CI): benches/rc.sh. The chain's ac and noise benches as
+#    signoff/kowtune.toml runs them (C only, fingers merged, each its own trim search), and
+#    the same benches with both drawn stages extracted R+C, held at the codes and iq that
+#    the C-only trim chose at that corner (an R+C operating point takes minutes; the search
+#    solves about 25). Prints signoff's figure lines of each run and the table
+#    build/make-rc.txt (gain and noise figure, C only beside R+C, a corner a line).
+#    make rc CORNERS=tt for one corner; RC_JOBS simulations at once for the C-only runs.
 RC_JOBS ?= 4
 .PHONY: rc
-rc: $(GDS)
+rc: $(CHAIN)
 	@command -v signoff >/dev/null || { echo "error: signoff not found" >&2; exit 2; }
-	@mkdir -p build/make; \
-	sed -e 's/^parasitics = "c"$$/parasitics = "rc"/' -e '/^extracted = /d' $(CONFIG) > build/kowtune-rc.toml; \
-	[ $$(grep -c '^parasitics = "rc"$$' build/kowtune-rc.toml) -eq 2 ] || { echo "error: build/kowtune-rc.toml: not both stages set to rc" >&2; exit 1; }; \
-	printf '\n[spice]\noptions = "rshunt=1e12"\n' >> build/kowtune-rc.toml; \
-	c=$$(echo $(CORNERS) | tr ' ' ','); \
-	signoff sim build/kowtune-rc.toml ac noise --corner $$c -j $(RC_JOBS) --samples 0 --out build/make/rc > build/make-rc.log 2>&1; \
-	signoff sim $(CONFIG) ac noise --corner $$c -j $(RC_JOBS) --samples 0 --out build/make/rc-c > build/make-rc-c.log 2>&1; \
-	grep -E '^(ac|noise) [a-z_]+: ' build/make-rc.log | sed 's/^/rc (extracted R+C, both stages): /'; \
-	grep -E '^(ac|noise) [a-z_]+: ' build/make-rc-c.log | sed 's/^/rc (extracted C only, both stages): /'; \
-	awk -v corners="$(CORNERS)" ' \
-	  FNR == 1 { v = (FILENAME ~ /rc-c/) ? "c" : "rc" } \
-	  /^(ac|noise) [a-z_]+: / { k = $$2; sub(/:$$/, "", k); \
-	    if (match($$0, /gain_db=[-+0-9.eE]+/)) G[v, k] = substr($$0, RSTART + 8, RLENGTH - 8); \
-	    if (match($$0, /nf_db=[-+0-9.eE]+/)) N[v, k] = substr($$0, RSTART + 6, RLENGTH - 6) } \
-	  END { n = split(corners, C, " "); bad = 0; \
-	    print "| corner | gain_900 C only | gain_900 R+C | R+C - C (dB) | NF C only | NF R+C | R+C - C (dB) |"; \
-	    print "|---|---|---|---|---|---|---|"; \
-	    for (i = 1; i <= n; i++) { k = C[i]; \
-	      if (!((("c", k) in G) && (("rc", k) in G) && (("c", k) in N) && (("rc", k) in N))) { print "| " k " | MISSING | | | | | |"; bad = 1; continue } \
-	      printf "| %s | %.2f | %.2f | %+.2f | %.2f | %.2f | %+.2f |\n", k, G["c", k], G["rc", k], G["rc", k] - G["c", k], N["c", k], N["rc", k], N["rc", k] - N["c", k] } \
-	    exit bad }' build/make-rc-c.log build/make-rc.log > build/make-rc.tab; st=$$?; \
-	{ echo "# make rc (Makefile), $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD 2>/dev/null)$$(git diff --quiet HEAD -- 2>/dev/null || echo ' with local changes'), logs build/make-rc.log (R+C) and build/make-rc-c.log (C only)"; \
-	  cat build/make-rc.tab; } > build/make-rc.txt; cat build/make-rc.txt; \
-	grep -E '^row (gain_900|passband|noise_figure), ' build/make-rc.log | sed 's/^/rc (extracted R+C, both stages): /'; \
-	[ $$st -eq 0 ] || { echo "error: a figure is missing; see build/make-rc.log and build/make-rc-c.log" >&2; exit 1; }
+	@bash benches/rc.sh "$(CORNERS)" $(RC_JOBS)
 
 # -- the Verilog-A model (model/kt_model.va): the model bench at each corner fits it to the
 #    chain with the extracted stage 1 and prints the fit and both errors, labelled model.

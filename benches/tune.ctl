@@ -7,7 +7,8 @@
 * Out: the bench's code and iq sources left at the choice; variables
 *      tn_c1 tn_c2 tn_i1 tn_i2; printed as tune1, tune2, iq1_ua, iq2_ua and
 *      tune_ac_runs.
-* Steps (about 25 AC runs, `alter` on the sources, no reset):
+* Steps (about 25 AC runs, `alter` on the sources, no reset; one run when the codes and
+* both iq are all held):
 *  1. one run at codes 3/3, iq at half scale; each stage's pole and Q are
 *     read from its tank-to-gate ratio in the chain;
 *  2. two code corrections toward the designed poles (850 and 948 MHz), at
@@ -44,136 +45,143 @@ if $tn_fixi2 >= 0
   set tn_i2 = $tn_fixi2
 end
 source $tn_dir/tune_run.ctl
-* -- step 2: codes toward the designed poles
-repeat 2
-  let tn_x = floor($tn_c1 + ($tn_f1 - 850e6)/(0.025*850e6) + 0.5)
-  if tn_x < 0
-    let tn_x = 0
-  end
-  if tn_x > 7
-    let tn_x = 7
-  end
-  if $tn_fix1 < 0
-    set tn_c1 = "$&tn_x"
-  end
-  let tn_x = floor($tn_c2 + ($tn_f2 - 948e6)/(0.025*948e6) + 0.5)
-  if tn_x < 0
-    let tn_x = 0
-  end
-  if tn_x > 7
-    let tn_x = 7
-  end
-  if $tn_fix2 < 0
-    set tn_c2 = "$&tn_x"
-  end
-  source $tn_dir/tune_run.ctl
+* a held point (codes and iq all given: make typ, make rc) needs this one run only
+set tn_held = 0
+if $tn_fix1 >= 0 & $tn_fix2 >= 0 & $tn_fixi1 >= 0 & $tn_fixi2 >= 0
+  set tn_held = 1
 end
-* -- step 3: iq toward the designed Q (a held iq holds both ends of its bisection)
-set tn_lo1 = 0
-set tn_hi1 = $tn_iqmax
-set tn_lo2 = 0
-set tn_hi2 = $tn_iqmax
-if $tn_fixi1 >= 0
-  set tn_lo1 = $tn_fixi1
-  set tn_hi1 = $tn_fixi1
-end
-if $tn_fixi2 >= 0
-  set tn_lo2 = $tn_fixi2
-  set tn_hi2 = $tn_fixi2
-end
-repeat 6
-  if $tn_q1 < 10.5
-    set tn_lo1 = $tn_i1
-  else
-    set tn_hi1 = $tn_i1
-  end
-  if $tn_q2 < 11.0
-    set tn_lo2 = $tn_i2
-  else
-    set tn_hi2 = $tn_i2
-  end
-  let tn_x = ($tn_lo1 + $tn_hi1)/2
-  set tn_i1 = "$&tn_x"
-  let tn_x = ($tn_lo2 + $tn_hi2)/2
-  set tn_i2 = "$&tn_x"
-  source $tn_dir/tune_run.ctl
-end
-* -- step 4: the code pairs around the result, at this iq
-set tn_bc1 = $tn_c1
-set tn_bc2 = $tn_c2
-set tn_bi1 = $tn_i1
-set tn_bi2 = $tn_i2
-set tn_bm = $tn_m
-set tn_k1 = $tn_c1
-set tn_k2 = $tn_c2
-foreach tn_d1 -1 0 1
-  foreach tn_d2 -1 0 1
-    let tn_a = $tn_k1 + $tn_d1
-    let tn_b = $tn_k2 + $tn_d2
-    let tn_ok = (tn_a >= 0) & (tn_a <= 7) & (tn_b >= 0) & (tn_b <= 7)
-    if $tn_fix1 >= 0 & $tn_d1 <> 0
-      let tn_ok = 0
+if $tn_held = 0
+  * -- step 2: codes toward the designed poles
+  repeat 2
+    let tn_x = floor($tn_c1 + ($tn_f1 - 850e6)/(0.025*850e6) + 0.5)
+    if tn_x < 0
+      let tn_x = 0
     end
-    if $tn_fix2 >= 0 & $tn_d2 <> 0
-      let tn_ok = 0
+    if tn_x > 7
+      let tn_x = 7
     end
-    if $tn_d1 = 0 & $tn_d2 = 0
-      let tn_ok = 0
+    if $tn_fix1 < 0
+      set tn_c1 = "$&tn_x"
     end
-    if tn_ok > 0
-      set tn_c1 = "$&tn_a"
-      set tn_c2 = "$&tn_b"
-      source $tn_dir/tune_run.ctl
-      if $tn_m > $tn_bm
-        set tn_bm = $tn_m
-        set tn_bc1 = $tn_c1
-        set tn_bc2 = $tn_c2
+    let tn_x = floor($tn_c2 + ($tn_f2 - 948e6)/(0.025*948e6) + 0.5)
+    if tn_x < 0
+      let tn_x = 0
+    end
+    if tn_x > 7
+      let tn_x = 7
+    end
+    if $tn_fix2 < 0
+      set tn_c2 = "$&tn_x"
+    end
+    source $tn_dir/tune_run.ctl
+  end
+  * -- step 3: iq toward the designed Q (a held iq holds both ends of its bisection)
+  set tn_lo1 = 0
+  set tn_hi1 = $tn_iqmax
+  set tn_lo2 = 0
+  set tn_hi2 = $tn_iqmax
+  if $tn_fixi1 >= 0
+    set tn_lo1 = $tn_fixi1
+    set tn_hi1 = $tn_fixi1
+  end
+  if $tn_fixi2 >= 0
+    set tn_lo2 = $tn_fixi2
+    set tn_hi2 = $tn_fixi2
+  end
+  repeat 6
+    if $tn_q1 < 10.5
+      set tn_lo1 = $tn_i1
+    else
+      set tn_hi1 = $tn_i1
+    end
+    if $tn_q2 < 11.0
+      set tn_lo2 = $tn_i2
+    else
+      set tn_hi2 = $tn_i2
+    end
+    let tn_x = ($tn_lo1 + $tn_hi1)/2
+    set tn_i1 = "$&tn_x"
+    let tn_x = ($tn_lo2 + $tn_hi2)/2
+    set tn_i2 = "$&tn_x"
+    source $tn_dir/tune_run.ctl
+  end
+  * -- step 4: the code pairs around the result, at this iq
+  set tn_bc1 = $tn_c1
+  set tn_bc2 = $tn_c2
+  set tn_bi1 = $tn_i1
+  set tn_bi2 = $tn_i2
+  set tn_bm = $tn_m
+  set tn_k1 = $tn_c1
+  set tn_k2 = $tn_c2
+  foreach tn_d1 -1 0 1
+    foreach tn_d2 -1 0 1
+      let tn_a = $tn_k1 + $tn_d1
+      let tn_b = $tn_k2 + $tn_d2
+      let tn_ok = (tn_a >= 0) & (tn_a <= 7) & (tn_b >= 0) & (tn_b <= 7)
+      if $tn_fix1 >= 0 & $tn_d1 <> 0
+        let tn_ok = 0
+      end
+      if $tn_fix2 >= 0 & $tn_d2 <> 0
+        let tn_ok = 0
+      end
+      if $tn_d1 = 0 & $tn_d2 = 0
+        let tn_ok = 0
+      end
+      if tn_ok > 0
+        set tn_c1 = "$&tn_a"
+        set tn_c2 = "$&tn_b"
+        source $tn_dir/tune_run.ctl
+        if $tn_m > $tn_bm
+          set tn_bm = $tn_m
+          set tn_bc1 = $tn_c1
+          set tn_bc2 = $tn_c2
+        end
       end
     end
   end
-end
-* -- step 5: iq again at the best pair
-set tn_c1 = $tn_bc1
-set tn_c2 = $tn_bc2
-set tn_lo1 = 0
-set tn_hi1 = $tn_iqmax
-set tn_lo2 = 0
-set tn_hi2 = $tn_iqmax
-let tn_x = $tn_iqmax/2
-set tn_i1 = "$&tn_x"
-set tn_i2 = "$&tn_x"
-if $tn_fixi1 >= 0
-  set tn_lo1 = $tn_fixi1
-  set tn_hi1 = $tn_fixi1
-  set tn_i1 = $tn_fixi1
-end
-if $tn_fixi2 >= 0
-  set tn_lo2 = $tn_fixi2
-  set tn_hi2 = $tn_fixi2
-  set tn_i2 = $tn_fixi2
-end
-source $tn_dir/tune_run.ctl
-repeat 6
-  if $tn_q1 < 10.5
-    set tn_lo1 = $tn_i1
-  else
-    set tn_hi1 = $tn_i1
-  end
-  if $tn_q2 < 11.0
-    set tn_lo2 = $tn_i2
-  else
-    set tn_hi2 = $tn_i2
-  end
-  let tn_x = ($tn_lo1 + $tn_hi1)/2
+  * -- step 5: iq again at the best pair
+  set tn_c1 = $tn_bc1
+  set tn_c2 = $tn_bc2
+  set tn_lo1 = 0
+  set tn_hi1 = $tn_iqmax
+  set tn_lo2 = 0
+  set tn_hi2 = $tn_iqmax
+  let tn_x = $tn_iqmax/2
   set tn_i1 = "$&tn_x"
-  let tn_x = ($tn_lo2 + $tn_hi2)/2
   set tn_i2 = "$&tn_x"
+  if $tn_fixi1 >= 0
+    set tn_lo1 = $tn_fixi1
+    set tn_hi1 = $tn_fixi1
+    set tn_i1 = $tn_fixi1
+  end
+  if $tn_fixi2 >= 0
+    set tn_lo2 = $tn_fixi2
+    set tn_hi2 = $tn_fixi2
+    set tn_i2 = $tn_fixi2
+  end
   source $tn_dir/tune_run.ctl
-end
-if $tn_m < $tn_bm
-  set tn_i1 = $tn_bi1
-  set tn_i2 = $tn_bi2
-  source $tn_dir/tune_run.ctl
+  repeat 6
+    if $tn_q1 < 10.5
+      set tn_lo1 = $tn_i1
+    else
+      set tn_hi1 = $tn_i1
+    end
+    if $tn_q2 < 11.0
+      set tn_lo2 = $tn_i2
+    else
+      set tn_hi2 = $tn_i2
+    end
+    let tn_x = ($tn_lo1 + $tn_hi1)/2
+    set tn_i1 = "$&tn_x"
+    let tn_x = ($tn_lo2 + $tn_hi2)/2
+    set tn_i2 = "$&tn_x"
+    source $tn_dir/tune_run.ctl
+  end
+  if $tn_m < $tn_bm
+    set tn_i1 = $tn_bi1
+    set tn_i2 = $tn_bi2
+    source $tn_dir/tune_run.ctl
+  end
 end
 let tn_x = $tn_i1*1e6
 let tn_y = $tn_i2*1e6

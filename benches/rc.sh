@@ -1,0 +1,84 @@
+#!/usr/bin/env bash
+# make rc: the chain's ac and noise benches with both drawn stages extracted R+C, beside
+# the same benches as signoff/kowtune.toml runs them (C only, fingers merged), at the
+# corners given (outside CI).
+#
+#   bash benches/rc.sh "tt ss_hot ss_cold ff_cold ff_hot" JOBS
+#
+# 1. C only: signoff sim signoff/kowtune.toml ac noise, each with its own trim search.
+# 2. R+C at each corner, at the codes and iq that the C-only ac run chose there: with both
+#    stages extracted R+C an operating point takes minutes (21,000 resistors in stage 1),
+#    and the trim search solves about 25; a held point (the fixture's tune1_fix, tune2_fix,
+#    iq1_fix, iq2_fix, as make typ sets them) solves one. The R+C figures are those of the
+#    C-only trim's point: a search on the R+C chain would raise iq where the wiring took Q
+#    away, so they bound the wiring's cost from above.
+#    build/rc/CORNER/: the fixture with the held point, the two decks including it, and
+#    the configuration (signoff/kowtune.toml with each drawn stage's parasitics "rc",
+#    Magic's own netlist in place of the merged one, rshunt as in kt_stage1.toml).
+# 3. Prints signoff's figure lines of every run, labelled, and writes build/make-rc.txt:
+#    a first line naming the run, then gain and noise figure at 900 MHz, C only beside
+#    R+C, a corner a line. Any missing figure stops it with exit code 1.
+set -u
+corners=${1:?corners}
+jobs=${2:-4}
+cd "$(dirname "$0")/.."
+mkdir -p build/make build/rc
+fail() { echo "error: $*" >&2; exit 1; }
+
+c=$(echo $corners | tr ' ' ',')
+signoff sim signoff/kowtune.toml ac noise --corner "$c" -j "$jobs" --samples 0 --out build/make/rc-c \
+  > build/make-rc-c.log 2>&1
+grep -E '^(ac|noise) [a-z_]+: ' build/make-rc-c.log | sed 's/^/rc (extracted C only, both stages, own trim): /'
+
+pids=()
+for k in $corners; do
+  line=$(grep -E "^ac $k: " build/make-rc-c.log) || fail "no C-only ac figures at $k; see build/make-rc-c.log"
+  get() { echo "$line" | sed -nE "s/.*[ ,]$1=([-+0-9.eE]+).*/\1/p"; }
+  t1=$(get tune1); t2=$(get tune2); i1=$(get iq1_ua); i2=$(get iq2_ua)
+  [ -n "$t1" ] && [ -n "$t2" ] && [ -n "$i1" ] && [ -n "$i2" ] || fail "codes or iq missing at $k: $line"
+  d=build/rc/$k; rm -rf "$d"; mkdir -p "$d"
+  sed -e "s#^\.include \.\./cells/kowtune.spice#.include $PWD/cells/kowtune.spice#" \
+      -e "s#^\.param tune1_fix=-1 tune2_fix=-1 iq1_fix=-1 iq2_fix=-1#.param tune1_fix=$t1 tune2_fix=$t2 iq1_fix=${i1}e-6 iq2_fix=${i2}e-6#" \
+      benches/fixture.inc > "$d/fixture.inc"
+  grep -q "tune1_fix=$t1 tune2_fix=$t2 iq1_fix=${i1}e-6" "$d/fixture.inc" || fail "the fixture's hold line was not found"
+  for b in ac noise; do
+    sed -e "s#^\.include fixture\.inc#.include $PWD/$d/fixture.inc#" benches/$b.sp > "$d/$b.sp"
+    grep -q "^\.include $PWD/$d/fixture.inc" "$d/$b.sp" || fail "benches/$b.sp: its fixture line was not found"
+  done
+  sed -e 's/^parasitics = "c"$/parasitics = "rc"/' -e '/^extracted = /d' \
+      -e "s#^deck = \"benches/ac.sp\"#deck = \"$d/ac.sp\"#" -e "s#^deck = \"benches/noise.sp\"#deck = \"$d/noise.sp\"#" \
+      signoff/kowtune.toml > "$d/kowtune-rc.toml"
+  printf '\n[spice]\noptions = "rshunt=1e12"\n' >> "$d/kowtune-rc.toml"
+  [ "$(grep -c '^parasitics = "rc"$' "$d/kowtune-rc.toml")" -eq 2 ] || fail "$d/kowtune-rc.toml: not both stages R+C"
+  [ "$(grep -c "^deck = \"$d/" "$d/kowtune-rc.toml")" -eq 2 ] || fail "$d/kowtune-rc.toml: the two decks were not replaced"
+  echo "rc: $k held at tune1=$t1 tune2=$t2 iq1_ua=$i1 iq2_ua=$i2"
+  signoff sim "$d/kowtune-rc.toml" ac noise --corner "$k" -j 2 --samples 0 --out "build/make/rc/$k" \
+    > "$d/run.log" 2>&1 &
+  pids+=($!)
+done
+for p in "${pids[@]}"; do wait "$p"; done
+for k in $corners; do
+  grep -E '^(ac|noise) [a-z_]+: ' build/rc/$k/run.log | sed 's/^/rc (extracted R+C, both stages, the C-only point): /'
+done
+
+(
+  echo "# make rc (Makefile, benches/rc.sh), $(date -u '+%Y-%m-%d %H:%M UTC'), commit $(git rev-parse --short HEAD 2>/dev/null)$(git diff --quiet HEAD -- 2>/dev/null || echo ' with local changes'); C only: build/make-rc-c.log, each corner's own trim; R+C: build/rc/CORNER/run.log, at the C-only trim's codes and iq"
+  echo "| corner | codes, iq1/iq2 (uA) | gain_900 C only (dB) | gain_900 R+C (dB) | R+C - C | NF C only (dB) | NF R+C (dB) | R+C - C |"
+  echo "|---|---|---|---|---|---|---|---|"
+  bad=0
+  for k in $corners; do
+    fig() { grep -E "^$1 $k: " "$2" | sed -nE "s/.*[ ,]$3=([-+0-9.eE]+).*/\1/p" | head -1; }
+    gc=$(fig ac build/make-rc-c.log gain_db); nc=$(fig noise build/make-rc-c.log nf_db)
+    gr=$(fig ac build/rc/$k/run.log gain_db); nr=$(fig noise build/rc/$k/run.log nf_db)
+    pt=$(grep -E "^ac $k: " build/make-rc-c.log | sed -nE 's/.*tune1=([0-9]+), tune2=([0-9]+), iq1_ua=([0-9.]+), iq2_ua=([0-9.]+).*/\1\/\2, \3\/\4/p')
+    if [ -z "$gc" ] || [ -z "$nc" ] || [ -z "$gr" ] || [ -z "$nr" ]; then
+      echo "| $k | MISSING | | | | | | |"; bad=1; continue
+    fi
+    awk -v k="$k" -v pt="$pt" -v gc="$gc" -v gr="$gr" -v nc="$nc" -v nr="$nr" \
+      'BEGIN { printf "| %s | %s | %.2f | %.2f | %+.2f | %.2f | %.2f | %+.2f |\n", k, pt, gc, gr, gr - gc, nc, nr, nr - nc }'
+  done
+  exit $bad
+) > build/make-rc.txt
+st=$?
+cat build/make-rc.txt
+[ $st -eq 0 ] || fail "a figure is missing; see build/make-rc-c.log and build/rc/CORNER/run.log"
