@@ -2,14 +2,18 @@ kowtune: the project's review table
 ===================================
 
 One table for every serious finding of the reviews: the design review of the
-architecture (DR1 to DR6, "Serious"), the second review of the plan (case 1)
-and the review of the first cut (FC1 to FC4). Each line gives the failing
-case, its severity, the fix (or the reason for none), the test or run that
-covers it and its status. Figures: `signoff run signoff/kowtune.toml` (make
-test) inside `bash .ci/run` on a clean clone of 05d0e1a (2026-12-25), unless a
-line names another run;
-"extracted" figures have stage 1 extracted from its layout (C only), the
-other blocks from their schematics.
+architecture (DR1 to DR6, "Serious"), the second review of the plan (case 1),
+the review of the first cut (FC1 to FC4) and the review of the built
+specification (RV1 to RV5). Each line gives the failing case, its severity,
+the fix (or the reason for none), the test or run that covers it and its
+status. Figures of DR1 to FC4: `signoff run signoff/kowtune.toml` (make test)
+inside `bash .ci/run` on a clean clone of 05d0e1a (2026-12-25), unless a line
+names another run, with stage 1 extracted from its first drawing (C only) and
+the other blocks from their schematics; the tests they name ran again, and
+passed, in every later CI run. Figures of RV1 to RV5: `make test` (the three
+configurations) inside `bash .ci/run` on a clean clone of f4d00d5, with both
+stages drawn by layout/kt_stage.tcl; "extracted" there means C only in the
+chain (each transistor's fingers merged) and R+C in each stage's own run.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +139,7 @@ other blocks from their schematics.
        (<= 5.5 dB), R+C, which b6d3961's stage fails (21.5 dB, 6.45 dB);
        kt_stage2.toml: stage2_gain_pole (>= 19 dB), R+C; make rc (outside
        CI): the chain R+C beside C only; the budget lines of make layout
-     - RV1_STATUS
+     - met: stage 1 R+C 22.43-27.87 dB and NF 3.36-5.26 dB, stage 2 R+C 19.51-23.84 dB at the five corners (signoff run of each stage, SIGNOFF PASS); the chain C only 37.8-42.4 dB, NF 3.04-4.94 dB. The architecture's R+C goal (0.5 dB / 0.3 dB of C only) is not met: stage 1 loses 1.1-1.3 dB and 0.35-0.42 dB, stage 2 1.2-1.4 dB; on signoff/pending with its causes and three attempts
    * - RV2
      - current density: 11 mA/um in the tail's 0.5 um metal2 rail (limit 2.8),
        1.1 mA a via2 cut (limit 0.48)
@@ -145,7 +149,7 @@ other blocks from their schematics.
        stopping on any over the kit's limits
      - make layout (every run of the script, inside make test): the density
        lines of build/layout-kt_stageN.log
-     - RV2_STATUS
+     - met: every strap and array within the kit's limits, the tightest a row's cs strap at 3.27 mA/um of metal3 (6.8) and a cs column's via3 onto a row at 0.27 mA a cut (0.48); the script stops on any over
    * - RV3
      - the neg-gm limit held only for a coil of exactly Q 8: ff_cold, codes
        0, 10 x IQ_MAX, coils at 9.0 ohm (Q 9.4): 45.9 mV
@@ -155,7 +159,7 @@ other blocks from their schematics.
        19.6-26.8 uA over the corners, was 23.3-28.1)
      - kowtune.toml row coil_window (osc bench runs B and C, ff_cold, coils
        at 9.0 ohm)
-     - RV3_STATUS
+     - met, extracted: coil_window 6.0e-7 mV at ff_cold; neggm_limit at most 2.7e-4 mV over the five corners; fault neggm_limiter_on_en caught
    * - RV4
      - the on-off keyed record could not fail on gain: its slicer followed
        the model's own noise, so 20 dB less gain still read every bit
@@ -166,7 +170,7 @@ other blocks from their schematics.
      - ook bench (row ook_record); faults stage2_tail_mirror_slip (12 dB
        less gain) and vg_line_slow (slow wake-up) must fail it; make ook's
        lowest level names the detector
-     - RV4_STATUS
+     - met, model: 0 bit errors at -70 dBm at tt; faults stage2_tail_mirror_slip and vg_line_slow caught
    * - RV5
      - kt_ctrl woke on a silent channel (PATTERN reset to 0) and kept stale
        bits across run off and on; no bit-error tolerance
@@ -176,4 +180,4 @@ other blocks from their schematics.
        allowed in the 64 (0 = exact, the reset value)
      - ctrl bench (493 checks, the new cases for each), fault
        ctrl_stale_record; flow bench (timing of the error sum)
-     - RV5_STATUS
+     - met, RTL: 0 failed checks, 0 unknown outputs; fault ctrl_stale_record and ctrl_compare_63bit caught; flow setup 32.30 ns, hold 0.136 ns, 0 violations

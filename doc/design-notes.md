@@ -467,6 +467,23 @@ no_oscillation row.
    drop 0.91 dB (a scratch ac deck, extracted stage 1 C only, not a row). The
    row's margin rests on the drawn tank's capacitance: on the schematic run C
    gives 0.154 mV.
+27. **With both stages extracted the chain's transient benches ran past their
+   10 minutes** (signoff sim wake osc, five corners, on signoff/kowtune.toml,
+   no figure: each run stopped at its time-out). Cause: Magic extracts each
+   gate finger as a device of its own; the redrawn stage 1 has 395
+   transistors (its schematic 45) and stage 2 137, where the previous chain
+   simulated 229 for stage 1 and stage 2's schematic. Fix: the chain
+   simulates the C-only extraction with each transistor's parallel fingers
+   as one device of the summed width and finger count
+   (layout/merge_fingers.py: same model, gate, bulk, length, finger width
+   and source/drain pair; junction areas summed): 34 and 34 transistors,
+   signed off through the configuration's extracted key, which signoff
+   matches against the schematic. Against the unmerged netlist (signoff sim
+   ac noise, C only): gain 41.61 / 37.83 dB against 41.62 / 37.79 dB at tt
+   and ss_hot, noise figure 3.96 / 4.94 dB against 3.93 / 4.91 dB (the
+   summed junction areas); wake at tt 176 s (t_wake 201 ns) where the
+   unmerged run had not finished in 10 minutes. The R+C configurations use
+   Magic's own netlist, finger by finger.
 
 ## Bench notes
 
