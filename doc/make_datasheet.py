@@ -571,8 +571,10 @@ def build(run, sts, sweep_dir, rc_path):
            f"{run_date(st[sc]['rep'])}"] for sc in STAGES],
     ]))
     w("")
-    w("Views. **extracted**: both stages drawn and extracted afresh by signoff "
-      f"(parasitics \"{conf_parasitics(conf)}\"), {', '.join(sch_blocks)} from their schematics "
+    w("Views. **extracted**: both stages drawn, extracted afresh (parasitics "
+      f"\"{conf_parasitics(conf)}\") and simulated with each transistor's parallel fingers as one "
+      f"device (make chain-netlist; signoff matches that netlist with the schematic), "
+      f"{', '.join(sch_blocks)} from their schematics "
       f"(the run's netlists folder); signoff's own table writes \"schematic\" on these rows because "
       f"{NUMBER.get(len(sch_blocks), len(sch_blocks))} blocks are not drawn. **model**: the Verilog-A model fitted at the corner. "
       "**RTL (Icarus)**: kt_ctrl's RTL in Icarus. **routed (OpenROAD)**: kt_ctrl after the kit's "
@@ -699,11 +701,14 @@ def build(run, sts, sweep_dir, rc_path):
              for sc, r, *_ in st_rows]))
     w("")
     w("### Extracted R+C beside C only\n")
-    w(f"The chain's ac and noise benches with both stages extracted R+C and C only, each after its "
-      f"own trim search ({rc_run}; outside CI, the R+C chain runs about 50 times slower). The "
-      f"sign-off run above extracts C only; each stage is signed off R+C on its own (the rows "
-      f"above). Where R+C and C only differ by more than 0.5 dB of gain or 0.3 dB of noise "
-      f"figure, the design notes give the cause (failure 20, and the README's R+C table).\n")
+    w(f"The chain's ac and noise benches C only, as the sign-off run takes them (each its own trim "
+      f"search), and with both stages extracted R+C, held at the codes and iq that the C-only trim "
+      f"chose at that corner ({rc_run}; outside CI: an R+C operating point takes minutes and the "
+      f"search solves about 25; a search on the R+C chain would raise iq where the wiring took Q "
+      f"away, so these R+C figures bound the wiring's cost from above). Each stage is signed off "
+      f"R+C on its own (the rows above). R+C and C only differ by more than the architecture's "
+      f"0.5 dB of gain and 0.3 dB of noise figure: where the loss lies, and the attempts, are on "
+      f"signoff/pending (row project:rc_vs_c_only) and in the README.\n")
     w("\n".join(rc_rows))
     w("")
     w(f"![gain against frequency](ds_gain.png)\n\n*Gain against frequency, 700-1100 MHz: the "
