@@ -42,7 +42,8 @@ XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=260 nf=26 ad=39 as=39 pd=143 ps=143
 * -- fixed tank capacitance, differential: about 0.68 pF between tp and tn = 1.37 pF a side,
 *    centred on the drawn tank (its wiring adds about 0.16 pF a side: make pex) so that every
-*    corner keeps a spare code at each end (extracted: ss corners code 2, ff corners code 6).
+*    corner keeps a spare code at each end (both stages drawn, the chain extracted C only:
+*    ss corners code 1, tt code 2, ff corners codes 4 and 5; design notes, failure 22).
 *    18.4 um: at 18.2-18.3 um the generator's contact array fails Magic's MIM contact rule
 XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 * -- tuning bank: bit k = 2^k unit MIMs (7.5 x 7.5 um, 117 fF) a side, joined by an NMOS switch.
@@ -122,7 +123,8 @@ XI2P tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1
 XI2N tb2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 XG2P g2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XG2N g2 tb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-* -- Q enhancement: 12 mirror fingers (6:1): full scale 128-138 uA over the corners,
-*    limit 145-182 uA, below tank 1's onset (about 200 uA at ff_cold, code 0)
+* -- Q enhancement: 12 mirror fingers (6:1): full scale 127-136 uA over the corners,
+*    limit 131-176 uA (the L = 0.25 limiter stacks: design notes, failure 26), below tank
+*    1's onset (about 200 uA at ff_cold, code 0)
 XNG vss en tp tn iq nb kt_neggm nm=12
 .ends kt_stage1

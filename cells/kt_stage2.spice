@@ -40,7 +40,10 @@ XRNCL ncas ncl vss sky130_fd_pr__res_high_po w=0.69 l=3.587
 XCNCL ncl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * -- tail: 144 um at L=0.25 on nb: 3 mA (21 uA/um at its Vds of about 0.3 V)
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=144 nf=16 ad=22 as=22 pd=81 ps=81
-* -- fixed tank capacitance, differential: 0.67 pF between tp and tn = 1.33 pF a side
+* -- fixed tank capacitance, differential: 0.56 pF between tp and tn = 1.11 pF a side,
+*    centred on the drawn tank (its wiring adds about 0.22 pF a side): every corner keeps a
+*    spare code at each end (the chain extracted C only: ss corners code 1, tt code 3, ff
+*    corners codes 5 and 6; design notes, failure 22)
 XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=16.55 l=16.55
 * -- tuning bank: bit k = 2^k unit MIMs (6.7 x 6.7 um, 94 fF) a side, joined by an NMOS switch.
 *    Step 94 fF a side is 5.0 % of 1.88 pF, 2.5 % of f: the corners span about 4.8 codes, so
@@ -121,6 +124,7 @@ XG2P g2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1
 XG2N g2 tb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 * -- Q enhancement: 8 mirror fingers (4:1) against stage 1's 12: tank 2 needs about half
 *    of tank 1's negative conductance at tt, and its onset is the lowest of the two
-*    (about 125-130 uA at ff_cold, code 0): full scale 86-92 uA, limit 97-122 uA
+*    (about 125-130 uA at ff_cold, code 0): full scale 85-91 uA, limit 87-118 uA (the
+*    L = 0.25 limiter stacks: design notes, failure 26)
 XNG vss en tp tn iq nb kt_neggm nm=8
 .ends kt_stage2
