@@ -30,9 +30,24 @@ hand-written cells) unless a note says otherwise.
   conductance at tt, and its onset is the lower of the two (failure 11).
 - **Stage-1 input pair 260 um, tail 5 mA, coupling caps 4 pF** (plan: gm >= 21 mS; no
   width or Cc given for stage 1). See the noise-figure note below.
+- **Stage 2's gate-path budget is 84 ohm a side, not 5.** The architecture's 5
+  ohm is a tenth of stage 1's 50 ohm of source a side (about 0.4 dB of noise
+  figure); stage 2's source is tank 1, 841 ohm a side at its pole, and the
+  same tenth of it is 84 ohm. Its pair keeps its 5 um fingers (44 ohm a side
+  with their poly), in one row of 36.
+- **The chain simulates each drawn stage with its fingers merged** (failure
+  27): Magic's C-only extraction with each transistor's parallel fingers as
+  one device, through signoff's extracted key; the stages' own R+C sign-off
+  uses Magic's netlist as it is.
+- **make rc holds the C-only trim's codes and iq** at each corner instead of
+  running the trim search on the R+C chain (about 25 operating points of
+  minutes each): its R+C figures bound the wiring's cost from above.
 
 ## Schematic against extracted
 
+Of the first drawing of stage 1 (layout/kt_stage1.tcl, removed since), with
+stage 2 from its schematic; not rerun since the redraw of both stages (the
+README's results and the drawn stages' tables are of the present chain).
 Extracted: `signoff run signoff/kowtune.toml` in `bash .ci/run` on a clean
 clone of 05d0e1a (stage 1 drawn and extracted, C only; the other blocks from
 their schematics). Schematic: `signoff sim signoff/kowtune.toml ac noise wake
@@ -72,6 +87,8 @@ What moved, and why:
 
 ## Corners closed at the crossings
 
+Of the first drawing of stage 1 with stage 2 from its schematic; not rerun
+since the redraw of both stages.
 `make crossings` (signoff/crossings.toml, outside CI: `signoff sim
 signoff/crossings.toml ac noise wake osc power --corner <six> --samples 0 -j 3`)
 at b5784fb, 2026-12-25 01:30 UTC; stage 1 extracted, the other blocks from
