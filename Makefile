@@ -2,19 +2,19 @@
 # simulated), extracted or model. Only `signoff run` (make test) signs off.
 #
 #   make typ [TUNE1=n] [TUNE2=n] [IQ1=ua] [IQ2=ua]   whole chain, schematic, tt
-#   make tune [CORNER=name]                          the codes chosen at each corner (extracted stage 1)
-#   make corners [CORNER=name]                       corners plus the mismatch row (extracted stage 1)
-#   make iip3                                        two-tone IIP3 at tt (extracted stage 1)
-#   make crossings [CROSS_VIEW=schematic]            the six crossing corners, extracted stage 1 (outside CI)
+#   make tune [CORNER=name]                          the codes chosen at each corner (both stages extracted)
+#   make corners [CORNER=name]                       corners plus the mismatch row (both stages extracted)
+#   make iip3                                        two-tone IIP3 at tt (both stages extracted)
+#   make crossings [CROSS_VIEW=schematic]            the six crossing corners, both stages extracted (outside CI)
 #   make rc [CORNERS=tt]                             the chain's ac and noise, both stages extracted R+C beside C only (outside CI)
 #   make layout pex                                  both stages drawn: GDS, budgets; stage 1's DRC, LVS, extraction
 #   make layout-png                                  doc/kt_stage1_layout.png
-#   make model [CORNER=name]                         fit the Verilog-A model to the chain (extracted stage 1), both errors
+#   make model [CORNER=name]                         fit the Verilog-A model to the chain (both stages extracted), both errors
 #   make ook                                         64-bit on-off keyed record on the model fitted at tt, and the level sweep
 #   make ctrl                                        kt_ctrl's self-checking bench (Icarus)
 #   make flow                                        kt_ctrl through the kit's stock OpenROAD flow, slack and violations
 #   make datasheet                                   doc/datasheet.md and its plots, from the last make test
-#   make test                                        signoff run (stage 1, then the chain), then signoff/pending
+#   make test                                        signoff run (each drawn stage, then the chain), then signoff/pending
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -75,7 +75,7 @@ typ: check-inputs
 tune: check-inputs $(CHAIN)
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
 	signoff sim $(CONFIG) ac --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/tune > build/make-tune.log 2>&1; \
-	sed -nE 's/^ac ([a-z_]+): (tune1=[0-9]+, tune2=[0-9]+, iq1_ua=[0-9.]+, iq2_ua=[0-9.]+, tune_ac_runs=[0-9]+).*/\1 (extracted stage 1): \2/p' \
+	sed -nE 's/^ac ([a-z_]+): (tune1=[0-9]+, tune2=[0-9]+, iq1_ua=[0-9.]+, iq2_ua=[0-9.]+, tune_ac_runs=[0-9]+).*/\1 (both stages extracted): \2/p' \
 	  build/make-tune.log > build/make-tune.txt; cat build/make-tune.txt; \
 	[ $$(wc -l < build/make-tune.txt) -eq $$(echo $$c | wc -w) ] || { echo "error: the search failed at some corner; see build/make-tune.log" >&2; exit 1; }
 
@@ -86,7 +86,7 @@ corners: check-inputs $(CHAIN)
 	  --out build/make/corners > build/make-corners.log 2>&1; \
 	f=build/make/corners/spec/values.csv; [ -f $$f ] || { echo "error: no figures; see build/make-corners.log" >&2; exit 1; }; \
 	bad=0; for k in $$c; do \
-	  line="$$k (extracted stage 1):"; \
+	  line="$$k (both stages extracted):"; \
 	  for r in gain_900:dB passband:dB noise_figure:dB wakeup:ns; do \
 	    v=$$(awk -F, -v r="$${r%%:*}" -v k="$$k" '$$1==r && $$2==k {print $$3}' $$f); \
 	    [ -n "$$v" ] || { v=FAILED; bad=1; }; \
@@ -94,7 +94,7 @@ corners: check-inputs $(CHAIN)
 	  done; echo "$${line%,}"; \
 	done; \
 	signoff sim $(CONFIG) osc --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/mismatch > build/make-mismatch.log 2>&1; \
-	grep -E '^row no_oscillation' build/make-mismatch.log | sed 's/^/mismatch (extracted stage 1): /'; \
+	grep -E '^row no_oscillation' build/make-mismatch.log | sed 's/^/mismatch (both stages extracted): /'; \
 	grep -qE '^row no_oscillation_mismatch, met' build/make-mismatch.log || bad=1; \
 	[ $$bad -eq 0 ] || { echo "error: a figure is missing or the mismatch row is not met; see build/make-*.log" >&2; exit 1; }
 
@@ -126,8 +126,9 @@ test: test-inputs layout chain-netlist
 #    of each short bench. Prints the figures a corner a line and signoff's verdict on
 #    each row; fails when a figure or a row's verdict is missing or unreadable (a missed row is
 #    printed, not failed: these rows are the project's own look past the locked corners).
-#    -j 3: at most three simulations at once. By default the drawn stage 1 runs
-#    extracted (C only; make layout first), the other blocks from their schematics;
+#    -j 3: at most three simulations at once. By default both drawn stages run
+#    extracted (C only, fingers merged; make layout chain-netlist first), the other
+#    blocks from their schematics;
 #    CROSS_VIEW=schematic runs every block from its schematic.
 XCORNERS := x_ff_lowv_hot x_ss_highv_cold x_ff_rchigh_cold x_ff_rchigh_hot x_ss_rclow_hot x_ss_rclow_cold
 XROWS := gain_900 passband noise_figure wakeup no_oscillation power_on current_off gain_900_stretch flatness_stretch
@@ -257,7 +258,7 @@ rc: $(CHAIN)
 	@bash benches/rc.sh "$(CORNERS)" $(RC_JOBS)
 
 # -- the Verilog-A model (model/kt_model.va): the model bench at each corner fits it to the
-#    chain with the extracted stage 1 and prints the fit and both errors, labelled model.
+#    chain with both stages extracted and prints the fit and both errors, labelled model.
 .PHONY: model ook ctrl flow datasheet
 model: check-inputs $(CHAIN)
 	@command -v openvaf >/dev/null || { echo "error: openvaf not found" >&2; exit 2; }
@@ -271,7 +272,7 @@ model: check-inputs $(CHAIN)
 	           "errors:gain_error_db band_error_db"; do \
 	    line=""; for v in $${g#*:}; do x=$$(sed -nE "s/^$$v = ([-+0-9.eE]+)$$/\1/p" $$f | tail -1); \
 	      [ -n "$$x" ] || { x=MISSING; bad=1; }; line="$$line $$v=$$x"; done; \
-	    echo "model ($$k, fitted to the chain with the extracted stage 1), $${g%%:*}:$$line"; \
+	    echo "model ($$k, fitted to the chain with both stages extracted), $${g%%:*}:$$line"; \
 	  done; \
 	done; \
 	grep -E '^row model_gain' build/make-model.log | sed 's/^/model: /'; \

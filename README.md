@@ -26,75 +26,98 @@ datasheet is doc/datasheet.md.
 
 ## Results
 
-Each figure after its own corner's trim search. **Extracted**: stage 1 drawn
-(layout/kt_stage1.tcl) and extracted afresh by signoff (C only), the other
-blocks from their schematics; from `signoff run signoff/kowtune.toml` as `make
-test` runs it in `bash .ci/run` on a clean clone of commit da56d88
-(2026-12-25; every transistor figure the same to the last digit as in the
-runs of 05d0e1a and cde37a1). **Model**: the Verilog-A model fitted by the
-model bench to the chain with the extracted stage 1, at each corner, in the
-same run. signoff's own table writes "schematic" on these rows because
-three blocks are not drawn; its run notes name kt_bias, kt_stage2 and
-kt_buffer as the blocks simulated from SPICE, and the netlist it simulated for
-kt_stage1 is the extraction. **Schematic**: every block from its schematic
-(`signoff sim signoff/kowtune.toml ac noise wake --schematic` on the same cells);
-stage 1's schematic has no wire loads (LVS compares it with the layout), and
-its fixed tank capacitance is centred on the drawn tank, so the schematic's
-ff corners run to the end of the bank: those figures are for comparison only.
+Each figure after its own corner's trim search. **Extracted**: both stages drawn
+(layout/kt_stage.tcl) and extracted afresh by signoff, capacitance only, each
+transistor's parallel fingers as one device (make chain-netlist: Magic's
+extraction through layout/merge_fingers.py; signoff matches it with the
+schematic), kt_bias and kt_buffer from their schematics; from `signoff run
+signoff/kowtune.toml` as `make test` runs it in `bash .ci/run` on a clean clone
+of commit f4d00d5 (2026-12-25). **Model**: the Verilog-A model fitted by the
+model bench to that chain, at each corner, in the same run. signoff's own table
+writes "schematic" on these rows because two blocks are not drawn; its run notes
+name kt_bias and kt_buffer as the blocks simulated from SPICE.
 
 | row | limit | view | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| gain at 900 MHz | >= 30 dB | extracted | 40.3 | 38.6 | 41.5 | 42.3 | 39.4 |
-| | | schematic | 42.5 | 40.8 | 43.7 | 42.9 | 41.7 |
-| passband drop 860-940 MHz | <= 3 dB | extracted | 0.59 | 0.51 | 0.55 | 0.40 | 0.87 |
-| | | schematic | 0.50 | 0.51 | 0.53 | 1.28 | 1.90 |
-| noise figure at 900 MHz | <= 6 dB | extracted | 3.73 | 4.58 | 2.94 | 3.10 | 4.67 |
-| | | schematic | 3.67 | 4.50 | 2.89 | 3.06 | 4.61 |
-| wake-up time | <= 300 ns | extracted | 193 | 218 | 221 | 143 | 148 |
-| | | schematic | 188 | 212 | 215 | 138 | 143 |
-| oscillation 1 us after enable, full-scale neg-gm | <= 1 mV | extracted | 3.0e-5 | 1.2e-4 | 1.9e-4 | 3.8e-7 | 9.8e-7 |
-| the same, worst of 10 mismatch samples | <= 1 mV | extracted | 3.9e-5 | 1.6e-4 | 2.7e-4 | 6.1e-7 | 1.3e-6 |
-| neg-gm limit: the same at 10 x IQ_MAX, codes 0 (project row) | <= 1 mV | extracted | 3.0e-5 | 1.2e-4 | 1.9e-4 | 3.7e-7 | 9.6e-7 |
+| gain at 900 MHz | >= 30 dB | extracted | 41.6 | 37.8 | 40.9 | 42.4 | 40.4 |
+| passband drop 860-940 MHz | <= 3 dB | extracted | 0.30 | 0.41 | 0.42 | 0.55 | 0.67 |
+| noise figure at 900 MHz | <= 6 dB | extracted | 3.96 | 4.94 | 3.19 | 3.04 | 4.36 |
+| wake-up time | <= 300 ns | extracted | 201 | 228 | 238 | 157 | 157 |
+| oscillation 1 us after enable, full-scale neg-gm | <= 1 mV | extracted | 4.8e-5 | 1.7e-4 | 2.7e-4 | 7.3e-7 | 1.8e-6 |
+| the same, worst of 10 mismatch samples | <= 1 mV | extracted | 6.3e-5 | 2.4e-4 | 4.1e-4 | 1.2e-6 | 2.4e-6 |
+| neg-gm limit: the same at 10 x IQ_MAX, codes 0 (project row) | <= 1 mV | extracted | 4.7e-5 | 1.7e-4 | 2.7e-4 | 7.2e-7 | 1.8e-6 |
+| coil window: runs B and C at ff_cold, coils at 9.0 ohm (Q 9.4; project row) | <= 1 mV | extracted | | | | 6.0e-7 | |
 | enabled power | <= 20 mW | extracted | 17.5 | | | | |
 | disabled current, references left on | <= 2 uA | extracted | | | | | 0.33 |
-| model gain error at 900 MHz (fitted at each corner) | <= 1 dB | model | 0.05 | 0.04 | 0.05 | 0.05 | 0.05 |
-| the same, worst over 860-940 MHz (the bench's own figure) | | model | 0.12 | 0.10 | 0.11 | 0.10 | 0.12 |
+| model gain error at 900 MHz (fitted at each corner) | <= 1 dB | model | 0.13 | 0.09 | 0.12 | 0.15 | 0.16 |
 | on-off keyed record, 64 bits at -70 dBm, kt_ctrl in the loop | 0 bits | model | 0 (wake once, at the end) | | | | |
-| lowest level with no bit error (`make ook`, outside CI) | | model | -78 dBm | | | | |
+| lowest level with no bit error (`make ook`, outside CI; detector: 20 nV/rtHz, 5 mV offset, 10 mV threshold) | | model | -74 dBm | | | | |
 | kt_ctrl bench: failed checks / unknown outputs after reset | 0 / 0 | RTL (Icarus) | 0 / 0 | | | | |
-| kt_ctrl routed: setup / hold slack, worst of ss 1.60 V -40 C and ff 1.95 V -40 C, 5 % derate | >= 0 ns | routed (OpenROAD) | 35.57 / 0.131 | | | | |
+| kt_ctrl routed: setup / hold slack, worst of ss 1.60 V -40 C and ff 1.95 V -40 C, 5 % derate | >= 0 ns | routed (OpenROAD) | 32.30 / 0.136 | | | | |
 | kt_ctrl routed: DRC violations | 0 | routed (OpenROAD) | 0 | | | | |
-| stretch: gain | >= 35 dB | extracted | 40.3 | 38.6 | 41.5 | 42.3 | 39.4 |
-| stretch: IIP3 | >= -25 dBm | extracted | -47.6 (missed) | | | | |
-| stretch: ripple | <= 1 dB | extracted | 0.59 | 0.51 | 0.55 | 0.40 | 0.87 |
+| stretch: gain | >= 35 dB | extracted | 41.6 | 37.8 | 40.9 | 42.4 | 40.4 |
+| stretch: IIP3 | >= -25 dBm | extracted | -48.4 (missed) | | | | |
+| stretch: ripple | <= 1 dB | extracted | 0.30 | 0.41 | 0.42 | 0.55 | 0.67 |
 
-Codes chosen (tune1/tune2), extracted: 4/3 at tt, 2/1 at ss_hot and ss_cold,
-6/6 at ff_cold and ff_hot: every corner keeps a spare code at each end of
-the bank. In-chain poles 833-842 MHz (stage 1) and 943-952 MHz (stage 2),
-Q1 10.5 (9.2 at ff_hot, where iq1 reaches IQ_MAX) and Q2 11.0. IIP3 at tt:
-IM3 slope 2.96 between -85 and -75 dBm tones.
+Codes chosen (tune1/tune2), extracted: 2/3 at tt, 1/1 at ss_hot and ss_cold,
+4/5 at ff_cold, 5/6 at ff_hot: every corner keeps a spare code at each end of
+both banks. In-chain poles 839-856 MHz (stage 1) and 940-961 MHz (stage 2),
+Q1 10.5-11.0 (10.0 at ff_hot, iq1 19.8 of 20 uA) and Q2 11.0. IIP3 at tt: IM3
+slope 2.95 between -85 and -75 dBm tones. The lowest level of `make ook` is the
+helper run's (make ook on the branch of the record's work, extracted stage 1
+and schematic stage 2, tt), not rerun with stage 2 drawn.
 
-Stage 1 alone (`signoff run signoff/kt_stage1.toml`, SIGNOFF PASS in the same
-CI run): DRC zero (KLayout and Magic), LVS match, gain at its pole with its
-two coils and stage 2 as load 26.8 / 24.5 / 26.9 / 28.3 / 25.4 dB (tt,
-ss_hot, ss_cold, ff_cold, ff_hot; limit 20 dB, the project's own), 18,909
-um2; the planted layout fault is caught by LVS. Wiring (make pex): 153 fF on
-each tank node, 247 fF on each gate node (193 fF of it across the coupling
-capacitor).
+### The drawn stages
 
-![stage 1 as drawn](doc/kt_stage1_layout.png)
+One script, layout/kt_stage.tcl, draws both stages (KT_STAGE=1 or 2), every
+size read from the stage's cell, and sums each budgeted path's resistance from
+the drawn geometry and the kit's sheet and cut values, checking each DC strap
+and via array against the kit's current density at ff_hot (tails 7.0 and 3.8
+mA, no duty-cycle credit); it stops on any miss. `make layout` (inside `make
+test`) prints:
 
-Crossings (`make crossings`, outside CI; extracted stage 1; ff at 1.62 V 85 C,
-ss at 1.98 V -40 C, ff and ss with res/cap crossed): gain, passband, noise figure, wake-up, oscillation and off current met at all six; weakest x_ff_lowv_hot (ff, 1.62 V, 85 C, res/cap low): 36.3 dB, drop 1.00 dB, NF 5.19 dB; enabled power 21-23 mW at 1.98 V (the specification sets power at typical). Table and findings in doc/design-notes.md, "Corners closed at the crossings".
+| budget (architecture, "Beyond the specification") | stage 1 | stage 2 | budget |
+|---|---|---|---|
+| tail return to a vss port (band with a port at each end) | 0.49 ohm | 0.58 ohm | <= 1 ohm |
+| coupling caps to the pair's gates, a side (poly and its contact included) | 3.64 / 3.64 ohm | 44.1 / 44.1 ohm | <= 5 ohm (stage 2: 84 ohm, a tenth of tank 1's 841 ohm) |
+| gp against gn | 0.1 % | 0.0 % | <= 10 % |
+| bank bits 0 / 1 / 2, a plates to b plates less the switch | 4.79 / 4.70 / 3.94 ohm | 4.57 / 4.67 / 4.06 ohm | <= 5 ohm |
+| tank band, cascode drains to the coil port | 0.80 ohm | 0.91 ohm | <= 2 ohm |
 
-CI: `bash .ci/run` took 1717 s (28.6 min) for da56d88 1804 s (30.1 min) for f283956 and 1634 s (27.2 min) for be64435 (`make test`: the layout, both sign-off
-runs with the model, the record, kt_ctrl's bench and its flow, and the pending list), on this
-8-core machine with an empty HOME; `signoff run signoff/kowtune.toml` ended in SIGNOFF PASS each
-time (da56d88: its rows 1012 s and its six faults 695 s). On the clean clones of f283956 and
-be64435, after `make test`, `make model`, `make ook` and `make datasheet` ran (on f283956's: 1.5
-min, 5.3 min and 10 s); doc/datasheet.md and its plots are from be64435's. The osc bench leaves out its limiter run (run C, for the
-neg-gm limit row, which has no mismatch samples) in the 50 mismatch samples, which took the rows
-from 1758 s (cde37a1) to 1012 s.
+Each stage alone, extracted R+C (`signoff run signoff/kt_stage1.toml` and
+`signoff/kt_stage2.toml` in the same CI run, SIGNOFF PASS each: DRC zero in
+KLayout and Magic, LVS match, the planted layout fault caught by LVS), with its
+coils, codes 3 and iq at 10 uA; C only from the same decks on the same layout
+(`signoff sim`, a copy of the configuration set to "c"):
+
+| row (project's own) | limit | view | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| stage 1 gain at its pole | >= 22 dB | extracted R+C | 24.85 | 22.43 | 24.78 | 27.87 | 25.57 |
+| | | extracted C only | 26.00 | 23.55 | 26.02 | 29.15 | 26.63 |
+| stage 1 noise figure from the 100 ohm source | <= 5.5 dB | extracted R+C | 4.29 | 5.26 | 3.50 | 3.36 | 4.69 |
+| | | extracted C only | 3.89 | 4.84 | 3.13 | 2.98 | 4.25 |
+| stage 2 gain at its pole | >= 19 dB | extracted R+C | 21.85 | 19.51 | 21.53 | 23.84 | 21.20 |
+| | | extracted C only | 23.09 | 20.69 | 22.83 | 25.27 | 22.39 |
+
+Stage 1 as drawn at b6d3961 (the previous script), R+C, fails both of its rows:
+23.5 / 21.5 / 23.5 / 24.9 / 22.5 dB and 5.46 / 6.28 / 4.54 / 4.72 / 6.45 dB
+(same deck and corners). The R+C loss left in the redrawn stages is over the
+architecture's goal (0.5 dB of gain, 0.3 dB of noise figure); where it lies in
+stage 1 (tt, each net's resistors scaled to a thousandth in turn): the bank's
+a/b nets 0.54 dB, vss 0.29 dB, cs/cp/cn 0.27 dB, tank 0.13 dB; noise figure:
+the gate nets 0.20 dB. It stands on signoff/pending with three attempts.
+
+![stage 1 as drawn](doc/kt_stage1_layout.png) ![stage 2 as drawn](doc/kt_stage2_layout.png)
+
+### The chain R+C beside C only (make rc, outside CI)
+
+RCTABLE
+
+Crossings (`make crossings`, outside CI) were run on the previous drawing of
+stage 1 with stage 2 from its schematic and are not rerun here: their table and
+findings (design notes, "Corners closed at the crossings") are of that chain.
+
+CI: CITIME
 
 ## Tools
 
@@ -114,19 +137,21 @@ installs matplotlib into a venv under build/.
     make typ            # whole chain, schematic, tt: ac, noise and wake figures
     make layout pex     # both stages drawn (GDS, resistance budgets); stage 1's DRC, LVS, extraction and wiring capacitance
     make rc             # the chain's ac and noise with both stages extracted R+C, beside C only (outside CI)
-    make corners        # gain, passband, noise figure, wake-up at each corner, and the mismatch row (extracted stage 1)
+    make corners        # gain, passband, noise figure, wake-up at each corner, and the mismatch row (both stages extracted)
     make model          # fit the Verilog-A model to the chain at each corner, print the fit and its errors
     make ook            # 64-bit on-off keyed record on the model fitted at tt, then the level sweep
     make ctrl           # kt_ctrl's self-checking bench (Icarus)
     make flow           # kt_ctrl through the kit's stock OpenROAD flow: slack at both corners, violations
-    make datasheet      # doc/datasheet.md and its plots, from the last make test
-    make test           # make layout, signoff run on the three configurations, then signoff/pending
+    make datasheet      # doc/datasheet.md and its plots, from the last make test and make rc
+    make test           # make layout and chain-netlist, signoff run on the three configurations, then signoff/pending
 
 `make typ TUNE1=3 TUNE2=5` holds the tank codes (0 to 7) and `IQ1=`/`IQ2=`
 hold the neg-gm currents in uA (0 to IQ_MAX = 20 uA); otherwise the trim
 search chooses them. `make tune` prints the codes chosen at each corner,
 `make iip3` the two-tone IIP3 at tt, `make crossings` the crossing corners
-(outside CI), `make layout-png` the picture above. A code outside 0..7, an iq
+(outside CI), `make layout-png` the pictures above. Both stages hold all
+four (`make typ TUNE1=2 TUNE2=3 IQ1=16.4 IQ2=11.1`) and the trim search makes
+one AC run. A code outside 0..7, an iq
 above IQ_MAX or an unknown corner (`CORNER=`) stops make with an error before
 anything runs.
 
