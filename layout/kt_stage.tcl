@@ -967,7 +967,7 @@ foreach side {a b} s {-1 1} {
   foreach k {2 1 0} i {0 1 2} {
     lassign $BX($side,$k) xe ye
     set xv [expr {$s*[lindex $bvx $i]}]
-    # from the bit's plates at the height nearest its track, 1.6 um across to the column
+    # from the bit's plates at the height nearest its track, 2 um across to the column
     lassign $BY($k) p1 p2
     set yt $T(A,$side$k)
     set yh [expr {min(max($yt, $p1+1.0), $p2-1.0)}]
