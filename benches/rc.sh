@@ -14,7 +14,8 @@
 #    away, so they bound the wiring's cost from above.
 #    build/rc/CORNER/: the fixture with the held point, the two decks including it, and
 #    the configuration (signoff/kowtune.toml with each drawn stage's parasitics "rc",
-#    Magic's own netlist in place of the merged one, rshunt as in kt_stage1.toml).
+#    Magic's own netlist in place of the merged one, rshunt as in kt_stage1.toml, 90
+#    minutes a run: at ff_cold one operating point takes several).
 # 3. Prints signoff's figure lines of every run, labelled, and writes build/make-rc.txt:
 #    a first line naming the run, then gain and noise figure at 900 MHz, C only beside
 #    R+C, a corner a line. Any missing figure stops it with exit code 1.
@@ -46,7 +47,7 @@ for k in $corners; do
     grep -q "^\.include $PWD/$d/fixture.inc" "$d/$b.sp" || fail "benches/$b.sp: its fixture line was not found"
   done
   sed -e 's/^parasitics = "c"$/parasitics = "rc"/' -e '/^extracted = /d' \
-      -e "s#^deck = \"benches/ac.sp\"#deck = \"$d/ac.sp\"#" -e "s#^deck = \"benches/noise.sp\"#deck = \"$d/noise.sp\"#" \
+      -e "s#^deck = \"benches/ac.sp\"#deck = \"$d/ac.sp\"\nminutes = 90#" -e "s#^deck = \"benches/noise.sp\"#deck = \"$d/noise.sp\"\nminutes = 90#" \
       signoff/kowtune.toml > "$d/kowtune-rc.toml"
   printf '\n[spice]\noptions = "rshunt=1e12"\n' >> "$d/kowtune-rc.toml"
   [ "$(grep -c '^parasitics = "rc"$' "$d/kowtune-rc.toml")" -eq 2 ] || fail "$d/kowtune-rc.toml: not both stages R+C"
