@@ -32,7 +32,8 @@ transistor's parallel fingers as one device (make chain-netlist: Magic's
 extraction through layout/merge_fingers.py; signoff matches it with the
 schematic), kt_bias and kt_buffer from their schematics; from `signoff run
 signoff/kowtune.toml` as `make test` runs it in `bash .ci/run` on a clean clone
-of commit f4d00d5 (2026-12-25). **Model**: the Verilog-A model fitted by the
+of commit f4d00d5 (2026-12-25; the run of 6024cb6 gave every figure the same to
+the last digit). **Model**: the Verilog-A model fitted by the
 model bench to that chain, at each corner, in the same run. signoff's own table
 writes "schematic" on these rows because two blocks are not drawn; its run notes
 name kt_bias and kt_buffer as the blocks simulated from SPICE.
@@ -63,9 +64,9 @@ Codes chosen (tune1/tune2), extracted: 2/3 at tt, 1/1 at ss_hot and ss_cold,
 4/5 at ff_cold, 5/6 at ff_hot: every corner keeps a spare code at each end of
 both banks. In-chain poles 839-856 MHz (stage 1) and 940-961 MHz (stage 2),
 Q1 10.5-11.0 (10.0 at ff_hot, iq1 19.8 of 20 uA) and Q2 11.0. IIP3 at tt: IM3
-slope 2.95 between -85 and -75 dBm tones. The lowest level of `make ook` is the
-helper run's (make ook on the branch of the record's work, extracted stage 1
-and schematic stage 2, tt), not rerun with stage 2 drawn.
+slope 2.95 between -85 and -75 dBm tones. The lowest level: `make ook` on
+999ac68 (tt, the model fitted to the chain with both stages extracted; 0 bit
+errors down to -74 dBm, 1 at -76 dBm, 21 at -78 dBm, 32 below).
 
 ### The drawn stages
 
@@ -111,13 +112,40 @@ the gate nets 0.20 dB. It stands on signoff/pending with three attempts.
 
 ### The chain R+C beside C only (make rc, outside CI)
 
-RCTABLE
+The chain's ac and noise benches with both stages extracted R+C (`make rc` on 1167581,
+2026-12-25 12:48 UTC, benches/rc.sh), held at the codes and iq that the C-only trim
+search chose at each corner, beside the same benches as the sign-off run takes them (C
+only, fingers merged, each its own trim; the same figures as the CI run). A trim
+search on the R+C chain (about 25 operating points of minutes each) would raise iq where
+the wiring took Q away, so the R+C figures bound the wiring's cost from above. Every
+binding row of these benches is met R+C: gain 36.3-40.6 dB (limit 30), passband drop
+0.33-0.60 dB (limit 3), noise figure 3.39-5.34 dB (limit 6).
+
+| corner | codes, iq1/iq2 (uA) | gain_900 C only (dB) | gain_900 R+C (dB) | R+C - C | NF C only (dB) | NF R+C (dB) | R+C - C |
+|---|---|---|---|---|---|---|---|
+| tt | 2/3, 16.406/11.094 | 41.61 | 39.85 | -1.76 | 3.96 | 4.35 | +0.39 |
+| ss_hot | 1/1, 16.719/11.719 | 37.83 | 36.26 | -1.58 | 4.94 | 5.34 | +0.41 |
+| ss_cold | 1/1, 12.656/8.5938 | 40.88 | 39.10 | -1.78 | 3.19 | 3.54 | +0.35 |
+| ff_cold | 4/5, 11.719/8.9062 | 42.36 | 40.58 | -1.78 | 3.04 | 3.39 | +0.35 |
+| ff_hot | 5/6, 19.844/17.656 | 40.44 | 38.69 | -1.75 | 4.36 | 4.79 | +0.43 |
+
+R+C lies 1.6-1.8 dB of gain and 0.35-0.43 dB of noise figure from C only, past the
+architecture's 0.5 dB and 0.3 dB: a departure, with its causes above (the bank's a/b
+nets, vss, the pair's cs/cp/cn, the tank; the gate nets for noise), on
+signoff/pending. The transient benches (wake, osc) were not run R+C.
 
 Crossings (`make crossings`, outside CI) were run on the previous drawing of
 stage 1 with stage 2 from its schematic and are not rerun here: their table and
 findings (design notes, "Corners closed at the crossings") are of that chain.
 
-CI: CITIME
+CI: `bash .ci/run` took 2213 s (36.9 min) wall and 151 CPU-min (user 8913 s, system 128 s)
+for 6024cb6 on this 8-core machine with an empty HOME (`make test`: the layout and the
+chain's netlists, then `signoff run` on kt_stage1.toml, 725 s of it its R+C stage bench;
+kt_stage2.toml, 17 s; and kowtune.toml, its rows 816 s and its eight faults 621 s, with the
+model, the record, kt_ctrl's bench and its flow), SIGNOFF PASS from all three; make rc ran
+beside it at the lowest priority. 2506 s (176 CPU-min) for f4d00d5, the same figures to the
+last digit, beside the R+C ablation runs. On a 2-core machine the 151 CPU-min would take
+about 80 of the 120 minutes allowed.
 
 ## Tools
 
