@@ -4,7 +4,7 @@ kt_ctrl in the loop.
 
 signoff runs it at tt as a command bench (cell = the four leaf blocks). Steps:
   1. the model bench's procedure at this corner (benches/model.py: the chain
-     with the extracted stage 1, trim search, fit, tau): the model fitted at tt;
+     with both drawn stages extracted, trim search, fit, tau): the model fitted at tt;
   2. noise: the chain's differential output noise at 900 MHz from .noise,
      referred to the source by the chain's gain, plus the 100 ohm source's own
      noise at 290 K: S_in = onoise^2 / |A|^2 + 4 k 290 K 100 ohm (V^2/Hz, at the
