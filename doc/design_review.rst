@@ -81,7 +81,7 @@ chain (each transistor's fingers merged) and R+C in each stage's own run.
        the extracted stage 1 and signoff extracts it afresh each run
      - signoff/kt_stage1.toml (DRC, LVS, the stage-1 row); ac and noise in
        signoff/kowtune.toml, labelled extracted
-     - closed: signoff/kt_stage1.toml SIGNOFF PASS (DRC zero, LVS match, stage-1 row met at every corner, layout fault caught); gain_900, passband and noise_figure met with the extracted stage 1 at every corner (worst 38.6 dB, 0.87 dB, 4.67 dB)
+     - closed: signoff/kt_stage1.toml SIGNOFF PASS (DRC zero, LVS match, stage-1 row met at every corner, layout fault caught); gain_900, passband and noise_figure met with the extracted stage 1 at every corner (worst 38.6 dB, 0.87 dB, 4.67 dB). Since RV1 both stages are drawn by layout/kt_stage.tcl and both extracted in the chain: worst 37.8 dB, 0.67 dB, 4.94 dB (f4d00d5)
    * - FC1
      - neg-gm tail not bounded: ff_cold, codes 0, iq1 = iq2 = 10 x IQ_MAX
        gave 17.2 mV at the output
