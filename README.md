@@ -138,14 +138,15 @@ Crossings (`make crossings`, outside CI) were run on the previous drawing of
 stage 1 with stage 2 from its schematic and are not rerun here: their table and
 findings (design notes, "Corners closed at the crossings") are of that chain.
 
-CI: `bash .ci/run` took 2213 s (36.9 min) wall and 151 CPU-min (user 8913 s, system 128 s)
-for 6024cb6 on this 8-core machine with an empty HOME (`make test`: the layout and the
-chain's netlists, then `signoff run` on kt_stage1.toml, 725 s of it its R+C stage bench;
-kt_stage2.toml, 17 s; and kowtune.toml, its rows 816 s and its eight faults 621 s, with the
-model, the record, kt_ctrl's bench and its flow), SIGNOFF PASS from all three; make rc ran
-beside it at the lowest priority. 2506 s (176 CPU-min) for f4d00d5, the same figures to the
-last digit, beside the R+C ablation runs. On a 2-core machine the 151 CPU-min would take
-about 80 of the 120 minutes allowed.
+CI: `bash .ci/run` took 1557 s (25.9 min) wall and 115 CPU-min (user 6780 s, system 104 s)
+for 6eb2326 on this 8-core machine with an empty HOME, nothing else running (`make test`:
+the layout and the chain's netlists, then `signoff run` on kt_stage1.toml, 323 s of it its
+R+C stage bench; kt_stage2.toml, 11 s; and kowtune.toml, its rows 641 s and its eight
+faults 560 s, with the model, the record, kt_ctrl's bench and its flow), SIGNOFF PASS from
+all three, every figure the same to the last digit as in the runs of f4d00d5 and 6024cb6.
+Those two took 2506 s (176 CPU-min) and 2213 s (151 CPU-min) beside other simulations
+(the R+C ablation, make rc at the lowest priority). On a 2-core machine the 115 CPU-min
+would take about 60 of the 120 minutes allowed.
 
 ## Tools
 
