@@ -62,7 +62,7 @@ name kt_bias and kt_buffer as the blocks simulated from SPICE.
 
 Codes chosen (tune1/tune2), extracted: 2/3 at tt, 1/1 at ss_hot and ss_cold,
 4/5 at ff_cold, 5/6 at ff_hot: every corner keeps a spare code at each end of
-both banks. In-chain poles 839-856 MHz (stage 1) and 940-961 MHz (stage 2),
+both banks. In-chain poles 838-856 MHz (stage 1) and 940-961 MHz (stage 2),
 Q1 10.5-11.0 (10.0 at ff_hot, iq1 19.8 of 20 uA) and Q2 11.0. IIP3 at tt: IM3
 slope 2.95 between -85 and -75 dBm tones. The lowest level: `make ook` on
 999ac68 (tt, the model fitted to the chain with both stages extracted; 0 bit

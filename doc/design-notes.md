@@ -429,7 +429,9 @@ no_oscillation row.
    half of the tank's capacitive current, reaches the edge strips by 8 um of
    metal5 (2.1 um before) and a via4 array (one cut before), and the strips
    are 10 um (tank band 0.80 ohm from 1.09). C only, the chain's noise
-   figure rose 0.3-0.4 dB against the old drawing: the gate nets carried
+   figure rose 0.2-0.4 dB against the old drawing (3.97 / 4.96 dB at tt /
+   ss_hot, signoff sim ac noise, against 3.73 / 4.58 dB at 05d0e1a; the
+   architecture's budget at ss_hot is 5 dB): the gate nets carried
    373 fF of wiring, 70 fF of it between gp and gn (inner and outer gate
    straps of one side of a row 0.3 um apart), which counts twice across the
    differential input and divides the signal at the gates. Fix: the outer
@@ -447,7 +449,9 @@ no_oscillation row.
    wiring, about 0.22 pF a side on a 1.88 pF tank. Fix: its fixed capacitor
    XCT from 18.14 to 16.55 um (0.67 to 0.56 pF): pole 955 MHz; in the chain
    (signoff sim ac, both stages extracted C only) the corners tune stage 2 to
-   codes 1 to 6 and stage 1 to codes 1 to 6, a spare code at each end.
+   codes 1 to 6 and stage 1 to codes 1 to 5, a spare code at each end of
+   both banks (the CI run of f4d00d5: stage 1 at 1 / 2 / 4 / 5, stage 2 at
+   1 / 3 / 5 / 6 over ss, tt, ff_cold, ff_hot).
 23. **Stage 2's local-RC resistor touched row A's vss rail** (LVS: ncl shorted
    to vss). Cause: the resistor's top contact head reaches 1.05 um above its
    terminal, and row A's rail sat 1.2 um above the ncl line. Fix: in stage 2
