@@ -429,8 +429,8 @@ no_oscillation row.
    half of the tank's capacitive current, reaches the edge strips by 8 um of
    metal5 (2.1 um before) and a via4 array (one cut before), and the strips
    are 10 um (tank band 0.80 ohm from 1.09). C only, the chain's noise
-   figure rose 0.2-0.4 dB against the old drawing (3.97 / 4.96 dB at tt /
-   ss_hot, signoff sim ac noise, against 3.73 / 4.58 dB at 05d0e1a; the
+   figure rose 0.2-0.4 dB against the old drawing (3.96 / 4.94 dB at tt /
+   ss_hot in the CI run of f4d00d5, against 3.73 / 4.58 dB at 05d0e1a; the
    architecture's budget at ss_hot is 5 dB): the gate nets carried
    373 fF of wiring, 70 fF of it between gp and gn (inner and outer gate
    straps of one side of a row 0.3 um apart), which counts twice across the
