@@ -3,15 +3,16 @@
 // its digital nodes onto one input and one output vector, the first node
 // listed on the vector's most significant bit. Node order in the deck:
 //   in:  clk rst_n sclk sdi csb det
-//   out: en t1_2 t1_1 t1_0 t2_2 t2_1 t2_0 strobe wake
+//   out: en t1_2 t1_1 t1_0 t2_2 t2_1 t2_0 strobe wake lp hl
 module kt_ctrl_cosim (
-    input  logic [5:0] din,
-    output logic [8:0] dout
+    input  logic [5:0]  din,
+    output logic [10:0] dout
 );
   logic clk, rst_n, sclk, sdi, csb, det;
-  logic en, strobe, wake;
+  logic en, strobe, wake, lp, hl;
   logic [2:0] t1, t2;
   assign {clk, rst_n, sclk, sdi, csb, det} = din;
-  assign dout = {en, t1, t2, strobe, wake};
-  kt_ctrl u_ctrl (.clk, .rst_n, .sclk, .sdi, .csb, .det, .en, .t1, .t2, .strobe, .wake);
+  assign dout = {en, t1, t2, strobe, wake, lp, hl};
+  kt_ctrl u_ctrl (.clk, .rst_n, .sclk, .sdi, .csb, .det, .en, .t1, .t2, .strobe, .wake,
+                  .lp, .hl);
 endmodule

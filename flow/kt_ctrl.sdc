@@ -28,11 +28,11 @@ set async_inputs [get_ports {rst_n sclk sdi csb det}]
 set_input_delay -clock clk -max 10.0 $async_inputs
 set_input_delay -clock clk -min 0.0 $async_inputs
 
-# en, t1, t2, strobe and wake come straight from flops. The analog side acts
-# on their edges (bias and buffer enable, tank code switches, the detector's
-# strobe) and wake goes to the sensor chip: each must settle within 40 ns of
-# the clock edge, 10 ns of the period being left for the wire and the
-# receiver (max), and must not change before the edge, so that a receiver
-# clocked by clk holds it (0 ns, min).
+# en, t1, t2, strobe, wake, lp and hl come straight from flops. The analog
+# side acts on their edges (bias and buffer enable, tank code switches, the
+# detector's strobe, the mode pins lp and hl) and wake goes to the sensor
+# chip: each must settle within 40 ns of the clock edge, 10 ns of the period
+# being left for the wire and the receiver (max), and must not change before
+# the edge, so that a receiver clocked by clk holds it (0 ns, min).
 set_output_delay -clock clk -max 10.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]

@@ -5,6 +5,9 @@
 // asynchronous and each passes two flops into clk. rst_n is asynchronous,
 // active low: it clears every flop at once and is released on a clk edge by
 // a two-flop synchroniser. All outputs are flop outputs.
+// Outputs: en (bias and buffer enable), t1 and t2 (the stages' tank codes),
+// strobe (the slicer's latch), wake (to the sensor chip), lp and hl (the
+// mode pins, CMOS levels: lp low power, hl high linearity).
 //
 // 3-wire serial write: csb low, then 12 bits MSB first, addr[3:0] then
 // data[7:0], taken on sclk rising edges as seen in the clk domain. At csb's
@@ -24,7 +27,10 @@
 //   0x4 CTRL    bit0 run (0): its rise (1 written while 0) clears the
 //               shift register and its bit count; bit1 clear: writing 1
 //               clears the shift register, its bit count and wake (not
-//               stored)
+//               stored); bit2 lp (0): drives pin lp; bit3 hl (0): drives
+//               pin hl; [7:4] ignored. A CTRL write sets run, lp and hl
+//               from its one data byte, so a write that changes one of
+//               them gives the others as they are to be kept.
 //   0x5 ERRORS  [6:0] bit errors allowed in the 64-bit record (0: exact
 //               match); 64..127 let any full record wake
 //   0x8..0xF    PATTERN byte k = addr - 8 holds pattern[8k+7:8k] (0)
@@ -32,6 +38,11 @@
 // Each PATTERN byte has a flag, set by its first write and cleared only by
 // reset; a byte written again counts once. No wake until all eight are set,
 // so the reset pattern (64 zeros, a quiet channel) never wakes.
+//
+// Mode pins: lp and hl are static; like t1/t2 they follow a CTRL write at
+// once (the clk edge that takes the write), not at a bit boundary, and the
+// duty cycle never touches them: run = 0 and run's rise keep them, and a
+// clear write leaves them as its data byte gives them.
 //
 // Duty cycle (run = 1): cnt runs 0..PERIOD-1 and wraps; en = 1 while
 // cnt < WINDOW, strobe = 1 while cnt == STROBE. The flops take their next
@@ -68,7 +79,9 @@ module kt_ctrl (
     output logic [2:0] t1,
     output logic [2:0] t2,
     output logic       strobe,
-    output logic       wake
+    output logic       wake,
+    output logic       lp,    // CTRL bit2: low-power mode pin
+    output logic       hl     // CTRL bit3: high-linearity mode pin
 );
 
   // ---- reset synchroniser: asserts at once, releases on the second clk edge
@@ -128,7 +141,7 @@ module kt_ctrl (
   // ---- registers
   logic [5:0]  reg_codes;
   logic [7:0]  reg_window, reg_strobe, reg_period;
-  logic        reg_run;
+  logic        reg_run, reg_lp, reg_hl;  // CTRL bits 0, 2, 3
   logic [6:0]  reg_errors;
   logic [63:0] reg_pattern;
   logic [7:0]  pat_wr;    // PATTERN byte k written since reset
@@ -140,6 +153,8 @@ module kt_ctrl (
       reg_strobe  <= 8'd7;
       reg_period  <= 8'd20;
       reg_run     <= 1'b0;
+      reg_lp      <= 1'b0;
+      reg_hl      <= 1'b0;
       reg_errors  <= 7'd0;
       reg_pattern <= 64'd0;
       pat_wr      <= 8'd0;
@@ -149,7 +164,11 @@ module kt_ctrl (
         4'h1: reg_window <= wd;
         4'h2: reg_strobe <= wd;
         4'h3: reg_period <= wd;
-        4'h4: reg_run    <= wd[0];
+        4'h4: begin            // one byte: run, lp and hl together
+          reg_run <= wd[0];
+          reg_lp  <= wd[2];
+          reg_hl  <= wd[3];
+        end
         4'h5: reg_errors <= wd[6:0];
         4'h8: reg_pattern[7:0]   <= wd;
         4'h9: reg_pattern[15:8]  <= wd;
@@ -168,6 +187,8 @@ module kt_ctrl (
   assign run_rise = wr & (wa == 4'h4) & wd[0] & ~reg_run;  // the write that starts a run
   assign t1  = reg_codes[2:0];             // flop outputs, no logic after
   assign t2  = reg_codes[5:3];
+  assign lp  = reg_lp;
+  assign hl  = reg_hl;
 
   // ---- duty cycle
   logic       active;                // run seen in the previous cycle

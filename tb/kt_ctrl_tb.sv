@@ -12,6 +12,16 @@
 // only the bits after run rose; ERRORS at 1, 5, 12 and 0: wake at that many
 // bit errors, none at one more; a code write and a WINDOW write during a
 // record; reset asserted during a run and released.
+// The mode pins lp and hl (CTRL bits 2 and 3): 0 after every reset; with
+// run = 0 each set and cleared alone and both together, bits [7:4] ignored,
+// no run started, frames of 11 and 13 bits to CTRL discarded; written during
+// a run with run kept, each write landing mid-bit: the pins follow at once
+// while run, the bit timing and the record go on, and run's fall keeps them;
+// stale bits again with lp set and with both set (run's rise still clears
+// the record); clear writes after a wake set them from their data byte; both
+// set before the reset mid-run. Throughout, a change of lp or hl that comes
+// other than within 250 ns of a 12-bit CTRL frame's csb rise, or with the
+// reset, counts as stray; the last check wants none.
 // det comes from a slicer model: it latches the record's next bit at strobe's
 // rising edge and holds it. A reference model follows every write and every
 // bit presented and gives the wake expected at each strobe; at each compare
@@ -36,11 +46,11 @@ module kt_ctrl_tb;
 
   logic rst_n;  // x until the run drives it to 0 at time 0: a falling edge
   logic clk = 1'b0, sclk = 1'b0, sdi = 1'b0, csb = 1'b1, det = 1'b0;
-  logic en, strobe, wake;
+  logic en, strobe, wake, lp, hl;
   logic [2:0] t1, t2;
 
   kt_ctrl dut (.clk(clk), .rst_n(rst_n), .sclk(sclk), .sdi(sdi), .csb(csb), .det(det),
-               .en(en), .t1(t1), .t2(t2), .strobe(strobe), .wake(wake));
+               .en(en), .t1(t1), .t2(t2), .strobe(strobe), .wake(wake), .lp(lp), .hl(hl));
 
   always #25 clk = ~clk;  // 20 MHz; rising edges at 25 + 50k ns
 
@@ -69,21 +79,22 @@ module kt_ctrl_tb;
   // ---------------------------------------------------------------- unknown outputs
   // From the release of the first reset: every output change and every clk edge.
   bit mon_on = 1'b0;
-  logic [8:0] xseen = 9'd0;
-  wire  [8:0] outs = {wake, strobe, t2, t1, en};
+  logic [10:0] xseen = 11'd0;
+  wire  [10:0] outs = {hl, lp, wake, strobe, t2, t1, en};
   task automatic mon();
-    for (int i = 0; i < 9; i++)
+    for (int i = 0; i < 11; i++)
       if (outs[i] !== 1'b0 && outs[i] !== 1'b1) xseen[i] = 1'b1;
   endtask
   always @(outs) if (mon_on) mon();
   always @(clk) if (mon_on) mon();
 
   // ---------------------------------------------------------------- register names
-  wire [101:0] regs = {dut.reg_codes, dut.reg_window, dut.reg_strobe, dut.reg_period,
-                       dut.reg_run, dut.reg_errors, dut.reg_pattern};
+  wire [103:0] regs = {dut.reg_codes, dut.reg_window, dut.reg_strobe, dut.reg_period,
+                       dut.reg_run, dut.reg_lp, dut.reg_hl, dut.reg_errors, dut.reg_pattern};
 
   // ---------------------------------------------------------------- serial port
   realtime t_csb_rise = 0.0;
+  bit ctrl_frame = 1'b0;  // the last frame was 12 bits to CTRL (0x4)
   // Sends v[n-1] .. v[0], MSB first: sclk 420 ns period (below clk/8), sdi
   // changes while sclk is low. Every edge lies 3.7 ns + 10 ns multiples after
   // a clk rising edge, never on a clk edge. Returns 420 ns after csb rises.
@@ -98,6 +109,7 @@ module kt_ctrl_tb;
     end
     #210 csb = 1'b1;
     t_csb_rise = $realtime;
+    ctrl_frame = (n == 12 && v[11:8] == 4'h4);
     sdi = 1'b0;
     #420;
   endtask
@@ -326,11 +338,14 @@ module kt_ctrl_tb;
 
   // the pattern twice then 4 bits of LEAD; run stops in cycle 4 of a bit
   // (before its strobe) after at least 30 bits, and starts again; wake must
-  // rise once, at the end of the second copy, 128 bits in
-  task automatic stale_bits(input string what);
+  // rise once, at the end of the second copy, 128 bits in. Every CTRL write
+  // carries mode = {hl, lp}, which must hold through the stop and the start.
+  task automatic stale_bits(input string what, input logic [1:0] mode);
     int m;
     logic [63:0] mask;
-    wr(4'h4, 8'h02);  // run = 0, clear
+    logic [7:0] md;
+    md = {4'd0, mode, 2'd0};
+    wr(4'h4, 8'h02 | md);  // run = 0, clear
     tx_n = 0;
     for (int c = 0; c < 2; c++)
       for (int i = 63; i >= 0; i--) begin tx[tx_n] = PAT[i]; tx_n++; end
@@ -338,13 +353,13 @@ module kt_ctrl_tb;
     pres_n = 0;
     ref_ok = 1'b1;
     wake_rises = 0; wake_rise_at = -1;
-    wr(4'h4, 8'h01);
+    wr(4'h4, 8'h01 | md);
     wait_pres(30, what);
     // the frame starts on the 16th clk edge after a bit start and takes 108
     // edges: run falls in cycle 4 of a bit, before that bit's strobe
     wait_bit_start(what);
     repeat (15) @(posedge clk);
-    wr(4'h4, 8'h00);
+    wr(4'h4, 8'h00 | md);
     m = pres_n;
     mask = (64'd1 << m) - 64'd1;
     check(m >= 30 && m < 64 && dut.nrec === 7'(m) && (dut.sr & mask) === (PAT >> (64 - m)),
@@ -353,7 +368,7 @@ module kt_ctrl_tb;
     repeat (100) @(posedge clk);
     check(dut.nrec === 7'(m) && (dut.sr & mask) === (PAT >> (64 - m)),
           $sformatf("%s: run = 0 did not keep the record (%0d bits, %0d before)", what, dut.nrec, m));
-    wr(4'h4, 8'h01);
+    wr(4'h4, 8'h01 | md);
     check(dut.nrec === 7'd0 && dut.sr === 64'd0,
           $sformatf("%s: run's rise left %0d bits in the record", what, dut.nrec));
     wait_pres(128 + 2, what);
@@ -361,6 +376,83 @@ module kt_ctrl_tb;
     check(wake_rises == 1 && wake_rise_at == 128 && wake === 1'b1,
           $sformatf("%s: %0d bits before the stop; wake rose %0d time(s), last after bit %0d; expected once after bit 128",
                     what, m, wake_rises, wake_rise_at));
+    check(lp === mode[0] && hl === mode[1],
+          $sformatf("%s: lp %b hl %b at the end, expected %b %b as every CTRL write gave them",
+                    what, lp, hl, mode[0], mode[1]));
+  endtask
+
+  // ---------------------------------------------------------------- mode pins
+  // Each change of lp and hl is counted and timed; one that comes other than
+  // within 250 ns of csb's rise at the end of a 12-bit CTRL frame, or with
+  // the reset (synchronised reset low), is stray.
+  int lp_n = 0, hl_n = 0, mode_stray = 0;
+  realtime t_mode = 0.0;
+  always @(lp) if (mon_on) lp_n++;
+  always @(hl) if (mon_on) hl_n++;
+  always @(lp or hl) begin
+    t_mode = $realtime;
+    if (mon_on && dut.rst_sync_n === 1'b1
+        && !(ctrl_frame && t_mode > t_csb_rise && t_mode <= t_csb_rise + 250.0)) begin
+      mode_stray++;
+      if (mode_stray <= 3)
+        $display("note: lp %b hl %b at %0.1f ns, not within 250 ns of a CTRL write", lp, hl, t_mode);
+    end
+  end
+
+  // a CTRL write of d: then lp, hl and run must be d[2], d[3] and d[0], each
+  // pin having changed once if its bit differs and not at all if not, and
+  // at once: within 250 ns of csb's rise
+  task automatic mode_wr(input logic [7:0] d, input string what);
+    int lp0, hl0;
+    logic lpv, hlv;
+    lp0 = lp_n; hl0 = hl_n; lpv = lp; hlv = hl;
+    wr(4'h4, d);
+    check(lp === d[2] && hl === d[3] && dut.reg_run === d[0],
+          $sformatf("%s: CTRL write 0x%h gave lp %b hl %b run %b, expected %b %b %b",
+                    what, d, lp, hl, dut.reg_run, d[2], d[3], d[0]));
+    check(lp_n - lp0 == int'(lpv !== d[2]) && hl_n - hl0 == int'(hlv !== d[3]),
+          $sformatf("%s: CTRL write 0x%h: lp changed %0d time(s), hl %0d; expected %0d and %0d",
+                    what, d, lp_n - lp0, hl_n - hl0, lpv !== d[2], hlv !== d[3]));
+    if (lpv !== d[2] || hlv !== d[3])
+      check(t_mode > t_csb_rise && t_mode <= t_csb_rise + 250.0,
+            $sformatf("%s: CTRL write 0x%h: lp/hl last changed %0.1f ns from csb's rise, expected within 250 ns after it",
+                      what, d, t_mode - t_csb_rise));
+  endtask
+
+  // lp and hl written during a run with run kept (bit0 = 1), each write
+  // landing in cycle 4 of a bit (the frame starts on the 16th clk edge after
+  // a bit start and takes 108 edges): the pins follow at once, mid-bit,
+  // while run, the bit timing (8/7/20) and the record go on; then run falls
+  // with lp kept and the duty cycle stops
+  task automatic mode_in_run(input string what);
+    logic [7:0] seq[5];
+    int n0, nbits;
+    seq = '{8'h05, 8'h0D, 8'h09, 8'h01, 8'h05};
+    wr(4'h4, 8'h02);  // run = 0, clear, lp = hl = 0
+    meas_on = 1'b0;
+    @(negedge clk);
+    @(negedge clk);
+    meas_on = 1'b1;
+    wr(4'h4, 8'h01);
+    for (int i = 0; i < 5; i++) begin
+      wait_bit_start(what);
+      repeat (15) @(posedge clk);
+      n0 = dut.nrec;
+      mode_wr(seq[i], what);
+      check(nb < NB && (t_mode - b_t0[nb]) / 50.0 >= 1.0 && (t_mode - b_t0[nb]) / 50.0 <= 6.0,
+            $sformatf("%s: bench error, the CTRL write 0x%h landed %0.1f cycles into its bit, not inside the window",
+                      what, seq[i], (t_mode - b_t0[nb]) / 50.0));
+      check(dut.nrec > n0 && dut.nrec < 7'd64,
+            $sformatf("%s: CTRL write 0x%h with run kept: bit count %0d after the write, %0d before (cleared?)",
+                      what, seq[i], dut.nrec, n0));
+    end
+    nbits = nb + 2;
+    wait_bits(nbits, 4 * 20 + 400, what);
+    check_bits(0, nbits - 1, 8, 7, 20, what);
+    mode_wr(8'h04, {what, ", run falls with lp kept"});
+    meas_on = 1'b0;
+    stopped_quiet({what, ", run falls with lp kept"});
+    mode_wr(8'h00, {what, ", lp cleared"});
   endtask
 
   // ---------------------------------------------------------------- reset
@@ -371,8 +463,10 @@ module kt_ctrl_tb;
     check(en === 1'b0 && strobe === 1'b0 && wake === 1'b0 && t1 === 3'd3 && t2 === 3'd3,
           $sformatf("%s: outputs en %b strobe %b wake %b t1 %b t2 %b, expected 0 0 0 011 011",
                     what, en, strobe, wake, t1, t2));
-    check(regs === {6'o33, 8'd8, 8'd7, 8'd20, 1'b0, 7'd0, 64'd0} && dut.pat_wr === 8'd0,
+    check(regs === {6'o33, 8'd8, 8'd7, 8'd20, 1'b0, 1'b0, 1'b0, 7'd0, 64'd0} && dut.pat_wr === 8'd0,
           {what, ": registers or PATTERN written flags not at their reset values"});
+    check(lp === 1'b0 && hl === 1'b0,
+          $sformatf("%s: mode pins lp %b hl %b, expected 0 0", what, lp, hl));
     check(dut.sr === 64'd0 && dut.nrec === 7'd0, {what, ": record not cleared"});
   endtask
 
@@ -397,7 +491,7 @@ module kt_ctrl_tb;
   endtask
 
   // ---------------------------------------------------------------- the run
-  logic [101:0] snap;
+  logic [103:0] snap;
   realtime t_codes = 0.0, t_win = 0.0;
   always @(t1 or t2) t_codes = $realtime;
   always @(dut.reg_window) t_win = $realtime;
@@ -497,6 +591,41 @@ module kt_ctrl_tb;
     check(t1 === 3'd4 && t2 === 3'd5, "CODES write after discarded frames not taken");
     wr(4'h0, 8'h1B);
 
+    // -- mode pins with run = 0: lp and hl each set and cleared alone, both
+    // together, one changed with the other kept; bits [7:4] ignored
+    mode_wr(8'h04, "lp set alone");
+    mode_wr(8'h00, "lp cleared alone");
+    mode_wr(8'h08, "hl set alone");
+    mode_wr(8'h00, "hl cleared alone");
+    mode_wr(8'h0C, "lp and hl set together");
+    stopped_quiet("lp and hl set, run = 0");
+    mode_wr(8'h00, "lp and hl cleared together");
+    mode_wr(8'h04, "lp set, hl 0");
+    mode_wr(8'h0C, "hl set, lp kept");
+    mode_wr(8'h08, "lp cleared, hl kept");
+    mode_wr(8'h00, "hl cleared, lp 0");
+    mode_wr(8'hF4, "CTRL write 0xf4: bits [7:4] ignored");
+    // frames of 11 and 13 bits to CTRL whose data would change lp and hl
+    // are discarded: from lp = 1, hl = 0 frames writing 0x08, from both set
+    // frames writing 0x00
+    mode_wr(8'h04, "lp set before discarded CTRL frames");
+    snap = regs;
+    send(32'h408 >> 1, 11);
+    check(regs === snap && lp === 1'b1 && hl === 1'b0, "CTRL frame of 11 bits changed a register or lp/hl");
+    send({19'd0, 12'h408, 1'b1}, 13);
+    check(regs === snap && lp === 1'b1 && hl === 1'b0, "CTRL frame of 13 bits (12 valid + 1) changed a register or lp/hl");
+    send({19'd0, 1'b0, 12'h408}, 13);
+    check(regs === snap && lp === 1'b1 && hl === 1'b0, "CTRL frame of 13 bits (1 + 12 valid) changed a register or lp/hl");
+    mode_wr(8'h0C, "lp and hl set before discarded CTRL frames");
+    snap = regs;
+    send(32'h400 >> 1, 11);
+    check(regs === snap && lp === 1'b1 && hl === 1'b1, "CTRL frame of 11 bits (data 0) changed a register or lp/hl");
+    send({19'd0, 12'h400, 1'b1}, 13);
+    check(regs === snap && lp === 1'b1 && hl === 1'b1, "CTRL frame of 13 bits (12 valid + 1, data 0) changed a register or lp/hl");
+    send({19'd0, 1'b0, 12'h400}, 13);
+    check(regs === snap && lp === 1'b1 && hl === 1'b1, "CTRL frame of 13 bits (1 + 12 valid, data 0) changed a register or lp/hl");
+    mode_wr(8'h00, "lp and hl cleared after discarded CTRL frames");
+
     // -- window and strobe timing by cycle
     timing_case(8, 7, 20);   // reset values
     timing_case(5, 2, 13);
@@ -513,6 +642,9 @@ module kt_ctrl_tb;
     wr(4'h1, 8'd8);
     wr(4'h2, 8'd7);
     wr(4'h3, 8'd20);
+
+    // -- mode pins written during a run (timing at reset values)
+    mode_in_run("lp and hl written during a run, run kept");
 
     // -- wake on the pattern (timing at reset values)
     record_start(PAT, 64, 0, 1'b0);
@@ -545,7 +677,23 @@ module kt_ctrl_tb;
     // the first copy and starts again. Kept across the stop, the bits before
     // it would complete the pattern with the rest of the first copy; cleared
     // at run's rise, the record must wait for the whole second copy.
-    stale_bits("stale bits: run off and on part way through a record");
+    stale_bits("stale bits: run off and on part way through a record", 2'b00);
+
+    // -- the same with lp set, then with lp and hl set: the mode bits do not
+    // change what run's rise does; after each wake, clear writes set lp and
+    // hl from their data byte and clear wake and the record as before
+    stale_bits("stale bits with lp set", 2'b01);
+    mode_wr(8'h07, "clear after a wake, run and lp kept");
+    check(wake === 1'b0 && dut.reg_run === 1'b1,
+          "clear after a wake, run and lp kept: wake not cleared or run not kept");
+    mode_wr(8'h0E, "clear, run off, lp kept, hl set");
+    check(wake === 1'b0 && dut.sr === 64'd0 && dut.nrec === 7'd0,
+          "clear, run off, lp kept, hl set: wake, shift register or bit count not cleared");
+    stale_bits("stale bits with lp and hl set", 2'b11);
+    mode_wr(8'h0A, "clear after a wake, run off, hl kept, lp cleared");
+    check(wake === 1'b0 && dut.sr === 64'd0 && dut.nrec === 7'd0,
+          "clear after a wake, run off, hl kept, lp cleared: wake, shift register or bit count not cleared");
+    mode_wr(8'h02, "clear, run off, hl cleared");
 
     // -- bit errors allowed: at ERRORS, a record with that many bits off the
     // pattern wakes and one with one more does not
@@ -604,13 +752,16 @@ module kt_ctrl_tb;
     end
 
     // -- reset asserted during the run (record shifting, wake high, codes
-    // 6/1, WINDOW 11), between clk edges, one cycle after a bit starts
+    // 6/1, WINDOW 11), between clk edges, one cycle after a bit starts;
+    // lp and hl set first, run kept
+    mode_wr(8'h0D, "lp and hl set before the reset mid-record, run kept");
     wait_bit_start("reset mid-record");
     @(posedge clk);
     #10.3;
     check(en === 1'b1 && wake === 1'b1 && t1 === 3'd6 && t2 === 3'd1 && dut.reg_run === 1'b1
           && dut.nrec === 7'd64 && dut.sr !== 64'd0,
           "reset mid-record: state before the reset not as set up (run, en, wake, codes 6/1, record)");
+    check(lp === 1'b1 && hl === 1'b1, "reset mid-record: lp and hl not set before the reset");
     c0 = cycles;
     rst_n = 1'b0;
     #1;
@@ -630,9 +781,13 @@ module kt_ctrl_tb;
     check(nerr_n > 0 && nerr_bad == 0 && nerr_max == 64,
           $sformatf("bit-error sum wrong at %0d of %0d compares (most errors seen %0d, expected 64)",
                     nerr_bad, nerr_n, nerr_max));
+    // lp and hl changed only with CTRL writes and the reset
+    check(mode_stray == 0 && lp_n > 0 && hl_n > 0,
+          $sformatf("lp/hl changed %0d time(s) away from a CTRL write or the reset (%0d and %0d changes in all)",
+                    mode_stray, lp_n, hl_n));
     if ($test$plusargs("checks")) $display("checks run: %0d", nchecks);
     k = 0;
-    for (int i = 0; i < 9; i++) k += xseen[i];
+    for (int i = 0; i < 11; i++) k += xseen[i];
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", k);
     $finish;
