@@ -16,6 +16,11 @@
 .param coil_rs=10.6
 * IQ_MAX, the full-scale iq that the neg-gm clamp is designed for
 .param iqmax=20u
+* the mode pins (0 normal; the mode benches set lp_mode=1 or hl_mode=1 after their
+* include, the last definition of a parameter being the one ngspice keeps)
+.param lp_mode=0 hl_mode=0
+.csparam modelp={lp_mode}
+.csparam modehl={hl_mode}
 * codes and iq that the trim search holds (-1: search); make typ overrides them
 .param tune1_fix=-1 tune2_fix=-1 iq1_fix=-1 iq2_fix=-1
 .csparam vddv={vdd}
@@ -33,6 +38,8 @@ VIQ2 iq2set 0 10u
 BIREF vrs iref i = v(irefset)*tanh((v(vrs) - v(iref))/0.05)
 BIQ1 vrs iq1 i = v(iq1set)*tanh((v(vrs) - v(iq1))/0.05)
 BIQ2 vrs iq2 i = v(iq2set)*tanh((v(vrs) - v(iq2))/0.05)
+VLP lp 0 {lp_mode*vdd}
+VHL hl 0 {hl_mode*vdd}
 VT10 t1_0 0 {vdd}
 VT11 t1_1 0 {vdd}
 VT12 t1_2 0 0
@@ -52,4 +59,4 @@ RLP outp 0 20k
 RLN outn 0 20k
 CLP outp 0 150f
 CLN outn 0 150f
-X1 vdd 0 en inp inn outp outn iref iq1 iq2 t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 kowtune rcoil={coil_rs}
+X1 vdd 0 en inp inn outp outn iref iq1 iq2 t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 lp hl kowtune rcoil={coil_rs}

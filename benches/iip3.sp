@@ -10,7 +10,7 @@
 * MHz), read by a Fourier sum on the 10 ps grid of `linearize` (the step that
 * the transient holds as its largest, so the grid is exact). On a behavioural
 * cubic of -50.0 dBm IIP3 this control section read slope 3.000, -49.99 dBm.
-* Levels: -85, -75, ... -45 dBm, from the bottom; a level whose products are
+* Levels: -85, -75, ... -45 dBm (iip3_start and four more 10 dB apart), from the bottom; a level whose products are
 * within 60 dB of the larger empty bin (numerical residue, leakage, drift) is
 * passed over, and the first two usable levels make the pair. The products of
 * the first cut are third-order from -85 to -75 dBm (slope 2.97 from -85 to -80,
@@ -29,6 +29,9 @@
 * iip3_dbm is extrapolated from the lower level, the worse side:
 * IIP3 = P + (Ptone - Pim3)/2.
 .include fixture.inc
+* the lowest of the five levels, 10 dB apart (dBm a tone)
+.param iip3_start=-85
+.csparam ipstart={iip3_start}
 .control
 set num_threads=1
 source benches/tune.ctl
@@ -36,7 +39,9 @@ option reltol=1e-5
 save outp outn
 set ip_bad = 0
 set ip_k = 0
-foreach ip_p -85 -75 -65 -55 -45
+foreach ip_j 0 1 2 3 4
+  let ip_x = ipstart + 10*$ip_j
+  set ip_p = "$&ip_x"
   if $ip_bad = 0 & $ip_k < 2
     * per-side peak: half the differential EMF
     let ip_v = sqrt(8*100*1e-3*10^($ip_p/10))/2
@@ -122,7 +127,7 @@ foreach ip_p -85 -75 -65 -55 -45
   end
 end
 if $ip_bad = 0 & $ip_k < 2
-  echo "iip3: no two usable levels from -85 to -45 dBm; no iip3"
+  echo "iip3: no two usable levels among the five from iip3_start; no iip3"
   set ip_bad = 1
 end
 if $ip_bad = 1

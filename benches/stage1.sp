@@ -31,11 +31,12 @@ VIP sp 0 dc 0 ac 0.5
 VIN sn 0 dc 0 ac -0.5
 RSP sp inp 50 noisy=0
 RSN sn inn 50 noisy=0
-XB vdd 0 en iref nb1 nb2 ncas vg nbuf kt_bias
-XS1 vdd 0 en inp inn tp1 tn1 nb1 ncas vg iq1 t0 t1 t2 kt_stage1
+* kt_bias in normal mode: lp and hl tied low
+XB vdd 0 en iref nb1 nb2 nl ncas vg nbuf 0 0 eng kt_bias
+XS1 vdd 0 eng inp inn tp1 tn1 nb1 nl ncas vg iq1 t0 t1 t2 kt_stage1
 XL1P vdd tp1 kt_coil
 XL1N vdd tn1 kt_coil
-XS2 vdd 0 en tp1 tn1 tp2 tn2 nb2 ncas vg iq2 t0 t1 t2 kt_stage2
+XS2 vdd 0 eng tp1 tn1 tp2 tn2 nb2 nl ncas vg iq2 t0 t1 t2 kt_stage2
 XL2P vdd tp2 kt_coil
 XL2N vdd tn2 kt_coil
 .control

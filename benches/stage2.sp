@@ -21,8 +21,9 @@ VT1 t1 0 {vdd}
 VT2 t2 0 0
 VIP inp 0 dc 0 ac 0.5
 VIN inn 0 dc 0 ac -0.5
-XB vdd 0 en iref nb1 nb2 ncas vg nbuf kt_bias
-XS2 vdd 0 en inp inn tp2 tn2 nb2 ncas vg iq2 t0 t1 t2 kt_stage2
+* kt_bias in normal mode: lp and hl tied low
+XB vdd 0 en iref nb1 nb2 nl ncas vg nbuf 0 0 eng kt_bias
+XS2 vdd 0 eng inp inn tp2 tn2 nb2 nl ncas vg iq2 t0 t1 t2 kt_stage2
 XL2P vdd tp2 kt_coil
 XL2N vdd tn2 kt_coil
 XO vdd 0 en tp2 tn2 outp outn nbuf kt_buffer

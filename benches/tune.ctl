@@ -3,7 +3,7 @@
 * for its own corner (benches share no results).
 * In:  the fixture's .csparam vectors: vddv (supply), iqmaxv (IQ_MAX, A),
 *      fix1 fix2 (a code 0..7 to hold, or -1 to search), fixi1 fixi2 (an iq
-*      in A to hold, or -1 to search).
+*      in A to hold, or -1 to search), modehl (1 in high-linearity mode).
 * Out: the bench's code and iq sources left at the choice; variables
 *      tn_c1 tn_c2 tn_i1 tn_i2; printed as tune1, tune2, iq1_ua, iq2_ua and
 *      tune_ac_runs.
@@ -16,7 +16,8 @@
 *  3. six bisection steps of iq1 and iq2 together toward the designed Q
 *     (10.5 and 11.0), between 0 and IQ_MAX, never above;
 *  4. the nine code pairs around the result, each scored by its worst margin
-*     on gain (>= 30 dB at 900 MHz) and passband (drop <= 3 dB);
+*     on gain (>= 30 dB at 900 MHz; 10 dB in high-linearity mode) and passband
+*     (drop <= 3 dB);
 *  5. six bisection steps again at the best pair, and the better of the two.
 * the bench's supply, IQ_MAX and held codes and iq, from the fixture's .csparam lines
 set tn_vdd = "$&vddv"
@@ -27,6 +28,21 @@ set tn_fixi1 = "$&fixi1"
 set tn_fixi2 = "$&fixi2"
 set tn_dir = benches
 set tn_runs = 0
+* the mode: the gain the search scores against is the specification's 30 dB, or the
+* high-linearity mode's 10 dB; in that mode the neg-gm cells are off, so iq is held at
+* half scale and the search chooses the codes alone
+set tn_gt = 30
+if modehl > 0
+  set tn_gt = 10
+  if $tn_fixi1 < 0
+    let tn_x = $tn_iqmax/2
+    set tn_fixi1 = "$&tn_x"
+  end
+  if $tn_fixi2 < 0
+    let tn_x = $tn_iqmax/2
+    set tn_fixi2 = "$&tn_x"
+  end
+end
 set tn_c1 = 3
 set tn_c2 = 3
 if $tn_fix1 >= 0

@@ -1,19 +1,27 @@
-* kt_bias: bias generator with enable. A 10 uA reference into iref, copied by a
-* PMOS mirror into wide-swing (Sooch) cascode NMOS diodes, one for each line.
-* Each line diode is sized for 20 uA/um at L=0.25, the density of the tails, at
-* its nominal current (the PMOS copies give 35 of the 40 uA at tt, operating
-* point), and sits at Vds about 0.25 V, as the tails do.
-*   nb1  stage-1 tail (and its neg-gm clamp)   40 uA diode
-*   nb2  stage-2 tail (and its neg-gm clamp)   40 uA diode, its own line
-*   nbuf buffer sinks                          20 uA diode
+* kt_bias: bias generator with enable and the mode pins. A 10 uA reference into
+* iref, copied by a PMOS mirror into wide-swing (Sooch) cascode NMOS diodes, one
+* for each line. Each line diode is sized for 20 uA/um at L=0.25, the density of
+* the tails, at its nominal current (the PMOS copies give 35 of the 40 uA at tt,
+* operating point), and sits at Vds about 0.25 V, as the tails do.
+*   nb1  stage-1 tail                          40 uA diode (20 uA with lp)
+*   nb2  stage-2 tail                          40 uA diode (20 uA with lp), its own line
+*   nl   both neg-gm cells' limiters           40 uA diode, the same in every mode
+*   nbuf buffer sinks                          20 uA diode (10 uA with lp)
 *   vg   pair gate bias: Vgs of a pair replica plus 0.3 V (the tail's Vds)
 *   ncas cascode gates: vg plus 0.25 V (the pair's Vds less the cascode's body effect)
+*   eng  the neg-gm cells' enable: en, held low while hl is high
+* Low power (lp high): half of each of the nb1, nb2 and nbuf copies sits on vddl,
+* behind the switch XLP, which lp opens: the tails and the buffer's sinks run at
+* about half. nl has its own copy, not on vddl, so the neg-gm limit, which its
+* limiters take from nl, does not move with lp (the trim still reaches the
+* designed Q). vg and ncas do not scale: the pairs' gate and cascode bias is a
+* replica's Vgs, and at half the current the pairs sit a little below it.
 * en low pulls every line to vss, the PMOS mirror gate to vdd, opens the
 * footers under the reference diode and its copy (iref floats), and opens the
 * PMOS mirror's supply switch (L=0.35, 40 um: about 60 mV drop at 0.3 mA).
-* Supply current: 10 + 10 + 40 + 40 + 20 + 160 = 280 uA nominal (plus iref).
-* Ports: vdd vss en iref nb1 nb2 ncas vg nbuf
-.subckt kt_bias vdd vss en iref nb1 nb2 ncas vg nbuf
+* Supply current: 10 + 10 + 40 + 40 + 40 + 20 + 160 = 320 uA nominal (plus iref).
+* Ports: vdd vss en iref nb1 nb2 nl ncas vg nbuf lp hl eng
+.subckt kt_bias vdd vss en iref nb1 nb2 nl ncas vg nbuf lp hl eng
 * enable inverter
 XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XIN enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
@@ -42,19 +50,36 @@ XP0B pg pg xp0m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2
 XPWCA xpwcm pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XPWCB nwc pg xpwcm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XMWC nwc nwc vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-* -- nb1: 40 uA into a 2 um wide-swing diode
-XPB1A xpb1m pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
-XPB1B nb1 pg xpb1m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
+* -- low-power switch: the supply of the scaled halves below. 10 um at |Vgs| = vdd is about
+*    0.1 kohm, 5 mV at their 50 uA, so the two halves of a copy stay within about 2 % of
+*    each other in normal mode; lp high opens it and those halves carry nothing
+XLP vddl lp vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=4 ad=5.8 as=5.8 pd=22 ps=22
+* -- nb1: 40 uA into a 2 um wide-swing diode, as two 20 uA copies (4 um a device, half of
+*    the 8 um copy it was): C and D on vddl, off with lp, so the tail runs at half
+XPB1A xpb1m pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPB1B nb1 pg xpb1m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPB1C xpb1n pg vddl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPB1D nb1 pg xpb1n vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XMCB1 nb1 nwc y1 vss sky130_fd_pr__nfet_01v8 l=0.25 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XMB1 y1 nb1 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * -- nb2: the same, its own line so that the stages share no tail node
-XPB2A xpb2m pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
-XPB2B nb2 pg xpb2m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
+XPB2A xpb2m pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPB2B nb2 pg xpb2m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPB2C xpb2n pg vddl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPB2D nb2 pg xpb2n vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XMCB2 nb2 nwc y2 vss sky130_fd_pr__nfet_01v8 l=0.25 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XMB2 y2 nb2 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-* -- nbuf: 20 uA into a 1 um wide-swing diode
-XPBBA xpbbm pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XPBBB nbuf pg xpbbm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* -- nl: the limiters' line, 40 uA into a 2 um wide-swing diode: the nb lines' diode and
+*    copy as they are in normal mode, on vddb in every mode (the limit holds with lp)
+XPLA xplm pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
+XPLB nl pg xplm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
+XMCL nl nwc y4 vss sky130_fd_pr__nfet_01v8 l=0.25 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XML y4 nl vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* -- nbuf: 20 uA into a 1 um wide-swing diode, as two 10 uA copies (2 um a device), one on vddl
+XPBBA xpbbm pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPBBB nbuf pg xpbbm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPBBC xpbbn pg vddl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPBBD nbuf pg xpbbn vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XMCBB nbuf nwc y3 vss sky130_fd_pr__nfet_01v8 l=0.25 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XMBB y3 nbuf vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 * -- vg and ncas: one stack, 160 uA nominal (103 uA at tt at the PMOS's working Vds).
@@ -90,4 +115,12 @@ XD3 nb2 enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2
 XD4 nbuf enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XD5 vg enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XD6 ncas enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XD7 nl enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* -- the neg-gm cells' enable: eng = NOR(enb, hl), en held low while hl is high (high
+*    linearity: no Q enhancement). It drives the two cells' XMEN and XEXE gates, about
+*    30 um of gate (40 fF): a 2 um PMOS pair in series rises in about 1 ns; no static current
+XGP1 gm1 hl vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XGP2 eng enb gm1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XGN1 eng enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XGN2 eng hl vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 .ends kt_bias

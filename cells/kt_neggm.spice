@@ -4,15 +4,18 @@
 * The iq input is the same stack, smaller: diode XMD over limiter XMLI over XMLIS.
 *  - mirror: nm fingers of 1 um at L=1 against the 2-finger diode, a ratio of
 *    nm/2 (stage 1 nm=12: 6:1, stage 2 nm=8: 4:1; the kit's finger-count
-*    effect makes it about 6.5:1 and 4.4:1). Both limiters sit on nb and carry
+*    effect makes it about 6.5:1 and 4.4:1). Both limiters sit on nl and carry
 *    the same current density, so they drop the same voltage and the copy holds
 *    its ratio up to the limit (the first cut's series clamp had no input
-*    replica and took its drop off the mirror's Vgs);
+*    replica and took its drop off the mirror's Vgs). The limiters' line nl is a
+*    line of its own in kt_bias, the same 40 uA diode as the tails' nb lines in
+*    normal mode, which low-power mode leaves as it is: the limit does not move when
+*    lp halves the tails (architecture, "Modes");
 *  - hard limit (design review FC1, RV3): the input limiter passes at most what
-*    its stack on nb carries; past that its drain ri rises, XEX opens and takes
+*    its stack on nl carries; past that its drain ri rises, XEX opens and takes
 *    the rest of the pin current from the diode, so the diode, and with it the
 *    mirror, never carries more: the tail stops at about nm/2 times that,
-*    whatever iq is. The stack is L=0.25, the length of the nb line's own diode
+*    whatever iq is. The stack is L=0.25, the length of the nl line's own diode
 *    in kt_bias, so that the limit follows the line more closely over the corners
 *    (the first limiter, 2 x 1.26 um at L=1, spread 1.16-1.40 x IQ_MAX, highest
 *    at ff_cold, where the onset is lowest: with coils of Q 9.4 the tail limit
@@ -26,10 +29,13 @@
 *    exact copy of the input one near its knee), so the stage-1 tail at IQ_MAX
 *    is 136 uA at ss_hot, above the 125 uA its tuned Q needs and the first
 *    limiter's 130;
-*  - off (design review FC4): en low pulls nb to vss (kt_bias), so the limiters
+*  - off (design review FC4): en low pulls nl to vss (kt_bias), so the limiters
 *    are off and the iq pin floats: an outside reference left on draws nothing.
-* Ports: vss en tp tn iq nb  (nb: the stage's tail bias line, for the limiters)
-.subckt kt_neggm vss en tp tn iq nb nm=12
+*    In high-linearity mode kt_bias holds this cell's en low while the chain is on:
+*    the pair's tail is open, and the iq pin current runs to vss through the diode
+*    and the input limiter (at most IQ_MAX).
+* Ports: vss en tp tn iq nl  (nl: the limiters' bias line)
+.subckt kt_neggm vss en tp tn iq nl nm=12
 * cross-coupled pair: W=8 at L=0.15, weak to moderate inversion at 40 to 90 uA a side
 XMX1 tp tn sx vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
 XMX2 tn tp sx vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
@@ -40,19 +46,19 @@ XMEN sx en sa vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=2.17 as=2.17 pd=8.
 XMM sa iq rm vss sky130_fd_pr__nfet_01v8 l=1 w={nm} nf={nm} ad={0.29*nm} as={0.29*nm} pd={1.58*nm} ps={1.58*nm}
 * output limiter: the input limiter's stack at nm/2 fingers a device, the same fingers, so that
 * rm follows ri (3 um over 2 um at L=0.25)
-XMLO rm nb rmm vss sky130_fd_pr__nfet_01v8 l=0.25 w={1.5*nm} nf={nm/2} ad={0.435*nm} as={0.435*nm} pd={3.29*nm} ps={3.29*nm}
-XMLOS rmm nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w={nm} nf={nm/2} ad={0.29*nm} as={0.29*nm} pd={2.29*nm} ps={2.29*nm}
+XMLO rm nl rmm vss sky130_fd_pr__nfet_01v8 l=0.25 w={1.5*nm} nf={nm/2} ad={0.435*nm} as={0.435*nm} pd={3.29*nm} ps={3.29*nm}
+XMLOS rmm nl vss vss sky130_fd_pr__nfet_01v8 l=0.25 w={nm} nf={nm/2} ad={0.29*nm} as={0.29*nm} pd={2.29*nm} ps={2.29*nm}
 * iq diode: 2 fingers of 1 um at L=1 (2 um2: mismatch of the copy)
 XMD iq iq ri vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=2 ad=0.58 as=0.58 pd=3.16 ps=3.16
-* input limiter: a 3 um finger at L=0.25 on nb, which saturates, over a 2 um finger at L=0.25
-* on nb (the nb line diode's finger, kt_bias XMB1) in triode, 55-90 mV across it: a
+* input limiter: a 3 um finger at L=0.25 on nl, which saturates, over a 2 um finger at L=0.25
+* on nl (the nl line diode's finger, kt_bias XML) in triode, 55-90 mV across it: a
 * degenerated L=0.25 limiter. Of two-device stacks of 1.26 to 5 um fingers at L=0.25 to 0.5
 * (the kit's bin widths) tried on the chain's operating point, it gave among the least
 * spread of the stage-1 tail limit from ss_hot to ff_cold, 1.13 (the first limiter 1.26),
 * at a level that keeps ss_hot's need in reach. It passes 19.6 uA at ss_hot, 24.5 uA at
 * ff_cold and 26.8 uA at ff_hot (above)
-XMLI ri nb rim vss sky130_fd_pr__nfet_01v8 l=0.25 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMLIS rim nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLI ri nl rim vss sky130_fd_pr__nfet_01v8 l=0.25 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMLIS rim nl vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * shunt: opens once ri passes an NMOS threshold (the limiter saturated) and sinks the
 * excess pin current; 4 um at L=0.15 holds ri near 0.6 V with 180 uA of excess. At
 * full scale ri sits at 0.13-0.2 V at tt, ff_cold and ff_hot, where the shunt takes under

@@ -3,9 +3,10 @@
 * bank with switch drivers and biased switch terminals, and one kt_neggm.
 * Tank 1 (coils outside the cell): 2.34 pF a side in all, pole 850 MHz at
 * code 3, typical corner.
-* Ports: vdd vss en inp inn tp tn nb ncas vg iq t0 t1 t2
+* Ports: vdd vss en inp inn tp tn nb nl ncas vg iq t0 t1 t2
+* (en drives kt_neggm alone; nl is the neg-gm limiters' line)
 .include kt_neggm.spice
-.subckt kt_stage1 vdd vss en inp inn tp tn nb ncas vg iq t0 t1 t2
+.subckt kt_stage1 vdd vss en inp inn tp tn nb nl ncas vg iq t0 t1 t2
 * -- input coupling: 4 pF against about 0.3 pF at the gate keeps 93 % of the signal at
 *    the gate (2 pF kept 89 % and cost 0.4 dB of noise figure, design notes);
 *    5 kohm gate bias adds under 0.1 dB of noise figure
@@ -126,5 +127,5 @@ XG2N g2 tb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 
 * -- Q enhancement: 12 mirror fingers (6:1): full scale 127-136 uA over the corners,
 *    limit 131-176 uA (the L = 0.25 limiter stacks: design notes, failure 26), below tank
 *    1's onset (about 200 uA at ff_cold, code 0)
-XNG vss en tp tn iq nb kt_neggm nm=12
+XNG vss en tp tn iq nl kt_neggm nm=12
 .ends kt_stage1

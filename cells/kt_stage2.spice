@@ -3,9 +3,10 @@
 * bank with switch drivers and biased switch terminals, and one kt_neggm.
 * Tank 2 (coils outside the cell): 1.88 pF a side in all, pole 948 MHz at
 * code 3, typical corner.
-* Ports: vdd vss en inp inn tp tn nb ncas vg iq t0 t1 t2
+* Ports: vdd vss en inp inn tp tn nb nl ncas vg iq t0 t1 t2
+* (en drives kt_neggm alone; nl is the neg-gm limiters' line)
 .include kt_neggm.spice
-.subckt kt_stage2 vdd vss en inp inn tp tn nb ncas vg iq t0 t1 t2
+.subckt kt_stage2 vdd vss en inp inn tp tn nb nl ncas vg iq t0 t1 t2
 * -- input coupling from tank 1: 3 pF against about 0.1 pF at the gate loses 0.3 dB and
 *    puts about 0.1 pF on tank 1; 10 kohm gate bias adds 0.1 mS to tank 1's loss.
 *    Drawn as 4 parallel MIM units of 19.22 um (the generator's largest is 30 um):
@@ -126,5 +127,5 @@ XG2N g2 tb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 
 *    of tank 1's negative conductance at tt, and its onset is the lowest of the two
 *    (about 125-130 uA at ff_cold, code 0): full scale 85-91 uA, limit 87-118 uA (the
 *    L = 0.25 limiter stacks: design notes, failure 26)
-XNG vss en tp tn iq nb kt_neggm nm=8
+XNG vss en tp tn iq nl kt_neggm nm=8
 .ends kt_stage2

@@ -30,7 +30,7 @@
 #     switches XS2..XS0) with the bank tracks, and row B (driver PMOS)
 #   row C (kt_neggm tail devices), the cross-coupled pair on the axis above it
 #   fixed tank capacitor XCT on the axis (stage 2: the cascode gates' capacitor beside it)
-# Ports on metal in the top cell: vss (both edges), vdd vg nb ncas en iq t0 t1 t2 at the
+# Ports on metal in the top cell: vss (both edges), vdd vg nb nl ncas en iq t0 t1 t2 at the
 # left edge, inp inn at the bottom, tp tn at the top corners (to the coils).
 
 if {[catch {
@@ -722,7 +722,7 @@ foreach side {p n} s {-1 1} {
 }
 hw m2 -$XH [expr {$gxt+3.5+1.17}] $yvg 0.4
 
-# ---- nb: the tail's gate connector out to the left edge (metal4); up the edge to row C
+# ---- nb: the tail's gate connector out to the left edge (metal4)
 set ynb [expr {$Yt+1.0}]
 stack $xnb $ynb 1 4
 hw m4 -$XH $xnb $ynb 0.6
@@ -1162,12 +1162,9 @@ if {$NCL} {
 } else {
   hw m4 -$XH $xcg(xm4) $yncas 0.6
 }
-# nb: up the left edge to row C's nb track
-if {[info exists T(C,nb)]} {
-  vw m3 -52.5 $ynb $T(C,nb) 0.4
-  sq via3 -52.5 $ynb 0.4
-  sq via3 -52.5 $T(C,nb) 0.4
-}
+# nl: the neg-gm limiters' line stays on row C's own track, a port of its own at the left
+# edge (kt_bias drives it apart from the tail's nb, which low-power mode halves)
+if {![info exists T(C,nl)]} { error "layout: kt_neggm has no nl net; row C needs its nl track" }
 
 # ---- vss: the band, the rows' rails, and a metal3 spine up each edge joining them
 foreach s {-1 1} {
@@ -1223,6 +1220,7 @@ lpin vss m4 53.2 [expr {($yb1+$yb2)/2.0}] 1.2
 lpin vdd m2 -53.7 $R(B)
 lpin vg m2 -53.7 $yvg
 lpin nb m4 -53.7 $ynb
+lpin nl m4 -53.7 $T(C,nl)
 lpin ncas m4 -53.7 [expr {$NCL ? $yrnb : $yncas}]
 lpin en m4 -53.7 $T(C,en)
 lpin iq m4 -53.7 $T(C,iq)

@@ -1,0 +1,6 @@
+* kowtune ac bench in low-power mode
+* benches/ac.sp as it is, with the fixture's mode pin lp high (lp high: kt_bias halves
+* the tails and the buffer's sinks).
+* ngspice keeps a parameter's last definition, so the lines below follow the include.
+.include ac.sp
+.param lp_mode=1

@@ -1,0 +1,6 @@
+* kowtune osc bench in low-power mode
+* benches/osc.sp as it is, with the fixture's mode pin lp high (lp high: kt_bias halves
+* the tails and the buffer's sinks).
+* ngspice keeps a parameter's last definition, so the lines below follow the include.
+.include osc.sp
+.param lp_mode=1

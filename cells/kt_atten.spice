@@ -1,0 +1,18 @@
+* kt_atten: input attenuator for high-linearity mode.
+* An NMOS shunt across the input pins, on while hl is high: about 10 ohm
+* against the 100 ohm differential source is a 20 dB step at the pins
+* (architecture, "Modes"). Off, its gate at vss and its channel at the pins' DC
+* (the source's, 0 V), it adds only its junctions and overlap to the input.
+* Ports: vdd vss hl inp inn
+.subckt kt_atten vdd vss hl inp inn
+* shunt: 64 um at L=0.15 is about 10 ohm at Vgs = 1.8 V, tt (the chain's gain steps
+*    by about 20 dB); 16 fingers of 4 um, ad/as shared between fingers, so that each
+*    pin carries about 9 um2 of junction, 25 fF with the overlap, off
+XSH inp hlg inn vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=9.28 pd=41.2 ps=41.2
+* gate driver: two inverters, so that the hl pin sees 1.5 um of gate; the second one
+*    charges the shunt's 0.1 pF in about 1 ns; no static current
+XI1P hlb hl vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XI1N hlb hl vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XI2P hlg hlb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XI2N hlg hlb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+.ends kt_atten
