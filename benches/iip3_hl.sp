@@ -4,6 +4,7 @@
 * ngspice keeps a parameter's last definition, so the lines below follow the include.
 .include iip3.sp
 .param hl_mode=1
-* the two levels start at -45 dBm: with 20 dB less gain and no neg-gm cell the
-* products at -55 dBm and below read a floor, not a third-order product (slope 2.2 from -55 to -45 dBm)
-.param iip3_start=-45
+* the two levels start at -35 dBm: with 20 dB less gain and no neg-gm cell the
+* products at -45 dBm and below (-87 dBc) are within the transient's accuracy (slope 2.2
+* from -55 to -45 dBm, 3.5 from -45 to -35 dBm)
+.param iip3_start=-35
