@@ -1,9 +1,9 @@
 # kowtune: make targets. Figures are labelled schematic (the hand-written cells
 # simulated), extracted or model. Only `signoff run` (make test) signs off.
 #
-#   make typ [TUNE1=n] [TUNE2=n] [IQ1=ua] [IQ2=ua]   whole chain, schematic, tt
+#   make typ [TUNE1=n] [TUNE2=n] [IQ1=ua] [IQ2=ua] [MODE=lp|hl]   whole chain, schematic, tt
 #   make tune [CORNER=name]                          the codes chosen at each corner (both stages extracted)
-#   make corners [CORNER=name]                       corners plus the mismatch row (both stages extracted)
+#   make corners [CORNER=name] [MODE=lp|hl]          corners plus the mismatch row (both stages extracted)
 #   make iip3                                        two-tone IIP3 at tt (both stages extracted)
 #   make crossings [CROSS_VIEW=schematic]            the six crossing corners, both stages extracted (outside CI)
 #   make rc [CORNERS=tt]                             the chain's ac and noise, both stages extracted R+C beside C only (outside CI)
@@ -31,6 +31,8 @@ TUNE2 ?= -1
 IQ1 ?= -1
 IQ2 ?= -1
 CORNER ?= all
+# the mode: normal (lp = hl = 0), lp (low power) or hl (high linearity)
+MODE ?= normal
 
 .PHONY: typ tune corners iip3 test check-inputs test-inputs
 
@@ -52,6 +54,7 @@ check-inputs:
 	done
 	@if [ "$(CORNER)" != "all" ] && ! [[ " $(CORNERS) " == *" $(CORNER) "* ]]; then \
 	  echo "error: CORNER=$(CORNER): unknown corner; the corners are: $(CORNERS)" >&2; exit 2; fi
+	@case "$(MODE)" in normal|lp|hl) ;; *) echo "error: MODE=$(MODE): the modes are normal, lp and hl" >&2; exit 2;; esac
 
 # -- typical corner, schematic, straight through ngspice (the override codes and iq go in as .params)
 typ: check-inputs
@@ -59,16 +62,21 @@ typ: check-inputs
 	@mkdir -p build/typ
 	@iq1=$$( [ "$(IQ1)" = "-1" ] && echo -1 || echo "$(IQ1)e-6" ); \
 	 iq2=$$( [ "$(IQ2)" = "-1" ] && echo -1 || echo "$(IQ2)e-6" ); \
+	 lp=$$( [ "$(MODE)" = lp ] && echo 1 || echo 0 ); hl=$$( [ "$(MODE)" = hl ] && echo 1 || echo 0 ); \
 	 sed -e 's#^\.include \.\./cells/kowtune.spice#.include $(CURDIR)/cells/kowtune.spice#' \
 	     -e "s#^\.param tune1_fix=-1 tune2_fix=-1 iq1_fix=-1 iq2_fix=-1#.param tune1_fix=$(TUNE1) tune2_fix=$(TUNE2) iq1_fix=$$iq1 iq2_fix=$$iq2#" \
+	     -e "s#^\.param lp_mode=0 hl_mode=0#.param lp_mode=$$lp hl_mode=$$hl#" \
 	     benches/fixture.inc > build/typ/fixture.inc; \
 	 grep -q "tune1_fix=$(TUNE1) tune2_fix=$(TUNE2) iq1_fix=$$iq1 iq2_fix=$$iq2" build/typ/fixture.inc || { echo "error: the fixture's override line was not found" >&2; exit 2; }; \
-	 for b in ac noise wake; do \
-	  { echo "* make typ: $$b at tt (tt, 1.8 V, 27 C), schematic"; \
+	 grep -q "^\.param lp_mode=$$lp hl_mode=$$hl$$" build/typ/fixture.inc || { echo "error: the fixture's mode line was not found" >&2; exit 2; }; \
+	 for b in $$( [ "$(MODE)" = hl ] && echo ac iip3 || echo ac noise wake ); do \
+	  { echo "* make typ: $$b at tt (tt, 1.8 V, 27 C), schematic, mode $(MODE)"; \
 	    echo ".lib $(LIB) tt"; echo ".temp 27"; echo ".param vdd=1.8"; \
-	    sed -e '1d' -e 's#^\.include fixture.inc#.include $(CURDIR)/build/typ/fixture.inc#' benches/$$b.sp; } > build/typ/$$b.sp; \
+	    sed -e '1d' -e '/^\.end$$/d' -e 's#^\.include fixture.inc#.include $(CURDIR)/build/typ/fixture.inc#' benches/$$b.sp; \
+	    if [ "$(MODE)" != normal ] && [ -f benches/$${b}_$(MODE).sp ]; then grep '^\.param' benches/$${b}_$(MODE).sp; fi; \
+	    echo ".end"; } > build/typ/$$b.sp; \
 	  ngspice -b build/typ/$$b.sp > build/typ/$$b.log 2>&1 || { echo "error: $$b failed, see build/typ/$$b.log" >&2; exit 1; }; \
-	  grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$$' build/typ/$$b.log | grep -v '^tn_' | sed "s/^/$$b (schematic, tt): /"; \
+	  grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$$' build/typ/$$b.log | grep -v '^tn_' | sed "s/^/$$b (schematic, tt, mode $(MODE)): /"; \
 	done
 
 # -- the codes and iq that each corner's trim search chooses (schematic)
@@ -79,35 +87,43 @@ tune: check-inputs $(CHAIN)
 	  build/make-tune.log > build/make-tune.txt; cat build/make-tune.txt; \
 	[ $$(wc -l < build/make-tune.txt) -eq $$(echo $$c | wc -w) ] || { echo "error: the search failed at some corner; see build/make-tune.log" >&2; exit 1; }
 
-# -- every corner: gain, passband, noise figure, wake-up time (schematic), then the mismatch row
+# -- every corner: gain, passband, noise figure, wake-up time (both stages extracted), then the
+#    oscillation row over mismatch (low power: its mismatch row at ff_cold; high linearity: no
+#    mismatch row, its oscillation row), in the MODE given
 corners: check-inputs $(CHAIN)
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
-	signoff sim $(CONFIG) ac noise wake --corner $$(echo $$c | tr ' ' ',') -j 3 --samples 0 \
-	  --out build/make/corners > build/make-corners.log 2>&1; \
-	f=build/make/corners/spec/values.csv; [ -f $$f ] || { echo "error: no figures; see build/make-corners.log" >&2; exit 1; }; \
+	case "$(MODE)" in \
+	  normal) bs="ac noise wake"; rows="gain_900:dB passband:dB noise_figure:dB wakeup:ns"; osc=osc; mm=no_oscillation_mismatch;; \
+	  lp) bs="ac_lp noise_lp wake_lp"; rows="gain_900_lp:dB passband_lp:dB noise_figure_lp:dB wakeup_lp:ns"; osc=osc_lp; mm=no_oscillation_lp_mismatch; \
+	    [[ " $$c " == *" ff_cold "* ]] || mm=no_oscillation_lp;; \
+	  hl) bs="ac_hl"; rows="gain_900_hl:dB passband_hl:dB"; osc=osc_hl; mm=no_oscillation_hl;; \
+	esac; \
+	signoff sim $(CONFIG) $$bs --corner $$(echo $$c | tr ' ' ',') -j 3 --samples 0 \
+	  --out build/make/corners-$(MODE) > build/make-corners-$(MODE).log 2>&1; \
+	f=build/make/corners-$(MODE)/spec/values.csv; [ -f $$f ] || { echo "error: no figures; see build/make-corners-$(MODE).log" >&2; exit 1; }; \
 	bad=0; for k in $$c; do \
-	  line="$$k (both stages extracted):"; \
-	  for r in gain_900:dB passband:dB noise_figure:dB wakeup:ns; do \
+	  line="$$k (both stages extracted, mode $(MODE)):"; \
+	  for r in $$rows; do \
 	    v=$$(awk -F, -v r="$${r%%:*}" -v k="$$k" '$$1==r && $$2==k {print $$3}' $$f); \
 	    [ -n "$$v" ] || { v=FAILED; bad=1; }; \
 	    line="$$line $${r%%:*} $$v $${r#*:},"; \
 	  done; echo "$${line%,}"; \
 	done; \
-	signoff sim $(CONFIG) osc --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/mismatch > build/make-mismatch.log 2>&1; \
-	grep -E '^row no_oscillation' build/make-mismatch.log | sed 's/^/mismatch (both stages extracted): /'; \
-	grep -qE '^row no_oscillation_mismatch, met' build/make-mismatch.log || bad=1; \
-	[ $$bad -eq 0 ] || { echo "error: a figure is missing or the mismatch row is not met; see build/make-*.log" >&2; exit 1; }
+	signoff sim $(CONFIG) $$osc --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/mismatch-$(MODE) > build/make-mismatch-$(MODE).log 2>&1; \
+	grep -E "^row $$mm," build/make-mismatch-$(MODE).log | sed 's/^/oscillation (both stages extracted): /'; \
+	grep -qE "^row $$mm, met" build/make-mismatch-$(MODE).log || bad=1; \
+	[ $$bad -eq 0 ] || { echo "error: a figure is missing or the oscillation row is not met; see build/make-*-$(MODE).log" >&2; exit 1; }
 
 iip3: $(CHAIN)
 	@signoff sim $(CONFIG) iip3 --corner tt --out build/make/iip3 2>&1 | head -2
 
 # -- the bad inputs above must each stop make with an error before anything runs
 test-inputs:
-	@for a in "TUNE1=8" "TUNE2=-3" "TUNE1=x" "IQ1=21" "IQ2=abc" "CORNER=nokit"; do \
+	@for a in "TUNE1=8" "TUNE2=-3" "TUNE1=x" "IQ1=21" "IQ2=abc" "CORNER=nokit" "MODE=fast"; do \
 	  if $(MAKE) -s check-inputs $$a >/dev/null 2>&1; then echo "test-inputs: $$a was accepted" >&2; exit 1; fi; \
 	done; \
-	$(MAKE) -s check-inputs TUNE1=3 TUNE2=5 IQ1=12.5 CORNER=ss_hot || { echo "test-inputs: good input refused" >&2; exit 1; }; \
-	echo "test-inputs: 6 bad inputs refused, 1 good input accepted"
+	$(MAKE) -s check-inputs TUNE1=3 TUNE2=5 IQ1=12.5 CORNER=ss_hot MODE=lp || { echo "test-inputs: good input refused" >&2; exit 1; }; \
+	echo "test-inputs: 7 bad inputs refused, 1 good input accepted"
 
 # the drawn stages first (DRC, LVS, R+C, each its own row), then the whole chain with both extracted
 test: test-inputs layout chain-netlist
