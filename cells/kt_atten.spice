@@ -1,13 +1,14 @@
 * kt_atten: input attenuator for high-linearity mode.
-* An NMOS shunt across the input pins, on while hl is high: about 10 ohm
-* against the 100 ohm differential source is a 20 dB step at the pins
+* An NMOS shunt across the input pins, on while hl is high: about 12 ohm
+* against the 100 ohm differential source is a 19 dB step at the pins
 * (architecture, "Modes"). Off, its gate at vss and its channel at the pins' DC
 * (the source's, 0 V), it adds only its junctions and overlap to the input.
 * Ports: vdd vss hl inp inn
 .subckt kt_atten vdd vss hl inp inn
-* shunt: 64 um at L=0.15 is about 10 ohm at Vgs = 1.8 V, tt (the chain's gain steps
-*    by about 20 dB); 16 fingers of 4 um, ad/as shared between fingers, so that each
-*    pin carries about 9 um2 of junction, 25 fF with the overlap, off
+* shunt: 64 um at L=0.15: 11.9 ohm at tt, 16.8 at ss_hot, 6.5 at ff_cold (900 MHz,
+*    Vgs = vdd), a 19.4 dB step against the 100 ohm source at tt; 16 fingers of 4 um,
+*    drains and sources shared between fingers; off it is 42 fF across the pins (4.2 kohm
+*    at 900 MHz, tt), and the chain's noise figure rises 0.01 dB (design notes, failure 28)
 XSH inp hlg inn vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=9.28 pd=41.2 ps=41.2
 * gate driver: two inverters, so that the hl pin sees 1.5 um of gate; the second one
 *    charges the shunt's 0.1 pF in about 1 ns; no static current

@@ -506,6 +506,36 @@ no_oscillation row.
    unmerged run had not finished in 10 minutes. The R+C configurations use
    Magic's own netlist, finger by finger.
 
+28. **The scaled halves of the bias copies lost current in normal mode**
+   (signoff sim ac noise power, tt, both stages extracted C only). With the
+   halves that low power switches off on vddl behind a 10 um PMOS switch
+   (XLP), normal mode gave 40.95 dB, a noise figure of 4.07 dB and 16.58 mW,
+   against 41.61 dB, 3.96 dB and 17.5 mW before the modes. Cause: the
+   switch's resistance, about 0.2 kohm at the halves' 50 uA, took about
+   10 mV off the Vgs of half of each copy, in moderate inversion several
+   per cent of its current. Fix: XLP 40 um (about 2.5 mV): 41.41 dB, 4.00 dB,
+   17.31 mW. kt_atten, off, costs 0.01 dB of noise figure (3.99 dB with it
+   left out of the same chain at tt).
+29. **The neg-gm limit moved with low power, and no row of the
+   specification's kind saw it** (signoff sim ac_lp noise_lp, tt and ss_hot,
+   on a copy with the limiters on the tail lines, as before the modes). With
+   the tail lines halved the limiters pass half as much: the trim search ran
+   iq1 to 19.8 uA (IQ_MAX 20) and stopped at Q1 9.12 (tt) and 9.45 (ss_hot)
+   against the designed 10.5, yet the gain stayed at 32.1 and 32.7 dB and the
+   noise figure at 5.13 and 6.11 dB, within the low-power rows. Cause: the
+   limiters read the tail's line. Fix: their own line nl in kt_bias (a port
+   of each stage, drawn to the left edge), which lp leaves as it is: Q1
+   10.48-11.2 at the five corners in low power; the project row tank1_q_lp
+   (>= 10.3) and the fault lp_limiters_on_tail_line guard it.
+30. **The high-linearity IIP3 read a floor at the iip3 bench's levels**
+   (signoff sim iip3_hl, tt). From -55 dBm the IM3 slope was 2.18 (products
+   at -100 dBc), from -45 dBm 3.52 (-87 dBc): with 15 dB of gain the 20 mV
+   output tone carries a product of about 1 uV, within the transient's
+   accuracy at reltol 1e-5, yet above the empty bins, so the 60 dB floor
+   check passed it. Fix: the levels start at -35 dBm in high linearity
+   (iip3_start, the bench's lowest level, a parameter): slope 3.16, IIP3
+   -4.05 dBm, IM3 -61.9 dBc at -35 dBm.
+
 ## Bench notes
 
 - ngspice's `if $a eq $b` on strings reads them as vector names; the decks
