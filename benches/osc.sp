@@ -49,11 +49,15 @@
 * includes this deck) only runs B and C are run, at codes 0, and the trim
 * search, which they do not use, is left out; the kicks are checked on run B,
 * and coil_peak_mv, the larger of runs B and C, is printed in place of
-* vout_peak_mv, peak_tuned_mv and offset_mv.
+* vout_peak_mv, peak_tuned_mv and offset_mv. With osc_limit = 0 (the
+* high-linearity bench, benches/osc_hl.sp) run C is not run and
+* limit_peak_mv and limit_extra_ua are not printed.
 .include fixture.inc
 .param osc_tuned=1
+.param osc_limit=1
 .csparam osc_mm={MC_MM_SWITCH}
 .csparam osc_tun={osc_tuned}
+.csparam osc_lim={osc_limit}
 IK1 x1.tp1 x1.tn1 dc 0 pulse(0 100u 300n 0.1n 0.1n 1n 10u)
 IK2 x1.tp2 x1.tn2 dc 0 pulse(0 100u 320n 0.1n 0.1n 1n 10u)
 IKC1P x1.tp1 0 dc 0 pulse(0 100u 340n 0.1n 0.1n 1n 10u)
@@ -81,6 +85,16 @@ if osc_mm > 0
     set osc_runs = ( b )
   end
   echo "osc: mismatch sample: run C (the neg-gm limit row has no mismatch samples) not run"
+end
+* leave out run C where the deck says so (high linearity: the neg-gm cells are off, so
+* run C has no tail to limit); it needs the tuned runs
+if osc_lim = 0
+  if osc_tun = 0
+    echo "osc: osc_limit = 0 needs osc_tuned = 1 (runs A and B); no figures"
+    quit 1
+  end
+  set osc_runs = ( a b )
+  echo "osc: osc_limit = 0: run C not run"
 end
 foreach run $osc_runs
   let iqr = $tn_iqmax
@@ -166,7 +180,7 @@ end
 echo "kick_response_mv = $&kick"
 echo "cm_kick_response_mv = $&ckick"
 echo "peak_code0_mv = $&pkb"
-if osc_mm = 0
+if osc_mm = 0 & osc_lim > 0
   let pkc = $osc_pk_c
   let ib = $osc_i_b
   let ic = $osc_i_c

@@ -4,3 +4,5 @@
 * ngspice keeps a parameter's last definition, so the lines below follow the include.
 .include osc.sp
 .param hl_mode=1
+* runs A and B only: with the neg-gm cells off, run C (10 x IQ_MAX) has no tail to limit
+.param osc_limit=0
