@@ -9,8 +9,10 @@
 #   make rc [CORNERS=tt]                             the chain's ac and noise, both stages extracted R+C beside C only (outside CI)
 #   make layout pex                                  both stages drawn: GDS, budgets; stage 1's DRC, LVS, extraction
 #   make layout-png                                  doc/kt_stage1_layout.png
-#   make model [CORNER=name]                         fit the Verilog-A model to the chain (both stages extracted), both errors
-#   make ook                                         64-bit on-off keyed record on the model fitted at tt, and the level sweep
+#   make model [CORNER=name] [MODE=normal|lp|hl]     fit the Verilog-A model to the chain (both stages extracted) in each
+#                                                    mode (all three unless MODE is set; hl at tt only), both errors
+#   make ook                                         64-bit on-off keyed record on the model fitted at tt, and the level
+#                                                    sweep, in normal and low-power mode
 #   make ctrl                                        kt_ctrl's self-checking bench (Icarus)
 #   make flow                                        kt_ctrl through the kit's stock OpenROAD flow, slack and violations
 #   make datasheet                                   doc/datasheet.md and its plots, from the last make test
@@ -31,6 +33,9 @@ TUNE2 ?= -1
 IQ1 ?= -1
 IQ2 ?= -1
 CORNER ?= all
+# the model's modes (make model): normal, lp (low power), hl (high linearity), or all three
+MODES := normal lp hl
+MODE ?= all
 
 .PHONY: typ tune corners iip3 test check-inputs test-inputs
 
@@ -52,6 +57,8 @@ check-inputs:
 	done
 	@if [ "$(CORNER)" != "all" ] && ! [[ " $(CORNERS) " == *" $(CORNER) "* ]]; then \
 	  echo "error: CORNER=$(CORNER): unknown corner; the corners are: $(CORNERS)" >&2; exit 2; fi
+	@if [ "$(MODE)" != "all" ] && ! [[ " $(MODES) " == *" $(MODE) "* ]]; then \
+	  echo "error: MODE=$(MODE): unknown mode; the modes are: $(MODES) (or all)" >&2; exit 2; fi
 
 # -- typical corner, schematic, straight through ngspice (the override codes and iq go in as .params)
 typ: check-inputs
@@ -103,11 +110,11 @@ iip3: $(CHAIN)
 
 # -- the bad inputs above must each stop make with an error before anything runs
 test-inputs:
-	@for a in "TUNE1=8" "TUNE2=-3" "TUNE1=x" "IQ1=21" "IQ2=abc" "CORNER=nokit"; do \
+	@for a in "TUNE1=8" "TUNE2=-3" "TUNE1=x" "IQ1=21" "IQ2=abc" "CORNER=nokit" "MODE=fast"; do \
 	  if $(MAKE) -s check-inputs $$a >/dev/null 2>&1; then echo "test-inputs: $$a was accepted" >&2; exit 1; fi; \
 	done; \
-	$(MAKE) -s check-inputs TUNE1=3 TUNE2=5 IQ1=12.5 CORNER=ss_hot || { echo "test-inputs: good input refused" >&2; exit 1; }; \
-	echo "test-inputs: 6 bad inputs refused, 1 good input accepted"
+	$(MAKE) -s check-inputs TUNE1=3 TUNE2=5 IQ1=12.5 CORNER=ss_hot MODE=lp || { echo "test-inputs: good input refused" >&2; exit 1; }; \
+	echo "test-inputs: 7 bad inputs refused, 1 good input accepted"
 
 # the drawn stages first (DRC, LVS, R+C, each its own row), then the whole chain with both extracted
 test: test-inputs layout chain-netlist
@@ -257,38 +264,61 @@ rc: $(CHAIN)
 	@command -v signoff >/dev/null || { echo "error: signoff not found" >&2; exit 2; }
 	@bash benches/rc.sh "$(CORNERS)" $(RC_JOBS)
 
-# -- the Verilog-A model (model/kt_model.va): the model bench at each corner fits it to the
-#    chain with both stages extracted and prints the fit and both errors, labelled model.
+# -- the Verilog-A model (model/kt_model.va): the model bench fits it to the chain with both
+#    stages extracted, in each mode (benches/model.py --mode: benches model, model_lp,
+#    model_hl), and prints the fit and both errors, labelled model with the mode and corner.
+#    normal and lp at each corner; hl at tt only (its row's corner): a CORNER without tt
+#    skips hl, and says so.
 .PHONY: model ook ctrl flow datasheet
 model: check-inputs $(CHAIN)
 	@command -v openvaf >/dev/null || { echo "error: openvaf not found" >&2; exit 2; }
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
-	signoff sim $(CONFIG) model --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/model > build/make-model.log 2>&1; \
-	bad=0; for k in $$c; do \
-	  f=build/make/model/spec/model/$$k/command.log; \
-	  if ! grep -qE '^gain_error_db = ' $$f 2>/dev/null; then echo "model ($$k): FAILED, see $$f" >&2; bad=1; continue; fi; \
-	  for g in "fit:tune1 tune2 iq1_ua iq2_ua pole1_mhz q1 pole2_mhz q2 gm1_ms gm2_ms kin k12 ab gin_ms cin_ff tau_ns son" \
-	           "chain and model:chain_gain_db model_gain_db chain_t_half_ns model_t_half_ns chain_t_wake_ns model_t_wake_ns" \
-	           "errors:gain_error_db band_error_db"; do \
-	    line=""; for v in $${g#*:}; do x=$$(sed -nE "s/^$$v = ([-+0-9.eE]+)$$/\1/p" $$f | tail -1); \
-	      [ -n "$$x" ] || { x=MISSING; bad=1; }; line="$$line $$v=$$x"; done; \
-	    echo "model ($$k, fitted to the chain with both stages extracted), $${g%%:*}:$$line"; \
+	m=$$( [ "$(MODE)" = "all" ] && echo "$(MODES)" || echo "$(MODE)" ); \
+	if [ "$$m" = hl ] && ! [[ " $$c " == *" tt "* ]]; then echo "error: MODE=hl is fitted at tt only; CORNER=$(CORNER) leaves nothing to fit" >&2; exit 2; fi; \
+	bad=0; mkdir -p build; : > build/make-model.log; \
+	for mode in $$m; do \
+	  b=$$( [ $$mode = normal ] && echo model || echo model_$$mode ); mc="$$c"; \
+	  if [ $$mode = hl ]; then \
+	    if [[ " $$c " == *" tt "* ]]; then mc=tt; else echo "model (hl): fitted at tt only; CORNER=$(CORNER) skips it"; continue; fi; \
+	  fi; \
+	  signoff sim $(CONFIG) $$b --corner $$(echo $$mc | tr ' ' ',') -j 3 --out build/make/$$b >> build/make-model.log 2>&1; \
+	  for k in $$mc; do \
+	    f=build/make/$$b/spec/$$b/$$k/command.log; \
+	    if ! grep -qE '^gain_error_db = ' $$f 2>/dev/null; then echo "model ($$mode mode, $$k): FAILED, see $$f" >&2; bad=1; continue; fi; \
+	    for g in "fit:tune1 tune2 iq1_ua iq2_ua pole1_mhz q1 pole2_mhz q2 gm1_ms gm2_ms kin k12 ab gin_ms cin_ff tau_ns son" \
+	             "chain and model:chain_gain_db model_gain_db chain_t_half_ns model_t_half_ns chain_t_wake_ns model_t_wake_ns" \
+	             "errors:gain_error_db band_error_db"; do \
+	      line=""; for v in $${g#*:}; do x=$$(sed -nE "s/^$$v = ([-+0-9.eE]+)$$/\1/p" $$f | tail -1); \
+	        [ -n "$$x" ] || { x=MISSING; bad=1; }; line="$$line $$v=$$x"; done; \
+	      echo "model ($$mode mode, $$k, fitted to the chain with both stages extracted), $${g%%:*}:$$line"; \
+	    done; \
 	  done; \
 	done; \
 	grep -E '^row model_gain' build/make-model.log | sed 's/^/model: /'; \
 	[ $$bad -eq 0 ] || { echo "error: the model bench failed or a figure is missing; see build/make-model.log" >&2; exit 1; }
 
-# -- the on-off keyed record at -70 dBm on the model fitted at tt, then the level sweep
+# -- the on-off keyed record on the model fitted at tt, then the level sweep, in normal mode
+#    (bench ook, -70 dBm) and low-power mode (bench ook_lp, CTRL 0x05): one after the other,
+#    each sweep OOK_JOBS records at a time (3 unless set); both lowest levels, each labelled
+#    with its mode and the detector it assumes
 ook: $(CHAIN)
 	@command -v iverilog >/dev/null && command -v openvaf >/dev/null || { echo "error: iverilog or openvaf not found" >&2; exit 2; }
-	@KT_OOK_SWEEP=1 signoff sim $(CONFIG) ook --corner tt --out build/make/ook > build/make-ook.log 2>&1; \
-	f=build/make/ook/spec/ook/tt/command.log; \
-	[ -f $$f ] && grep -qE '^bit_errors = ' $$f || { echo "error: the record failed; see build/make-ook.log" >&2; exit 1; }; \
-	grep -E '^ook: detector ' $$f | sed 's/^ook: /ook (model, tt): /'; \
-	grep -E '^(bit_errors|wake_rises|wake_at_end|level_dbm|det_noise_nv_rthz|det_noise_mv_rms|det_offset_mv|slicer_mv|tx_phase_ns|tx_tolerance_ns|noise_out_mv_rms|env_one_mv_min|env_zero_mv_max) = ' $$f | sed 's/^/ook (model, tt): /'; \
-	grep -E '^ook sweep' $$f; \
-	grep -qE '^(lowest_level_dbm = |ook sweep \(model, tt\): (no bit error down|bit errors already))' $$f \
-	  || { echo "error: the level sweep gave no result; see $$f" >&2; exit 1; }
+	@bad=0; mkdir -p build; : > build/make-ook.log; low=""; \
+	for b in ook ook_lp; do \
+	  mode=$$( [ $$b = ook ] && echo normal || echo lp ); \
+	  KT_OOK_SWEEP=1 signoff sim $(CONFIG) $$b --corner tt --out build/make/$$b >> build/make-ook.log 2>&1; \
+	  f=build/make/$$b/spec/$$b/tt/command.log; \
+	  [ -f $$f ] && grep -qE '^bit_errors = ' $$f || { echo "error: the $$mode-mode record failed; see build/make-ook.log" >&2; bad=1; continue; }; \
+	  grep -E '^ook: (record in|detector) ' $$f | sed "s/^ook: /ook (model, tt, $$mode mode): /"; \
+	  grep -E '^(bit_errors|wake_rises|wake_at_end|lp_pin|hl_pin|level_dbm|det_noise_nv_rthz|det_noise_mv_rms|det_offset_mv|slicer_mv|tx_phase_ns|tx_tolerance_ns|noise_out_mv_rms|env_one_mv_min|env_zero_mv_max) = ' $$f | sed "s/^/ook (model, tt, $$mode mode): /"; \
+	  grep -E '^ook sweep \(model, tt(, [a-z]+ mode)?\): ' $$f | sed -E "s/^ook sweep \([^)]*\): /ook sweep (model, tt, $$mode mode): /"; \
+	  l=$$(grep -E '^ook sweep \(model, tt(, [a-z]+ mode)?\): (lowest level|no bit error down|bit errors already)' $$f \
+	    | sed -E "s/^ook sweep \([^)]*\): /ook (model, tt, $$mode mode): /"); \
+	  [ -n "$$l" ] || { echo "error: the $$mode-mode level sweep gave no result; see $$f" >&2; bad=1; continue; }; \
+	  low="$$low$$l"$$'\n'; \
+	done; \
+	echo; echo "== the lowest levels with no bit error (model fitted at tt) =="; printf '%s' "$$low"; \
+	[ $$bad -eq 0 ] || exit 1
 
 ctrl:
 	@bash benches/ctrl.sh

@@ -2,10 +2,24 @@
 """kowtune model bench: fits model/kt_model.va to the transistor chain at one
 corner and prints how far the fitted model's gain lies from the chain's.
 
-signoff runs it once a corner as a command bench (cell = the four leaf blocks),
+signoff runs it once a corner as a command bench (cell = the five leaf blocks),
 with SIGNOFF_HEADER (models, corner, temperature, supply), SIGNOFF_NETLIST (the
-blocks: kt_stage1 extracted, the others from their schematics) and SIGNOFF_DIR
-(the run folder). Steps:
+blocks: both stages extracted, the others from their schematics) and SIGNOFF_DIR
+(the run folder).
+
+Mode (architecture, "Modes"): --mode normal (the default), lp or hl fits the
+model to the chain in that mode: the chain deck sets the fixture's mode
+parameter (lp_mode=1 or hl_mode=1) after the fixture, as the thin mode decks
+(benches/ac_lp.sp) do, and the trim search reads it (in hl: a 10 dB gain target,
+iq held at half scale). The model has no mode of its own: it is fitted per mode.
+In hl its input admittance holds kt_atten's shunt (gin 84 mS, 11.9 ohm, at tt:
+signoff sim model_hl --corner tt) and each tank's Q is the coils' with the
+neg-gm cells off (Q1 6.2, Q2 7.9 there); the fit reads both from the chain as in
+normal mode, and the enable state (tau, son) from the chain's wake-up in the
+mode. Benches model (normal), model_lp and model_hl (tt only) in
+signoff/kowtune.toml.
+
+Steps:
   1. the chain (benches/model_chain.ctl): trim search, AC 600-1200 MHz, .noise
      at 900 MHz, a 1.02 us wake transient;
   2. the fit, from the chain's own node voltages at the tuned point:
@@ -40,6 +54,11 @@ import subprocess
 import sys
 
 F_MID = 900e6
+# the modes: the fixture's parameter that each sets to 1 (normal sets none)
+MODES = {"normal": None, "lp": "lp_mode", "hl": "hl_mode"}
+MODE_WORDS = {"normal": "normal mode (lp and hl low)",
+              "lp": "low-power mode (lp high: the stages' tails and the buffer's sinks halved)",
+              "hl": "high-linearity mode (hl high: kt_atten's shunt across the input, the neg-gm cells off)"}
 BAND = (860e6, 940e6)
 K_BOLTZ = 1.380649e-23
 
@@ -116,6 +135,34 @@ def fixture_body(root):
     return "".join(out)
 
 
+def mode_from_args(argv):
+    """The mode given on the command line (--mode NAME or --mode=NAME); normal if none."""
+    mode = "normal"
+    k = 0
+    while k < len(argv):
+        a = argv[k]
+        if a == "--mode":
+            if k + 1 >= len(argv):
+                raise BenchError("--mode needs a value: normal, lp or hl")
+            mode = argv[k + 1]
+            k += 2
+            continue
+        if a.startswith("--mode="):
+            mode = a.split("=", 1)[1]
+        k += 1
+    if mode not in MODES:
+        raise BenchError(f"unknown mode {mode!r}: normal, lp or hl")
+    return mode
+
+
+def mode_lines(mode):
+    """The deck lines that set the mode after the fixture (ngspice keeps the last definition)."""
+    if MODES[mode] is None:
+        return "* normal mode: the fixture's lp_mode=0 hl_mode=0 stand\n"
+    return (f"* {MODE_WORDS[mode]}: set after the fixture, whose definition it overrides\n"
+            f".param {MODES[mode]}=1\n")
+
+
 def run_ngspice(deck_path, log_path, root):
     with open(log_path, "w") as log:
         p = subprocess.run(["ngspice", "-b", deck_path], cwd=root, stdout=log,
@@ -149,15 +196,16 @@ def read_table(path):
 
 # ---- 1. the chain ----------------------------------------------------------
 
-def run_chain(root, d):
+def run_chain(root, d, mode="normal"):
     deck = os.path.join(d, "chain.sp")
     with open(deck, "w") as f:
-        f.write("* kowtune model bench: the transistor chain (written by benches/model.py)\n")
+        f.write(f"* kowtune model bench: the transistor chain in {mode} mode (written by benches/model.py)\n")
         f.write(f".include {need_env('SIGNOFF_HEADER')}\n")
         f.write(f".include {need_env('SIGNOFF_NETLIST')}\n")
         f.write(f".include {os.path.join(root, 'cells', 'kt_coil.spice')}\n")
         f.write(top_cell(root))
         f.write(fixture_body(root))
+        f.write(mode_lines(mode))
         f.write(".control\nset num_threads=1\n")
         f.write(f'set md_dir = "{d}"\n')
         f.write("source benches/model_chain.ctl\n.endc\n.end\n")
@@ -428,9 +476,10 @@ def fit_enable(root, d, osdi, p, vdd, t89c):
     return t89m, t50c, t50m
 
 
-def fit_corner(root, d, vdd):
-    """The model bench's procedure at one corner: chain runs, fit, tau. Returns everything."""
-    ch = run_chain(root, d)
+def fit_corner(root, d, vdd, mode="normal"):
+    """The model bench's procedure at one corner in one mode: chain runs, fit, tau.
+    Returns everything."""
+    ch = run_chain(root, d, mode)
     p, tanks = fit(root, ch, vdd)
     osdi = compile_model(root, d)
     t_model, t50c, t50m = fit_enable(root, d, osdi, p, vdd, ch["chain_t_wake_ns"])
@@ -438,7 +487,7 @@ def fit_corner(root, d, vdd):
     i9 = index_of(ac["f"], F_MID)
     a9 = abs(ac["vo"][i9])
     nf = 1 + ch["chain_onoise_v_rthz"] ** 2 / (a9 * a9 * 4 * K_BOLTZ * 290 * 100)
-    return {"chain": ch, "p": p, "tanks": tanks, "osdi": osdi, "t_model": t_model,
+    return {"mode": mode, "chain": ch, "p": p, "tanks": tanks, "osdi": osdi, "t_model": t_model,
             "t50_chain": t50c, "t50_model": t50m,
             "env350_chain": env_at(os.path.join(d, "chain_wake.txt"), 350.0),
             "env350_model": env_at(os.path.join(d, "model_wake.txt"), 350.0),
@@ -446,10 +495,13 @@ def fit_corner(root, d, vdd):
 
 
 def main():
+    mode = mode_from_args(sys.argv[1:])
     root = os.getcwd()
     d = need_env("SIGNOFF_DIR")
     vdd = float(need_env("SIGNOFF_VDD"))
-    r = fit_corner(root, d, vdd)
+    # print the mode first, so that the log names what was fitted
+    print(f"model: fitted in {MODE_WORDS[mode]}")
+    r = fit_corner(root, d, vdd, mode)
     ch, p = r["chain"], r["p"]
     fg = ch["ac"]["f"]
     gc = [20 * math.log10(abs(v)) for v in ch["ac"]["vo"]]
@@ -465,7 +517,7 @@ def main():
     band = [k for k, x in enumerate(fg) if BAND[0] - 1e3 <= x <= BAND[1] + 1e3]
     errb = max(abs(gm[k] - gc[k]) for k in band)
     with open(os.path.join(d, "fit.txt"), "w") as f:
-        f.write(f"* kt_model fitted at {os.environ.get('SIGNOFF_CORNER', '?')} by benches/model.py\n")
+        f.write(f"* kt_model fitted at {os.environ.get('SIGNOFF_CORNER', '?')} in {mode} mode by benches/model.py\n")
         f.write(model_card(p))
     t = r["tanks"]
     out = [

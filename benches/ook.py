@@ -2,9 +2,12 @@
 """kowtune ook bench: a 64-bit on-off keyed record through the model, with
 kt_ctrl in the loop.
 
-signoff runs it at tt as a command bench (cell = the four leaf blocks). Steps:
-  1. the model bench's procedure at this corner (benches/model.py: the chain
-     with both drawn stages extracted, trim search, fit, tau): the model fitted at tt;
+signoff runs it at tt as a command bench (cell = the five leaf blocks), in
+normal mode (bench ook) or, with --mode lp, in low-power mode (bench ook_lp).
+Steps:
+  1. the model bench's procedure at this corner in this mode (benches/model.py:
+     the chain with both drawn stages extracted, the mode's parameter set after
+     the fixture, trim search, fit, tau): the model fitted at tt in that mode;
   2. noise: the chain's differential output noise at 900 MHz from .noise,
      referred to the source by the chain's gain, plus the 100 ohm source's own
      noise at 290 K: S_in = onoise^2 / |A|^2 + 4 k 290 K 100 ohm (V^2/Hz, at the
@@ -21,15 +24,20 @@ signoff runs it at tt as a command bench (cell = the four leaf blocks). Steps:
      d_cosim, benches/kt_ctrl_cosim.sv) is reset, written through its 3-wire
      port in the order codes (those of the fit), timing (WINDOW 8, STROBE 7,
      PERIOD 20: 400 ns of each 1 us bit, strobe 350 ns after en rises), the
-     eight PATTERN bytes, then run; it then drives the model's en and the
-     strobe. The source sends the pattern, a 900 MHz tone for each 1 in a 1 us
-     slot, at the given level available from the 100 ohm source (-70 dBm:
-     283 uV peak open-circuit). The transmitter's bit grid is its own: its
-     slots start 250 ns before kt_ctrl's en windows give or take a phase drawn
-     (seeded) within +-175 ns of the bench's estimate of en's first rise, the
-     estimate checked within 75 ns in the run, so that the phase met lies
-     inside the stated timing tolerance of +-250 ns; the phase met is printed
-     (tx_phase_ns).
+     eight PATTERN bytes, then CTRL: run, with lp set in low-power mode (0x01
+     normal, 0x05 lp; hl stays 0); it then drives the model's en and the
+     strobe. The model has no mode pin (it is fitted in the mode), so kt_ctrl's
+     lp and hl outputs drive nothing here: the run checks them instead, lp high
+     in low-power mode and low in normal mode, hl low in both, from en's first
+     rise to the record's end; a wrong level fails the bench. The source
+     sends the pattern, a 900 MHz tone for each 1 in a 1 us slot, at the
+     mode's level available from the 100 ohm source (normal -70 dBm: 283 uV
+     peak open-circuit; lp -64 dBm: 564 uV; see LEVEL_DBM). The
+     transmitter's bit grid is its own: its slots start 250 ns before
+     kt_ctrl's en windows give or take a phase drawn (seeded) within +-175 ns
+     of the bench's estimate of en's first rise, the estimate checked within
+     75 ns in the run, so that the phase met lies inside the stated timing
+     tolerance of +-250 ns; the phase met is printed (tx_phase_ns).
      Bench parts, labelled so (the detector is not designed yet): an envelope
      detector on the load with a stated input-referred noise (20 nV/rtHz,
      differential, drawn like the source's noise about the carrier from two
@@ -40,13 +48,16 @@ signoff runs it at tt as a command bench (cell = the four leaf blocks). Steps:
      offset and the nominal 1 at -70 dBm, not from the chain's noise; see
      DET_* and SLICER_V) at strobe's rising edge and holds det for kt_ctrl.
   4. From the run: the slicer's decision after each strobe of the record,
-     against the bits sent: bit_errors (row ook_record); wake's rising edges
+     against the bits sent: bit_errors (rows ook_record, ook_record_lp); the
+     levels of kt_ctrl's lp and hl outputs held through the record (lp_pin,
+     hl_pin, printed once checked); wake's rising edges
      (wake_rises) and whether the one rise came at the record's end
      (wake_at_end: within one bit after the 64th strobe).
 With --sweep or KT_OOK_SWEEP=1 (make ook) it runs the record again at lower
 levels in 2 dB steps (8 levels, OOK_JOBS at a time, 3 unless set) and prints
-the lowest level from -70 dBm down with no bit error (lowest_level_dbm) and
-a line that names the detector and slicer it assumes.
+the lowest level from the mode's record level down with no bit error
+(lowest_level_dbm) and a line that names the mode and the detector and slicer
+it assumes.
 Any failed step prints no figure and exits non-zero.
 """
 import math
@@ -62,7 +73,19 @@ import model as mb  # noqa: E402  the model bench's procedure
 
 # the record's 64-bit pattern, sent oldest bit first (pattern[63] first)
 PATTERN = 0xB38F5A1CE9720D64
-LEVEL_DBM = -70.0
+# the record's level (dBm available from the source), by mode. Normal: -70 dBm,
+# 4 dB above the lowest level with no bit error, -74 dBm (make ook). Low power has
+# about 7 dB less gain (signoff sim model_lp --corner tt: the model 34.4 dB, the
+# chain 34.3 dB, against 41.5 / 41.4 dB in normal mode) and half the chain's noise
+# at the load (1.5 mV rms against 3.0): the lp record runs with the same 4 dB above
+# its own lowest level, -68 dBm (KT_OOK_SWEEP=1 signoff sim ook_lp --corner tt,
+# model fitted in lp at tt, the sweep from -56 dBm down in 2 dB steps: no bit error
+# down to -68 dBm, 16 at -70, 32 at -72), so at -64 dBm (564 uV peak open-circuit).
+LEVEL_DBM = {"normal": -70.0, "lp": -64.0}
+# the CTRL byte that starts the record: bit0 run, bit2 lp, bit3 hl
+CTRL_RUN = {"normal": 0x01, "lp": 0x05}
+# the levels kt_ctrl's mode outputs must hold through the record (lp, hl)
+MODE_PINS = {"normal": (0, 0), "lp": (1, 0)}
 BIT_S = 1e-6
 WINDOW, STROBE, PERIOD = 8, 7, 20   # kt_ctrl's timing, clk cycles: en 400 ns, strobe at 350 ns, 1 us
 TS_NOISE = 1e-9          # step of the noise sources nI, nQ
@@ -97,7 +120,9 @@ DET_VOS = 5e-3            # V, input-referred
 # peak). The threshold sits at their geometric mean, sqrt(5 * 18.5) = 9.6 mV,
 # rounded to 10 mV: a 0 at the offset is 6 dB under it, and a 1 needs 15.7 mV
 # peak at the load, a gain of 34.9 dB from the source at -70 dBm, so the record
-# reads with 5.4 dB of gain to spare at tt and fails a larger loss.
+# reads with 5.4 dB of gain to spare at tt and fails a larger loss. The
+# low-power record keeps this detector and threshold and runs at a higher level
+# (LEVEL_DBM) instead.
 SLICER_V = 10e-3
 # ---- the transmitter's bit grid: its own clock, its slots (each 1's tone for
 # 1 us) nominally from 250 ns before kt_ctrl's en windows. Timing tolerance
@@ -160,13 +185,14 @@ def pwl(points):
 
 def record_deck(path, fitres, vvp, vdd, dbm, sig_side, d):
     p = fitres["p"]
+    mode = fitres["mode"]
     tune1, tune2 = int(fitres["chain"]["tune1"]), int(fitres["chain"]["tune2"])
-    # the write order: codes, timing, all eight PATTERN bytes, then run (kt_ctrl
-    # wakes only on a record taken after the whole pattern is written)
+    # write codes, timing, all eight PATTERN bytes, then CTRL with run and the mode's
+    # bit (kt_ctrl wakes only on a record taken after the whole pattern is written)
     frames = [(0x0, (tune2 << 3) | tune1)]
     frames += [(0x1, WINDOW), (0x2, STROBE), (0x3, PERIOD)]
     frames += [(0x8 + k, (PATTERN >> (8 * k)) & 0xFF) for k in range(8)]
-    frames += [(0x4, 0x01)]
+    frames += [(0x4, CTRL_RUN[mode])]
     t_ser0 = 400e-9
     csb, sclk, sdi, t_cs = serial_pwl(frames, t_ser0)
     # en's first rise, estimated: csb's rising edge through two synchroniser
@@ -187,7 +213,8 @@ def record_deck(path, fitres, vvp, vdd, dbm, sig_side, d):
     td_noise = t0 - 0.5 * BIT_S
     vpk = level_to_vpk(dbm)
     with open(path, "w") as f:
-        f.write("* kowtune ook record on the model fitted at tt (written by benches/ook.py)\n")
+        f.write(f"* kowtune ook record on the model fitted at tt in {mode} mode, {dbm:g} dBm "
+                f"(written by benches/ook.py)\n")
         f.write(f".control\npre_osdi {fitres['osdi']}\n.endc\n")
         f.write(mb.model_card(p))
         f.write(f".option seed={SEED}\n")
@@ -226,22 +253,23 @@ def record_deck(path, fitres, vvp, vdd, dbm, sig_side, d):
         f.write("VRST rsta 0 pwl(0 1 5n 1 6n 0 200n 0 202n 1)\n")
         f.write(f"VCSB csba 0 {pwl(csb)}\nVSCK sclka 0 {pwl(sclk)}\nVSDI sdia 0 {pwl(sdi)}\n")
         f.write("AIN [clka rsta sclka sdia csba] [clk rst_n sclk sdi csb] a2d\n")
-        f.write("ACTL [clk rst_n sclk sdi csb det] [en t1_2 t1_1 t1_0 t2_2 t2_1 t2_0 strobe wake] ctrl\n")
+        f.write("ACTL [clk rst_n sclk sdi csb det] [en t1_2 t1_1 t1_0 t2_2 t2_1 t2_0 strobe wake lp hl] ctrl\n")
         f.write(f".model d2en dac_bridge out_low=0 out_high={vdd:g} t_rise=1n t_fall=1n\n")
         f.write("AEN [en] [ena] d2en\n")
         f.write(".model d2a dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n\n")
-        f.write("AMON [strobe det wake t1_0 t1_1 t1_2 t2_0 t2_1 t2_2] "
-                "[stba deta wakea c10 c11 c12 c20 c21 c22] d2a\n")
+        f.write("* kt_ctrl's mode pins lp and hl: monitored only (the model is fitted in the mode)\n")
+        f.write("AMON [strobe det wake t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 lp hl] "
+                "[stba deta wakea c10 c11 c12 c20 c21 c22 lpa hla] d2a\n")
         f.write(".control\nset num_threads=1\n")
-        f.write("save ena stba deta wakea env outp outn c10 c11 c12 c20 c21 c22\n")
+        f.write("save ena stba deta wakea env outp outn c10 c11 c12 c20 c21 c22 lpa hla\n")
         # tmax 1 us: the noise sources' 50 ps breakpoints set the step through the record
         f.write(f"tran 5n {t_stop:.6e} 0 1u\n")
-        f.write("linearize ena stba deta wakea env outp outn c10 c11 c12 c20 c21 c22\n")
+        f.write("linearize ena stba deta wakea env outp outn c10 c11 c12 c20 c21 c22 lpa hla\n")
         f.write("set wr_singlescale\nset wr_vecnames\n")
-        f.write(f"wrdata {d}/record.txt ena stba deta wakea env outp outn c10 c11 c12 c20 c21 c22\n")
+        f.write(f"wrdata {d}/record.txt ena stba deta wakea env outp outn c10 c11 c12 c20 c21 c22 lpa hla\n")
         f.write("echo \"ook: record done\"\n.endc\n.end\n")
     return {"t0": t0, "slot0": slot0, "bits": bits, "t_stop": t_stop, "t_cs": t_cs, "vpk": vpk,
-            "codes": (tune1, tune2)}
+            "codes": (tune1, tune2), "mode": mode}
 
 
 def edges(t, v, lvl):
@@ -270,6 +298,20 @@ def read_record(d, info, vdd):
     tx_phase = info["slot0"] - (en_up[0] - 0.25 * BIT_S)
     if abs(tx_phase) > TX_TOL:
         raise mb.BenchError(f"the transmitter's phase {tx_phase*1e9:.0f} ns lies outside +-{TX_TOL*1e9:.0f} ns")
+    # check kt_ctrl's mode pins from en's first rise to the record's end: each must hold
+    # the mode's level at every sample (lp high in low-power mode, low in normal; hl low)
+    pins = {}
+    for name, want in zip(("lp", "hl"), MODE_PINS[info["mode"]]):
+        seen = [tab[name + "a"][i] for i, x in enumerate(t) if x >= en_up[0]]
+        if not seen:
+            raise mb.BenchError(f"no sample of kt_ctrl's {name} output after en's first rise")
+        bad = [v for v in seen if (v > 0.5) != bool(want)]
+        if bad:
+            raise mb.BenchError(f"kt_ctrl's {name} output was {'low' if want else 'high'} in "
+                                f"{len(bad)} of {len(seen)} samples of the {info['mode']}-mode record, "
+                                f"which needs it {'high' if want else 'low'} (CTRL written "
+                                f"0x{CTRL_RUN[info['mode']]:02x})")
+        pins[name] = want
     codes = []
     for g in (("c10", "c11", "c12"), ("c20", "c21", "c22")):
         codes.append(sum((1 << i) for i, n in enumerate(g) if tab[n][-1] > 0.5))
@@ -308,6 +350,7 @@ def read_record(d, info, vdd):
         "codes": codes,
         "noise_out_meas_mv_rms": math.sqrt(acc / cnt) * 1e3,
         "tx_phase_ns": tx_phase * 1e9,
+        "lp_pin": pins["lp"], "hl_pin": pins["hl"],
     }
 
 
@@ -343,10 +386,16 @@ def record(root, d, r, vvp, vdd, dbm, sig_side):
 
 def main():
     sweep = "--sweep" in sys.argv[1:] or os.environ.get("KT_OOK_SWEEP") == "1"
+    mode = mb.mode_from_args(sys.argv[1:])
+    if mode not in LEVEL_DBM:
+        raise mb.BenchError(f"the record runs in normal and low-power mode, not in {mode}")
+    level = LEVEL_DBM[mode]
     root = os.getcwd()
     d = mb.need_env("SIGNOFF_DIR")
     vdd = float(mb.need_env("SIGNOFF_VDD"))
-    r = mb.fit_corner(root, d, vdd)
+    # print the mode first, so that the log names the record's mode
+    print(f"ook: record in {mb.MODE_WORDS[mode]}, CTRL 0x{CTRL_RUN[mode]:02x}, {level:g} dBm")
+    r = mb.fit_corner(root, d, vdd, mode)
     vvp = compile_ctrl(root, d)
     s_in, sig_side = noise_setup(r)
     fm, gm = mb.model_ac(root, d, r["osdi"], r["p"], vdd)
@@ -354,7 +403,7 @@ def main():
     # the chain's noise at the load (for the record's check against the measured rms;
     # the slicer's threshold does not use it)
     sig_out = math.sqrt(sum(s_in * 10 ** (g / 10) * df for g in gm))
-    res = record(root, d, r, vvp, vdd, LEVEL_DBM, sig_side)
+    res = record(root, d, r, vvp, vdd, level, sig_side)
     print(f"ook: {detector_words()}")
     out = [("model_gain_db", gm[mb.index_of(fm, mb.F_MID)]),
            ("tau_ns", r["p"]["tau"] * 1e9),
@@ -364,40 +413,46 @@ def main():
            ("det_noise_nv_rthz", DET_EN * 1e9), ("det_noise_mv_rms", det_sigma() * 1e3),
            ("det_offset_mv", DET_VOS * 1e3), ("slicer_mv", SLICER_V * 1e3),
            ("tx_phase_ns", res["tx_phase_ns"]), ("tx_tolerance_ns", TX_TOL * 1e9),
-           ("level_dbm", LEVEL_DBM),
+           ("level_dbm", level),
            ("env_one_mv_min", res["env_one_mv_min"]), ("env_zero_mv_max", res["env_zero_mv_max"]),
            ("en_window_ns", res["en_window_ns"]), ("strobe_ns", res["strobe_ns"]),
            ("bit_period_ns", res["bit_period_ns"]),
+           ("lp_pin", res["lp_pin"]), ("hl_pin", res["hl_pin"]),
            ("wake_rises", res["wake_rises"]), ("wake_at_end", res["wake_at_end"]),
            ("bit_errors", res["bit_errors"])]
     for k, v in out:
         print(f"{k} = {v:.6g}")
     if not sweep:
         return
-    levels = [LEVEL_DBM - 2 * k for k in range(1, 9)]
+    levels = [level - 2 * k for k in range(1, 9)]
 
     def one(lv):
         return lv, record(root, os.path.join(d, f"sweep_{-lv:g}"), r, vvp, vdd, lv, sig_side)
 
-    lowest = LEVEL_DBM if res["bit_errors"] == 0 else None
+    lowest = level if res["bit_errors"] == 0 else None
     with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("OOK_JOBS", "3"))) as ex:
         results = dict(ex.map(one, levels))
+    # label the lines "model, tt" in normal mode, as before the modes (doc/make_datasheet.py
+    # reads them), and name the mode otherwise
+    tag = "model, tt" if mode == "normal" else f"model, tt, {mode} mode"
     for lv in levels:
         e = results[lv]["bit_errors"]
-        print(f"ook sweep (model, tt): {lv:g} dBm: {e} bit errors, wake {'at the end' if results[lv]['wake_at_end'] else 'not at the end'}")
-    # the lowest level of the unbroken run of error-free levels from -70 dBm down
+        print(f"ook sweep ({tag}): {lv:g} dBm: {e} bit errors, "
+              f"wake {'at the end' if results[lv]['wake_at_end'] else 'not at the end'}")
+    # the lowest level of the unbroken run of error-free levels from the record's level down
     for lv in levels if lowest is not None else []:
         if results[lv]["bit_errors"] != 0:
             break
         lowest = lv
     if lowest is None:
-        print(f"ook sweep (model, tt): bit errors already at -70 dBm, {detector_words()}")
+        print(f"ook sweep ({tag}): bit errors already at {level:g} dBm, {detector_words()}")
     elif lowest == levels[-1]:
-        print(f"ook sweep (model, tt): no bit error down to {lowest:g} dBm, the sweep's last level, "
-              f"{detector_words()}")
+        print(f"ook sweep ({tag}): no bit error down to {lowest:g} dBm, the sweep's "
+              f"last level, {detector_words()}")
     else:
         print(f"lowest_level_dbm = {lowest:g}")
-        print(f"ook sweep (model, tt): lowest level with no bit error {lowest:g} dBm, {detector_words()}")
+        print(f"ook sweep ({tag}): lowest level with no bit error {lowest:g} dBm, "
+              f"{detector_words()}")
 
 
 if __name__ == "__main__":
