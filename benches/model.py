@@ -41,9 +41,10 @@ came from; for the datasheet, the chain's input impedance at 900 MHz as a
 parallel R and C (zin_r_kohm, zin_c_ff), its gain from the voltage at its
 input pins (gain_from_vin_db) and from the source voltage through a lossless
 conjugate match, |v_in / v_src| = 1 / sqrt(4 * 100 ohm * gin)
-(gain_matched_db), the reference pins' voltages, the supply current and the
-energy of one 400 ns window. Files left in the run folder: chain_ac.txt, chain_wake.txt,
-model_ac.txt, model_wake.txt, fit.txt.
+(gain_matched_db), the reference pins' voltages, the supply current, the
+energy of one 350 ns window (the record's WINDOW) and the envelope at 300 ns
+(the record's strobe). Files left in the run folder: chain_ac.txt,
+chain_wake.txt, model_ac.txt, model_wake.txt, fit.txt.
 Any failed step prints no figure and exits non-zero.
 """
 import cmath
@@ -212,7 +213,8 @@ def run_chain(root, d, mode="normal"):
     text = run_ngspice(deck, os.path.join(d, "chain.log"), root)
     ch = figures(text, ["tune1", "tune2", "iq1_ua", "iq2_ua", "chain_onoise_v_rthz",
                         "chain_settled_mv", "chain_t_wake_ns", "chain_i_on_ma", "chain_vocm_v",
-                        "chain_v_iref_v", "chain_v_iq1_v", "chain_v_iq2_v", "chain_e_window_nj"])
+                        "chain_v_iref_v", "chain_v_iq1_v", "chain_v_iq2_v", "chain_e_window_nj",
+                        "chain_window_ns"])
     t = read_table(os.path.join(d, "chain_ac.txt"))
     ac = {"f": t["f"]}
     for k in ("vin", "iin", "vg1", "vt1", "vg2", "vt2", "vo"):
@@ -489,8 +491,8 @@ def fit_corner(root, d, vdd, mode="normal"):
     nf = 1 + ch["chain_onoise_v_rthz"] ** 2 / (a9 * a9 * 4 * K_BOLTZ * 290 * 100)
     return {"mode": mode, "chain": ch, "p": p, "tanks": tanks, "osdi": osdi, "t_model": t_model,
             "t50_chain": t50c, "t50_model": t50m,
-            "env350_chain": env_at(os.path.join(d, "chain_wake.txt"), 350.0),
-            "env350_model": env_at(os.path.join(d, "model_wake.txt"), 350.0),
+            "env300_chain": env_at(os.path.join(d, "chain_wake.txt"), 300.0),
+            "env300_model": env_at(os.path.join(d, "model_wake.txt"), 300.0),
             "nf_db": 10 * math.log10(nf), "a9": a9}
 
 
@@ -534,9 +536,9 @@ def main():
         ("tau_ns", p["tau"] * 1e9), ("son", p["son"]),
         ("chain_t_half_ns", r["t50_chain"]), ("model_t_half_ns", r["t50_model"]),
         ("chain_t_wake_ns", ch["chain_t_wake_ns"]), ("model_t_wake_ns", r["t_model"]),
-        ("chain_env_350ns", r["env350_chain"]), ("model_env_350ns", r["env350_model"]),
+        ("chain_env_300ns", r["env300_chain"]), ("model_env_300ns", r["env300_model"]),
         ("chain_nf_db", r["nf_db"]), ("chain_i_on_ma", ch["chain_i_on_ma"]),
-        ("chain_e_window_nj", ch["chain_e_window_nj"]),
+        ("chain_e_window_nj", ch["chain_e_window_nj"]), ("chain_window_ns", ch["chain_window_ns"]),
         ("v_iref_v", ch["chain_v_iref_v"]), ("v_iq1_v", ch["chain_v_iq1_v"]),
         ("v_iq2_v", ch["chain_v_iq2_v"]),
         ("zin_r_kohm", 1e-3 / p["gin"]), ("zin_c_ff", p["cin"] * 1e15),

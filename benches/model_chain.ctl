@@ -14,8 +14,9 @@
 *     its settled value from 0.8-1.0 us, and the supply current (vdd and the
 *     references' supply), the output common mode and the voltages of the
 *     reference pins iref, iq1, iq2 over the same window; the energy drawn from
-*     both supplies in the first 400 ns after the enable edge (one duty-cycle
-*     window, turn-on included).
+*     both supplies in the first 350 ns after the enable edge (one duty-cycle
+*     window as the record programs kt_ctrl, WINDOW 7 at 20 MHz, turn-on
+*     included), printed with that window's length.
 * In: md_dir, the run folder (set by the deck). Any failed run ends the deck
 * with exit code 1 and prints no figure.
 source benches/tune.ctl
@@ -99,7 +100,9 @@ let v_iq1 = mean(v(iq1)*wl)*n/nwl
 let v_iq2 = mean(v(iq2)*wl)*n/nwl
 let qsup = integ(isup)
 let k0 = vecmax(vector(n)*(t le 20e-9))
-let k1 = vecmax(vector(n)*(t le 420e-9))
+* the window: 350 ns from the enable edge at 20 ns
+let e_win_ns = 350
+let k1 = vecmax(vector(n)*(t le 370e-9))
 let e_win_nj = (qsup[k1] - qsup[k0])*$tn_vdd*1e9
 let env_t_ns = (te - 20e-9)*1e9
 let env_rel = amp/aset
@@ -114,3 +117,4 @@ echo "chain_v_iref_v = $&v_iref"
 echo "chain_v_iq1_v = $&v_iq1"
 echo "chain_v_iq2_v = $&v_iq2"
 echo "chain_e_window_nj = $&e_win_nj"
+echo "chain_window_ns = $&e_win_ns"

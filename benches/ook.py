@@ -22,8 +22,8 @@ Steps:
      took ten minutes a record; the 1 ns steps take about one.)
   3. the record deck: kt_ctrl (rtl/kt_ctrl.sv, Icarus through ngspice's
      d_cosim, benches/kt_ctrl_cosim.sv) is reset, written through its 3-wire
-     port in the order codes (those of the fit), timing (WINDOW 8, STROBE 7,
-     PERIOD 20: 400 ns of each 1 us bit, strobe 350 ns after en rises), the
+     port in the order codes (those of the fit), timing (WINDOW 7, STROBE 6,
+     PERIOD 20: 350 ns of each 1 us bit, strobe 300 ns after en rises), the
      eight PATTERN bytes, then CTRL: run, with lp set in low-power mode (0x01
      normal, 0x05 lp; hl stays 0); it then drives the model's en and the
      strobe. The model has no mode pin (it is fitted in the mode), so kt_ctrl's
@@ -87,7 +87,11 @@ CTRL_RUN = {"normal": 0x01, "lp": 0x05}
 # the levels kt_ctrl's mode outputs must hold through the record (lp, hl)
 MODE_PINS = {"normal": (0, 0), "lp": (1, 0)}
 BIT_S = 1e-6
-WINDOW, STROBE, PERIOD = 8, 7, 20   # kt_ctrl's timing, clk cycles: en 400 ns, strobe at 350 ns, 1 us
+# kt_ctrl's timing, clk cycles: en 350 ns, strobe at 300 ns, 1 us. The window is cut to
+# what the strobe needs (its cycle, then en falls): the slowest corner's wake-up to within
+# 1 dB is 238 ns (normal, ss_cold; low power 222 ns), so the strobe at 300 ns leaves 62 ns,
+# three of the detector's 20 ns, after it; 50 ns less window is 12.5 % less energy a bit
+WINDOW, STROBE, PERIOD = 7, 6, 20
 TS_NOISE = 1e-9          # step of the noise sources nI, nQ
 SCLK_HALF = 250e-9        # 2 MHz serial clock, under kt_ctrl's clk/8
 CLK_PERIOD = 50e-9        # kt_ctrl's 20 MHz clock
@@ -127,8 +131,8 @@ SLICER_V = 10e-3
 # ---- the transmitter's bit grid: its own clock, its slots (each 1's tone for
 # 1 us) nominally from 250 ns before kt_ctrl's en windows. Timing tolerance
 # stated: +-250 ns (a 1's tone then starts 0 to 500 ns before en rises and
-# spans the strobe at 350 ns with 150 ns to spare; the next slot starts at least
-# 150 ns after the strobe). The phase is drawn within +-175 ns of the bench's
+# spans the strobe at 300 ns with 200 ns to spare; the next slot starts at least
+# 200 ns after the strobe). The phase is drawn within +-175 ns of the bench's
 # estimate of en's first rise, whose error the run checks within 75 ns.
 TX_TOL = 250e-9
 TX_DRAW = 175e-9
@@ -323,14 +327,14 @@ def read_record(d, info, vdd):
         dec.append(1 if tab["deta"][j] > 0.5 else 0)
         je = next(i for i, x in enumerate(t) if x >= ts)
         (env1 if info["bits"][k] else env0).append(tab["env"][je])
-    # the noise that reached the load: rms of v_out on the 5 ns grid over 250-400 ns
-    # of each 0 bit's window (the model fully on, no tone)
+    # the noise that reached the load: rms of v_out on the 5 ns grid over the last 100 ns
+    # of each 0 bit's window, 250-350 ns (the model fully on, no tone)
     acc, cnt = 0.0, 0
     for k in range(64):
         if info["bits"][k]:
             continue
         for i, x in enumerate(t):
-            if en_up[k] + 250e-9 <= x <= en_up[k] + 400e-9:
+            if en_up[k] + (WINDOW * CLK_PERIOD - 100e-9) <= x <= en_up[k] + WINDOW * CLK_PERIOD:
                 v = tab["outp"][i] - tab["outn"][i]
                 acc += v * v
                 cnt += 1

@@ -30,7 +30,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/kowtune.toml"
 RUN_CMD = "signoff run signoff/kowtune.toml"
 PINS = ["vdd", "vss", "en", "inp", "inn", "outp", "outn", "iref", "iq1", "iq2",
-        "t1_0", "t1_1", "t1_2", "t2_0", "t2_1", "t2_2"]
+        "t1_0", "t1_1", "t1_2", "t2_0", "t2_1", "t2_2", "lp", "hl"]
 NUMBER = {1: "one", 2: "two", 3: "three", 4: "four"}
 PLOTS = ["ds_gain.png", "ds_wake.png", "ds_nf_current.png"]
 # the coil window's bottom, series loss in ohm (architecture, "Beyond the specification",
@@ -41,12 +41,17 @@ FIG = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE
 VIEW = {"ac": "extracted", "noise": "extracted", "wake": "extracted", "power": "extracted",
         "osc": "extracted", "osc_coil": "extracted", "iip3": "extracted", "model": "model", "ook": "model",
         "ctrl": "RTL (Icarus)", "flow": "routed (OpenROAD)"}
+# the modes' benches: the same decks with a mode pin high (architecture, "Modes")
+MODES = {"lp": "low power", "hl": "high linearity"}
+VIEW.update({f"{b}_{m}": VIEW[b] for m, bs in (("lp", ["ac", "noise", "wake", "osc", "power", "model", "ook"]),
+                                               ("hl", ["ac", "iip3", "osc", "power", "model"])) for b in bs})
+VIEW["osc_lp_mm"] = "extracted"
 MODEL_FIGS = ["tune1", "tune2", "iq1_ua", "iq2_ua", "chain_gain_db", "model_gain_db",
               "pole1_mhz", "q1", "pole2_mhz", "q2", "gin_ms", "cin_ff", "kin", "gm1_ms",
               "c1_ff", "g1_us", "k12", "gm2_ms", "c2_ff", "g2_us", "ab", "vocm_v", "tau_ns",
               "son", "chain_t_half_ns", "model_t_half_ns", "chain_t_wake_ns",
-              "model_t_wake_ns", "chain_env_350ns", "model_env_350ns", "chain_nf_db",
-              "chain_i_on_ma", "chain_e_window_nj", "v_iref_v", "v_iq1_v", "v_iq2_v",
+              "model_t_wake_ns", "chain_env_300ns", "model_env_300ns", "chain_nf_db",
+              "chain_i_on_ma", "chain_e_window_nj", "chain_window_ns", "v_iref_v", "v_iq1_v", "v_iq2_v",
               "zin_r_kohm", "zin_c_ff", "gain_from_vin_db", "gain_matched_db",
               "band_error_db", "gain_error_db"]
 OOK_FIGS = ["model_gain_db", "tau_ns", "noise_in_nv_rthz", "noise_out_mv_rms",
@@ -467,6 +472,9 @@ def build(run, sts, sweep_dir, rc_path):
     model = {c: bench_log(run, "model", c, MODEL_FIGS) for c in cn}
     acf = {c: bench_log(run, "ac", c, AC_FIGS, command=False) for c in cn}
     ook = bench_log(run, "ook", "tt", OOK_FIGS)
+    model_lp = {c: bench_log(run, "model_lp", c, MODEL_FIGS) for c in cn}
+    model_hl = bench_log(run, "model_hl", "tt", MODEL_FIGS)
+    ook_lp = bench_log(run, "ook_lp", "tt", OOK_FIGS)
     ctrl = bench_log(run, "ctrl", "tt", ["failures", "unknown_outputs"])
     flow_log = os.path.join(run, "spec", "flow", "tt", "command.log")
     flow = read_figures(flow_log, ["setup_slack_ns", "hold_slack_ns", "route_violations"], "flow bench")
@@ -622,6 +630,10 @@ def build(run, sts, sweep_dir, rc_path):
     for s in (1, 2):
         for b in range(3):
             pin_rows[f"t{s}_{b}"] = ["in", f"CMOS level at vdd; bit {b} of the stage-{s} tank code (t{s}_0 the LSB)", ""]
+    pin_rows["lp"] = ["in", "CMOS level at vdd; high: low power (the stage tails and the buffer's sinks at "
+                      "about half; kt_ctrl's CTRL bit 2)", ""]
+    pin_rows["hl"] = ["in", "CMOS level at vdd; high: high linearity (kt_atten's shunt across inp-inn, "
+                      "the neg-gm cells off; kt_ctrl's CTRL bit 3)", ""]
     if sorted(pin_rows) != sorted(PINS):
         raise Missing("the pin table's rows differ from its pin list")
     w("## Pins\n")
@@ -732,27 +744,106 @@ def build(run, sts, sweep_dir, rc_path):
     w("")
 
     # ---- energy
-    ew = {c: model[c]["chain_e_window_nj"] for c in cn}
-    cw = max(cn, key=lambda c: ew[c])
     win, per = ook["en_window_ns"], ook["bit_period_ns"]
-    if (win, per) != (400, 1000):
-        raise Missing(f"ook bench: en window {fmt(win)} ns of {fmt(per)} ns; the energy figure is for 400 ns of 1000 ns")
+    wins = {model[c]["chain_window_ns"] for c in cn} | {model_lp[c]["chain_window_ns"] for c in cn} | \
+        {model_hl["chain_window_ns"], ook_lp["en_window_ns"]}
+    if wins != {win}:
+        raise Missing(f"the energy windows of the model benches {sorted(wins)} ns differ from the record's en window, {fmt(win)} ns")
+    if ook_lp["bit_period_ns"] != per:
+        raise Missing("the two records' bit periods differ")
     toff = per - win
+    epb = {}   # (mode, corner) -> (on nJ, off bound pJ, per bit nJ, mean power mW)
+    for mode, figs in (("normal", model), ("lp", model_lp), ("hl", {"tt": model_hl})):
+        for c, f in figs.items():
+            eoff = ioff * 1e-6 * cv[c]["vdd"] * toff * 1e-9 * 1e9
+            tot = f["chain_e_window_nj"] + eoff
+            epb[(mode, c)] = (f["chain_e_window_nj"], eoff * 1e3, tot, tot / per * 1e3)
     w("## Energy per duty-cycled bit\n")
-    w(f"One bit at kt_ctrl's reset values: en high {fmt(win)} ns of a {fmt(per)} ns bit. On part: "
-      f"chain_e_window_nj (model bench, extracted), the energy from vdd and the references' supply "
-      f"in the first 400 ns after the enable edge, turn-on included. Off part: bounded by the row "
-      f"current_off ({fmt(ioff)} uA at ff_hot, 1.98 V, 85 C) times the corner's vdd times {fmt(toff)} ns.\n")
+    w(f"One bit as the records program kt_ctrl: WINDOW 7 and STROBE 6 at 20 MHz, en high {fmt(win)} ns of "
+      f"a {fmt(per)} ns bit and the strobe at {fmt(ook['strobe_ns'])} ns (kt_ctrl's reset values, 400 ns "
+      f"and 350 ns, leave 50 ns more on). The window is what the strobe needs: the slowest corner's "
+      f"wake-up to within 1 dB is {fmt(max(vv('wakeup', c) for c in cn))} ns (row wakeup), "
+      f"{fmt(max(vv('wakeup_lp', c) for c in cn))} ns in low power (row wakeup_lp), so the strobe at "
+      f"{fmt(ook['strobe_ns'])} ns comes after it with about three of the record's 20 ns detector time "
+      f"constants to spare, and en falls at the end of the strobe's cycle. On part: chain_e_window_nj "
+      f"(the model bench in each mode, its chain run, extracted), the energy from vdd and the "
+      f"references' supply in the first {fmt(win)} ns after the enable edge, turn-on included. Off "
+      f"part: bounded by the row current_off ({fmt(ioff)} uA at ff_hot, 1.98 V, 85 C, normal mode) times "
+      f"the corner's vdd times {fmt(toff)} ns.\n")
     erows = []
-    for c in dict.fromkeys(["tt", cw]):
-        eoff = ioff * 1e-6 * cv[c]["vdd"] * toff * 1e-9 * 1e9
-        tot = ew[c] + eoff
-        erows.append([c + (" (largest)" if c == cw else ""), fmt(ew[c]), f"{eoff * 1e3:.2g}",
-                      fmt(tot), fmt(tot / per * 1e3)])
-    w(table(["corner", "on, 400 ns nJ", "off, 600 ns pJ (bound)", "per bit nJ", "mean power mW"], erows))
-    w("\nThe off part is below 0.1 % of the on part at both corners." if all(
-        ioff * cv[c]["vdd"] * toff * 1e-6 < 1e-3 * ew[c] for c in ("tt", cw)) else "")
+    for mode in ("normal", "lp", "hl"):
+        cs_ = [c for c in cn if (mode, c) in epb]
+        cw = max(cs_, key=lambda c: epb[(mode, c)][0])
+        for c in dict.fromkeys(["tt", cw]):
+            e = epb[(mode, c)]
+            erows.append([MODES.get(mode, mode), c + (" (largest)" if c == cw and len(cs_) > 1 else ""),
+                          fmt(e[0]), f"{e[1]:.2g}", fmt(e[2]), fmt(e[3])])
+    w(table(["mode", "corner", f"on, {fmt(win)} ns nJ", f"off, {fmt(toff)} ns pJ (bound)", "per bit nJ",
+             "mean power mW"], erows))
+    w("\nHigh linearity is fitted at tt alone (row model_gain_hl), so its energy is given at tt.")
     w("")
+
+    # ---- modes
+    w("## Modes\n")
+    w("Two CMOS pins set the mode, each driven by a bit of kt_ctrl's CTRL register (bit 2 lp, bit 3 hl): "
+      "**low power** (lp high): kt_bias runs the stage tails and the buffer's sinks at about half, the "
+      "neg-gm limiters on a line of their own (nl) that does not move, so the trim search still "
+      "reaches the designed Q; **high linearity** (hl high): kt_atten's NMOS shunt across the input pins "
+      "(about 12 ohm at tt, a 19 dB step against the 100 ohm source) and the neg-gm cells held off. "
+      "Every figure below is taken after its own corner's trim search (in high linearity the search "
+      "chooses the codes alone against a 10 dB gain target, iq held at half scale), from "
+      f"`{RUN_CMD}` ({rel(run)}, commit {head}); the rows are the project's own (architecture, "
+      "\"Modes\"), each at every corner unless it names one. Worst is over the corners the row "
+      "holds.\n")
+    def mrow(name):
+        r = next((x for x in rows if x["name"] == name), None)
+        if r is None:
+            raise Missing(f"{CONFIG} has no row {name}")
+        cs_ = r.get("corners", cn)
+        xs = {c: vv(name, c) for c in cs_ if (name, c) in vals}
+        if len(xs) != len(cs_):
+            raise Missing(f"values.csv: row {name} lacks a corner")
+        return r, xs
+    def cell(name, how="worst"):
+        r, xs = mrow(name)
+        wv = worst(r, list(xs.values()))
+        wc = next(c for c in xs if xs[c] == wv)
+        txt = fmt(xs["tt"]) if "tt" in xs else ""
+        if len(xs) > 1:
+            txt += f" / {fmt(wv)} ({wc})"
+        lim = f"≥ {fmt(r['min'])}" if "min" in r else f"≤ {fmt(r['max'])}"
+        return txt + f" (limit {lim})"
+    low_n, low_lp = ook_lowest(sweep_dir, "ook", "model, tt"), ook_lowest(sweep_dir + "_lp", "ook_lp", "model, tt, lp mode")
+    mt = [
+        ["gain at 900 MHz, dB: tt / worst", "extracted; ac, ac_lp, ac_hl", cell("gain_900"), cell("gain_900_lp"), cell("gain_900_hl")],
+        ["passband drop 860-940 MHz, dB: tt / worst", "extracted; ac, ac_lp, ac_hl", cell("passband"), cell("passband_lp"), cell("passband_hl")],
+        ["noise figure at 900 MHz, dB: tt / worst", "extracted; noise, noise_lp", cell("noise_figure"), cell("noise_figure_lp"), "no row"],
+        ["IIP3, dBm, tt", "extracted; iip3, iip3_hl", cell("iip3_stretch") + " (stretch)", "no row", cell("iip3_hl")],
+        ["wake-up to within 1 dB, ns: tt / worst", "extracted; wake, wake_lp; hl: the model bench's chain run",
+         cell("wakeup"), cell("wakeup_lp"), f"{fmt(model_hl['chain_t_wake_ns'])} (tt, model_hl; no row)"],
+        ["oscillation at full-scale neg-gm, mV: worst", "extracted; osc, osc_lp, osc_hl",
+         cell("no_oscillation"), cell("no_oscillation_lp"), cell("no_oscillation_hl")],
+        ["enabled power at tt, mW", "extracted; power, power_lp, power_hl", cell("power_on"), cell("power_on_lp"), cell("power_on_hl")],
+        [f"energy per bit at tt, nJ ({fmt(win)} ns of {fmt(per)} ns)", "extracted; the model bench's chain run",
+         fmt(epb[("normal", "tt")][2]), fmt(epb[("lp", "tt")][2]), fmt(epb[("hl", "tt")][2])],
+        ["model gain error at 900 MHz, dB: worst", "model; model, model_lp, model_hl",
+         cell("model_gain"), cell("model_gain_lp"), cell("model_gain_hl")],
+        ["64-bit record, bit errors at tt", "model; ook, ook_lp", f"{fmt(ook['bit_errors'])} at {fmt(ook['level_dbm'])} dBm",
+         f"{fmt(ook_lp['bit_errors'])} at {fmt(ook_lp['level_dbm'])} dBm", "no record"],
+        ["lowest level with no bit error, dBm (make ook)", "model, tt", low_n, low_lp, "not run"],
+    ]
+    w(table(["figure", "view; bench", "normal", "low power (lp)", "high linearity (hl)"], mt))
+    w("")
+    gl = [vv("gain_900", c) - vv("gain_900_lp", c) for c in cn]
+    nl_ = [vv("noise_figure_lp", c) - vv("noise_figure", c) for c in cn]
+    w(f"Sensitivity given up in low power: {fmt(min(gl))} to {fmt(max(gl))} dB less gain and "
+      f"{fmt(min(nl_))} to {fmt(max(nl_))} dB more noise figure over the five corners (rows gain_900 "
+      f"against gain_900_lp, noise_figure against noise_figure_lp), for "
+      f"{fmt(vv('power_on', 'tt') - vv('power_on_lp', 'tt'))} mW less at tt; with the record's fixed "
+      f"detector and threshold the record runs at {fmt(ook_lp['level_dbm'])} dBm in low power against "
+      f"{fmt(ook['level_dbm'])} dBm, and the lowest level with no bit error is {low_lp} against {low_n} "
+      f"(make ook; model fitted at tt). The low-power noise-figure row is 7 dB, 1 dB over the "
+      f"specification's 6 dB (design review LP1).\n")
 
     # ---- ook record
     w("## On-off keyed record\n")
@@ -808,10 +899,10 @@ def build(run, sts, sweep_dir, rc_path):
     w(table(["fit", *cn], [[n, *[fmt(model[c][k]) for c in cn]] for k, n in keys]))
     w("")
     w("Envelope after the enable edge, 900 MHz tone (chain: extracted; model: fitted at the same corner):\n")
-    w(table(["corner", "half, chain/model ns", "within 1 dB, chain/model ns", "at 350 ns, chain/model"],
+    w(table(["corner", "half, chain/model ns", "within 1 dB, chain/model ns", "at the strobe, 300 ns, chain/model"],
             [[c, f"{fmt(model[c]['chain_t_half_ns'])}/{fmt(model[c]['model_t_half_ns'])}",
               f"{fmt(model[c]['chain_t_wake_ns'])}/{fmt(model[c]['model_t_wake_ns'])}",
-              f"{model[c]['chain_env_350ns']:.3f}/{model[c]['model_env_350ns']:.3f}"] for c in cn]))
+              f"{model[c]['chain_env_300ns']:.3f}/{model[c]['model_env_300ns']:.3f}"] for c in cn]))
     w("")
     cs = max(cn, key=lambda c: model[c]["chain_t_wake_ns"])
     w(f"![wake-up envelope](ds_wake.png)\n\n*Envelope relative to its settled value against time "
@@ -952,6 +1043,21 @@ def conf_parasitics(conf):
             raise Missing(f"{CONFIG} gives {sc} no layout ([[cell]])")
     ps = sorted(set(got[sc] for sc in STAGES))
     return ", ".join(ps)
+
+
+def ook_lowest(d, bench, tag):
+    """The lowest level with no bit error of make ook's sweep in one mode, as text."""
+    log = os.path.join(d, "spec", bench, "tt", "command.log")
+    if not os.path.isfile(log):
+        return f"not run ({rel(d)} is absent; make ook)"
+    t = read_text(log, f"make ook's level sweep ({bench})")
+    low = re.findall(r"^lowest_level_dbm = (-?[0-9.]+)\s*$", t, re.M)
+    if low:
+        return f"{low[-1]} dBm"
+    edge = re.findall(r"^ook sweep \(" + re.escape(tag) + r"\): (no bit error down to -?[0-9.]+ dBm|bit errors already at -?[0-9.]+ dBm)", t, re.M)
+    if not edge:
+        raise Missing(f"make ook's level sweep: {rel(log)} gives no result")
+    return edge[-1]
 
 
 def level_sweep(d):
