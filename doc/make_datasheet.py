@@ -598,7 +598,8 @@ def build(run, sts, sweep_dir, rc_path):
       "Q-enhanced by cross-coupled negative-gm cells, with a cascode current-mirror bias "
       "generator with enable and a differential source-follower buffer driving the detector "
       "load (the specification: its opening paragraph and its list of blocks). The coils are lumped models with a Q "
-      "of 8, outside the drawn core.\n")
+      "of 8, outside the drawn core. Two mode pins go past the specification (architecture, \"Modes\"): low "
+      "power (lp) and high linearity (hl, with kt_atten, an NMOS shunt at the input pins); see Modes.\n")
     w("## Block diagram\n")
     w("```\n" + diagram + "\n```\n")
 
@@ -1019,7 +1020,8 @@ def build(run, sts, sweep_dir, rc_path):
     w("")
     w("## Sources\n")
     w(f"Read: {rel(run)}/report.json, spec/values.csv, spec/ac/<corner>/run.log, "
-      f"spec/model/<corner>/command.log and fit.txt, spec/ook/tt, spec/ctrl/tt, spec/flow/tt "
+      f"spec/model/<corner>/command.log and fit.txt, spec/model_lp/<corner> and spec/model_hl/tt "
+      f"command.log, spec/ook/tt, spec/ook_lp/tt, spec/ctrl/tt, spec/flow/tt "
       f"command.log; the stages' runs' report.json and spec/values.csv; {rel(rc_path)} (make rc); {CONFIG}, {lim_file}, "
       f"signoff/kt_stage1.toml, signoff/kt_stage2.toml, signoff/pending; cells/kowtune.spice, cells/kt_coil.spice, "
       f"benches/fixture.inc, benches/tune.ctl, rtl/kt_ctrl.sv, README.md (block diagram); git"

@@ -399,6 +399,23 @@ module kt_ctrl_tb;
     end
   end
 
+  // send the 12-bit CTRL frame f (address 0x4, a data byte that would change lp and hl) as
+  // frames of 11 and 13 bits: each must
+  // be discarded, leaving every register and the pins as they are (lp0, hl0)
+  task automatic discarded_ctrl_frames(input logic [11:0] f, input logic lp0, input logic hl0);
+    logic [103:0] snap;
+    snap = regs;
+    send({20'd0, f} >> 1, 11);
+    check(regs === snap && lp === lp0 && hl === hl0,
+          $sformatf("CTRL frame of 11 bits (from 0x%h) changed a register or lp/hl", f));
+    send({19'd0, f, 1'b1}, 13);
+    check(regs === snap && lp === lp0 && hl === hl0,
+          $sformatf("CTRL frame of 13 bits (0x%h, 12 valid + 1) changed a register or lp/hl", f));
+    send({19'd0, 1'b0, f}, 13);
+    check(regs === snap && lp === lp0 && hl === hl0,
+          $sformatf("CTRL frame of 13 bits (1 + 12 valid, 0x%h) changed a register or lp/hl", f));
+  endtask
+
   // a CTRL write of d: then lp, hl and run must be d[2], d[3] and d[0], each
   // pin having changed once if its bit differs and not at all if not, and
   // at once: within 250 ns of csb's rise
@@ -609,21 +626,9 @@ module kt_ctrl_tb;
     // are discarded: from lp = 1, hl = 0 frames writing 0x08, from both set
     // frames writing 0x00
     mode_wr(8'h04, "lp set before discarded CTRL frames");
-    snap = regs;
-    send(32'h408 >> 1, 11);
-    check(regs === snap && lp === 1'b1 && hl === 1'b0, "CTRL frame of 11 bits changed a register or lp/hl");
-    send({19'd0, 12'h408, 1'b1}, 13);
-    check(regs === snap && lp === 1'b1 && hl === 1'b0, "CTRL frame of 13 bits (12 valid + 1) changed a register or lp/hl");
-    send({19'd0, 1'b0, 12'h408}, 13);
-    check(regs === snap && lp === 1'b1 && hl === 1'b0, "CTRL frame of 13 bits (1 + 12 valid) changed a register or lp/hl");
+    discarded_ctrl_frames(12'h408, 1'b1, 1'b0);
     mode_wr(8'h0C, "lp and hl set before discarded CTRL frames");
-    snap = regs;
-    send(32'h400 >> 1, 11);
-    check(regs === snap && lp === 1'b1 && hl === 1'b1, "CTRL frame of 11 bits (data 0) changed a register or lp/hl");
-    send({19'd0, 12'h400, 1'b1}, 13);
-    check(regs === snap && lp === 1'b1 && hl === 1'b1, "CTRL frame of 13 bits (12 valid + 1, data 0) changed a register or lp/hl");
-    send({19'd0, 1'b0, 12'h400}, 13);
-    check(regs === snap && lp === 1'b1 && hl === 1'b1, "CTRL frame of 13 bits (1 + 12 valid, data 0) changed a register or lp/hl");
+    discarded_ctrl_frames(12'h400, 1'b1, 1'b1);
     mode_wr(8'h00, "lp and hl cleared after discarded CTRL frames");
 
     // -- window and strobe timing by cycle

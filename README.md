@@ -16,12 +16,14 @@ which is synthesised and routed on sky130hd by the kit's OpenROAD flow. The
 datasheet is doc/datasheet.md.
 
 ```
- iref  en                 iq1                         iq2
-  |    |                   |                           |
- [kt_bias]--nb1,ncas,vg----+--------nb2,ncas,vg--------+----nbuf----+
-                           v                           v            v
- inp ==Cc==> [kt_stage1: pair+cascode | bank3 t1 | neggm] ==Cc==> [kt_stage2 ...t2...] ==> [kt_buffer] ==> outp,outn
- inn           tank 1: 2 x kt_coil 15 nH, Q 8, to vdd             tank 2: 2 x kt_coil           load 150 fF || 20 kohm /side to vss
+ iref  en  lp  hl         iq1                         iq2
+  |    |   |   |           |                           |
+ [kt_bias]--nb1,nl,ncas,vg,eng---------nb2,nl,ncas,vg,eng-----------nbuf----+
+                           v                           v                    v
+ inp ==+==Cc==> [kt_stage1: pair+cascode | bank3 t1 | neggm] ==Cc==> [kt_stage2 ...t2...] ==> [kt_buffer] ==> outp,outn
+ inn ==+        tank 1: 2 x kt_coil 15 nH, Q 8, to vdd             tank 2: 2 x kt_coil           load 150 fF || 20 kohm /side to vss
+       |
+ [kt_atten: NMOS shunt across inp-inn, on with hl]
 ```
 
 ## Results
@@ -163,12 +165,12 @@ installs matplotlib into a venv under build/.
 
 ## Use
 
-    make typ            # whole chain, schematic, tt: ac, noise and wake figures
+    make typ            # whole chain, schematic, tt: ac, noise and wake figures (MODE=lp: low power; MODE=hl: ac and iip3)
     make layout pex     # both stages drawn (GDS, resistance budgets); stage 1's DRC, LVS, extraction and wiring capacitance
     make rc             # the chain's ac and noise with both stages extracted R+C, beside C only (outside CI)
-    make corners        # gain, passband, noise figure, wake-up at each corner, and the mismatch row (both stages extracted)
-    make model          # fit the Verilog-A model to the chain at each corner, print the fit and its errors
-    make ook            # 64-bit on-off keyed record on the model fitted at tt, then the level sweep
+    make corners        # gain, passband, noise figure, wake-up at each corner, and the mismatch row (both stages extracted; MODE=lp|hl)
+    make model          # fit the Verilog-A model to the chain at each corner in each mode (hl at tt), print the fit and its errors
+    make ook            # 64-bit on-off keyed record on the model fitted at tt, then the level sweep, in normal and low-power mode
     make ctrl           # kt_ctrl's self-checking bench (Icarus)
     make flow           # kt_ctrl through the kit's stock OpenROAD flow: slack at both corners, violations
     make datasheet      # doc/datasheet.md and its plots, from the last make test and make rc
@@ -180,19 +182,22 @@ search chooses them. `make tune` prints the codes chosen at each corner,
 `make iip3` the two-tone IIP3 at tt, `make crossings` the crossing corners
 (outside CI), `make layout-png` the pictures above. Both stages hold all
 four (`make typ TUNE1=2 TUNE2=3 IQ1=16.4 IQ2=11.1`) and the trim search makes
-one AC run. A code outside 0..7, an iq
-above IQ_MAX or an unknown corner (`CORNER=`) stops make with an error before
-anything runs.
+one AC run. `MODE=lp` or `MODE=hl` runs make typ, make corners and make model in
+that mode (make model runs all three unless MODE is given). A code outside 0..7,
+an iq above IQ_MAX, an unknown corner (`CORNER=`) or mode (`MODE=`) stops make
+with an error before anything runs.
 
 ## Layout of the project
 
-- cells/: one block a file, hand-written SPICE (kt_bias, kt_stage1,
+- cells/: one block a file, hand-written SPICE (kt_bias, kt_atten, kt_stage1,
   kt_stage2, kt_neggm, kt_buffer, kt_coil, and the top kowtune.spice)
 - layout/: kt_stage.tcl (Magic, the kit's device generators, placed and
   wired by the script; the stage as its parameter, KT_STAGE=1 or 2) and
   kt_stage_png.py (the pictures)
 - benches/: plain ngspice decks (ac, noise, wake, osc, osc_coil, power, iip3,
-  stage1, stage2),
+  stage1, stage2; the modes' thin decks ac_lp, noise_lp, wake_lp, osc_lp,
+  power_lp, ac_hl, iip3_hl, osc_hl, power_hl, each a normal deck with a mode pin
+  high),
   the shared fixture and the trim search (tune.ctl, tune_run.ctl)
 - signoff/: kowtune.toml (the chain), kt_stage1.toml and kt_stage2.toml (the
   drawn stages, R+C),

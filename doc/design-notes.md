@@ -536,6 +536,29 @@ no_oscillation row.
    (iip3_start, the bench's lowest level, a parameter): slope 3.16, IIP3
    -4.05 dBm, IM3 -61.9 dBc at -35 dBm.
 
+31. **A 50 ps step moved the wake bench's settled gain** (signoff sim wake,
+   five corners, on copies of the deck while cutting its cost). At 50 ps
+   (22 points a 900 MHz cycle) the settled gain moved 0.073 dB at tt and
+   0.052 dB at ff_cold against the 25 ps deck, past the 0.05 dB taken as
+   "does not move"; the error grows about as the step squared. Fix: 40 ps, the
+   longest step under 50 ps that fills the 10 ns I/Q window with whole points
+   (250): within 0.040 dB and 0.39 ns at every corner, and the run cut to
+   1.02 us (the amplitude within 0.0003 dB of its 1.8-2.0 us value from 0.8 us
+   on): 27-30 CPU-s a corner against 67-75 (benches/wake.sp's header).
+32. **The record stopped running when kt_ctrl gained its mode outputs**
+   (signoff sim ook, tt). Cause: the d_cosim wrapper grew to 11 output bits
+   (lp, hl) while the record deck still declared 9 digital nodes. Fix: the
+   record's ACTL line lists lp and hl, and the record checks both pins
+   through the record (lp high in the low-power record, low in normal mode;
+   hl low in both): writing 0x01 in the low-power record fails the bench.
+33. **The high-linearity enable fit converges slowly at ff_cold** (signoff
+   sim model_hl at the four corners other than tt, outside CI: 26 of its 40
+   model runs, against 4-12 in normal and low-power mode). Cause: the outer
+   search on son is fed -1 dB-time errors that carry up to +-1 ns from the
+   inner search's half-time tolerance. Not changed: the high-linearity fit
+   runs at tt in CI (gain_error_db 0.028 dB there, 0.022-0.031 dB at the other
+   corners), and the fault vg_line_slow relies on the fitted enable as it is.
+
 ## Bench notes
 
 - ngspice's `if $a eq $b` on strings reads them as vector names; the decks
