@@ -1,6 +1,8 @@
 * kowtune ac bench: gain at 900 MHz, passband drop and ripple over 860-940 MHz,
-* -3 dB edges, the codes and iq the trim search chose, and each stage's
-* in-chain pole and Q (design review DR1, DR4).
+* -3 dB edges, the codes and iq the trim search chose, each stage's in-chain
+* pole and Q (design review DR1, DR4), and the loss from the source's
+* open-circuit voltage to the input pins at 900 MHz (pin_loss_db: about 0 dB in
+* normal mode; kt_atten's step in high-linearity mode).
 * Sign-off rule (second review, case 1): the specification binds this bench's
 * rows as extracted. Once kt_stage1 is drawn, signoff/kowtune.toml gets its
 * layout key (parasitics "c"), so that `signoff run` extracts stage 1 afresh
@@ -25,6 +27,9 @@ let n = length(f)
 let idx = vector(n)
 * index 260 is 860 MHz, 300 is 900 MHz, 340 is 940 MHz
 let gain_db = g[300]
+* the input pins' voltage against the source's 1 V open-circuit voltage
+let gp = db(mag(v(inp)-v(inn)))
+let pin_loss_db = -gp[300]
 let gpk = vecmax(g)
 let gmin = vecmin(g[260,340])
 let gmax = vecmax(g[260,340])
@@ -43,6 +48,7 @@ let f3hi_mhz = (f[j] + 1e6*(g[j]-g3)/(g[j]-g[k]))/1e6
 let passband_drop_db = gpk - gmin
 let ripple_db = gmax - gmin
 echo "gain_db = $&gain_db"
+echo "pin_loss_db = $&pin_loss_db"
 echo "passband_drop_db = $&passband_drop_db"
 echo "ripple_db = $&ripple_db"
 echo "f3lo_mhz = $&f3lo_mhz"
