@@ -10,10 +10,12 @@
 *    drains and sources shared between fingers; off it is 42 fF across the pins (4.2 kohm
 *    at 900 MHz, tt), and the chain's noise figure rises 0.01 dB (design notes, failure 28)
 XSH inp hlg inn vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=9.28 pd=41.2 ps=41.2
-* gate driver: two inverters, so that the hl pin sees 1.5 um of gate; the second one
-*    charges the shunt's 0.1 pF in about 1 ns; no static current
-XI1P hlb hl vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XI1N hlb hl vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-XI2P hlg hlb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XI2N hlg hlb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* gate driver: two inverters, so that the hl pin sees little gate; no static current. At
+*    L=0.5 they leak almost nothing while the chip is off (at L=0.15 the pair leaked 0.15 uA
+*    at ff_hot, a quarter of the off current: power bench); hl is a static mode pin, and the
+*    second one still charges the shunt's 0.1 pF in about 10 ns
+XI1P hlb hl vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XI1N hlb hl vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XI2P hlg hlb vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XI2N hlg hlb vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 .ends kt_atten

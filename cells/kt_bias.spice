@@ -118,9 +118,11 @@ XD6 ncas enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=
 XD7 nl enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * -- the neg-gm cells' enable: eng = NOR(enb, hl), en held low while hl is high (high
 *    linearity: no Q enhancement). It drives the two cells' XMEN and XEXE gates, about
-*    30 um of gate (40 fF): a 2 um PMOS pair in series rises in about 1 ns; no static current
-XGP1 gm1 hl vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XGP2 eng enb gm1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+*    30 um of gate (40 fF); no static current. The PMOS pair at L=0.35, where the PMOS
+*    threshold is 1.0 V: off (en low), 2 um at L=0.15 leaked about 0.1 uA at ff_hot
+*    (power bench); 4 um at L=0.35 in series still charge the 40 fF in a few ns
+XGP1 gm1 hl vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XGP2 eng enb gm1 vdd sky130_fd_pr__pfet_01v8 l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XGN1 eng enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XGN2 eng hl vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 .ends kt_bias

@@ -559,6 +559,16 @@ no_oscillation row.
    runs at tt in CI (gain_error_db 0.028 dB there, 0.022-0.031 dB at the other
    corners), and the fault vg_line_slow relies on the fitted enable as it is.
 
+34. **The modes' logic raised the off current from 0.33 to 0.58 uA** (make
+   test on the working tree, row current_off at ff_hot; limit 2 uA, the
+   architecture's budget 0.5 uA). Cause: static CMOS at L=0.15 that sees the
+   supply while the chip is off: kt_atten's gate driver (hl low, its PMOS
+   4 um and NMOS 0.5 um off: 0.15 uA, signoff sim power with kt_atten left
+   out) and the NOR that makes eng in kt_bias (its PMOS 2 um off with enb
+   high: about 0.1 uA). Fix: the driver at L=0.5 (hl is a static pin) and the
+   NOR's PMOS pair at L=0.35, 4 um (the PMOS threshold 1.0 V): 0.337 uA; the
+   wake-up at tt unchanged (201.6 ns), the hl step unchanged (19.48 dB at tt).
+
 ## Bench notes
 
 - ngspice's `if $a eq $b` on strings reads them as vector names; the decks
