@@ -3,8 +3,9 @@ kowtune: the project's review table
 
 One table for every serious finding of the reviews: the design review of the
 architecture (DR1 to DR6, "Serious"), the second review of the plan (case 1),
-the review of the first cut (FC1 to FC4) and the review of the built
-specification (RV1 to RV5). Each line gives the failing case, its severity,
+the review of the first cut (FC1 to FC4), the review of the built
+specification (RV1 to RV5), the check of low-power mode before it was built
+(LP1) and the findings met while the modes were built (MD1 to MD4). Each line gives the failing case, its severity,
 the fix (or the reason for none), the test or run that covers it and its
 status. Figures of DR1 to FC4: `signoff run signoff/kowtune.toml` (make test)
 inside `bash .ci/run` on a clean clone of 05d0e1a (2026-12-25), unless a line
@@ -14,6 +15,10 @@ passed, in every later CI run. Figures of RV1 to RV5: `make test` (the three
 configurations) inside `bash .ci/run` on a clean clone of f4d00d5, with both
 stages drawn by layout/kt_stage.tcl; "extracted" there means C only in the
 chain (each transistor's fingers merged) and R+C in each stage's own run.
+Figures of LP1 and MD1 to MD4: `make test` inside `bash .ci/run` on a clean
+clone of the commit that the README's CI line names, with the modes built
+(kt_bias, kt_atten and kowtune from their schematics, both stages extracted C
+only).
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +186,57 @@ chain (each transistor's fingers merged) and R+C in each stage's own run.
      - ctrl bench (493 checks, the new cases for each), fault
        ctrl_stale_record; flow bench (timing of the error sum)
      - met, RTL: 0 failed checks, 0 unknown outputs; fault ctrl_stale_record and ctrl_compare_63bit caught; flow setup 32.30 ns, hold 0.136 ns, 0 violations
+   * - LP1
+     - the low-power rows as first planned could not all be met: with every
+       bias line halved (iref 5 uA, the neg-gm limit moving with it) 8.97 mW,
+       30.5 dB and 6.60 dB of noise figure at ss_hot, iq1 at IQ_MAX and tank
+       1 short of its Q; 6 dB and 10 mW exclude each other
+     - serious
+     - kt_bias halves the tails and the buffer's sinks alone (half of each
+       copy on vddl, opened by lp), the neg-gm limiters on their own line nl;
+       the low-power noise-figure row at 7 dB, the sensitivity given up stated
+       in the datasheet
+     - rows gain_900_lp, passband_lp, noise_figure_lp, wakeup_lp,
+       no_oscillation_lp (and over 10 samples at ff_cold), neggm_limit_lp,
+       power_on_lp, model_gain_lp, ook_record_lp
+     - met, extracted: gain 33.38-34.61 dB, drop at most 0.63 dB, noise
+       figure 4.06-6.14 dB, wake-up 136.6-221.6 ns, 9.63 mW at tt; model:
+       gain error at most 0.07 dB, record 0 bits at -64 dBm
+   * - MD1
+     - the neg-gm limit moving with low power passed every row of the
+       specification's kinds: with the limiters on the halved tail lines the
+       search stopped at Q1 9.12 (tt) and 9.45 (ss_hot), yet gain 32.1 and
+       32.7 dB and noise figure 5.13 and 6.11 dB met the low-power rows
+     - serious
+     - the limiters' line nl of its own in kt_bias (a port of each stage,
+       drawn to the left edge); a row on the Q that the search reaches
+     - row tank1_q_lp (Q1 >= 10.3 at every corner); fault
+       lp_limiters_on_tail_line
+     - met, extracted: Q1 10.48-11.21; the fault caught (Q1 8.76-10.00)
+   * - MD2
+     - the high-linearity IIP3 read the transient's floor from the iip3
+       bench's levels: IM3 slope 2.18 from -55 dBm and 3.52 from -45 dBm,
+       products at -100 and -87 dBc of a 20 mV tone
+     - serious
+     - the bench's lowest level a parameter, -35 dBm in high linearity; the
+       slope check (3 +- 0.3 dB/dB) kept
+     - row iip3_hl (at tt)
+     - met, extracted: -4.05 dBm, IM3 slope 3.16
+   * - MD3
+     - kt_atten's shunt left off in high linearity gave no IIP3 figure at all
+       (compressed: IM3 slope 0.95 from -35 dBm, -18 dBc), so the IIP3 row
+       could not catch the attenuator's loss; nothing else bound the step
+     - serious
+     - the ac bench prints the loss from the source's open-circuit voltage to
+       the input pins, with a row on it in high linearity
+     - row input_step_hl (>= 15 dB at every corner); fault
+       hl_atten_driver_inverted
+     - met, extracted: 16.86-22.77 dB; the fault caught (0.23-0.25 dB)
+   * - MD4
+     - the modes' logic raised the off current to 0.58 uA at ff_hot, over the
+       architecture's 0.5 uA budget (limit 2 uA): kt_atten's driver and the
+       eng NOR at L=0.15 leaking with the chip off
+     - moderate
+     - the driver at L=0.5, the NOR's PMOS at L=0.35
+     - row current_off (ff_hot)
+     - met, extracted: 0.34 uA
