@@ -6,7 +6,11 @@ maximally flat 860-940 MHz passband, full gain within 300 ns of enable, and
 almost nothing drawn when off. It is a fully differential chain of two
 stagger-tuned cascode stages (poles 850 and 948 MHz) whose tanks are
 Q-enhanced by cross-coupled negative-gm cells, with a bias generator with
-enable and a source-follower buffer driving the detector load. Both stages,
+enable and a source-follower buffer driving the detector load. Two mode pins,
+driven by kt_ctrl, go past the specification: low power (lp: the stage tails
+and the buffer's sinks at about half, 9.6 mW against 17.3 mW at tt, for 7 dB of
+gain) and high linearity (hl: kt_atten, an NMOS shunt across the input pins, a
+19 dB step, with the neg-gm cells off: IIP3 -4 dBm at 15 dB of gain). Both stages,
 each with its negative-gm cell and tuning bank, are drawn by one Magic script
 to resistance and current-density budgets, signed off extracted R+C on their
 own and extracted in the chain. A Verilog-A model (OpenVAF), fitted to the chain at each corner,
@@ -32,43 +36,105 @@ Each figure after its own corner's trim search. **Extracted**: both stages drawn
 (layout/kt_stage.tcl) and extracted afresh by signoff, capacitance only, each
 transistor's parallel fingers as one device (make chain-netlist: Magic's
 extraction through layout/merge_fingers.py; signoff matches it with the
-schematic), kt_bias and kt_buffer from their schematics; from `signoff run
+schematic), kt_bias, kt_atten and kt_buffer from their schematics; from `signoff run
 signoff/kowtune.toml` as `make test` runs it in `bash .ci/run` on a clean clone
-of commit f4d00d5 (2026-12-25; the run of 6024cb6 gave every figure the same to
-the last digit). **Model**: the Verilog-A model fitted by the
+of commit CI_COMMIT (2026-12-25). **Model**: the Verilog-A model fitted by the
 model bench to that chain, at each corner, in the same run. signoff's own table
-writes "schematic" on these rows because two blocks are not drawn; its run notes
-name kt_bias and kt_buffer as the blocks simulated from SPICE.
+writes "schematic" on these rows because three blocks are not drawn; its run notes
+name kt_bias, kt_atten and kt_buffer as the blocks simulated from SPICE. Normal
+mode (lp and hl low) unless a row names a mode.
 
 | row | limit | view | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| gain at 900 MHz | >= 30 dB | extracted | 41.6 | 37.8 | 40.9 | 42.4 | 40.4 |
-| passband drop 860-940 MHz | <= 3 dB | extracted | 0.30 | 0.41 | 0.42 | 0.55 | 0.67 |
-| noise figure at 900 MHz | <= 6 dB | extracted | 3.96 | 4.94 | 3.19 | 3.04 | 4.36 |
-| wake-up time | <= 300 ns | extracted | 201 | 228 | 238 | 157 | 157 |
-| oscillation 1 us after enable, full-scale neg-gm | <= 1 mV | extracted | 4.8e-5 | 1.7e-4 | 2.7e-4 | 7.3e-7 | 1.8e-6 |
-| the same, worst of 10 mismatch samples | <= 1 mV | extracted | 6.3e-5 | 2.4e-4 | 4.1e-4 | 1.2e-6 | 2.4e-6 |
-| neg-gm limit: the same at 10 x IQ_MAX, codes 0 (project row) | <= 1 mV | extracted | 4.7e-5 | 1.7e-4 | 2.7e-4 | 7.2e-7 | 1.8e-6 |
-| coil window: runs B and C at ff_cold, coils at 9.0 ohm (Q 9.4; project row) | <= 1 mV | extracted | | | | 6.0e-7 | |
-| enabled power | <= 20 mW | extracted | 17.5 | | | | |
-| disabled current, references left on | <= 2 uA | extracted | | | | | 0.33 |
-| model gain error at 900 MHz (fitted at each corner) | <= 1 dB | model | 0.13 | 0.09 | 0.12 | 0.15 | 0.16 |
-| on-off keyed record, 64 bits at -70 dBm, kt_ctrl in the loop | 0 bits | model | 0 (wake once, at the end) | | | | |
+| gain at 900 MHz | >= 30 dB | extracted | 41.4 | 37.6 | 40.5 | 42.2 | 40.3 |
+| passband drop 860-940 MHz | <= 3 dB | extracted | 0.30 | 0.41 | 0.44 | 0.54 | 0.67 |
+| noise figure at 900 MHz | <= 6 dB | extracted | 4.00 | 5.00 | 3.24 | 3.06 | 4.39 |
+| wake-up time | <= 300 ns | extracted | 202 | 229 | 238 | 158 | 157 |
+| oscillation 1 us after enable, full-scale neg-gm | <= 1 mV | extracted | 3.5e-5 | 1.2e-4 | 1.8e-4 | 5.9e-7 | 1.4e-6 |
+| the same, worst of 10 mismatch samples | <= 1 mV | extracted | 4.9e-5 | 1.8e-4 | 3.3e-4 | 1.2e-6 | 2.0e-6 |
+| neg-gm limit: the same at 10 x IQ_MAX, codes 0 (project row) | <= 1 mV | extracted | 3.5e-5 | 1.2e-4 | 1.8e-4 | 5.8e-7 | 1.4e-6 |
+| coil window: runs B and C at ff_cold, coils at 9.0 ohm (Q 9.4; project row) | <= 1 mV | extracted | | | | 4.9e-7 | |
+| enabled power | <= 20 mW | extracted | 17.3 | | | | |
+| disabled current, references left on | <= 2 uA | extracted | | | | | 0.34 |
+| model gain error at 900 MHz (fitted at each corner) | <= 1 dB | model | 0.10 | 0.06 | 0.09 | 0.12 | 0.13 |
+| on-off keyed record, 64 bits at -70 dBm, kt_ctrl in the loop (en 350 ns, strobe at 300 ns) | 0 bits | model | 0 (wake once, at the end) | | | | |
 | lowest level with no bit error (`make ook`, outside CI; detector: 20 nV/rtHz, 5 mV offset, 10 mV threshold) | | model | -74 dBm | | | | |
-| kt_ctrl bench: failed checks / unknown outputs after reset | 0 / 0 | RTL (Icarus) | 0 / 0 | | | | |
-| kt_ctrl routed: setup / hold slack, worst of ss 1.60 V -40 C and ff 1.95 V -40 C, 5 % derate | >= 0 ns | routed (OpenROAD) | 32.30 / 0.136 | | | | |
+| kt_ctrl bench: failed checks / unknown outputs after reset (733 checks) | 0 / 0 | RTL (Icarus) | 0 / 0 | | | | |
+| kt_ctrl routed: setup / hold slack, worst of ss 1.60 V -40 C and ff 1.95 V -40 C, 5 % derate | >= 0 ns | routed (OpenROAD) | 32.03 / 0.089 | | | | |
 | kt_ctrl routed: DRC violations | 0 | routed (OpenROAD) | 0 | | | | |
-| stretch: gain | >= 35 dB | extracted | 41.6 | 37.8 | 40.9 | 42.4 | 40.4 |
-| stretch: IIP3 | >= -25 dBm | extracted | -48.4 (missed) | | | | |
-| stretch: ripple | <= 1 dB | extracted | 0.30 | 0.41 | 0.42 | 0.55 | 0.67 |
+| stretch: gain | >= 35 dB | extracted | 41.4 | 37.6 | 40.5 | 42.2 | 40.3 |
+| stretch: IIP3 | >= -25 dBm | extracted | -48.2 (missed) | | | | |
+| stretch: ripple | <= 1 dB | extracted | 0.30 | 0.41 | 0.44 | 0.54 | 0.67 |
 
 Codes chosen (tune1/tune2), extracted: 2/3 at tt, 1/1 at ss_hot and ss_cold,
 4/5 at ff_cold, 5/6 at ff_hot: every corner keeps a spare code at each end of
 both banks. In-chain poles 838-856 MHz (stage 1) and 940-961 MHz (stage 2),
-Q1 10.5-11.0 (10.0 at ff_hot, iq1 19.8 of 20 uA) and Q2 11.0. IIP3 at tt: IM3
-slope 2.95 between -85 and -75 dBm tones. The lowest level: `make ook` on
-999ac68 (tt, the model fitted to the chain with both stages extracted; 0 bit
-errors down to -74 dBm, 1 at -76 dBm, 21 at -78 dBm, 32 below).
+Q1 10.5-11.1 (10.1 at ff_hot, iq1 19.8 of 20 uA) and Q2 11.0. IIP3 at tt: IM3
+slope 2.95 between -85 and -75 dBm tones. The lowest level: `make ook` (tt,
+the model fitted to the chain with both stages extracted; below).
+
+### Modes
+
+Two CMOS pins, each a bit of kt_ctrl's CTRL register (bit 2 lp, bit 3 hl),
+set the mode (architecture, "Modes"). **Low power** (lp high): kt_bias switches
+off half of each copy that feeds the stage tails and the buffer's sinks (the
+halves sit behind one PMOS switch, XLP), so both run at about half; the neg-gm
+limiters read a line of their own, nl, which lp leaves alone, so the limit
+does not move and the trim search still reaches the designed Q. **High
+linearity** (hl high): kt_atten's 64 um NMOS shunt across inp-inn (12 ohm at
+tt, a 19 dB step against the 100 ohm source) and the neg-gm cells held off
+(kt_bias's eng, the stages' enable to kt_neggm, is en held low while hl is
+high); the trim search then chooses the codes alone against a 10 dB gain
+target. Each mode's benches are thin decks that run the normal deck with the
+fixture's mode pin high (benches/ac_lp.sp and the like), and its rows are the
+project's own, extracted as the specification's are, from the same run as the
+table above:
+
+| row (project's own) | limit | view | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| low power: gain at 900 MHz | >= 30 dB | extracted | 34.3 | 33.4 | 33.6 | 34.6 | 33.4 |
+| low power: passband drop | <= 3 dB | extracted | 0.33 | 0.46 | 0.43 | 0.63 | 0.54 |
+| low power: tank 1's Q after the search (the limit held) | >= 10.3 | extracted | 11.1 | 11.2 | 10.5 | 10.5 | 10.9 |
+| low power: noise figure | <= 7 dB | extracted | 5.12 | 6.14 | 4.23 | 4.06 | 5.57 |
+| low power: wake-up time | <= 300 ns | extracted | 183 | 213 | 222 | 137 | 137 |
+| low power: oscillation, full-scale neg-gm, tuned codes and codes 0 | <= 1 mV | extracted | 2.1e-4 | 1.9e-4 | 1.4e-4 | 1.6e-4 | 4.1e-7 |
+| low power: the same, worst of 10 mismatch samples | <= 1 mV | extracted | | | | 1.9e-4 | |
+| low power: neg-gm limit, 10 x IQ_MAX, codes 0 | <= 1 mV | extracted | 2.1e-4 | 1.9e-4 | 1.3e-4 | 1.6e-4 | 4.0e-7 |
+| low power: enabled power | <= 10 mW | extracted | 9.63 | | | | |
+| low power: model gain error at 900 MHz | <= 1 dB | model | 0.05 | 0.03 | 0.05 | 0.07 | 0.05 |
+| low power: 64-bit record at -64 dBm, kt_ctrl in the loop | 0 bits | model | 0 | | | | |
+| high linearity: gain at 900 MHz | >= 10 dB | extracted | 15.1 | 16.1 | 16.5 | 14.8 | 15.7 |
+| high linearity: passband drop | <= 3 dB | extracted | 0.87 | 0.84 | 0.83 | 0.64 | 0.63 |
+| high linearity: loss from the source to the input pins (kt_atten's step) | >= 15 dB | extracted | 19.5 | 16.9 | 19.5 | 22.8 | 19.4 |
+| high linearity: IIP3 (IM3 slope 3.16 from -35 dBm) | >= -25 dBm | extracted | -4.05 | | | | |
+| high linearity: oscillation, iq at full scale, tuned codes and codes 0 | <= 1 mV | extracted | 3.5e-5 | 1.2e-4 | 1.8e-4 | 5.8e-7 | 1.5e-6 |
+| high linearity: enabled power | <= 20 mW | extracted | 17.0 | | | | |
+| high linearity: model gain error at 900 MHz | <= 1 dB | model | 0.03 | | | | |
+
+The modes side by side (tt, and the worst corner where a row holds more):
+
+| | normal | low power | high linearity |
+|---|---|---|---|
+| gain at 900 MHz, tt / worst (extracted) | 41.4 / 37.6 dB | 34.3 / 33.4 dB | 15.1 / 14.8 dB |
+| passband drop, worst (extracted) | 0.67 dB | 0.63 dB | 0.87 dB |
+| noise figure, tt / worst (extracted) | 4.00 / 5.00 dB | 5.12 / 6.14 dB | no row |
+| IIP3 at tt (extracted) | -48.2 dBm (stretch row, missed) | no row | -4.05 dBm |
+| wake-up, tt / worst (extracted) | 202 / 238 ns | 183 / 222 ns | 204 ns at tt (the model bench's chain run; no row) |
+| enabled power at tt (extracted) | 17.3 mW | 9.63 mW | 17.0 mW |
+| energy per bit at tt, 350 ns of 1 us (the model bench's chain run, extracted) | 3.98 nJ | 2.40 nJ | 3.89 nJ |
+| record: level with 0 of 64 bits wrong (model, tt) | -70 dBm | -64 dBm | no record |
+| lowest level with no bit error (`make ook`, model, tt; the record's detector) | -74 dBm | -68 dBm | not run |
+
+Low power gives up 4.1-7.6 dB of gain and 1.0-1.2 dB of noise figure over the
+corners for 7.7 mW at tt; with the record's fixed detector the lowest level
+with no bit error rises from -74 to -68 dBm (`make ook`, both modes). The
+low-power noise-figure row is 7 dB, 1 dB over the specification's 6 dB: the
+review's estimate put the rise at about 1.5 dB for half the stage-1 current, so
+that 6 dB at ss_hot and 10 mW at tt exclude each other (design review LP1); as
+built it reaches 6.14 dB at ss_hot. The energy per bit is taken over
+the window that the records program (WINDOW 7, STROBE 6: en 350 ns, strobe
+at 300 ns, after the slowest corner's 238 ns wake-up; kt_ctrl's reset values
+keep 400 and 350 ns). The datasheet carries the same table from the run.
 
 ### The drawn stages
 
@@ -95,12 +161,12 @@ coils, codes 3 and iq at 10 uA; C only from the same decks on the same layout
 
 | row (project's own) | limit | view | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| stage 1 gain at its pole | >= 22 dB | extracted R+C | 24.85 | 22.43 | 24.78 | 27.87 | 25.57 |
-| | | extracted C only | 26.00 | 23.55 | 26.02 | 29.15 | 26.63 |
-| stage 1 noise figure from the 100 ohm source | <= 5.5 dB | extracted R+C | 4.29 | 5.26 | 3.50 | 3.36 | 4.69 |
-| | | extracted C only | 3.89 | 4.84 | 3.13 | 2.98 | 4.25 |
-| stage 2 gain at its pole | >= 19 dB | extracted R+C | 21.85 | 19.51 | 21.53 | 23.84 | 21.20 |
-| | | extracted C only | 23.09 | 20.69 | 22.83 | 25.27 | 22.39 |
+| stage 1 gain at its pole | >= 22 dB | extracted R+C | 24.76 | 22.30 | 24.60 | 27.82 | 25.52 |
+| | | extracted C only | 25.90 | 23.41 | 25.84 | 29.10 | 26.58 |
+| stage 1 noise figure from the 100 ohm source | <= 5.5 dB | extracted R+C | 4.32 | 5.31 | 3.54 | 3.37 | 4.71 |
+| | | extracted C only | 3.92 | 4.89 | 3.18 | 2.99 | 4.28 |
+| stage 2 gain at its pole | >= 19 dB | extracted R+C | 21.76 | 19.39 | 21.38 | 23.80 | 21.16 |
+| | | extracted C only | 23.00 | 20.56 | 22.68 | 25.23 | 22.34 |
 
 Stage 1 as drawn at b6d3961 (the previous script), R+C, fails both of its rows:
 23.5 / 21.5 / 23.5 / 24.9 / 22.5 dB and 5.46 / 6.28 / 4.54 / 4.72 / 6.45 dB
@@ -114,22 +180,22 @@ the gate nets 0.20 dB. It stands on signoff/pending with three attempts.
 
 ### The chain R+C beside C only (make rc, outside CI)
 
-The chain's ac and noise benches with both stages extracted R+C (`make rc` on 1167581,
-2026-12-25 12:48 UTC, benches/rc.sh), held at the codes and iq that the C-only trim
+The chain's ac and noise benches with both stages extracted R+C (`make rc` on 39b7cc0,
+2026-12-25 17:15 UTC, benches/rc.sh, normal mode), held at the codes and iq that the C-only trim
 search chose at each corner, beside the same benches as the sign-off run takes them (C
 only, fingers merged, each its own trim; the same figures as the CI run). A trim
 search on the R+C chain (about 25 operating points of minutes each) would raise iq where
 the wiring took Q away, so the R+C figures bound the wiring's cost from above. Every
-binding row of these benches is met R+C: gain 36.3-40.6 dB (limit 30), passband drop
-0.33-0.60 dB (limit 3), noise figure 3.39-5.34 dB (limit 6).
+binding row of these benches is met R+C: gain 36.0-40.5 dB (limit 30), passband drop
+0.33-0.60 dB (limit 3), noise figure 3.41-5.41 dB (limit 6).
 
 | corner | codes, iq1/iq2 (uA) | gain_900 C only (dB) | gain_900 R+C (dB) | R+C - C | NF C only (dB) | NF R+C (dB) | R+C - C |
 |---|---|---|---|---|---|---|---|
-| tt | 2/3, 16.406/11.094 | 41.61 | 39.85 | -1.76 | 3.96 | 4.35 | +0.39 |
-| ss_hot | 1/1, 16.719/11.719 | 37.83 | 36.26 | -1.58 | 4.94 | 5.34 | +0.41 |
-| ss_cold | 1/1, 12.656/8.5938 | 40.88 | 39.10 | -1.78 | 3.19 | 3.54 | +0.35 |
-| ff_cold | 4/5, 11.719/8.9062 | 42.36 | 40.58 | -1.78 | 3.04 | 3.39 | +0.35 |
-| ff_hot | 5/6, 19.844/17.656 | 40.44 | 38.69 | -1.75 | 4.36 | 4.79 | +0.43 |
+| tt | 2/3, 16.406/11.094 | 41.41 | 39.66 | -1.75 | 4.00 | 4.39 | +0.39 |
+| ss_hot | 1/1, 16.719/11.719 | 37.55 | 35.99 | -1.57 | 5.00 | 5.41 | +0.41 |
+| ss_cold | 1/1, 12.344/8.5938 | 40.50 | 38.73 | -1.77 | 3.24 | 3.60 | +0.35 |
+| ff_cold | 4/5, 11.719/8.9062 | 42.23 | 40.45 | -1.77 | 3.06 | 3.41 | +0.35 |
+| ff_hot | 5/6, 19.844/17.656 | 40.31 | 38.56 | -1.75 | 4.39 | 4.82 | +0.43 |
 
 R+C lies 1.6-1.8 dB of gain and 0.35-0.43 dB of noise figure from C only, past the
 architecture's 0.5 dB and 0.3 dB: a departure, with its causes above (the bank's a/b
