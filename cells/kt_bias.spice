@@ -14,8 +14,8 @@
 * behind the switch XLP, which lp opens: the tails and the buffer's sinks run at
 * about half. nl has its own copy, not on vddl, so the neg-gm limit, which its
 * limiters take from nl, does not move with lp (the trim still reaches the
-* designed Q). vg and ncas do not scale: the pairs' gate and cascode bias is a
-* replica's Vgs, and at half the current the pairs sit a little below it.
+* designed Q). vg and ncas do not scale: at half the current each pair's Vgs
+* falls, its source rises, and the tail gains that much Vds.
 * en low pulls every line to vss, the PMOS mirror gate to vdd, opens the
 * footers under the reference diode and its copy (iref floats), and opens the
 * PMOS mirror's supply switch (L=0.35, 40 um: about 60 mV drop at 0.3 mA).
@@ -50,9 +50,9 @@ XP0B pg pg xp0m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2
 XPWCA xpwcm pg vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XPWCB nwc pg xpwcm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XMWC nwc nwc vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-* -- low-power switch: the supply of the scaled halves below. 10 um at |Vgs| = vdd is about
-*    0.1 kohm, 5 mV at their 50 uA, so the two halves of a copy stay within about 2 % of
-*    each other in normal mode; lp high opens it and those halves carry nothing
+* -- low-power switch: the supply of the scaled halves below; lp high opens it and those
+*    halves carry nothing. 40 um at |Vgs| = vdd drops about 2.5 mV at their 50 uA in normal
+*    mode (10 um, about 10 mV, cost 0.5 dB of gain and 0.9 mW at tt: design notes, failure 28)
 XLP vddl lp vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=4 ad=5.8 as=5.8 pd=22 ps=22
 * -- nb1: 40 uA into a 2 um wide-swing diode, as two 20 uA copies (4 um a device, half of
 *    the 8 um copy it was): C and D on vddl, off with lp, so the tail runs at half
