@@ -208,7 +208,9 @@ def run_chain(root, d, mode="normal"):
         f.write(fixture_body(root))
         f.write(mode_lines(mode))
         f.write(".control\nset num_threads=1\n")
-        f.write(f'set md_dir = "{d}"\n')
+        # setcs keeps the folder's case: `set` lowercases its value, and a run folder
+        # with capitals (a clone under mktemp's /tmp/tmp.XXXXXXXXXX) then misses its files
+        f.write(f'setcs md_dir = "{d}"\n')
         f.write("source benches/model_chain.ctl\n.endc\n.end\n")
     text = run_ngspice(deck, os.path.join(d, "chain.log"), root)
     ch = figures(text, ["tune1", "tune2", "iq1_ua", "iq2_ua", "chain_onoise_v_rthz",

@@ -64,6 +64,7 @@ import math
 import os
 import random
 import re
+import shutil
 import subprocess
 import sys
 import concurrent.futures
@@ -251,7 +252,10 @@ def record_deck(path, fitres, vvp, vdd, dbm, sig_side, d):
         f.write(".model latch d_dff\n")
         f.write("ALAT cmp strobe NULL NULL det NULL latch\n")
         f.write("* kt_ctrl in Icarus through d_cosim; its clock, reset and serial port\n")
-        f.write(f".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]\n")
+        # the compiled bench by its name alone: ngspice lowercases a .model's strings, so a
+        # path with capitals (a clone under mktemp's /tmp/tmp.XXXXXXXXXX) is not found; the
+        # record runs in its own folder (record(), below), where the copy of it lies
+        f.write(f".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{os.path.basename(vvp)}\"]\n")
         f.write(".model a2d adc_bridge in_low=0.5 in_high=0.5\n")
         f.write(f"VCLK clka 0 pulse(0 1 {CLK_PERIOD/2:g} 1n 1n {CLK_PERIOD/2 - 1e-9:g} {CLK_PERIOD:g})\n")
         f.write("VRST rsta 0 pwl(0 1 5n 1 6n 0 200n 0 202n 1)\n")
@@ -377,9 +381,14 @@ def detector_words():
 
 def record(root, d, r, vvp, vdd, dbm, sig_side):
     os.makedirs(d, exist_ok=True)
+    # a copy of kt_ctrl's compiled bench in the record's folder (the sweep's records each
+    # have one), which the deck names without a path
+    if os.path.abspath(os.path.dirname(vvp)) != os.path.abspath(d):
+        shutil.copyfile(vvp, os.path.join(d, os.path.basename(vvp)))
     deck = os.path.join(d, "record.sp")
     info = record_deck(deck, r, vvp, vdd, dbm, sig_side, d)
-    text = mb.run_ngspice(deck, os.path.join(d, "record.log"), root)
+    # run in the record's folder, where kt_ctrl's compiled bench is named from (above)
+    text = mb.run_ngspice(deck, os.path.join(d, "record.log"), d)
     if "ook: record done" not in text:
         raise mb.BenchError(f"the record at {dbm} dBm did not finish; see {d}/record.log")
     res = read_record(d, info, vdd)

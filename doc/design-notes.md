@@ -569,6 +569,20 @@ no_oscillation row.
    NOR's PMOS pair at L=0.35, 4 um (the PMOS threshold 1.0 V): 0.337 uA; the
    wake-up at tt unchanged (201.6 ns), the hl step unchanged (19.48 dB at tt).
 
+35. **The model and record benches failed in a clone whose path had capitals**
+   (`bash .ci/run` on a clean clone under /tmp/tmp.Gze1HclE02: rows model_gain,
+   model_gain_lp, model_gain_hl, ook_record and ook_record_lp gave no value,
+   and the two record faults could catch nothing). Cause: ngspice lowercases
+   the value of `set` and the strings of a `.model` line: the model bench's
+   chain deck named its run folder through `set md_dir = "..."`, so wrdata
+   wrote to /tmp/tmp.gze1hcle02/..., and the record's d_cosim was handed a
+   lowercased path to kt_ctrl's compiled bench. Earlier clean-clone runs passed
+   because their mktemp names happened to have no capitals. Fix: `setcs`, which
+   keeps the case, for the folder; the record deck names the compiled bench
+   without a path and runs in its own folder (a copy in each sweep record's
+   folder). Checked with signoff sim ook, model_hl and ook_lp (the sweep) under
+   build/W_CaseTest.
+
 ## Bench notes
 
 - ngspice's `if $a eq $b` on strings reads them as vector names; the decks
