@@ -5,20 +5,20 @@ One table for every serious finding of the reviews: the design review of the
 architecture (DR1 to DR6, "Serious"), the second review of the plan (case 1),
 the review of the first cut (FC1 to FC4), the review of the built
 specification (RV1 to RV5), the check of low-power mode before it was built
-(LP1) and the findings met while the modes were built (MD1 to MD4). Each line gives the failing case, its severity,
-the fix (or the reason for none), the test or run that covers it and its
-status. Figures of DR1 to FC4: `signoff run signoff/kowtune.toml` (make test)
-inside `bash .ci/run` on a clean clone of 05d0e1a (2026-12-25), unless a line
-names another run, with stage 1 extracted from its first drawing (C only) and
-the other blocks from their schematics; the tests they name ran again, and
-passed, in every later CI run. Figures of RV1 to RV5: `make test` (the three
-configurations) inside `bash .ci/run` on a clean clone of f4d00d5, with both
-stages drawn by layout/kt_stage.tcl; "extracted" there means C only in the
-chain (each transistor's fingers merged) and R+C in each stage's own run.
-Figures of LP1 and MD1 to MD4: `make test` inside `bash .ci/run` on a clean
-clone of the commit that the README's CI line names, with the modes built
-(kt_bias, kt_atten and kowtune from their schematics, both stages extracted C
-only).
+(LP1) and the findings met while the modes were built (MD1 to MD5). Each line
+gives the failing case, its severity, the fix (or the reason for none), the
+test or run that covers it and its status. Figures of DR1 to FC4: `signoff run
+signoff/kowtune.toml` (make test) inside `bash .ci/run` on a clean clone of
+05d0e1a (2026-12-25), unless a line names another run, with stage 1 extracted
+from its first drawing (C only) and the other blocks from their schematics;
+the tests they name ran again, and passed, in every later CI run. Figures of
+RV1 to RV5: `make test` (the three configurations) inside `bash .ci/run` on a
+clean clone of f4d00d5, with both stages drawn by layout/kt_stage.tcl;
+"extracted" there means C only in the chain (each transistor's fingers merged)
+and R+C in each stage's own run. Figures of LP1 and MD1 to MD5: `make test`
+inside `bash .ci/run` on a clean clone of the commit that the README's CI line
+names, with the modes built (kt_bias, kt_atten and kowtune from their
+schematics, both stages extracted C only).
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +231,7 @@ only).
        the input pins, with a row on it in high linearity
      - row input_step_hl (>= 15 dB at every corner); fault
        hl_atten_driver_inverted
-     - met, extracted: 16.86-22.77 dB; the fault caught (0.23-0.25 dB)
+     - met, extracted: 16.86-22.77 dB; the fault caught (0.23-0.26 dB)
    * - MD4
      - the modes' logic raised the off current to 0.58 uA at ff_hot, over the
        architecture's 0.5 uA budget (limit 2 uA): kt_atten's driver and the
@@ -240,3 +240,17 @@ only).
      - the driver at L=0.5, the NOR's PMOS at L=0.35
      - row current_off (ff_hot)
      - met, extracted: 0.34 uA
+   * - MD5
+     - the model and record benches gave no figure in a clone whose path had
+       capitals (a clean-clone CI under /tmp/tmp.Gze1HclE02): ngspice
+       lowercased the run folder named through `set` and the d_cosim path of
+       a `.model` line, so five rows were not measured and the record's two
+       faults could catch nothing; earlier clean clones passed by the luck of
+       their mktemp names
+     - serious
+     - `setcs` for the run folder; the record names kt_ctrl's compiled bench
+       without a path and runs in its own folder
+     - the model and ook benches under a path with capitals (signoff sim
+       under build/W_CaseTest, the lp sweep included); the clean-clone CI
+       under /tmp/ciRun.W55ylnEF
+     - met: every model and record row measured and met in that CI run

@@ -38,7 +38,7 @@ transistor's parallel fingers as one device (make chain-netlist: Magic's
 extraction through layout/merge_fingers.py; signoff matches it with the
 schematic), kt_bias, kt_atten and kt_buffer from their schematics; from `signoff run
 signoff/kowtune.toml` as `make test` runs it in `bash .ci/run` on a clean clone
-of commit CI_COMMIT (2026-12-25). **Model**: the Verilog-A model fitted by the
+of commit 28f8b5b (2026-12-25). **Model**: the Verilog-A model fitted by the
 model bench to that chain, at each corner, in the same run. signoff's own table
 writes "schematic" on these rows because three blocks are not drawn; its run notes
 name kt_bias, kt_atten and kt_buffer as the blocks simulated from SPICE. Normal
@@ -53,7 +53,7 @@ mode (lp and hl low) unless a row names a mode.
 | oscillation 1 us after enable, full-scale neg-gm | <= 1 mV | extracted | 3.5e-5 | 1.2e-4 | 1.8e-4 | 5.9e-7 | 1.4e-6 |
 | the same, worst of 10 mismatch samples | <= 1 mV | extracted | 4.9e-5 | 1.8e-4 | 3.3e-4 | 1.2e-6 | 2.0e-6 |
 | neg-gm limit: the same at 10 x IQ_MAX, codes 0 (project row) | <= 1 mV | extracted | 3.5e-5 | 1.2e-4 | 1.8e-4 | 5.8e-7 | 1.4e-6 |
-| coil window: runs B and C at ff_cold, coils at 9.0 ohm (Q 9.4; project row) | <= 1 mV | extracted | | | | 4.9e-7 | |
+| coil window: runs B and C at ff_cold, coils at 9.0 ohm (Q 9.4; project row) | <= 1 mV | extracted | | | | 4.8e-7 | |
 | enabled power | <= 20 mW | extracted | 17.3 | | | | |
 | disabled current, references left on | <= 2 uA | extracted | | | | | 0.34 |
 | model gain error at 900 MHz (fitted at each corner) | <= 1 dB | model | 0.10 | 0.06 | 0.09 | 0.12 | 0.13 |
@@ -107,7 +107,7 @@ table above:
 | high linearity: passband drop | <= 3 dB | extracted | 0.87 | 0.84 | 0.83 | 0.64 | 0.63 |
 | high linearity: loss from the source to the input pins (kt_atten's step) | >= 15 dB | extracted | 19.5 | 16.9 | 19.5 | 22.8 | 19.4 |
 | high linearity: IIP3 (IM3 slope 3.16 from -35 dBm) | >= -25 dBm | extracted | -4.05 | | | | |
-| high linearity: oscillation, iq at full scale, tuned codes and codes 0 | <= 1 mV | extracted | 3.5e-5 | 1.2e-4 | 1.8e-4 | 5.8e-7 | 1.5e-6 |
+| high linearity: oscillation, iq at full scale, tuned codes and codes 0 | <= 1 mV | extracted | 3.5e-5 | 1.2e-4 | 1.8e-4 | 5.8e-7 | 1.4e-6 |
 | high linearity: enabled power | <= 20 mW | extracted | 17.0 | | | | |
 | high linearity: model gain error at 900 MHz | <= 1 dB | model | 0.03 | | | | |
 
@@ -206,15 +206,20 @@ Crossings (`make crossings`, outside CI) were run on the previous drawing of
 stage 1 with stage 2 from its schematic and are not rerun here: their table and
 findings (design notes, "Corners closed at the crossings") are of that chain.
 
-CI: `bash .ci/run` took 1557 s (25.9 min) wall and 115 CPU-min (user 6780 s, system 104 s)
-for 6eb2326 on this 8-core machine with an empty HOME, nothing else running (`make test`:
-the layout and the chain's netlists, then `signoff run` on kt_stage1.toml, 323 s of it its
-R+C stage bench; kt_stage2.toml, 11 s; and kowtune.toml, its rows 641 s and its eight
-faults 560 s, with the model, the record, kt_ctrl's bench and its flow), SIGNOFF PASS from
-all three, every figure the same to the last digit as in the runs of f4d00d5 and 6024cb6.
-Those two took 2506 s (176 CPU-min) and 2213 s (151 CPU-min) beside other simulations
-(the R+C ablation, make rc at the lowest priority). On a 2-core machine the 115 CPU-min
-would take about 60 of the 120 minutes allowed.
+CI: `bash .ci/run` took 1317 s (22.0 min) wall and 108 CPU-min (user 6333 s, system 175 s)
+for 28f8b5b on this 8-core machine with an empty HOME, in a clean clone under
+/tmp/ciRun.W55ylnEF (a path with capitals: design notes, failure 35), nothing else running
+(`make test`: the layout and the chain's netlists, then `signoff run` on kt_stage1.toml,
+387 s of it its R+C stage bench; kt_stage2.toml, 12 s; and kowtune.toml, its 36 rows 589 s
+and its ten faults 310 s, with the model, the record, kt_ctrl's bench and its flow), SIGNOFF
+PASS from all three. The modes added nine mode benches, three command benches and two faults;
+they were paid for by shorter runs where the figures do not move: the wake bench runs 1.02 us
+at a 40 ps step (was 2.02 us at 25 ps: 27-30 CPU-s a corner against 67-75, the settled gain
+within 0.04 dB and the wake-up within 0.4 ns), the osc bench's runs end at 1.22 us (was
+1.52 us: 46-55 CPU-s a corner against 59-64, the mismatch samples at ff_cold 397 CPU-s
+against 474), high linearity's osc bench leaves out run C, and the neg-gm limiter fault no
+longer redraws the stages. Before the modes, 6eb2326 took 1557 s and 115 CPU-min. On a 2-core
+machine the 108 CPU-min would take about 55 of the 120 minutes allowed.
 
 ## Tools
 
