@@ -219,7 +219,10 @@ within 0.04 dB and the wake-up within 0.4 ns), the osc bench's runs end at 1.22 
 1.52 us: 46-55 CPU-s a corner against 59-64, the mismatch samples at ff_cold 397 CPU-s
 against 474), high linearity's osc bench leaves out run C, and the neg-gm limiter fault no
 longer redraws the stages. Before the modes, 6eb2326 took 1557 s and 115 CPU-min. On a 2-core
-machine the 108 CPU-min would take about 55 of the 120 minutes allowed.
+machine the 108 CPU-min would take about 55 of the 120 minutes allowed. The final main, 1b4cab2 (28f8b5b
+plus documentation), in a clean clone under /tmp/tmp.lTNOSwWO3X: 1266 s (21.1 min) wall,
+109 CPU-min, SIGNOFF PASS from all three, every figure of values.csv the same to the last
+digit.
 
 ## Tools
 
