@@ -38,7 +38,8 @@ XM2 cn gn cs vss sky130_fd_pr__nfet_01v8 l=0.15 w=260 nf=130 ad=38.4 as=38.4 pd=
 *    tank; they isolate the tank from the gate (no negative input conductance)
 XM3 tp ncas cp vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
 XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd=58.6 ps=58.6
-* -- tail: 260 um at L=0.25 on nb: 5 mA nominal, 5.6 mA at tt (operating point); 1 mA
+* -- tail: 260 um at L=0.25 on nb: 5 mA nominal, 5.4 mA at tt (operating point; 2.9 mA in low
+*    power, with Vds 0.32 V against 0.28 V: the pair's Vgs falls with its current); 1 mA
 *    above the plan's 4 mA bought about 0.4 dB of noise figure (design notes)
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=260 nf=26 ad=39 as=39 pd=143 ps=143
 * -- fixed tank capacitance, differential: about 0.68 pF between tp and tn = 1.37 pF a side,

@@ -39,7 +39,8 @@ XM4 tn ncl cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=4
 *    (2.21 kohm: high-po at w=0.69, l=3.587, the value of w=1, l=5.65, tt)
 XRNCL ncas ncl vss sky130_fd_pr__res_high_po w=0.69 l=3.587
 XCNCL ncl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* -- tail: 144 um at L=0.25 on nb: 3 mA (21 uA/um at its Vds of about 0.3 V)
+* -- tail: 144 um at L=0.25 on nb: 3 mA (21 uA/um at its Vds of about 0.3 V; 2.9 mA at tt,
+*    1.6 mA in low power, operating point)
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=144 nf=16 ad=22 as=22 pd=81 ps=81
 * -- fixed tank capacitance, differential: 0.56 pF between tp and tn = 1.11 pF a side,
 *    centred on the drawn tank (its wiring adds about 0.22 pF a side): every corner keeps a
