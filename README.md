@@ -38,7 +38,8 @@ transistor's parallel fingers as one device (make chain-netlist: Magic's
 extraction through layout/merge_fingers.py; signoff matches it with the
 schematic), kt_bias, kt_atten and kt_buffer from their schematics; from `signoff run
 signoff/kowtune.toml` as `make test` runs it in `bash .ci/run` on a clean clone
-of commit 28f8b5b (2026-12-25). **Model**: the Verilog-A model fitted by the
+of commit 0799e27 (2026-12-25; the runs of 28f8b5b and 1b4cab2 gave every figure the same to
+the last digit). **Model**: the Verilog-A model fitted by the
 model bench to that chain, at each corner, in the same run. signoff's own table
 writes "schematic" on these rows because three blocks are not drawn; its run notes
 name kt_bias, kt_atten and kt_buffer as the blocks simulated from SPICE. Normal
@@ -219,10 +220,11 @@ within 0.04 dB and the wake-up within 0.4 ns), the osc bench's runs end at 1.22 
 1.52 us: 46-55 CPU-s a corner against 59-64, the mismatch samples at ff_cold 397 CPU-s
 against 474), high linearity's osc bench leaves out run C, and the neg-gm limiter fault no
 longer redraws the stages. Before the modes, 6eb2326 took 1557 s and 115 CPU-min. On a 2-core
-machine the 108 CPU-min would take about 55 of the 120 minutes allowed. The final main, 1b4cab2 (28f8b5b
-plus documentation), in a clean clone under /tmp/tmp.lTNOSwWO3X: 1266 s (21.1 min) wall,
-109 CPU-min, SIGNOFF PASS from all three, every figure of values.csv the same to the last
-digit.
+machine the 108 CPU-min would take about 55 of the 120 minutes allowed. Two more clean-clone runs gave SIGNOFF
+PASS from all three and every figure of values.csv the same to the last digit: 1b4cab2
+(28f8b5b plus documentation), 1266 s (21.1 min) wall, 109 CPU-min; and 0799e27 (cell comments
+on the operating points), 1277 s (21.3 min) wall, 105 CPU-min (user 6099 s, system 177 s),
+under /tmp/tmp.KAKR9KDYzh, the run the datasheet is made from.
 
 ## Tools
 
