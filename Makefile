@@ -205,22 +205,40 @@ crossings: $(if $(filter extracted,$(CROSS_VIEW)),$(CHAIN))
 #                     over each net's pieces in the extracted netlist
 #   make layout-png   doc/kt_stageN_layout.png from the GDS (layout/kt_stage_png.py)
 STAGES_DRAWN := 1 2
+# the drawn leaf blocks: the stages by layout/kt_stage.tcl, every other block by layout/BLOCK.tcl
+DRAWN := kt_stage1 kt_stage2
 S1CONFIG := signoff/kt_stage1.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-.PHONY: layout chain-netlist pex layout-png
+.PHONY: layout antenna chain-netlist pex layout-png
 
 layout:
 	@command -v magic >/dev/null || { echo "error: magic not found" >&2; exit 2; }
 	@[ -f $(MAGICRC) ] || { echo "error: $(MAGICRC) not found (PDK_ROOT)" >&2; exit 2; }
-	@mkdir -p build/gds; for st in $(STAGES_DRAWN); do \
-	  c=kt_stage$$st; rm -f build/gds/$$c.gds; \
-	  KT_STAGE=$$st magic -dnull -noconsole -rcfile $(MAGICRC) layout/kt_stage.tcl > build/layout-$$c.log 2>&1 < /dev/null \
-	    || { grep -h '^layout: ' build/layout-$$c.log | grep -v density >&2; echo "error: layout/kt_stage.tcl (stage $$st) failed; see build/layout-$$c.log" >&2; exit 1; }; \
+	@mkdir -p build/gds; for c in $(DRAWN); do \
+	  case $$c in kt_stage*) t=layout/kt_stage.tcl; st=$${c#kt_stage};; *) t=layout/$$c.tcl; st=;; esac; \
+	  rm -f build/gds/$$c.gds; \
+	  KT_STAGE=$$st magic -dnull -noconsole -rcfile $(MAGICRC) $$t > build/layout-$$c.log 2>&1 < /dev/null \
+	    || { grep -h '^layout: ' build/layout-$$c.log | grep -v density >&2; echo "error: $$t ($$c) failed; see build/layout-$$c.log" >&2; exit 1; }; \
 	  grep -q "^layout: wrote build/gds/$$c.gds" build/layout-$$c.log && [ -s build/gds/$$c.gds ] \
 	    || { echo "error: no GDS written for $$c; see build/layout-$$c.log" >&2; exit 1; }; \
 	  grep -h '^layout: budget' build/layout-$$c.log | sed "s/^layout: budget  */layout $$c (drawn geometry, kit sheet values): /"; \
-	  echo "layout: wrote build/gds/$$c.gds (layout/kt_stage.tcl, log build/layout-$$c.log)"; \
+	  echo "layout: wrote build/gds/$$c.gds ($$t, log build/layout-$$c.log)"; \
 	done
+	@$(MAKE) -s antenna
+
+# -- antennas: Magic's antennacheck (layout/antenna.tcl) on every drawn block; signoff runs
+#    no antenna rules. Prints each violation and a count a block; stops on any.
+antenna:
+	@bad=0; for c in $(DRAWN); do \
+	  [ -s build/gds/$$c.gds ] || { echo "error: build/gds/$$c.gds missing: make layout" >&2; exit 1; }; \
+	  KT_CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) layout/antenna.tcl > build/antenna-$$c.log 2>&1 < /dev/null \
+	    && grep -q "^antenna: $$c checked" build/antenna-$$c.log \
+	    || { echo "error: the antenna check of $$c did not run; see build/antenna-$$c.log" >&2; exit 1; }; \
+	  n=$$(grep -c 'Antenna violation detected' build/antenna-$$c.log); \
+	  echo "layout: antenna $$c: $$n violations (Magic antennacheck, the kit's rules; log build/antenna-$$c.log)"; \
+	  if [ "$$n" -gt 0 ]; then bad=1; grep -B1 -A1 'Antenna violation detected' build/antenna-$$c.log | grep -E '^Cell:|violation|ratio' | paste - - - | sed 's/^/  /'; fi; \
+	done; \
+	[ $$bad -eq 0 ] || { echo "error: antenna violations in the drawn blocks (above)" >&2; exit 1; }
 
 # the chain's netlists of the drawn stages (signoff/kowtune.toml, extracted = ...): Magic's
 # C-only extraction (signoff extract on signoff/kt_stages_c.toml, which also matches it with
