@@ -131,8 +131,14 @@ test-inputs:
 	$(MAKE) -s check-inputs TUNE1=3 TUNE2=5 IQ1=12.5 CORNER=ss_hot MODE=lp || { echo "test-inputs: good input refused" >&2; exit 1; }; \
 	echo "test-inputs: 7 bad inputs refused, 1 good input accepted"
 
+# -- the isolation script's own tests: a netlist with a known answer, unequal sides in both
+#    orders, a missing or garbled file
+.PHONY: test-isolation
+test-isolation:
+	@bash tests/isolation/run.sh
+
 # the drawn stages first (DRC, LVS, R+C, each its own row), then the whole chain with both extracted
-test: test-inputs layout chain-netlist
+test: test-inputs test-isolation layout chain-netlist
 	@mkdir -p build; bad=0; \
 	for c in signoff/kt_stage1.toml signoff/kt_stage2.toml $(CONFIG); do \
 	  n=$$(basename $$c .toml); \
