@@ -23,8 +23,8 @@ PDK_ROOT ?= /opt/pdk
 LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIG := signoff/kowtune.toml
 # the drawn stages' GDS (make layout) and the chain's netlists of them (make chain-netlist)
-GDS := build/gds/kt_stage1.gds build/gds/kt_stage2.gds
-CHAIN := build/extracted/kt_stage1.chain.spice build/extracted/kt_stage2.chain.spice
+GDS := build/gds/kt_core.gds
+CHAIN := build/extracted/kt_core.chain.spice
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # full-scale iq (IQ_MAX), uA: the neg-gm clamp is designed for it; the benches' .param iqmax
 IQ_MAX_UA := 20
@@ -137,15 +137,24 @@ test-inputs:
 test-isolation:
 	@bash tests/isolation/run.sh
 
-# the drawn stages first (DRC, LVS, R+C, each its own row), then the whole chain with both extracted
+# -- every configuration side by side: each drawn block's own (DRC, LVS, R+C, its row),
+#    the core's (DRC, LVS) and the chain's, each with a share of the cores (SIGNOFF_JOBS:
+#    config:jobs), so that a long R+C operating point holds only its own share; then the
+#    verdicts, each config's log in build/signoff-run-NAME.log, and signoff/pending
+SIGNOFF_JOBS := kowtune:5 kt_stage1:2 kt_stage2:1 kt_bias:1 kt_buffer:1 kt_atten:1 kt_core:1
 test: test-inputs test-isolation layout chain-netlist
-	@mkdir -p build; bad=0; \
-	for c in signoff/kt_stage1.toml signoff/kt_stage2.toml $(CONFIG); do \
-	  n=$$(basename $$c .toml); \
-	  signoff run $$c 2>&1 | tee build/signoff-run-$$n.log; \
-	  v=$$(tail -n 1 build/signoff-run-$$n.log); \
-	  case "$$v" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make test: $$c: verdict is not PASS or OPEN: $$v" >&2; bad=1;; esac; \
+	@mkdir -p build; pids=(); names=(); \
+	for cj in $(SIGNOFF_JOBS); do n=$${cj%%:*}; j=$${cj#*:}; c=signoff/$$n.toml; \
+	  [ -f $$c ] || { echo "make test: $$c missing" >&2; exit 1; }; \
+	  signoff run $$c -j $$j > build/signoff-run-$$n.log 2>&1 & pids+=($$!); names+=($$n); \
 	done; \
+	for p in "$${pids[@]}"; do wait $$p; done; bad=0; \
+	for n in "$${names[@]}"; do \
+	  echo; echo "== signoff run signoff/$$n.toml (build/signoff-run-$$n.log) =="; cat build/signoff-run-$$n.log; \
+	  v=$$(tail -n 1 build/signoff-run-$$n.log); \
+	  case "$$v" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make test: signoff/$$n.toml: verdict is not PASS or OPEN: $$v" >&2; bad=1;; esac; \
+	done; \
+	echo; echo "== verdicts =="; for n in "$${names[@]}"; do echo "$$n: $$(tail -n 1 build/signoff-run-$$n.log)"; done; \
 	echo; echo "== signoff/pending (what is not met or not built yet) =="; cat signoff/pending; \
 	exit $$bad
 
@@ -166,7 +175,7 @@ CROSS_VIEW ?= extracted
 crossings: $(if $(filter extracted,$(CROSS_VIEW)),$(CHAIN))
 	@command -v signoff >/dev/null || { echo "error: signoff not found" >&2; exit 2; }
 	@case "$(CROSS_VIEW)" in schematic) ;; \
-	  extracted) [ -s build/extracted/kt_stage1.chain.spice ] && [ -s build/extracted/kt_stage2.chain.spice ] || { echo "error: the chain's netlists are missing: make layout chain-netlist first" >&2; exit 2; } ;; \
+	  extracted) [ -s build/extracted/kt_core.chain.spice ] || { echo "error: the chain's netlists are missing: make layout chain-netlist first" >&2; exit 2; } ;; \
 	  *) echo "error: CROSS_VIEW=$(CROSS_VIEW): schematic or extracted" >&2; exit 2 ;; esac
 	@mkdir -p build/make; \
 	if [ "$(CROSS_VIEW)" = schematic ]; then flag=" --schematic"; label="schematic"; else flag=""; label="both stages extracted C only, other blocks schematic"; fi; \
@@ -211,16 +220,17 @@ crossings: $(if $(filter extracted,$(CROSS_VIEW)),$(CHAIN))
 #                     over each net's pieces in the extracted netlist
 #   make layout-png   doc/kt_stageN_layout.png from the GDS (layout/kt_stage_png.py)
 STAGES_DRAWN := 1 2
-# the drawn leaf blocks: the stages by layout/kt_stage.tcl, every other block by layout/BLOCK.tcl
+# the drawn leaf blocks: the stages by layout/kt_stage.tcl, every other block by
+# layout/BLOCK.tcl; then kt_core (layout/kt_core.tcl), which places and wires them
 DRAWN := kt_stage1 kt_stage2
 S1CONFIG := signoff/kt_stage1.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-.PHONY: layout antenna chain-netlist pex layout-png
+.PHONY: layout antenna isolation chain-netlist pex layout-png
 
 layout:
 	@command -v magic >/dev/null || { echo "error: magic not found" >&2; exit 2; }
 	@[ -f $(MAGICRC) ] || { echo "error: $(MAGICRC) not found (PDK_ROOT)" >&2; exit 2; }
-	@mkdir -p build/gds; for c in $(DRAWN); do \
+	@mkdir -p build/gds; for c in $(DRAWN) kt_core; do \
 	  case $$c in kt_stage*) t=layout/kt_stage.tcl; st=$${c#kt_stage};; *) t=layout/$$c.tcl; st=;; esac; \
 	  rm -f build/gds/$$c.gds; \
 	  KT_STAGE=$$st magic -dnull -noconsole -rcfile $(MAGICRC) $$t > build/layout-$$c.log 2>&1 < /dev/null \
@@ -229,13 +239,14 @@ layout:
 	    || { echo "error: no GDS written for $$c; see build/layout-$$c.log" >&2; exit 1; }; \
 	  grep -h '^layout: budget' build/layout-$$c.log | sed "s/^layout: budget  */layout $$c (drawn geometry, kit sheet values): /"; \
 	  echo "layout: wrote build/gds/$$c.gds ($$t, log build/layout-$$c.log)"; \
-	done
+	done; rm -f *.ext
 	@$(MAKE) -s antenna
+	@$(MAKE) -s isolation
 
 # -- antennas: Magic's antennacheck (layout/antenna.tcl) on every drawn block; signoff runs
 #    no antenna rules. Prints each violation and a count a block; stops on any.
 antenna:
-	@bad=0; for c in $(DRAWN); do \
+	@bad=0; for c in $(DRAWN) kt_core; do \
 	  [ -s build/gds/$$c.gds ] || { echo "error: build/gds/$$c.gds missing: make layout" >&2; exit 1; }; \
 	  KT_CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) layout/antenna.tcl > build/antenna-$$c.log 2>&1 < /dev/null \
 	    && grep -q "^antenna: $$c checked" build/antenna-$$c.log \
@@ -246,15 +257,26 @@ antenna:
 	done; \
 	[ $$bad -eq 0 ] || { echo "error: antenna violations in the drawn blocks (above)" >&2; exit 1; }
 
-# the chain's netlists of the drawn stages (signoff/kowtune.toml, extracted = ...): Magic's
-# C-only extraction (signoff extract on signoff/kt_stages_c.toml, which also matches it with
-# the schematic) with each transistor's parallel fingers merged (layout/merge_fingers.py)
+# -- the core's C-only extraction (signoff extract on signoff/kt_core_c.toml, which also
+#    matches it with cells/kt_core.spice), and its isolation and symmetry
+#    (layout/isolation.py): stops when a coupling from tank 2 or the outputs back to tank 1
+#    or the inputs is over 0.5 fF, or a differential pair's wiring differs by over 3 %
+ISO_AGG := tp2,tn2,outp,outn
+ISO_VIC := tp1,tn1,inp,inn
+ISO_PAIRS := tp1/tn1,tp2/tn2,inp/inn,xs1_gp/xs1_gn,xs2_gp/xs2_gn,xs1_a0/xs1_b0,xs1_a1/xs1_b1,xs1_a2/xs1_b2,xs2_a0/xs2_b0,xs2_a1/xs2_b1,xs2_a2/xs2_b2
+isolation:
+	@mkdir -p build/extracted; rm -f build/extracted/kt_core.spice; \
+	signoff extract signoff/kt_core_c.toml > build/layout-extract-c.log 2>&1 && [ -s build/extracted/kt_core.spice ] \
+	  || { grep -E 'FAIL|fail' build/layout-extract-c.log | head -20 >&2; echo "error: signoff extract signoff/kt_core_c.toml failed; see build/layout-extract-c.log" >&2; exit 1; }
+	@python3 layout/isolation.py build/extracted/kt_core.spice --aggressors $(ISO_AGG) --victims $(ISO_VIC) --pairs $(ISO_PAIRS) \
+	  | sed 's/^/layout kt_core (extracted C only): /'; rc=$${PIPESTATUS[0]}; \
+	  [ $$rc -eq 0 ] || { echo "error: kt_core's isolation or symmetry is out of bounds (above), or unreadable" >&2; exit 1; }
+
+# the chain's netlist of the core (signoff/kowtune.toml, extracted = ...): its C-only
+# extraction (make layout) with each transistor's parallel fingers merged
 chain-netlist:
-	@mkdir -p build/extracted; rm -f build/extracted/kt_stage*.spice; \
-	signoff extract signoff/kt_stages_c.toml > build/layout-extract-c.log 2>&1 \
-	  || { grep -E 'FAIL' build/layout-extract-c.log >&2; echo "error: signoff extract signoff/kt_stages_c.toml failed; see build/layout-extract-c.log" >&2; exit 1; }; \
-	for st in $(STAGES_DRAWN); do c=kt_stage$$st; \
-	  python3 layout/merge_fingers.py build/extracted/$$c.spice build/extracted/$$c.chain.spice || exit 1; done
+	@[ -s build/extracted/kt_core.spice ] || { echo "error: build/extracted/kt_core.spice missing: make layout first" >&2; exit 1; }
+	@python3 layout/merge_fingers.py build/extracted/kt_core.spice build/extracted/kt_core.chain.spice
 
 pex:
 	@[ -s build/gds/kt_stage1.gds ] || { echo "error: build/gds/kt_stage1.gds missing: make layout first" >&2; exit 1; }
@@ -281,7 +303,7 @@ pex:
 # the GDS as a file: the benches that need it (tune, corners, iip3, model, ook) draw it
 # only when it is missing or older than its script or its cells, so that they simulate
 # the layout that the last sign-off run judged; make layout (and make test) always draws it afresh
-$(GDS) &: layout/kt_stage.tcl cells/kt_stage1.spice cells/kt_stage2.spice cells/kt_neggm.spice
+$(GDS) &: $(wildcard layout/*.tcl) $(wildcard cells/*.spice)
 	@$(MAKE) -s layout
 $(CHAIN) &: $(GDS) layout/merge_fingers.py
 	@$(MAKE) -s chain-netlist

@@ -1,14 +1,4 @@
-* kowtune ac bench: gain at 900 MHz, passband drop and ripple over 860-940 MHz,
-* -3 dB edges, the codes and iq the trim search chose, each stage's in-chain
-* pole and Q (design review DR1, DR4), and the loss from the source's
-* open-circuit voltage to the input pins at 900 MHz (pin_loss_db: about 0 dB in
-* normal mode; kt_atten's step in high-linearity mode).
-* Sign-off rule (second review, case 1): the specification binds this bench's
-* rows as extracted. Once kt_stage1 is drawn, signoff/kowtune.toml gets its
-* layout key (parasitics "c"), so that `signoff run` extracts stage 1 afresh
-* and simulates this deck with the extracted kt_stage1 in the chain at every
-* corner, the figures labelled extracted. Until then the figures are
-* schematic and the rows stand on signoff/pending.
+* kowtune ac bench
 .include fixture.inc
 .control
 set num_threads=1

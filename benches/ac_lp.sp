@@ -1,6 +1,4 @@
-* kowtune ac bench in low-power mode
-* benches/ac.sp as it is, with the fixture's mode pin lp high (lp high: kt_bias halves
-* the tails and the buffer's sinks).
-* ngspice keeps a parameter's last definition, so the lines below follow the include.
+* kowtune ac bench, low power
 .include ac.sp
+* set the mode pin after the include: ngspice keeps a parameter's last definition
 .param lp_mode=1

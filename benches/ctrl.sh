@@ -1,12 +1,5 @@
 #!/usr/bin/env bash
-# ctrl bench: kt_ctrl's self-checking Icarus bench (tb/kt_ctrl_tb.sv).
-# Compiles rtl/kt_ctrl.sv and the bench into $SIGNOFF_DIR (build/ctrl when
-# unset), runs it, and prints its two figures on stdout:
-#   failures = N          failed checks
-#   unknown_outputs = N   output bits seen x or z after the first reset
-# The bench's FAIL lines go to stderr. A missing tool, a failed compile, a run
-# that stops before its end (the bench's clk-cycle limit) or a figure line
-# missing or unparsed exits non-zero with no figures.
+# kt_ctrl bench runner
 set -u -o pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -1,15 +1,5 @@
 *ng_script
-* envelope.ctl: the load's 900 MHz amplitude against time and the wake-up time,
-* for the wake bench, the model bench's chain run and its model runs.
-* In:  the differential load voltage vd, on a uniform grid (after linearize);
-*      variables env_w (points in the 10 ns window) and env_lo, env_hi (the
-*      settled window, s); the enable edge is at 20 ns.
-* Out: vectors amp (amplitude by I/Q over the 10 ns window that ends at each
-*      point, so each time is read late by at most 10 ns), te (the end of each
-*      window), aset (the settled amplitude: the mean of amp over the settled
-*      window) and t_wake_ns (the last time after the edge at which amp lies
-*      outside +-1 dB of aset); variable env_ok: 1, or 0 after a message (the
-*      settled window empty, or no tone: aset under 0.1 mV).
+* envelope and wake-up time
 let t = time
 let n = length(t)
 let w = $env_w

@@ -1,15 +1,4 @@
-* kowtune bench fixture, shared by the tuned decks (included, not run alone).
-* The chain, its supply, enable, references, codes and load. Codes, iq and en
-* are sources so that the trim search changes them with `alter`.
-* 100 ohm differential source: 50 ohm a side; gain is taken against the
-* source's open-circuit voltage (1 V differential AC); the tone amplitude (0 here) is
-* altered by the benches that need one.
-* Load: 150 fF || 20 kohm a side to vss. Codes and en swing to {vdd}.
-* iref, iq1 and iq2 are outside references on their own supply vrs (equal to
-* vdd unless a bench raises it): each is a current source with a 50 mV
-* compliance knee below vrs, so a pin that the chip lets float (en low) rises
-* to vrs and draws nothing (design review FC4). Their currents are set in volts
-* (1 V for 1 A) by VIREF, VIQ1 and VIQ2, which the benches alter.
+* kowtune bench fixture
 .include ../cells/kowtune.spice
 * the series loss of the four coils (ohm): 10.6, the specification's Q 8 (kt_coil's
 * default); the coil-window bench (osc_coil) redefines it

@@ -1,10 +1,5 @@
 #!/usr/bin/env bash
-# flow bench: runs flow/run.sh on kt_ctrl into $SIGNOFF_DIR (build/flow when
-# unset), then reads the flow's own final reports and prints
-#   setup_slack_ns, hold_slack_ns   worst of the slow and fast corners after
-#                                   routing, extracted parasitics, 5 % derate
-#   route_violations                detailed-routing DRC violations of the final route
-# Any failed step, missing report or unparsed line: exit 1 and no figure.
+# kt_ctrl flow bench
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

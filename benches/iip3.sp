@@ -1,33 +1,4 @@
-* kowtune iip3 bench: two-tone input IP3 at 895 and 905 MHz, after the trim
-* search, enabled from the start (no wake-up), at two input levels 10 dB apart.
-* Each tone has P dBm of available power from the 100 ohm differential source
-* (EMF Vpeak = sqrt(8 x 100 ohm x P), differential). At each level one
-* transient from the DC operating point with the tones switched on at t=0:
-* 100 ns of settling (the tanks' envelope time constant is about 4 ns; windows
-* from 50 ns on gave the same products within 5e-5), then two windows of
-* 200 ns each (one period of 5 MHz, the common divisor of the tones, the
-* third-order products at 885 and 915 MHz and the empty bins at 890 and 910
-* MHz), read by a Fourier sum on the 10 ps grid of `linearize` (the step that
-* the transient holds as its largest, so the grid is exact). On a behavioural
-* cubic of -50.0 dBm IIP3 this control section read slope 3.000, -49.99 dBm.
-* Levels: -85, -75, ... -45 dBm (iip3_start and four more 10 dB apart), from the bottom; a level whose products are
-* within 60 dB of the larger empty bin (numerical residue, leakage, drift) is
-* passed over, and the first two usable levels make the pair. The products of
-* the first cut are third-order from -85 to -75 dBm (slope 2.97 from -85 to -80,
-* 2.92 from -80 to -75, 2.75 from -75 to -70). From about -70 dBm on, tank 2's
-* swing drives its negative-gm pair (weak to moderate inversion, a linear range
-* of tens of mV) into limiting: the slope falls to 2.0 from -70 to -60 dBm and
-* 1.2 from -60 to -50 dBm, with fifth-order products at -44 dBc; the first
-* cut's -43.8 dBm at -60 dBm tones read that (design review FC3, design notes).
-* Checks, each of which fails the deck with its cause (exit 1):
-*  - the fresh plot and the grid (40001 points from 100 ns), the tones;
-*  - settling: each product the same in both windows within 0.1 dB;
-*  - two usable levels found;
-*  - the slope: each product (lower 2f1-f2, upper 2f2-f1) rises 3 +- 0.3 dB
-*    for each dB of input between the two levels; otherwise the slopes and
-*    dBc are printed, iip3_dbm is not.
-* iip3_dbm is extrapolated from the lower level, the worse side:
-* IIP3 = P + (Ptone - Pim3)/2.
+* kowtune iip3 bench
 .include fixture.inc
 * the lowest of the five levels, 10 dB apart (dBm a tone)
 .param iip3_start=-85

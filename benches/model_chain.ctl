@@ -1,24 +1,5 @@
 *ng_script
-* model_chain.ctl: the transistor chain's runs that the model is fitted from
-* (benches/model.py writes the deck around it: $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
-* the coils, the top cell and the fixture). One corner, after the trim search:
-*  1. AC, 600-1200 MHz on a 1 MHz grid: the differential node voltages that give
-*     the input admittance, the input network's and the coupling's ratios and
-*     each tank-to-gate transfer (written to chain_ac.txt as real and imaginary
-*     parts);
-*  2. .noise at 900 MHz: the chain's differential output noise (source
-*     resistors noiseless, as in the noise bench);
-*  3. the wake transient of the wake bench, shortened to 1.02 us on a 50 ps
-*     step: en steps up at 20 ns with a 100 uV differential 900 MHz tone at the
-*     input; the output amplitude by I/Q over a 10 ns window (chain_wake.txt),
-*     its settled value from 0.8-1.0 us, and the supply current (vdd and the
-*     references' supply), the output common mode and the voltages of the
-*     reference pins iref, iq1, iq2 over the same window; the energy drawn from
-*     both supplies in the first 350 ns after the enable edge (one duty-cycle
-*     window as the record programs kt_ctrl, WINDOW 7 at 20 MHz, turn-on
-*     included), printed with that window's length.
-* In: md_dir, the run folder (set by the deck). Any failed run ends the deck
-* with exit code 1 and prints no figure.
+* model bench: the chain's runs
 source benches/tune.ctl
 set tn_before = "$curplot"
 ac lin 601 600e6 1200e6
@@ -30,9 +11,9 @@ end
 let f = real(frequency)
 let vin = v(inp) - v(inn)
 let iin = (v(sp) - v(inp))/50
-let vg1 = v(x1.xs1.gp) - v(x1.xs1.gn)
+let vg1 = v(x1.xc.xs1.gp) - v(x1.xc.xs1.gn)
 let vt1 = v(x1.tp1) - v(x1.tn1)
-let vg2 = v(x1.xs2.gp) - v(x1.xs2.gn)
+let vg2 = v(x1.xc.xs2.gp) - v(x1.xc.xs2.gn)
 let vt2 = v(x1.tp2) - v(x1.tn2)
 let vo = v(outp) - v(outn)
 let vin_re = real(vin)

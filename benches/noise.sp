@@ -1,15 +1,4 @@
-* kowtune noise bench: noise figure at 900 MHz from .noise, after the trim
-* search. The source resistors are noiseless (noisy=0, in the fixture); the
-* 100 ohm differential source's own noise at 290 K is added by formula:
-* F = 1 + (differential output noise of the chain) / (|A|^2 * 4 k 290 K * 100 ohm),
-* where A is the gain from the source's open-circuit voltage to the
-* differential load voltage, from an AC run at the same point.
-* Sign-off rule (second review, case 1): the specification binds this bench's
-* rows as extracted. Once kt_stage1 is drawn, signoff/kowtune.toml gets its
-* layout key (parasitics "c"), so that `signoff run` extracts stage 1 afresh
-* and simulates this deck with the extracted kt_stage1 in the chain at every
-* corner, the figures labelled extracted. Until then the figures are
-* schematic and the rows stand on signoff/pending.
+* kowtune noise bench
 .include fixture.inc
 .control
 set num_threads=1

@@ -1,57 +1,4 @@
-* kowtune osc bench: no self-oscillation at full-scale negative gm
-* (design review DR5, DR6; first-cut review FC1, FC2). The trim search picks
-* the codes; then iq1 and iq2 go to full scale (IQ_MAX) and the input stays
-* terminated in its 100 ohm. Each transient starts from the off state, with
-* the outside references on (their pins float while en is low); en steps up
-* at 20 ns. Kicks of 100 uA for 1 ns: differential into tank 1 at 300 ns and
-* tank 2 at 320 ns, common-mode (into both sides at once) into tank 1 at
-* 340 ns and tank 2 at 360 ns.
-* The oscillation figure of a run is the largest of: the differential
-* output's peak less its mean, and each output's (outp, outn) own peak less
-* its mean, over 1.02-1.22 us (from 1 us after enable). The differential mean
-* is printed apart as the offset.
-* Window's end (CI time): each run lasted 1.52 us with the window 1.02-1.52 us;
-* it now ends at 1.22 us (180 cycles of 900 MHz; a full period of anything
-* above 5 MHz), its start, the specification's 1 us after enable, unchanged.
-* The end hardly bears on the verdict: a mode that does not grow peaks at the
-* window's start whatever its end, and one that grows is at 1.02 us already
-* above its kick response (differential 30-48 mV, common-mode 12-16 mV in the
-* runs below; checked >= 1 mV and >= 0.1 mV). Only a mode kicked below 1 mV
-* that grows with a time constant of 0.37-0.50 us would have reached 1 mV by
-* 1.52 us and not by 1.22 us. Measured with signoff sim
-* signoff/kowtune.toml osc --corner C --samples 0, both stages extracted
-* (C only), 1.52 us -> 1.22 us, at tt / ss_hot / ss_cold / ff_cold / ff_hot:
-*   vout_peak_mv  4.77e-5 / 1.75e-4 / 2.72e-4 / 7.27e-7 / 1.80e-6 ->
-*                 3.58e-5 / 1.29e-4 / 1.96e-4 / 5.87e-7 / 1.44e-6
-*   limit_peak_mv 4.72e-5 / 1.74e-4 / 2.70e-4 / 7.20e-7 / 1.78e-6 ->
-*                 3.55e-5 / 1.28e-4 / 1.95e-4 / 5.81e-7 / 1.42e-6
-*   CPU-s (user time of the whole signoff sim) 64.1 / 60.2 / 58.7 / 61.1 / 59.2 ->
-*                 54.9 / 46.4 / 47.3 / 52.9 / 48.4
-* the mismatch row at ff_cold (10 samples, -j 1): largest 1.20e-6 -> 9.63e-7 mV,
-* 474 -> 397 CPU-s. Planted faults, on copies, 1.52 us -> 1.22 us:
-* neggm_past_loss vout_peak_mv 389.29 -> 389.13 mV at ff_cold (at tt, ss_hot,
-* ss_cold and ff_hot it does not oscillate with either end: 4.8e-5 to 2.7e-4 mV);
-* neggm_limiter_on_en limit_peak_mv 1076.7 / 852.5 / 977.0 / 1180.5 / 1191.2 ->
-* 1075.9 / 852.0 / 978.6 / 1181.0 / 1192.3 mV. The coil-window bench
-* (benches/osc_coil.sp, which includes this deck) at ff_cold: coil_peak_mv
-* 6.02e-7 -> 4.86e-7 mV, 56.3 -> 42.7 CPU-s.
-*   run A: the tuned codes, iq at IQ_MAX     run B: codes 0 (highest-frequency
-*          state), iq at IQ_MAX
-*   run C: codes 0 with iq at 10 x IQ_MAX (200 uA) from references on a 3.3 V
-*          supply, so the pins really carry it: the neg-gm limit (FC1)
-* vout_peak_mv is the larger of runs A and B; limit_peak_mv is run C's.
-* Run C serves the neg-gm limit row alone, which has no mismatch samples: in a
-* mismatch sample (the kit's MC_MM_SWITCH = 1) it is not run and its figures
-* are not printed; runs A and B, which the mismatch row reads, always run.
-* limit_extra_ua is the supply current that run C draws above run B: the
-* extra tail current that ten times the full-scale iq still buys.
-* With osc_tuned = 0 (the coil-window bench, benches/osc_coil.sp, which
-* includes this deck) only runs B and C are run, at codes 0, and the trim
-* search, which they do not use, is left out; the kicks are checked on run B,
-* and coil_peak_mv, the larger of runs B and C, is printed in place of
-* vout_peak_mv, peak_tuned_mv and offset_mv. With osc_limit = 0 (the
-* high-linearity bench, benches/osc_hl.sp) run C is not run and
-* limit_peak_mv and limit_extra_ua are not printed.
+* kowtune osc bench
 .include fixture.inc
 .param osc_tuned=1
 .param osc_limit=1

@@ -1,6 +1,4 @@
-* kowtune osc bench in low-power mode
-* benches/osc.sp as it is, with the fixture's mode pin lp high (lp high: kt_bias halves
-* the tails and the buffer's sinks).
-* ngspice keeps a parameter's last definition, so the lines below follow the include.
+* kowtune osc bench, low power
 .include osc.sp
+* set the mode pin after the include: ngspice keeps a parameter's last definition
 .param lp_mode=1

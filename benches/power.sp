@@ -1,13 +1,4 @@
-* kowtune power bench: supply power enabled and tuned (no input), and supply
-* current with en low and the load connected, both from one transient.
-* The run starts enabled at the tuned codes and iq; at 1 us en steps low. The
-* outside references (iref, iq1, iq2) stay applied through the off window
-* (design review FC4): with en low the chip lets their pins float, so they
-* must draw nothing. Codes stay as tuned, driven from {vdd}.
-* The supply current is the chip's supply (vdd) plus the references' supply
-* (vrs), so the reference currents are counted while enabled and any current
-* they push into the chip while disabled is counted too. p_on_mw is vdd times
-* the mean of that current over 0.8-1.0 us; i_off_ua the mean over 2.8-3.0 us.
+* kowtune power bench
 .include fixture.inc
 .control
 set num_threads=1

@@ -1,6 +1,4 @@
-* kowtune power bench in high-linearity mode
-* benches/power.sp as it is, with the fixture's mode pin hl high (hl high: kt_atten's
-* shunt across the input pins, the neg-gm cells off).
-* ngspice keeps a parameter's last definition, so the lines below follow the include.
+* kowtune power bench, high linearity
 .include power.sp
+* set the mode pin after the include: ngspice keeps a parameter's last definition
 .param hl_mode=1

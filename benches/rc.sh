@@ -1,24 +1,5 @@
 #!/usr/bin/env bash
-# make rc: the chain's ac and noise benches with both drawn stages extracted R+C, beside
-# the same benches as signoff/kowtune.toml runs them (C only, fingers merged), at the
-# corners given (outside CI).
-#
-#   bash benches/rc.sh "tt ss_hot ss_cold ff_cold ff_hot" JOBS
-#
-# 1. C only: signoff sim signoff/kowtune.toml ac noise, each with its own trim search.
-# 2. R+C at each corner, at the codes and iq that the C-only ac run chose there: with both
-#    stages extracted R+C an operating point takes minutes (21,000 resistors in stage 1),
-#    and the trim search solves about 25; a held point (the fixture's tune1_fix, tune2_fix,
-#    iq1_fix, iq2_fix, as make typ sets them) solves one. The R+C figures are those of the
-#    C-only trim's point: a search on the R+C chain would raise iq where the wiring took Q
-#    away, so they bound the wiring's cost from above.
-#    build/rc/CORNER/: the fixture with the held point, the two decks including it, and
-#    the configuration (signoff/kowtune.toml with each drawn stage's parasitics "rc",
-#    Magic's own netlist in place of the merged one, rshunt as in kt_stage1.toml, 90
-#    minutes a run: at ff_cold one operating point takes several).
-# 3. Prints signoff's figure lines of every run, labelled, and writes build/make-rc.txt:
-#    a first line naming the run, then gain and noise figure at 900 MHz, C only beside
-#    R+C, a corner a line. Any missing figure stops it with exit code 1.
+# make rc: the chain R+C beside C only
 set -u
 corners=${1:?corners}
 jobs=${2:-4}
@@ -29,7 +10,7 @@ fail() { echo "error: $*" >&2; exit 1; }
 c=$(echo $corners | tr ' ' ',')
 signoff sim signoff/kowtune.toml ac noise --corner "$c" -j "$jobs" --samples 0 --out build/make/rc-c \
   > build/make-rc-c.log 2>&1
-grep -E '^(ac|noise) [a-z_]+: ' build/make-rc-c.log | sed 's/^/rc (extracted C only, both stages, own trim): /'
+grep -E '^(ac|noise) [a-z_]+: ' build/make-rc-c.log | sed 's/^/rc (kt_core extracted C only, own trim): /'
 
 pids=()
 for k in $corners; do
@@ -50,7 +31,7 @@ for k in $corners; do
       -e "s#^deck = \"benches/ac.sp\"#deck = \"$d/ac.sp\"\nminutes = 90#" -e "s#^deck = \"benches/noise.sp\"#deck = \"$d/noise.sp\"\nminutes = 90#" \
       signoff/kowtune.toml > "$d/kowtune-rc.toml"
   printf '\n[spice]\noptions = "rshunt=1e12"\n' >> "$d/kowtune-rc.toml"
-  [ "$(grep -c '^parasitics = "rc"$' "$d/kowtune-rc.toml")" -eq 2 ] || fail "$d/kowtune-rc.toml: not both stages R+C"
+  [ "$(grep -c '^parasitics = "rc"$' "$d/kowtune-rc.toml")" -eq 1 ] || fail "$d/kowtune-rc.toml: the core is not R+C"
   [ "$(grep -c "^deck = \"$d/" "$d/kowtune-rc.toml")" -eq 2 ] || fail "$d/kowtune-rc.toml: the two decks were not replaced"
   echo "rc: $k held at tune1=$t1 tune2=$t2 iq1_ua=$i1 iq2_ua=$i2"
   signoff sim "$d/kowtune-rc.toml" ac noise --corner "$k" -j 2 --samples 0 --out "build/make/rc/$k" \
@@ -59,7 +40,7 @@ for k in $corners; do
 done
 for p in "${pids[@]}"; do wait "$p"; done
 for k in $corners; do
-  grep -E '^(ac|noise) [a-z_]+: ' build/rc/$k/run.log | sed 's/^/rc (extracted R+C, both stages, the C-only point): /'
+  grep -E '^(ac|noise) [a-z_]+: ' build/rc/$k/run.log | sed 's/^/rc (kt_core extracted R+C, the C-only point): /'
 done
 
 (

@@ -1,20 +1,4 @@
-* stage1 bench: stage 1 alone at its pole, for signoff/kt_stage1.toml (extracted stage 1).
-* Stage 1 with its two tank coils (kt_coil, 15 nH to vdd on tp and tn), biased by kt_bias,
-* loaded by stage 2's input: a whole kt_stage2 instance with its own tank coils, so that
-* tank 1 sees stage 2's coupling caps, gate capacitance and 10 kohm gate bias exactly as
-* in the chain (an explicit model of that input would be one more thing to keep in step).
-* Codes held at 3 (t0 t1 high, t2 low) in both stages, iq1 and iq2 held at 10 uA (half of
-* IQ_MAX); no trim search: the row reads the stage as drawn, not as tuned.
-* Input: the 100 ohm differential source (1 V open-circuit AC, 50 ohm a side, noiseless:
-* its noise at 290 K is added by formula, as the chain's noise bench does). Prints:
-*   gain_pole_db  |v(tp)-v(tn)| / |v(inp)-v(inn)| (from the input pins) at the peak of a
-*                 2 MHz-step AC sweep from 700 to 1100 MHz, and the pole frequency;
-*   nf_db         the noise figure at 900 MHz from the source to the tank (tp - tn):
-*                 F = 1 + (tank noise) / (|A|^2 * 4 k 290 K * 100 ohm), A the gain from
-*                 the source's open-circuit voltage, .noise and AC at the same point.
-*                 The tank's noise holds stage 1's own (pair, tail, cascodes, gate bias,
-*                 bank, neg-gm, wiring), stage 2's gate bias and the coils'.
-* A peak at either end of the sweep, or a failed run, prints no figure.
+* stage1 bench: stage 1 alone
 .include ../cells/kt_coil.spice
 .include ../cells/kt_bias.spice
 .include ../cells/kt_stage1.spice

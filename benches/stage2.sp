@@ -1,13 +1,4 @@
-* stage2 bench: stage 2 alone at its pole, for signoff/kt_stage2.toml (extracted stage 2).
-* Stage 2 with its two tank coils (kt_coil, 15 nH to vdd on tp and tn), biased by kt_bias,
-* loaded by the buffer and the detector load (150 fF || 20 kohm a side), as in the chain.
-* Codes held at 3 (t0 t1 high, t2 low), iq2 held at 10 uA (half of IQ_MAX); no trim
-* search: the row reads the stage as drawn, not as tuned.
-* Input: 1 V differential AC straight onto inp / inn (ideal sources: in the chain tank 1
-* drives them through the stage's own coupling caps). Prints the gain at the pole,
-* |v(tp)-v(tn)| / |v(inp)-v(inn)| at the peak of a 2 MHz-step AC sweep from 700 to
-* 1100 MHz, and the pole frequency. A peak at either end of the sweep, or a failed run,
-* prints no figure.
+* stage2 bench: stage 2 alone
 .include ../cells/kt_coil.spice
 .include ../cells/kt_bias.spice
 .include ../cells/kt_stage2.spice

@@ -1,25 +1,6 @@
 *ng_script
-* tune.ctl: the trim search, on the whole chain, that every tuned deck runs
-* for its own corner (benches share no results).
-* In:  the fixture's .csparam vectors: vddv (supply), iqmaxv (IQ_MAX, A),
-*      fix1 fix2 (a code 0..7 to hold, or -1 to search), fixi1 fixi2 (an iq
-*      in A to hold, or -1 to search), modehl (1 in high-linearity mode).
-* Out: the bench's code and iq sources left at the choice; variables
-*      tn_c1 tn_c2 tn_i1 tn_i2; printed as tune1, tune2, iq1_ua, iq2_ua and
-*      tune_ac_runs.
-* Steps (about 25 AC runs, `alter` on the sources, no reset; one run when the codes and
-* both iq are all held):
-*  1. one run at codes 3/3, iq at half scale; each stage's pole and Q are
-*     read from its tank-to-gate ratio in the chain;
-*  2. two code corrections toward the designed poles (850 and 948 MHz), at
-*     2.5 % of f a code;
-*  3. six bisection steps of iq1 and iq2 together toward the designed Q
-*     (10.5 and 11.0), between 0 and IQ_MAX, never above;
-*  4. the nine code pairs around the result, each scored by its worst margin
-*     on gain (>= 30 dB at 900 MHz; 10 dB in high-linearity mode) and passband
-*     (drop <= 3 dB);
-*  5. six bisection steps again at the best pair, and the better of the two.
-* the bench's supply, IQ_MAX and held codes and iq, from the fixture's .csparam lines
+* trim search
+* read the bench's supply, IQ_MAX and held codes and iq from the fixture's .csparam lines
 set tn_vdd = "$&vddv"
 set tn_iqmax = "$&iqmaxv"
 set tn_fix1 = "$&fix1"

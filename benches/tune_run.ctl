@@ -1,12 +1,5 @@
 *ng_script
-* tune_run.ctl: one AC run of the whole chain for the trim search (tune.ctl).
-* In: variables tn_c1 tn_c2 (codes 0..7), tn_i1 tn_i2 (iq in A), tn_vdd, tn_gt.
-* Out: tn_f1 tn_q1 tn_f2 tn_q2 (each stage's in-chain pole and Q, read from
-* its tank-to-gate ratio), tn_g (gain at 900 MHz, dB), tn_drop (largest
-* drop below the peak from 860 to 940 MHz, dB), tn_m (worst margin on the
-* gain and passband rows, dB; the gain row's limit is tn_gt, set by
-* tune.ctl). A run that leaves no fresh plot (a failed operating point) ends
-* the deck with exit code 1.
+* trim search: one AC run
 let tn_x = $tn_c1
 let tn_b = floor(tn_x) - 2*floor(tn_x/2)
 let tn_v = tn_b*$tn_vdd

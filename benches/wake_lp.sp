@@ -1,6 +1,4 @@
-* kowtune wake bench in low-power mode
-* benches/wake.sp as it is, with the fixture's mode pin lp high (lp high: kt_bias halves
-* the tails and the buffer's sinks).
-* ngspice keeps a parameter's last definition, so the lines below follow the include.
+* kowtune wake bench, low power
 .include wake.sp
+* set the mode pin after the include: ngspice keeps a parameter's last definition
 .param lp_mode=1

@@ -1,9 +1,4 @@
-* kt_atten: input attenuator for high-linearity mode.
-* An NMOS shunt across the input pins, on while hl is high: about 12 ohm
-* against the 100 ohm differential source is a 19 dB step at the pins
-* (architecture, "Modes"). Off, its gate at vss and its channel at the pins' DC
-* (the source's, 0 V), it adds only its junctions and overlap to the input.
-* Ports: vdd vss hl inp inn
+* kt_atten: input attenuator
 .subckt kt_atten vdd vss hl inp inn
 * shunt: 64 um at L=0.15: 11.9 ohm at tt, 16.8 at ss_hot, 6.5 at ff_cold (900 MHz,
 *    Vgs = vdd), a 19.4 dB step against the 100 ohm source at tt; 16 fingers of 4 um,

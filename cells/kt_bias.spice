@@ -1,26 +1,4 @@
-* kt_bias: bias generator with enable and the mode pins. A 10 uA reference into
-* iref, copied by a PMOS mirror into wide-swing (Sooch) cascode NMOS diodes, one
-* for each line. Each line diode is sized for 20 uA/um at L=0.25, the density of
-* the tails, at its nominal current (the PMOS copies give 35 of the 40 uA at tt,
-* operating point), and sits at Vds about 0.25 V, as the tails do.
-*   nb1  stage-1 tail                          40 uA diode (20 uA with lp)
-*   nb2  stage-2 tail                          40 uA diode (20 uA with lp), its own line
-*   nl   both neg-gm cells' limiters           40 uA diode, the same in every mode
-*   nbuf buffer sinks                          20 uA diode (10 uA with lp)
-*   vg   pair gate bias: Vgs of a pair replica plus 0.3 V (the tail's Vds)
-*   ncas cascode gates: vg plus 0.25 V (the pair's Vds less the cascode's body effect)
-*   eng  the neg-gm cells' enable: en, held low while hl is high
-* Low power (lp high): half of each of the nb1, nb2 and nbuf copies sits on vddl,
-* behind the switch XLP, which lp opens: the tails and the buffer's sinks run at
-* about half. nl has its own copy, not on vddl, so the neg-gm limit, which its
-* limiters take from nl, does not move with lp (the trim still reaches the
-* designed Q). vg and ncas do not scale: at half the current each pair's Vgs
-* falls, its source rises, and the tail gains that much Vds.
-* en low pulls every line to vss, the PMOS mirror gate to vdd, opens the
-* footers under the reference diode and its copy (iref floats), and opens the
-* PMOS mirror's supply switch (L=0.35, 40 um: about 60 mV drop at 0.3 mA).
-* Supply current: 10 + 10 + 40 + 40 + 40 + 20 + 160 = 320 uA nominal (plus iref).
-* Ports: vdd vss en iref nb1 nb2 nl ncas vg nbuf lp hl eng
+* kt_bias: bias generator
 .subckt kt_bias vdd vss en iref nb1 nb2 nl ncas vg nbuf lp hl eng
 * enable inverter
 XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58

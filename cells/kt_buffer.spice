@@ -1,8 +1,4 @@
-* kt_buffer: differential NMOS source followers, DC-coupled to tank 2 (gates
-* at vdd through the coils), driving the detector load (150 fF || 20 kohm a
-* side, outside). A PMOS enable switch in series with the follower drains
-* breaks the only vdd-to-load path when disabled (design review DR2).
-* Ports: vdd vss en inp inn outp outn nbuf
+* kt_buffer: output followers
 .subckt kt_buffer vdd vss en inp inn outp outn nbuf
 * enable inverter for the PMOS switch gate; minimum size, no static current
 XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58

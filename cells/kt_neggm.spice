@@ -1,40 +1,4 @@
-* kt_neggm: cross-coupled NMOS negative-gm cell for one tank.
-* Gives -gm of one device per side of the tank (about 0.7 mS needed at tt).
-* Tail, top to bottom: series enable switch XMEN, mirror XMM, limiter XMLO over XMLOS.
-* The iq input is the same stack, smaller: diode XMD over limiter XMLI over XMLIS.
-*  - mirror: nm fingers of 1 um at L=1 against the 2-finger diode, a ratio of
-*    nm/2 (stage 1 nm=12: 6:1, stage 2 nm=8: 4:1; the kit's finger-count
-*    effect makes it about 6.5:1 and 4.4:1). Both limiters sit on nl and carry
-*    the same current density, so they drop the same voltage and the copy holds
-*    its ratio up to the limit (the first cut's series clamp had no input
-*    replica and took its drop off the mirror's Vgs). The limiters' line nl is a
-*    line of its own in kt_bias, the same 40 uA diode as the tails' nb lines in
-*    normal mode, which low-power mode leaves as it is: the limit does not move when
-*    lp halves the tails (architecture, "Modes");
-*  - hard limit (design review FC1, RV3): the input limiter passes at most what
-*    its stack on nl carries; past that its drain ri rises, XEX opens and takes
-*    the rest of the pin current from the diode, so the diode, and with it the
-*    mirror, never carries more: the tail stops at about nm/2 times that,
-*    whatever iq is. The stack is L=0.25, the length of the nl line's own diode
-*    in kt_bias, so that the limit follows the line more closely over the corners
-*    (the first limiter, 2 x 1.26 um at L=1, spread 1.16-1.40 x IQ_MAX, highest
-*    at ff_cold, where the onset is lowest: with coils of Q 9.4 the tail limit
-*    sat above the onset there, design review RV3). Operating point of the
-*    chain at codes 0 (schematic), iq = 10 x IQ_MAX: the diode passes 19.6 uA
-*    at ss_hot, 20.4 ss_cold, 22.2 tt, 24.5 ff_cold, 26.8 ff_hot (was 23.3 to
-*    28.1, highest at ff_cold), and the stage-1 tail stops at 138, 131, 148,
-*    155 and 176 uA (was 145 to 182). At ss_hot and ss_cold the limiter starts
-*    to take over just below IQ_MAX (at iq = IQ_MAX the diode passes 19.05 and
-*    19.9 uA), but the mirror's ratio rises there (the output stack is not an
-*    exact copy of the input one near its knee), so the stage-1 tail at IQ_MAX
-*    is 136 uA at ss_hot, above the 125 uA its tuned Q needs and the first
-*    limiter's 130;
-*  - off (design review FC4): en low pulls nl to vss (kt_bias), so the limiters
-*    are off and the iq pin floats: an outside reference left on draws nothing.
-*    In high-linearity mode kt_bias holds this cell's en low while the chain is on:
-*    the pair's tail is open, and the iq pin current runs to vss through the diode
-*    and the input limiter (at most IQ_MAX).
-* Ports: vss en tp tn iq nl  (nl: the limiters' bias line)
+* kt_neggm: negative-gm cell
 .subckt kt_neggm vss en tp tn iq nl nm=12
 * cross-coupled pair: W=8 at L=0.15, weak to moderate inversion at 40 to 90 uA a side
 XMX1 tp tn sx vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87

@@ -612,3 +612,159 @@ no_oscillation row.
 - A command bench's folder holds the model bench's curves (chain and model
   gain, envelopes): the datasheet's plots read them from the last sign-off
   run; benches share no results.
+
+## Benches and cells: how each works
+
+What the opening comments of the benches and cells said, moved here when each file
+was cut to its title line. Figures quoted are those of the runs each paragraph
+names; the current sign-off figures are in the README.
+
+### benches/ac.sp
+
+kowtune ac bench: gain at 900 MHz, passband drop and ripple over 860-940 MHz, -3 dB edges, the codes and iq the trim search chose, each stage's in-chain pole and Q (design review DR1, DR4), and the loss from the source's open-circuit voltage to the input pins at 900 MHz (pin_loss_db: about 0 dB in normal mode; kt_atten's step in high-linearity mode).
+
+### benches/ctrl.sh
+
+ctrl bench: kt_ctrl's self-checking Icarus bench (tb/kt_ctrl_tb.sv). Compiles rtl/kt_ctrl.sv and the bench into $SIGNOFF_DIR (build/ctrl when unset), runs it, and prints its two figures on stdout: failures = N failed checks unknown_outputs = N output bits seen x or z after the first reset The bench's FAIL lines go to stderr. A missing tool, a failed compile, a run that stops before its end (the bench's clk-cycle limit) or a figure line missing or unparsed exits non-zero with no figures.
+
+### benches/envelope.ctl
+
+envelope.ctl: the load's 900 MHz amplitude against time and the wake-up time, for the wake bench, the model bench's chain run and its model runs.
+
+In: the differential load voltage vd, on a uniform grid (after linearize); variables env_w (points in the 10 ns window) and env_lo, env_hi (the settled window, s); the enable edge is at 20 ns.
+
+Out: vectors amp (amplitude by I/Q over the 10 ns window that ends at each point, so each time is read late by at most 10 ns), te (the end of each window), aset (the settled amplitude: the mean of amp over the settled window) and t_wake_ns (the last time after the edge at which amp lies outside +-1 dB of aset); variable env_ok: 1, or 0 after a message (the settled window empty, or no tone: aset under 0.1 mV).
+
+### benches/fixture.inc
+
+kowtune bench fixture, shared by the tuned decks (included, not run alone). The chain, its supply, enable, references, codes and load. Codes, iq and en are sources so that the trim search changes them with `alter`. 100 ohm differential source: 50 ohm a side; gain is taken against the source's open-circuit voltage (1 V differential AC); the tone amplitude (0 here) is altered by the benches that need one. Load: 150 fF || 20 kohm a side to vss. Codes and en swing to {vdd}. iref, iq1 and iq2 are outside references on their own supply vrs (equal to vdd unless a bench raises it): each is a current source with a 50 mV compliance knee below vrs, so a pin that the chip lets float (en low) rises to vrs and draws nothing (design review FC4). Their currents are set in volts (1 V for 1 A) by VIREF, VIQ1 and VIQ2, which the benches alter.
+
+### benches/flow.sh
+
+flow bench: runs flow/run.sh on kt_ctrl into $SIGNOFF_DIR (build/flow when unset), then reads the flow's own final reports and prints setup_slack_ns, hold_slack_ns worst of the slow and fast corners after routing, extracted parasitics, 5 % derate route_violations detailed-routing DRC violations of the final route Any failed step, missing report or unparsed line: exit 1 and no figure.
+
+### benches/iip3.sp
+
+kowtune iip3 bench: two-tone input IP3 at 895 and 905 MHz, after the trim search, enabled from the start (no wake-up), at two input levels 10 dB apart. Each tone has P dBm of available power from the 100 ohm differential source (EMF Vpeak = sqrt(8 x 100 ohm x P), differential). At each level one transient from the DC operating point with the tones switched on at t=0: 100 ns of settling (the tanks' envelope time constant is about 4 ns; windows from 50 ns on gave the same products within 5e-5), then two windows of 200 ns each (one period of 5 MHz, the common divisor of the tones, the third-order products at 885 and 915 MHz and the empty bins at 890 and 910 MHz), read by a Fourier sum on the 10 ps grid of `linearize` (the step that the transient holds as its largest, so the grid is exact). On a behavioural cubic of -50.0 dBm IIP3 this control section read slope 3.000, -49.99 dBm. Levels: -85, -75, ... -45 dBm (iip3_start and four more 10 dB apart), from the bottom; a level whose products are within 60 dB of the larger empty bin (numerical residue, leakage, drift) is passed over, and the first two usable levels make the pair. The products of the first cut are third-order from -85 to -75 dBm (slope 2.97 from -85 to -80, 2.92 from -80 to -75, 2.75 from -75 to -70). From about -70 dBm on, tank 2's swing drives its negative-gm pair (weak to moderate inversion, a linear range of tens of mV) into limiting: the slope falls to 2.0 from -70 to -60 dBm and 1.2 from -60 to -50 dBm, with fifth-order products at -44 dBc; the first cut's -43.8 dBm at -60 dBm tones read that (design review FC3, design notes). Checks, each of which fails the deck with its cause (exit 1):
+
+- the fresh plot and the grid (40001 points from 100 ns), the tones;
+
+- settling: each product the same in both windows within 0.1 dB;
+
+- two usable levels found;
+
+- the slope: each product (lower 2f1-f2, upper 2f2-f1) rises 3 +- 0.3 dB for each dB of input between the two levels; otherwise the slopes and dBc are printed, iip3_dbm is not. iip3_dbm is extrapolated from the lower level, the worse side: IIP3 = P + (Ptone - Pim3)/2.
+
+### benches/model_chain.ctl
+
+model_chain.ctl: the transistor chain's runs that the model is fitted from (benches/model.py writes the deck around it: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, the coils, the top cell and the fixture). One corner, after the trim search:
+
+1. AC, 600-1200 MHz on a 1 MHz grid: the differential node voltages that give the input admittance, the input network's and the coupling's ratios and each tank-to-gate transfer (written to chain_ac.txt as real and imaginary parts);
+
+2. .noise at 900 MHz: the chain's differential output noise (source resistors noiseless, as in the noise bench);
+
+3. the wake transient of the wake bench, shortened to 1.02 us on a 50 ps step: en steps up at 20 ns with a 100 uV differential 900 MHz tone at the input; the output amplitude by I/Q over a 10 ns window (chain_wake.txt), its settled value from 0.8-1.0 us, and the supply current (vdd and the references' supply), the output common mode and the voltages of the reference pins iref, iq1, iq2 over the same window; the energy drawn from both supplies in the first 350 ns after the enable edge (one duty-cycle window as the record programs kt_ctrl, WINDOW 7 at 20 MHz, turn-on included), printed with that window's length.
+
+In: md_dir, the run folder (set by the deck). Any failed run ends the deck with exit code 1 and prints no figure.
+
+### benches/noise.sp
+
+kowtune noise bench: noise figure at 900 MHz from .noise, after the trim search. The source resistors are noiseless (noisy=0, in the fixture); the 100 ohm differential source's own noise at 290 K is added by formula: F = 1 + (differential output noise of the chain) / (|A|^2 * 4 k 290 K * 100 ohm), where A is the gain from the source's open-circuit voltage to the differential load voltage, from an AC run at the same point.
+
+### benches/osc.sp
+
+kowtune osc bench: no self-oscillation at full-scale negative gm (design review DR5, DR6; first-cut review FC1, FC2). The trim search picks the codes; then iq1 and iq2 go to full scale (IQ_MAX) and the input stays terminated in its 100 ohm. Each transient starts from the off state, with the outside references on (their pins float while en is low); en steps up at 20 ns. Kicks of 100 uA for 1 ns: differential into tank 1 at 300 ns and tank 2 at 320 ns, common-mode (into both sides at once) into tank 1 at 340 ns and tank 2 at 360 ns. The oscillation figure of a run is the largest of: the differential output's peak less its mean, and each output's (outp, outn) own peak less its mean, over 1.02-1.22 us (from 1 us after enable). The differential mean is printed apart as the offset. Window's end (CI time): each run lasted 1.52 us with the window 1.02-1.52 us; it now ends at 1.22 us (180 cycles of 900 MHz; a full period of anything above 5 MHz), its start, the specification's 1 us after enable, unchanged. The end hardly bears on the verdict: a mode that does not grow peaks at the window's start whatever its end, and one that grows is at 1.02 us already above its kick response (differential 30-48 mV, common-mode 12-16 mV in the runs below; checked >= 1 mV and >= 0.1 mV). Only a mode kicked below 1 mV that grows with a time constant of 0.37-0.50 us would have reached 1 mV by 1.52 us and not by 1.22 us. Measured with signoff sim signoff/kowtune.toml osc --corner C --samples 0, both stages extracted (C only), 1.52 us -> 1.22 us, at tt / ss_hot / ss_cold / ff_cold / ff_hot: vout_peak_mv 4.77e-5 / 1.75e-4 / 2.72e-4 / 7.27e-7 / 1.80e-6 -> 3.58e-5 / 1.29e-4 / 1.96e-4 / 5.87e-7 / 1.44e-6 limit_peak_mv 4.72e-5 / 1.74e-4 / 2.70e-4 / 7.20e-7 / 1.78e-6 -> 3.55e-5 / 1.28e-4 / 1.95e-4 / 5.81e-7 / 1.42e-6 CPU-s (user time of the whole signoff sim) 64.1 / 60.2 / 58.7 / 61.1 / 59.2 -> 54.9 / 46.4 / 47.3 / 52.9 / 48.4 the mismatch row at ff_cold (10 samples, -j 1): largest 1.20e-6 -> 9.63e-7 mV, 474 -> 397 CPU-s. Planted faults, on copies, 1.52 us -> 1.22 us: neggm_past_loss vout_peak_mv 389.29 -> 389.13 mV at ff_cold (at tt, ss_hot, ss_cold and ff_hot it does not oscillate with either end: 4.8e-5 to 2.7e-4 mV); neggm_limiter_on_en limit_peak_mv 1076.7 / 852.5 / 977.0 / 1180.5 / 1191.2 -> 1075.9 / 852.0 / 978.6 / 1181.0 / 1192.3 mV. The coil-window bench (benches/osc_coil.sp, which includes this deck) at ff_cold: coil_peak_mv 6.02e-7 -> 4.86e-7 mV, 56.3 -> 42.7 CPU-s.
+
+run A: the tuned codes, iq at IQ_MAX run B: codes 0 (highest-frequency state), iq at IQ_MAX
+
+run C: codes 0 with iq at 10 x IQ_MAX (200 uA) from references on a 3.3 V supply, so the pins really carry it: the neg-gm limit (FC1) vout_peak_mv is the larger of runs A and B; limit_peak_mv is run C's. Run C serves the neg-gm limit row alone, which has no mismatch samples: in a mismatch sample (the kit's MC_MM_SWITCH = 1) it is not run and its figures are not printed; runs A and B, which the mismatch row reads, always run. limit_extra_ua is the supply current that run C draws above run B: the extra tail current that ten times the full-scale iq still buys. With osc_tuned = 0 (the coil-window bench, benches/osc_coil.sp, which includes this deck) only runs B and C are run, at codes 0, and the trim search, which they do not use, is left out; the kicks are checked on run B, and coil_peak_mv, the larger of runs B and C, is printed in place of vout_peak_mv, peak_tuned_mv and offset_mv. With osc_limit = 0 (the high-linearity bench, benches/osc_hl.sp) run C is not run and limit_peak_mv and limit_extra_ua are not printed.
+
+### benches/osc_coil.sp
+
+kowtune coil-window bench (design review RV3): the osc bench's runs B and C (codes 0; iq1 = iq2 = IQ_MAX, then 10 x IQ_MAX from a 3.3 V reference supply) with all four coils at the top of the coil window the design states: a series loss of 9.0 ohm, Q 9.4 at 900 MHz (architecture, "Beyond the specification", "Coil window": Q 8 +- 15 % at least, 9.0 to 12.5 ohm). The least loss is the least damping: the neg-gm limit must lie below the onset there too. The whole deck is benches/osc.sp (its fixture, kicks, measuring and checks); only the two parameters below differ. ngspice keeps a parameter's last definition, so these follow the include. coil_peak_mv: the larger of the two runs' oscillation figures.
+
+### benches/power.sp
+
+kowtune power bench: supply power enabled and tuned (no input), and supply current with en low and the load connected, both from one transient. The run starts enabled at the tuned codes and iq; at 1 us en steps low. The outside references (iref, iq1, iq2) stay applied through the off window (design review FC4): with en low the chip lets their pins float, so they must draw nothing. Codes stay as tuned, driven from {vdd}. The supply current is the chip's supply (vdd) plus the references' supply (vrs), so the reference currents are counted while enabled and any current they push into the chip while disabled is counted too. p_on_mw is vdd times the mean of that current over 0.8-1.0 us; i_off_ua the mean over 2.8-3.0 us.
+
+### benches/rc.sh
+
+make rc: the chain's ac and noise benches with both drawn stages extracted R+C, beside the same benches as signoff/kowtune.toml runs them (C only, fingers merged), at the corners given (outside CI).
+
+bash benches/rc.sh "tt ss_hot ss_cold ff_cold ff_hot" JOBS
+
+1. C only: signoff sim signoff/kowtune.toml ac noise, each with its own trim search.
+
+2. R+C at each corner, at the codes and iq that the C-only ac run chose there: with both stages extracted R+C an operating point takes minutes (21,000 resistors in stage 1), and the trim search solves about 25; a held point (the fixture's tune1_fix, tune2_fix, iq1_fix, iq2_fix, as make typ sets them) solves one. The R+C figures are those of the C-only trim's point: a search on the R+C chain would raise iq where the wiring took Q away, so they bound the wiring's cost from above. build/rc/CORNER/: the fixture with the held point, the two decks including it, and the configuration (signoff/kowtune.toml with each drawn stage's parasitics "rc", Magic's own netlist in place of the merged one, rshunt as in kt_stage1.toml, 90 minutes a run: at ff_cold one operating point takes several).
+
+3. Prints signoff's figure lines of every run, labelled, and writes build/make-rc.txt: a first line naming the run, then gain and noise figure at 900 MHz, C only beside R+C, a corner a line. Any missing figure stops it with exit code 1.
+
+### benches/stage1.sp
+
+stage1 bench: stage 1 alone at its pole, for signoff/kt_stage1.toml (extracted stage 1). Stage 1 with its two tank coils (kt_coil, 15 nH to vdd on tp and tn), biased by kt_bias, loaded by stage 2's input: a whole kt_stage2 instance with its own tank coils, so that tank 1 sees stage 2's coupling caps, gate capacitance and 10 kohm gate bias exactly as in the chain (an explicit model of that input would be one more thing to keep in step). Codes held at 3 (t0 t1 high, t2 low) in both stages, iq1 and iq2 held at 10 uA (half of IQ_MAX); no trim search: the row reads the stage as drawn, not as tuned. Input: the 100 ohm differential source (1 V open-circuit AC, 50 ohm a side, noiseless: its noise at 290 K is added by formula, as the chain's noise bench does). Prints: gain_pole_db |v(tp)-v(tn)| / |v(inp)-v(inn)| (from the input pins) at the peak of a 2 MHz-step AC sweep from 700 to 1100 MHz, and the pole frequency; nf_db the noise figure at 900 MHz from the source to the tank (tp - tn): F = 1 + (tank noise) / (|A|^2 * 4 k 290 K * 100 ohm), A the gain from the source's open-circuit voltage, .noise and AC at the same point. The tank's noise holds stage 1's own (pair, tail, cascodes, gate bias, bank, neg-gm, wiring), stage 2's gate bias and the coils'. A peak at either end of the sweep, or a failed run, prints no figure.
+
+### benches/stage2.sp
+
+stage2 bench: stage 2 alone at its pole, for signoff/kt_stage2.toml (extracted stage 2). Stage 2 with its two tank coils (kt_coil, 15 nH to vdd on tp and tn), biased by kt_bias, loaded by the buffer and the detector load (150 fF || 20 kohm a side), as in the chain. Codes held at 3 (t0 t1 high, t2 low), iq2 held at 10 uA (half of IQ_MAX); no trim search: the row reads the stage as drawn, not as tuned. Input: 1 V differential AC straight onto inp / inn (ideal sources: in the chain tank 1 drives them through the stage's own coupling caps). Prints the gain at the pole, |v(tp)-v(tn)| / |v(inp)-v(inn)| at the peak of a 2 MHz-step AC sweep from 700 to 1100 MHz, and the pole frequency. A peak at either end of the sweep, or a failed run, prints no figure.
+
+### benches/tune.ctl
+
+tune.ctl: the trim search, on the whole chain, that every tuned deck runs for its own corner (benches share no results).
+
+In: the fixture's .csparam vectors: vddv (supply), iqmaxv (IQ_MAX, A), fix1 fix2 (a code 0..7 to hold, or -1 to search), fixi1 fixi2 (an iq in A to hold, or -1 to search), modehl (1 in high-linearity mode).
+
+Out: the bench's code and iq sources left at the choice; variables tn_c1 tn_c2 tn_i1 tn_i2; printed as tune1, tune2, iq1_ua, iq2_ua and tune_ac_runs.
+
+Steps (about 25 AC runs, `alter` on the sources, no reset; one run when the codes and both iq are all held):
+
+1. one run at codes 3/3, iq at half scale; each stage's pole and Q are read from its tank-to-gate ratio in the chain;
+
+2. two code corrections toward the designed poles (850 and 948 MHz), at 2.5 % of f a code;
+
+3. six bisection steps of iq1 and iq2 together toward the designed Q (10.5 and 11.0), between 0 and IQ_MAX, never above;
+
+4. the nine code pairs around the result, each scored by its worst margin on gain (>= 30 dB at 900 MHz; 10 dB in high-linearity mode) and passband (drop <= 3 dB);
+
+5. six bisection steps again at the best pair, and the better of the two. the bench's supply, IQ_MAX and held codes and iq, from the fixture's .csparam lines
+
+### benches/tune_run.ctl
+
+tune_run.ctl: one AC run of the whole chain for the trim search (tune.ctl).
+
+In: variables tn_c1 tn_c2 (codes 0..7), tn_i1 tn_i2 (iq in A), tn_vdd, tn_gt.
+
+Out: tn_f1 tn_q1 tn_f2 tn_q2 (each stage's in-chain pole and Q, read from its tank-to-gate ratio), tn_g (gain at 900 MHz, dB), tn_drop (largest drop below the peak from 860 to 940 MHz, dB), tn_m (worst margin on the gain and passband rows, dB; the gain row's limit is tn_gt, set by tune.ctl). A run that leaves no fresh plot (a failed operating point) ends the deck with exit code 1.
+
+### benches/wake.sp
+
+kowtune wake bench: enable edge to gain within 1 dB of its settled value, with a 900 MHz tone at the input. The trim search runs first (enabled, AC); then en steps up at 20 ns from the off state, and the run lasts 1.02 us at a 40 ps step. The outside references stay on throughout, as in duty-cycled use (with en low their pins float at the references' supply: design review FC4). The output's 900 MHz amplitude is taken by I/Q demodulation over a 10 ns window (nine cycles) that ends at each time point, so each time is read late by at most 10 ns. The settled value is the mean amplitude over 0.8 to 1.0 us. t_wake_ns is the last time, after the edge, at which the amplitude lies outside +-1 dB of the settled value. Run length and step (CI time): the bench ran 2.02 us at 25 ps with the settled value over 1.8-2.0 us: 66.6-75.2 CPU-s a corner (user time of the whole signoff sim, extraction included); now 26.7-30.0 CPU-s. Measured with signoff sim signoff/kowtune.toml wake --corner C, both stages extracted (C only), at tt / ss_hot / ss_cold / ff_cold / ff_hot: 2.02 us, 25 ps: settled_gain_db 41.578 / 37.824 / 40.868 / 42.328 / 40.429, t_wake_ns 201.03 / 228.22 / 238.07 / 157.43 / 156.50 1.02 us, 40 ps: settled_gain_db 41.538 / 37.816 / 40.858 / 42.298 / 40.463, t_wake_ns 201.00 / 228.24 / 238.12 / 157.04 / 156.36 The amplitude is settled by 0.8 us: a 2.02 us run at 50 ps put the mean over 0.8-1.0 us within 0.001 dB of the one over 1.8-2.0 us and kept the amplitude within 0.0003 dB of it after 1.0 us, at all five corners; 1.02 us at 25 ps gave the 2.02 us figures to the last digit. The step moves the settled gain, about as the step squared (integration error): at most 0.040 dB (tt) at 40 ps, but 0.073 dB at tt and 0.052 dB at ff_cold at 50 ps, past the 0.05 dB allowed; so 40 ps, the longest step under 50 ps that divides the 10 ns window into whole points. Any failed step prints no figure and exits non-zero.
+
+### cells/kt_bias.spice
+
+kt_bias: bias generator with enable and the mode pins. A 10 uA reference into iref, copied by a PMOS mirror into wide-swing (Sooch) cascode NMOS diodes, one for each line. Each line diode is sized for 20 uA/um at L=0.25, the density of the tails, at its nominal current (the PMOS copies give 35 of the 40 uA at tt, operating point), and sits at Vds about 0.25 V, as the tails do. nb1 stage-1 tail 40 uA diode (20 uA with lp) nb2 stage-2 tail 40 uA diode (20 uA with lp), its own line nl both neg-gm cells' limiters 40 uA diode, the same in every mode nbuf buffer sinks 20 uA diode (10 uA with lp) vg pair gate bias: Vgs of a pair replica plus 0.3 V (the tail's Vds) ncas cascode gates: vg plus 0.25 V (the pair's Vds less the cascode's body effect) eng the neg-gm cells' enable: en, held low while hl is high Low power (lp high): half of each of the nb1, nb2 and nbuf copies sits on vddl, behind the switch XLP, which lp opens: the tails and the buffer's sinks run at about half. nl has its own copy, not on vddl, so the neg-gm limit, which its limiters take from nl, does not move with lp (the trim still reaches the designed Q). vg and ncas do not scale: at half the current each pair's Vgs falls, its source rises, and the tail gains that much Vds. en low pulls every line to vss, the PMOS mirror gate to vdd, opens the footers under the reference diode and its copy (iref floats), and opens the PMOS mirror's supply switch (L=0.35, 40 um: about 60 mV drop at 0.3 mA). Supply current: 10 + 10 + 40 + 40 + 40 + 20 + 160 = 320 uA nominal (plus iref).
+
+Ports: vdd vss en iref nb1 nb2 nl ncas vg nbuf lp hl eng
+
+### cells/kt_buffer.spice
+
+kt_buffer: differential NMOS source followers, DC-coupled to tank 2 (gates at vdd through the coils), driving the detector load (150 fF || 20 kohm a side, outside). A PMOS enable switch in series with the follower drains breaks the only vdd-to-load path when disabled (design review DR2).
+
+Ports: vdd vss en inp inn outp outn nbuf
+
+### cells/kt_atten.spice
+
+kt_atten: input attenuator for high-linearity mode. An NMOS shunt across the input pins, on while hl is high: about 12 ohm against the 100 ohm differential source is a 19 dB step at the pins (architecture, "Modes"). Off, its gate at vss and its channel at the pins' DC (the source's, 0 V), it adds only its junctions and overlap to the input.
+
+Ports: vdd vss hl inp inn
+
+### cells/kt_neggm.spice
+
+kt_neggm: cross-coupled NMOS negative-gm cell for one tank. Gives -gm of one device per side of the tank (about 0.7 mS needed at tt). Tail, top to bottom: series enable switch XMEN, mirror XMM, limiter XMLO over XMLOS. The iq input is the same stack, smaller: diode XMD over limiter XMLI over XMLIS.
+
+- mirror: nm fingers of 1 um at L=1 against the 2-finger diode, a ratio of nm/2 (stage 1 nm=12: 6:1, stage 2 nm=8: 4:1; the kit's finger-count effect makes it about 6.5:1 and 4.4:1). Both limiters sit on nl and carry the same current density, so they drop the same voltage and the copy holds its ratio up to the limit (the first cut's series clamp had no input replica and took its drop off the mirror's Vgs). The limiters' line nl is a line of its own in kt_bias, the same 40 uA diode as the tails' nb lines in normal mode, which low-power mode leaves as it is: the limit does not move when lp halves the tails (architecture, "Modes");
+
+- hard limit (design review FC1, RV3): the input limiter passes at most what its stack on nl carries; past that its drain ri rises, XEX opens and takes the rest of the pin current from the diode, so the diode, and with it the mirror, never carries more: the tail stops at about nm/2 times that, whatever iq is. The stack is L=0.25, the length of the nl line's own diode in kt_bias, so that the limit follows the line more closely over the corners (the first limiter, 2 x 1.26 um at L=1, spread 1.16-1.40 x IQ_MAX, highest at ff_cold, where the onset is lowest: with coils of Q 9.4 the tail limit sat above the onset there, design review RV3). Operating point of the chain at codes 0 (schematic), iq = 10 x IQ_MAX: the diode passes 19.6 uA at ss_hot, 20.4 ss_cold, 22.2 tt, 24.5 ff_cold, 26.8 ff_hot (was 23.3 to 28.1, highest at ff_cold), and the stage-1 tail stops at 138, 131, 148, 155 and 176 uA (was 145 to 182). At ss_hot and ss_cold the limiter starts to take over just below IQ_MAX (at iq = IQ_MAX the diode passes 19.05 and 19.9 uA), but the mirror's ratio rises there (the output stack is not an exact copy of the input one near its knee), so the stage-1 tail at IQ_MAX is 136 uA at ss_hot, above the 125 uA its tuned Q needs and the first limiter's 130;
+
+- off (design review FC4): en low pulls nl to vss (kt_bias), so the limiters are off and the iq pin floats: an outside reference left on draws nothing. In high-linearity mode kt_bias holds this cell's en low while the chain is on: the pair's tail is open, and the iq pin current runs to vss through the diode and the input limiter (at most IQ_MAX).
+
+Ports: vss en tp tn iq nl (nl: the limiters' bias line)
