@@ -116,8 +116,34 @@ set XR [expr {$Xr2 + 7.0}]                   ;# the core's right edge
 # tank lines over the stages' tops, the vdd band along the top edge
 set Yh2 [expr {$Y1t + 3.0 + $WT/2.0}]; set Yh1 [expr {$Yh2 + $WT + 3.0}]     ;# tn1, tp1
 set Yg2 [expr {$Y2t + 3.0 + $WT/2.0}]; set Yg1 [expr {$Yg2 + $WT + 3.0}]     ;# tn2, tp2
-set YT [expr {$Yg1 + $WT/2.0 + 12.0}]        ;# the top edge
 set XT 46.5                                  ;# a stage's tank strip centre (|x| 41.5 to 51.5)
+set DC 2.0                                   ;# metal5 clearance, over its 1.6 um rule
+set ee [expr {$WT/2.0 + $DC + 3.0}]          ;# a dip's half length
+# ---- balance: the longer line of each tank pair (tn1 runs over stage 1, tp2 over stage 2)
+#      against a metal5 plate on the shorter one, sized from Magic's metal5 values (typical
+#      style: 6.32 aF/um2 to the substrate, 38.85 aF/um of edge); each pair's wiring is then
+#      checked from the extraction within 3 % (make layout, layout/isolation.py)
+set CA 6.32e-3; set CP 38.85e-3              ;# fF/um2, fF/um
+set xtp1 $XT; set xtn1 [expr {-$XT}]         ;# stage 1 mirrored: tp1 at the gap
+set xtp2 [expr {$X2-$XT}]; set xtn2 [expr {$X2+$XT}]
+set xin2p [px XS2 inp]; set xin2n [px XS2 inn]
+set xbp [px XO inp]; set xbn [px XO inn]
+set yr [expr {$Y2b - 3.0 - $WT/2.0}]         ;# the risers' top
+set B(tp1) [expr {($xin2p - $xtp1) + ($Yh1 - $Yb1) + ($yr - $Yb1)}]
+set B(tn1) [expr {($xin2n - $xtn1) + ($Yh2 - $Yb2) + ($yr - $Yb2)}]
+set B(tp2) [expr {($xbp - $xtp2) + ($Yg1 - $YBt)}]
+set B(tn2) [expr {($xbn - $xtn2) + ($Yg2 - $YBt)}]
+set WP 70.0                                  ;# the plates' width, between the coil stubs
+proc plateh {dl} {
+  global CA CP WT WP
+  if {$dl < 0} { error "layout: the balance plate would go on the longer line ($dl um)" }
+  expr {$dl*($CA*$WT + 2*$CP) / ($CA*$WP + 2*$CP)}
+}
+set HP1 [plateh [expr {$B(tn1) - $B(tp1)}]]
+set HP2 [plateh [expr {$B(tp2) - $B(tn2)}]]
+set YT [expr {max($Yg1 + $ee + $HP2, $Yh2 + $WT/2.0 + $DC + $HP1) + $DC + 5.0}]   ;# the top edge
+puts [format "layout: kt_core: tank lines, the part not shared: tp1 %.0f, tn1 %.0f, tp2 %.0f, tn2 %.0f um; balance plates %.0f x %.1f um on tp1, %.0f x %.1f um on tn2" \
+  $B(tp1) $B(tn1) $B(tp2) $B(tn2) $WP $HP1 $WP $HP2]
 
 # ================================================================ wiring helpers
 # via stack with pads (kt_lib stack), a column (metal4) and a bus line (metal3), 0.4 wide
@@ -168,16 +194,15 @@ pt m4 $XL [expr {$YT-5.0}] $XR $YT
 pin vdd m4 [expr {$XL+0.5}] [expr {$YT-4.5}] [expr {$XL+2.5}] [expr {$YT-0.5}]
 # ---- stage 1's vss ends: its left end by a strap down the left edge, its right end (the
 #      port edge) by a metal3 stub under the columns to the strap in the gap
-lassign [pp XS1 vss] xv1 yv1
-set xv1l [expr {-$xv1}]
+lassign [pp XS1 vss] x yv1
+set xv1l -54.0; set xv1 54.0                  ;# stage 1's outline edges
 pt m4 [expr {$XL+0.5}] 0 -55.0 [expr {$yv1+2.0}]
 pt m5 [expr {$XL+0.5}] 0 -55.0 [expr {$yv1+2.0}]
 set nv1l [v34 via4 [expr {$XL+0.5}] $YB -55.0 [expr {$yv1+2.0}]]
 pt m4 -55.5 [expr {$yv1-2.0}] [expr {$xv1l+0.3}] [expr {$yv1+2.0}]
 # ---- the vss strap in the gap (metal4 and metal5), from the band up to stage 2's vss port
-lassign [pp XS2 vss] xv2 yv2
-set xv2l [expr {$X2 - ($xv2 - $X2)}]
-if {$xv2l > $X2} { set xv2l [expr {2*$X2 - $xv2l}] }
+lassign [pp XS2 vss] x yv2
+set xv2l [expr {$X2 - 54.0}]                  ;# stage 2's left edge
 set ys2 [expr {$yv2 + 2.0}]
 pt m4 $XS1 0 [expr {$XS1+$WS}] $ys2
 pt m5 $XS1 0 [expr {$XS1+$WS}] $ys2
@@ -192,19 +217,19 @@ lassign [pp XB vss] x yk
 pt m4 $Xk0 [expr {$YB-0.5}] [expr {$Xk0+[bw kt_bias]}] [expr {$yk+0.3}]
 lassign [pp XB vdd] x ykd
 set xke [expr {$Xk0+[bw kt_bias]}]
-pt m4 [expr {$xke-2.0}] [expr {$ykd-0.8}] [expr {$xke+1.0}] [expr {$ykd+0.8}]
-pt m5 [expr {$xke-0.5}] [expr {$ykd-0.8}] [expr {$Xr2+6.0}] [expr {$ykd+0.8}]
-set nvkd [v34 via4 [expr {$xke-0.5}] [expr {$ykd-0.8}] [expr {$xke+1.0}] [expr {$ykd+0.8}]]
+pt m4 [expr {$xke-4.0}] [expr {$ykd-1.2}] [expr {$xke+1.0}] [expr {$ykd+1.2}]
+pt m5 [expr {$xke-4.0}] [expr {$ykd-1.2}] [expr {$Xr2+6.0}] [expr {$ykd+1.2}]
+set nvkd [v34 via4 [expr {$xke-4.0}] [expr {$ykd-1.2}] [expr {$xke+1.0}] [expr {$ykd+1.2}]]
 # ---- the buffer's vss strip to the vss strap (metal4), its vdd strip to the vdd strap (metal5)
 set Yob [expr {$YBt - [bh kt_buffer]}]
 set xbe [expr {$Xb0 + [bw kt_buffer]}]
 lassign [pp XO vss] x yov
 lassign [pp XO vdd] x yod
-pt m4 [expr {$xbe-1.0}] [expr {$yov-0.8}] [expr {$Xr1+6.0}] [expr {$yov+0.8}]
-pt m4 $Xr1 0 [expr {$Xr1+6.0}] [expr {$yov+0.8}]
-pt m4 [expr {$xbe-1.0}] [expr {$yod-0.8}] [expr {$xbe+1.5}] [expr {$yod+0.8}]
-pt m5 [expr {$xbe-0.5}] [expr {$yod-0.8}] [expr {$Xr2+6.0}] [expr {$yod+0.8}]
-set nvod [v34 via4 [expr {$xbe-0.5}] [expr {$yod-0.8}] [expr {$xbe+1.5}] [expr {$yod+0.8}]]
+pt m4 [expr {$xbe-1.0}] [expr {$yov-1.2}] [expr {$Xr1+6.0}] [expr {$yov+1.2}]
+pt m4 $Xr1 0 [expr {$Xr1+6.0}] [expr {$yov+1.2}]
+pt m4 [expr {$xbe-4.0}] [expr {$yod-1.2}] [expr {$xbe+1.5}] [expr {$yod+1.2}]
+pt m5 [expr {$xbe-4.0}] [expr {$yod-1.2}] [expr {$Xr2+6.0}] [expr {$yod+1.2}]
+set nvod [v34 via4 [expr {$xbe-4.0}] [expr {$yod-1.2}] [expr {$xbe+1.5}] [expr {$yod+1.2}]]
 # ---- the vdd strap (metal5) from the top band down to kt_bias's vdd strip
 pt m5 $Xr2 [expr {$ykd-0.8}] [expr {$Xr2+6.0}] $YT
 set nvtop [v34 via4 $Xr2 [expr {$YT-5.0}] [expr {$Xr2+6.0}] $YT]
@@ -255,7 +280,7 @@ foreach n $BUS {
 # the buffer's columns must clear kt_bias's risers
 foreach n {en nbuf} { foreach xk $KX { if {abs($XBC($n) - $xk) < 0.9 && $XBC($n) != [px XB $n]} { error "layout: the buffer's $n column at x $XBC($n) meets a kt_bias riser at $xk" } } }
 # kt_atten's hl and vdd: down their columns, on metal2 under the band to the ports
-foreach n {hl_a vdd_a} p {hl vdd} ym {3.0 5.5} {
+foreach n {hl_a vdd_a} p {hl vdd} ym {5.5 3.0} {
   set x $XC1($n)
   col $x [expr {$YB + 1.0}] $YBUS([string range $n 0 end-2])
   stack $x [expr {$YB + 1.0}] 2 4
@@ -285,51 +310,59 @@ proc seg {x1 y1 x2 y2 {w 0}} {
   else { pt m5 [expr {$x1-$h}] [expr {min($y1,$y2)-$h}] [expr {$x1+$h}] [expr {max($y1,$y2)+$h}] }
   expr {abs($x2-$x1) + abs($y2-$y1)}
 }
-# dip: a metal4 piece under a crossing, metal5 either side, via4 arrays at both ends;
-# horizontal (h 1) or vertical, centred at (x, y), of length len; returns the via4 count a side
-proc dip {x y len h} {
-  global WT
-  set a [expr {$len/2.0}]; set b [expr {$WT/2.0}]
+# dip: a metal4 piece under a crossing line (half width b), metal5 either side ending
+# DC off the crossing line, via4 arrays (3 um) at both ends; horizontal (h 1) or
+# vertical, centred at (x, y); returns the via4 count a side
+proc dip {x y b h} {
+  global WT DC
+  set a [expr {$b + $DC}]; set e [expr {$a + 3.0}]; set w [expr {$WT/2.0}]
   if {$h} {
-    pt m4 [expr {$x-$a-3.0}] [expr {$y-$b}] [expr {$x+$a+3.0}] [expr {$y+$b}]
-    set n [v34 via4 [expr {$x-$a-3.0}] [expr {$y-$b}] [expr {$x-$a}] [expr {$y+$b}]]
-    v34 via4 [expr {$x+$a}] [expr {$y-$b}] [expr {$x+$a+3.0}] [expr {$y+$b}]
+    pt m4 [expr {$x-$e}] [expr {$y-$w}] [expr {$x+$e}] [expr {$y+$w}]
+    pt m5 [expr {$x-$e}] [expr {$y-$w}] [expr {$x-$a}] [expr {$y+$w}]
+    pt m5 [expr {$x+$a}] [expr {$y-$w}] [expr {$x+$e}] [expr {$y+$w}]
+    set n [v34 via4 [expr {$x-$e}] [expr {$y-$w}] [expr {$x-$a}] [expr {$y+$w}]]
+    v34 via4 [expr {$x+$a}] [expr {$y-$w}] [expr {$x+$e}] [expr {$y+$w}]
   } else {
-    pt m4 [expr {$x-$b}] [expr {$y-$a-3.0}] [expr {$x+$b}] [expr {$y+$a+3.0}]
-    set n [v34 via4 [expr {$x-$b}] [expr {$y-$a-3.0}] [expr {$x+$b}] [expr {$y-$a}]]
-    v34 via4 [expr {$x-$b}] [expr {$y+$a}] [expr {$x+$b}] [expr {$y+$a+3.0}]
+    pt m4 [expr {$x-$w}] [expr {$y-$e}] [expr {$x+$w}] [expr {$y+$e}]
+    pt m5 [expr {$x-$w}] [expr {$y-$e}] [expr {$x+$w}] [expr {$y-$a}]
+    pt m5 [expr {$x-$w}] [expr {$y+$a}] [expr {$x+$w}] [expr {$y+$e}]
+    set n [v34 via4 [expr {$x-$w}] [expr {$y-$e}] [expr {$x+$w}] [expr {$y-$a}]]
+    v34 via4 [expr {$x-$w}] [expr {$y+$a}] [expr {$x+$w}] [expr {$y+$e}]
   }
   return $n
 }
-# riser: from a line's end at (x, y) up into a stage's input plate (metal3) at ytop
+# riser: from a line's end at (x, y) up into a stage's input plate (metal3) at ytop; the
+# line's metal5 stops 3 um under the stage, whose coupling caps' metal5 (the gate side)
+# starts at its bottom edge
 proc riser {x y ytop} {
   global WT
   set b [expr {$WT/2.0}]
-  pt m4 [expr {$x-$b}] [expr {$ytop-6.0}] [expr {$x+$b}] [expr {$ytop-1.0}]
-  pt m3 [expr {$x-$b}] [expr {$ytop-6.0}] [expr {$x+$b}] [expr {$ytop+1.0}]
-  set n4 [v34 via4 [expr {$x-$b}] [expr {$ytop-6.0}] [expr {$x+$b}] [expr {$ytop-1.0}]]
-  set n3 [v34 via3 [expr {$x-$b}] [expr {$ytop-6.0}] [expr {$x+$b}] [expr {$ytop-1.0}]]
+  pt m4 [expr {$x-$b}] [expr {$ytop-7.0}] [expr {$x+$b}] [expr {$ytop-1.0}]
+  pt m3 [expr {$x-$b}] [expr {$ytop-7.0}] [expr {$x+$b}] [expr {$ytop+1.0}]
+  set n4 [v34 via4 [expr {$x-$b}] [expr {$ytop-7.0}] [expr {$x+$b}] [expr {$ytop-3.0}]]
+  set n3 [v34 via3 [expr {$x-$b}] [expr {$ytop-7.0}] [expr {$x+$b}] [expr {$ytop-1.0}]]
   list $n4 $n3
 }
-set xtp1 $XT; set xtn1 [expr {-$XT}]                     ;# stage 1 mirrored: tp1 at the gap
-set xtp2 [expr {$X2-$XT}]; set xtn2 [expr {$X2+$XT}]
-set xin2p [px XS2 inp]; set xin2n [px XS2 inn]
-set xbp [px XO inp]; set xbn [px XO inn]
 # -- tank 1
 set LEN(tp1) [expr {[seg $xtp1 [expr {$Y1t-2.0}] $xtp1 $YT] + [seg $xtp1 $Yh1 $xg1 $Yh1] + [seg $xg1 $Yh1 $xg1 $Yb1] \
-  + [seg $xg1 $Yb1 $xin2p $Yb1] + [seg $xin2p $Yb1 $xin2p [expr {$Y2b-3.5}]]}]
+  + [seg $xg1 $Yb1 $xin2p $Yb1] + [seg $xin2p $Yb1 $xin2p [expr {$Y2b-3.0-$WT/2.0}]]}]
 set N(tp1) [riser $xin2p $Yb1 $Y2b]
-set LEN(tn1) [expr {[seg $xtn1 [expr {$Y1t-2.0}] $xtn1 $YT] + [seg $xtn1 $Yh2 [expr {$xtp1-$WT/2.0-4.0}] $Yh2] \
-  + [seg [expr {$xtp1+$WT/2.0+4.0}] $Yh2 $xg2 $Yh2] + [seg $xg2 $Yh2 $xg2 $Yb2] \
-  + [seg $xg2 $Yb2 $xin2n $Yb2] + [seg $xin2n $Yb2 $xin2n [expr {$Y2b-3.5}]]}]
-set N(tn1,dip) [dip $xtp1 $Yh2 [expr {$WT+2.0}] 1]
+set LEN(tn1) [expr {[seg $xtn1 [expr {$Y1t-2.0}] $xtn1 $YT] + [seg $xtn1 $Yh2 [expr {$xtp1-$ee-$WT/2.0}] $Yh2] \
+  + [seg [expr {$xtp1+$ee+$WT/2.0}] $Yh2 $xg2 $Yh2] + 2*$ee + [seg $xg2 $Yh2 $xg2 $Yb2] \
+  + [seg $xg2 $Yb2 $xin2n $Yb2] + [seg $xin2n $Yb2 $xin2n [expr {$Y2b-3.0-$WT/2.0}]]}]
+set N(tn1,dip) [dip $xtp1 $Yh2 [expr {$WT/2.0}] 1]
 set N(tn1) [riser $xin2n $Yb2 $Y2b]
 # -- tank 2 (the buffer's inputs are metal5 stubs on its top edge)
 set LEN(tp2) [expr {[seg $xtp2 [expr {$Y2t-2.0}] $xtp2 $YT] + [seg $xtp2 $Yg1 $xbp $Yg1] + [seg $xbp $Yg1 $xbp [expr {$YBt+2.0}]] \
   + [seg $xbp [expr {$YBt+2.0}] $xbp [expr {$YBt-0.5}] 2.0]}]
-set LEN(tn2) [expr {[seg $xtn2 [expr {$Y2t-2.0}] $xtn2 [expr {$Yg1-$WT/2.0-4.0}]] + [seg $xtn2 [expr {$Yg1+$WT/2.0+4.0}] $xtn2 $YT] \
-  + [seg $xtn2 $Yg2 $xbn $Yg2] + [seg $xbn $Yg2 $xbn [expr {$YBt+2.0}]] + [seg $xbn [expr {$YBt+2.0}] $xbn [expr {$YBt-0.5}] 2.0]}]
-set N(tn2,dip) [dip $xtn2 $Yg1 [expr {$WT+2.0}] 0]
+set LEN(tn2) [expr {[seg $xtn2 [expr {$Y2t-2.0}] $xtn2 [expr {$Yg1-$ee-$WT/2.0}]] + [seg $xtn2 [expr {$Yg1+$ee+$WT/2.0}] $xtn2 $YT] \
+  + 2*$ee + [seg $xtn2 $Yg2 $xbn $Yg2] + [seg $xbn $Yg2 $xbn [expr {$YBt+2.0}]] + [seg $xbn [expr {$YBt+2.0}] $xbn [expr {$YBt-0.5}] 2.0]}]
+set N(tn2,dip) [dip $xtn2 $Yg1 [expr {$WT/2.0}] 0]
+# the balance plates: tp1's on its stub's inner side above tn1's line, tn2's on its stub's
+# inner side above the dip
+pt m5 [expr {$xtp1 - $WT/2.0 - $WP}] [expr {$Yh2 + $WT/2.0 + $DC}] [expr {$xtp1 - $WT/2.0}] [expr {$Yh2 + $WT/2.0 + $DC + $HP1}]
+pt m5 [expr {$xtn2 - $WT/2.0 - $WP}] [expr {$Yg1 + $ee}] [expr {$xtn2 - $WT/2.0}] [expr {$Yg1 + $ee + $HP2}]
+if {$xtp1 - $WT/2.0 - $WP < $xtn1 + $WT/2.0 + $DC || $xtn2 - $WT/2.0 - $WP < $xtp2 + $WT/2.0 + $DC} { error "layout: a balance plate meets the other coil stub" }
 foreach n {tp1 tn1 tp2 tn2} x [list $xtp1 $xtn1 $xtp2 $xtn2] {
   pin $n m5 [expr {$x-1.0}] [expr {$YT-1.0}] [expr {$x+1.0}] $YT
 }
