@@ -1,15 +1,19 @@
 * kt_atten: input attenuator for high-linearity mode.
 * An NMOS shunt across the input pins, on while hl is high: about 12 ohm
-* against the 100 ohm differential source is a 19 dB step at the pins
-* (architecture, "Modes"). Off, its gate at vss and its channel at the pins' DC
-* (the source's, 0 V), it adds only its junctions and overlap to the input.
+* as drawn (channel and contacts) against the 100 ohm differential source is a
+* 19 dB step at the pins (architecture, "Modes"). Off, its gate at vss and its
+* channel at the pins' DC (the source's, 0 V), it adds only its junctions and
+* overlap to the input.
 * Ports: vdd vss hl inp inn
 .subckt kt_atten vdd vss hl inp inn
-* shunt: 64 um at L=0.15: 11.9 ohm at tt, 16.8 at ss_hot, 6.5 at ff_cold (900 MHz,
-*    Vgs = vdd), a 19.4 dB step against the 100 ohm source at tt; 16 fingers of 4 um,
-*    drains and sources shared between fingers; off it is 42 fF across the pins (4.2 kohm
-*    at 900 MHz, tt), and the chain's noise figure rises 0.01 dB (design notes, failure 28)
-XSH inp hlg inn vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=9.28 pd=41.2 ps=41.2
+* shunt: 96 um at L=0.15: its channel 7.9 ohm at tt, 11.2 at ss_hot, 5.2 at ff_cold
+*    (900 MHz, Vgs = vdd); drawn (layout/kt_atten.tcl, extracted R+C) 12.0 ohm at tt and
+*    15.3 at ss_hot, a 19.4 dB step at tt: the strips' contacts (licon and local
+*    interconnect) add about 5.7 ohm at 64 um, which left 14.7 dB at ss_hot against the
+*    15 dB row (design notes); 24 fingers of 4 um, drains and sources shared between
+*    fingers; off it is about 63 fF across the pins (42 fF at 64 um: the chain's noise
+*    figure rose 0.01 dB, design notes, failure 28)
+XSH inp hlg inn vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24 ad=13.92 as=13.92 pd=61.8 ps=61.8
 * gate driver: two inverters, so that the hl pin sees little gate; no static current. At
 *    L=0.5 they leak almost nothing while the chip is off (at L=0.15 the pair leaked 0.15 uA
 *    at ff_hot, a quarter of the off current: power bench); hl is a static mode pin, and the

@@ -38,6 +38,18 @@ proc pin {name layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; label $name c $layer; po
 # a square port label of side w centred at (x, y)
 proc lpin {name layer x y {w 0.4}} { set h [expr {$w/2.0}]; pin $name $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
 
+# Mirrored drawing: with ::MS at 1 the m-forms draw as the plain ones; at -1 they draw
+# the mirror image about x = 0 (a block draws one half and its mirror with the same code)
+set MS 1
+proc mx {x} { expr {$::MS*$x} }
+proc mpt {layer x1 y1 x2 y2} { pt $layer [mx $x1] $y1 [mx $x2] $y2 }
+proc mvw {layer x y1 y2 w} { vw $layer [mx $x] $y1 $y2 $w }
+proc mhw {layer x1 x2 y w} { hw $layer [mx $x1] [mx $x2] $y $w }
+proc msq {layer x y s} { sq $layer [mx $x] $y $s }
+proc mstack {x y a b} { stack [mx $x] $y $a $b }
+proc mringv1 {x y} { ringv1 [mx $x] $y }
+proc mvarr {v x1 y1 x2 y2} { varr $v [mx $x1] $y1 [mx $x2] $y2 }
+
 # ---------------------------------------------------------------- devices
 # move instance inst so that its bounding box is centred at (cx, cy), in one step
 # (two steps could pass over an identical instance, which Magic then drops)
@@ -129,6 +141,31 @@ proc topv4 {inst {d 0.3}} {
   global G
   lassign $G($inst,top) x1 y1 x2 y2
   pt via4 [expr {$x1+$d}] [expr {$y1+$d}] [expr {$x2-$d}] [expr {$y2-$d}]
+}
+
+# mirror instance inst left-right, its bounding box centred at (cx, cy) again: drawn with
+# the m-forms at ::MS = -1 from an unmirrored twin's geometry, it is that twin's mirror image
+proc flipx {inst cx cy} {
+  select cell $inst; sideways; select clear
+  placec $inst $cx $cy
+}
+# mirrored forms of sv1 and gbar (the geometry read from inst, drawn through mx)
+proc msv1 {inst i y1 y2} {
+  set x [sx $inst $i]
+  mpt m1 [expr {$x-0.13}] [expr {$y1-0.06}] [expr {$x+0.13}] [expr {$y2+0.06}]
+  mpt via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
+}
+proc mgbar {inst side fingers x1 x2 {d 0.6} {t 0.3}} {
+  global G
+  set h $G($inst,padh)
+  if {$side} { set y0 [ytop $inst]; set s 1 } else { set y0 [ybot $inst]; set s -1 }
+  set ya [expr {$y0 + $s*$d}]; set yb [expr {$y0 + $s*($d+$t)}]
+  mpt m1 $x1 $ya $x2 $yb
+  foreach j $fingers {
+    set x [fx $inst $j]
+    mpt m1 [expr {$x-$h}] [expr {$y0 + $s*0.16}] [expr {$x+$h}] $yb
+  }
+  return [expr {($ya+$yb)/2.0}]
 }
 
 # ---------------------------------------------------------------- device rows
