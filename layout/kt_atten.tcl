@@ -2,15 +2,15 @@
 if {[catch {
 source layout/kt_lib.tcl
 
-# Run from the project's root (make layout). Writes build/gds/kt_atten.gds (never
+# Run it from the project's root (make layout). It writes build/gds/kt_atten.gds (never
 # committed) and prints the shunt's wiring budget, the bounding box and the ports.
 #
 # Floorplan (x = 0 is the axis), bottom to top:
 #   row N: the drivers' NMOS (XI1N, XI2N) on a vss rail, tracks hl hlb hlg above it
 #   row P: the drivers' PMOS (XI1P, XI2P) on a vdd rail, the same tracks
-#   the shunt XSH, its 16 fingers as two halves of 8: the right half is the left half
-#   turned through 180 degrees with inp and inn exchanged, so that inp and inn each have 9
-#   strips and the same wiring (turned): inp on the upper band of both halves and a strap
+#   the shunt XSH, its fingers as two equal halves: the right half is the left half turned
+#   through 180 degrees with inp and inn exchanged, so that inp and inn have as many strips
+#   and the same wiring (turned): inp on the upper band of both halves and a strap
 #   (metal3 and metal4) up and out to the inp line, inn on the lower band and a strap down
 #   and out to the inn line. An exact mirror image about x = 0 cannot be wired: each net
 #   has strips on both sides of the axis, and their paths to opposite lines would cross.
@@ -29,7 +29,7 @@ load $CELL
 set S cells/$CELL.spice
 spread $S
 
-# ---- check the cell: the devices this script draws, on the nets it wires
+# ---- Check the cell: the devices this script draws, on the nets it wires
 set DRAWN {xsh xi1p xi1n xi2p xi2n}
 foreach d $SP($S) { if {[lsearch $DRAWN $d] < 0} { error "layout: $S holds $d, which this script does not draw" } }
 foreach {d nets model} {
@@ -40,7 +40,7 @@ foreach {d nets model} {
   if {![info exists SP($S,$d)]} { error "layout: no $d in $S" }
   if {[spnets $S $d] ne $nets || [spmodel $S $d] ne $model} { error "layout: $d in $S is not $model on $nets; redraw its section" }
 }
-# ---- read the sizes: the shunt (an even number of fingers a half), the drivers (one finger)
+# ---- Read the sizes: the shunt (an even number of fingers a half), the drivers (one finger)
 set SH(nf) [spval $S xsh nf]; set SH(l) [spval $S xsh l]
 set SH(wf) [expr {[spval $S xsh w]/double($SH(nf))}]
 if {$SH(nf) % 4} { error "layout: the shunt's $SH(nf) fingers do not make two halves of an even count" }
@@ -52,7 +52,8 @@ foreach d {xi1p xi1n xi2p xi2n} {
 puts "layout: $CELL: shunt $SH(nf) x $SH(wf) um, L $SH(l), as two halves of $nh; drivers L $DL(xi1n)"
 
 # ================================================================ the driver rows
-# each row: XI1 left of the axis, XI2 right of it; the gate's input and output on the tracks
+# Place XI1 left of the axis and XI2 right of it in each row, their gates' input and output
+# on the tracks
 set yrN 2.0                                   ;# row N's rail: 2 um over the bottom edge (the stubs reach it)
 set gyN 0.0; set gyP 0.0
 foreach d {xi1n xi2n} { set gyN [expr {max($gyN, $DW($d)/2.0+0.785)}] }
@@ -61,16 +62,16 @@ row N [expr {$yrN + 0.9 + $gyN}] vss $gyN {hl hlb hlg}
 set XD 3.0                                    ;# the drivers' |x|
 rdev N xi1n nfet_01v8 $DW(xi1n) $DL(xi1n) 1 -$XD hl vss hlb
 rdev N xi2n nfet_01v8 $DW(xi2n) $DL(xi2n) 1 $XD hlb vss hlg
-# row P: its rail 0.2 um over row N's channel of tracks
+# Stack row P, its rail 0.2 um over row N's channel of tracks
 row P [expr {$R(N,top) + 0.2 + 0.9 + $gyP}] vdd $gyP {hl hlb hlg}
 rdev P xi1p pfet_01v8 $DW(xi1p) $DL(xi1p) 1 -$XD hl vdd hlb
 rdev P xi2p pfet_01v8 $DW(xi2p) $DL(xi2p) 1 $XD hlb vdd hlg
-# tracks and rails; row N's rail reaches the shunt's vss risers at x = +-10
+# Draw the tracks and rails; row N's rail reaches the shunt's vss risers at x = +-10
 set XW 9.0
 rowwires N -$XW $XW
 rowwires P -$XW $XW
 hw m2 -10.2 10.2 $R(N) 0.5
-# links between the rows' tracks (metal3), right of the drivers
+# Link the rows' tracks (metal3), right of the drivers
 set x 5.5
 foreach n {hl hlb hlg} {
   vw m3 $x [expr {$T(N,$n)-0.2}] [expr {$T(P,$n)+0.2}] 0.4
@@ -80,7 +81,7 @@ foreach n {hl hlb hlg} {
 }
 
 # ================================================================ shunt halves
-# the left half XSHL at (-d, Ysh); the right half XSHR, XSHL turned about (0, Ysh)
+# Place the left half XSHL at (-d, Ysh) and the right half XSHR, XSHL turned about (0, Ysh)
 mos xshl nfet_01v8 $SH(wf) $SH(l) $nh 0 -100 guard 1 viagl 100
 set d [expr {$G(xshl,gx) + 0.8}]              ;# the halves' rings 1.6 um apart: the gate connector between them
 set H 4.0                                     ;# the straps' height beyond the band (metal3 and metal4)
@@ -91,8 +92,8 @@ set G(xshl,cx) -$d; set G(xshl,cy) $Ysh
 mos xshr nfet_01v8 $SH(wf) $SH(l) $nh 20 -100 guard 1 viagl 100
 select cell xshr; clockwise 180; select clear
 placec xshr $d $Ysh
-# TURN 0 draws at the place given, TURN 1 at the place turned through 180 degrees about
-# (0, Ysh): every shape of the right half is drawn as the left half's, turned
+# Draw with TURN 0 at the place given, with TURN 1 at the place turned through 180 degrees
+# about (0, Ysh): every shape of the right half is drawn as the left half's, turned
 set TURN 0
 proc tx {x} { expr {$::TURN ? -$x : $x} }
 proc ty {y} { expr {$::TURN ? 2*$::Ysh - $y : $y} }
@@ -101,19 +102,19 @@ proc tvarr {v x1 y1 x2 y2} { varr $v [tx $x1] [ty $y1] [tx $x2] [ty $y2] }
 set xa [expr {[sx xshl 0]-0.13}]; set xb [expr {[sx xshl $nh]+0.13}]
 set yu1 [expr {$Ysh+0.2}]; set yu2 [expr {$Ysh+$hs-0.03}]  ;# the upper band (the lower: turned), 0.4 um apart
 foreach TURN {0 1} {
-  # strips: even (inp on the left half) via1 over the upper half, odd over the lower half
+  # Contact the strips: even (inp on the left half) via1 over the upper half, odd the lower
   for {set i 0} {$i <= $nh} {incr i} {
     set x [sx xshl $i]
     if {$i % 2 == 0} { set y1 [expr {$Ysh+0.26}]; set y2 [expr {$Ysh+$hs-0.06}] } else { set y1 [expr {$Ysh-$hs+0.06}]; set y2 [expr {$Ysh-0.26}] }
     tpt m1 [expr {$x-0.13}] [expr {$y1-0.06}] [expr {$x+0.13}] [expr {$y2+0.06}]
     tpt via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
   }
-  # bands (metal2) over both halves of the strips, via2 arrays up to the straps
+  # Lay bands (metal2) over both halves of the strips, via2 arrays up to the straps
   tpt m2 $xa $yu1 $xb $yu2
   tpt m2 $xa [expr {2*$Ysh-$yu2}] $xb [expr {2*$Ysh-$yu1}]
   set NB2 [tvarr via2 [expr {$xa+0.1}] [expr {$yu1+0.05}] [expr {$xb-0.1}] [expr {$yu2-0.05}]]
   tvarr via2 [expr {$xa+0.1}] [expr {2*$Ysh-$yu2+0.05}] [expr {$xb-0.1}] [expr {2*$Ysh-$yu1-0.05}]
-  # gate: bars over the top and bottom pads, each out to the axis
+  # Join the gate pads: bars over the top and bottom pads, each out to the axis
   set top {}; set bot {}
   for {set j 0} {$j < $nh} {incr j} { if {[padtop xshl $j]} {lappend top $j}; if {[padbot xshl $j]} {lappend bot $j} }
   set h $G(xshl,padh)
@@ -124,13 +125,13 @@ foreach TURN {0 1} {
   }
 }
 set TURN 0
-# the gate connector on the axis (metal1), bottom bar to top bar, and down to the hlg stack
+# Join the bars by a connector on the axis (metal1), and take it down to the hlg stack
 set ygt [expr {[ytop xshl]+0.9}]; set ygb [expr {[ybot xshl]-0.9}]
 set yhs [expr {$Ysh - $hs - 0.5 - $H - 0.75}] ;# the hlg stack: 0.48 um under the inn strap (wide metal)
 vw m1 0 [expr {$yhs-0.2}] $ygt 0.4
 stack 0 $yhs 1 4
 vw m4 0 $T(P,hlg) $yhs 0.54
-# rings (vss): each half's outer side (the left half's left, the right half's right) to a
+# Tie the rings (vss): each half's outer side (the left half's left, the right half's right) to a
 # metal2 riser at x = -10 / +10 down to row N's rail (under the straps)
 foreach s {-1 1} {
   set xr [expr {$s*($d+$G(xshl,gx))}]
@@ -144,9 +145,9 @@ set XL 27.0                                   ;# the lines' x: stage 1's input p
 set WL 3.0                                    ;# the lines' width (the lead asks 3 um or more)
 set XH [expr {$XL + $WL/2.0 + 1.5}]           ;# the block's half width
 set YT [expr {$Ysh + $hs + 0.5 + $H + 1.0}]   ;# the top edge: 1 um over the inp strap
-# inp strap: the upper bands of both halves (0.5 um from the inn strap: the wide-metal
-# spacing), up by H and out to the inp line (metal3 and
-# metal4, via3 all over); inn strap: its turn, down and out to the inn line
+# Strap inp: the upper bands of both halves (0.5 um from the inn strap: the wide-metal
+# spacing), up by H and out to the inp line (metal3 and metal4, via3 all over); strap inn,
+# its turn: down and out to the inn line
 set ys1 [expr {$yu1+0.05}]; set ys2 [expr {$Ysh+$hs+0.5+$H}]
 set xs2 [expr {-$xa}]                          ;# the right half's far end
 foreach TURN {0 1} {
@@ -158,8 +159,8 @@ set TURN 0
 foreach s {-1 1} { vw m3 [expr {$s*$XL}] 0 $YT $WL }
 
 # ================================================================ supplies and ports
-# hl: a stub from the bottom edge, a metal3 riser to its track; vss: a stub onto row N's
-# rail; vdd: a stub, a metal3 riser to row P's rail
+# Bring hl up from a bottom-edge stub on a metal3 riser to its track; vss from a stub onto
+# row N's rail; vdd from a stub on a metal3 riser to row P's rail
 set xhl -6.0; set xss -1.0; set xdd 8.0
 vw m4 $xhl 0 1.0 0.5
 vw m3 $xhl 0.5 [expr {$T(N,hl)+0.2}] 0.4
@@ -179,13 +180,14 @@ pin vss m4 [expr {$xss-0.27}] 0 [expr {$xss+0.27}] 0.5
 pin vdd m4 [expr {$xdd-0.25}] 0 [expr {$xdd+0.25}] 0.5
 
 # ================================================================ budget
-# the shunt's wiring, inp line to inn line besides the shunt's channel: per net, the strap
-# from its line to the halves (metal3 and metal4 in parallel, counted to the bands' middle,
-# H + the band high), via3, the bands' via2, the bands along half their length, each
-# strip's via1 and mcon, the strips along half the contacted half. Budget 1 ohm: the chain's
-# row asks 15 dB at the pins (input_step_hl), 21.6 ohm across them against the 100 ohm
-# source; the shunt alone is 16.8 ohm at ss_hot (its cell): the wiring may take 1 ohm, a
-# fifth of that margin (16.4 dB at ss_hot).
+# Sum the shunt's metal, inp line to inn line besides the channel: per net, the strap from
+# its line to the halves (metal3 and metal4 in parallel, counted to the bands' middle, H +
+# the band high), via3, the bands' via2, the bands along half their length, each strip's
+# via1 and mcon, the strips along half the contacted half. Budget 1 ohm: the chain's row
+# asks 15 dB at the pins (input_step_hl), 21.6 ohm across them against the 100 ohm source;
+# at ss_hot the channel is 11.2 ohm (its cell) and the strips' contacts (licon and local
+# interconnect, which Magic's extraction adds and this sum leaves out) about 3.8 ohm at
+# 96 um: the metal may take 1 ohm of the 6.6 ohm left.
 set hb [expr {$yu2-$yu1}]
 set nsi [expr {$nh/2 + 1}]                    ;# inp's strips on the left half (inn's on the right)
 set nso [expr {$nh/2}]
