@@ -222,7 +222,7 @@ crossings: $(if $(filter extracted,$(CROSS_VIEW)),$(CHAIN))
 STAGES_DRAWN := 1 2
 # the drawn leaf blocks: the stages by layout/kt_stage.tcl, every other block by
 # layout/BLOCK.tcl; then kt_core (layout/kt_core.tcl), which places and wires them
-DRAWN := kt_stage1 kt_stage2
+DRAWN := kt_stage1 kt_stage2 kt_buffer kt_atten kt_bias
 S1CONFIG := signoff/kt_stage1.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout antenna isolation chain-netlist pex layout-png
