@@ -206,7 +206,7 @@ crossings: $(if $(filter extracted,$(CROSS_VIEW)),$(CHAIN))
 #   make layout-png   doc/kt_stageN_layout.png from the GDS (layout/kt_stage_png.py)
 STAGES_DRAWN := 1 2
 # the drawn leaf blocks: the stages by layout/kt_stage.tcl, every other block by layout/BLOCK.tcl
-DRAWN := kt_stage1 kt_stage2
+DRAWN := kt_stage1 kt_stage2 kt_bias
 S1CONFIG := signoff/kt_stage1.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout antenna chain-netlist pex layout-png

@@ -1,0 +1,48 @@
+* bias bench: kt_bias alone, for signoff/kt_bias.toml (kt_bias drawn, extracted R+C).
+* kt_bias enabled in normal mode (lp and hl low), its 10 uA reference from an outside
+* supply of its own (so that the block's supply current is its own), every line left
+* unloaded but nb1, which drives a replica of stage 1's tail: kt_stage1's XM5 (260 um
+* at L = 0.25 in 26 fingers) at Vds = 0.28 V, the tail's Vds at tt (kt_stage1's cell
+* comments, schematic operating point). Prints:
+*   itail_ma  the replica's drain current (mA): what the drawn mirror chain
+*             (PMOS copy, line diode, its wiring) sets in the stage-1 tail;
+*   idd_ua    the block's supply current (uA), for the layout's current densities;
+*   nb1_v     the nb1 line's voltage, and vg_v, ncas_v.
+* A failed operating point prints no figure.
+.include ../cells/kt_bias.spice
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+VRS vrs 0 {vdd}
+IREF vrs iref 10u
+VLP lp 0 0
+VHL hl 0 0
+XB vdd 0 en iref nb1 nb2 nl ncas vg nbuf lp hl eng kt_bias
+* replica of the stage-1 tail, its drain held at 0.28 V
+VD dt 0 0.28
+XMT dt nb1 0 0 sky130_fd_pr__nfet_01v8 l=0.25 w=260 nf=26 ad=39 as=39 pd=143 ps=143
+.control
+set num_threads=1
+* solve the operating point; a failed one leaves the old plot current
+set b_before = "$curplot"
+op
+strcmp b_same "$curplot" "$b_before"
+if $b_same = 0
+  echo "bias: operating point failed (no fresh plot); no figures"
+  quit 1
+end
+* check that the point is the enabled one: nb1 between a threshold's worth and vdd
+let vnb1 = v(nb1)
+if vnb1 < 0.3 | vnb1 > 1.2
+  echo "bias: nb1 at $&vnb1 V is no enabled operating point; no figures"
+  quit 1
+end
+* print the replica's current, the supply current and the lines
+let itail = -i(vd)*1e3
+let idd = -i(vdd)*1e6
+echo "itail_ma = $&itail"
+echo "idd_ua = $&idd"
+echo "nb1_v = $&vnb1"
+echo "vg_v = $&v(vg)"
+echo "ncas_v = $&v(ncas)"
+.endc
+.end
