@@ -124,6 +124,14 @@ XI2P tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1
 XI2N tb2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 XG2P g2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XG2N g2 tb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+* antenna diodes on the code inputs (the kit's n+ diode in the substrate, reverse biased):
+*    the t lines reach only gates, and their metal4 in the stage alone is 902 times the
+*    inverters' gate area against the kit's 400; 1 um2 (area in um2, perimeter in um, as
+*    Magic extracts it) raises the limit to 3000 (the kit's rule: 400 + 400 + 2200 a um2 of
+*    diode), room for the core's lines to the ports, for 1.1 fF and 1 pA a line (tt, 0.9 V)
+XDT0 vss t0 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+XDT1 vss t1 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+XDT2 vss t2 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
 * -- Q enhancement: 8 mirror fingers (4:1) against stage 1's 12: tank 2 needs about half
 *    of tank 1's negative conductance at tt, and its onset is the lowest of the two
 *    (about 125-130 uA at ff_cold, code 0): full scale 85-91 uA, limit 87-118 uA (the

@@ -27,7 +27,8 @@
 #     the tail's drain (cs) rises to the rows between them
 #   tank bands (metal5) from the cascode drains over the bank halves and up the outer edges
 #   bank: tp units left, tn units right (mirror images); between them row A (driver NMOS,
-#     switches XS2..XS0) with the bank tracks, and row B (driver PMOS)
+#     the code inputs' antenna diodes above them, switches XS2..XS0) with the bank tracks,
+#     and row B (driver PMOS)
 #   row C (kt_neggm tail devices), the cross-coupled pair on the axis above it
 #   fixed tank capacitor XCT on the axis (stage 2: the cascode gates' capacitor beside it)
 # Ports on metal in the top cell: vss (both edges), vdd vg nb nl ncas en iq t0 t1 t2 at the
@@ -570,16 +571,41 @@ foreach k {0 1 2} {
 row A [expr {max(88.0+$dY, $yncas+($NCL ? 2.4 : 1.2)+0.9+$gyA)}] vss $gyA [list a2:$WT b2:$WT a1:$WT b1:$WT a0:$WT b0:$WT g0 g1 g2 tb0 tb1 tb2 t0 t1 t2]
 set DP 3.7
 set x0 [expr {-[lindex $tvx 0]+0.9+0.7+0.79}]
+# the inputs' antenna diodes (kit diode, n+ in the substrate): square, side read from the cell
+foreach k {0 1 2} {
+  if {[spnets $S xdt$k] ne [list vss t$k] || [spmodel $S xdt$k] ne "sky130_fd_pr__diode_pw2nd_05v5"} {
+    error "layout: xdt$k in $S must be the kit's diode sky130_fd_pr__diode_pw2nd_05v5 from vss to t$k"
+  }
+}
+set DA [expr {sqrt([spval $S xdt0 area])}]
+foreach k {0 1 2} { expect $S xdt$k area [expr {$DA*$DA}] perim [expr {4*$DA}] }
 # the bank drivers of one row (NMOS in row A, PMOS in row B), from x0 at a DP = 3.7 um pitch:
-# t -> tb (terminal bias) -> g (switch gate) for bits 2, 1, 0; returns the next x
+# t -> tb (terminal bias) -> g (switch gate) for bits 2, 1, 0; returns the next x. Each
+# inverter's output (tb) meets the next gate on metal2 inside the row, so that no gate sees
+# the tracks' metal before a drain does (antennas); in row A each input t has its antenna
+# diode above the inverter, on the gate's metal3 riser.
 proc drivers {row type w rail x0} {
-  global DP
+  global DP R G DA
   set s [string index $type 0]
   set x $x0
   foreach k {2 1 0} {
     rdev $row xi$k$s ${type}_01v8 $w 0.15 1 $x t$k $rail tb$k
+    set xd [lindex $R($row,xs) end]
+    # the gate bar's centre: rdev draws it 0.6 above the strips, 0.44 wide
+    set yg [expr {[ytop xi$k$s]+0.82}]
+    if {$s eq "n"} {
+      # the diode 0.4 clear of the gate's via pad (0.54), tied onto the riser by a via stack
+      gen xdt$k diode_pw2nd_05v5 $x 0 [list w $DA l $DA]
+      set yd [expr {$yg+0.27+0.4+$G(xdt$k,gy)}]
+      placec xdt$k $x $yd
+      stack $x $yd 1 3
+      vw m3 $x $yg $yd 0.4
+    }
     set x [expr {$x+$DP}]
     rdev $row xg$k$s ${type}_01v8 $w 0.15 1 $x tb$k $rail g$k
+    # tb: the drain's band (metal2, at the row's centre) up beside the next gate and across to it
+    vw m2 $xd $R($row,cy) [expr {$yg+0.2}] 0.4
+    hw m2 $xd $x $yg 0.4
     set x [expr {$x+$DP}]
   }
   return $x

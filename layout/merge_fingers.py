@@ -15,7 +15,7 @@ have the same model, gate, bulk, channel length and finger width and the same
 pair of source/drain nets (either way round: the kit's MOSFETs are
 symmetric); junction areas and perimeters are summed, a swapped finger's
 source and drain swapped with them. Every other line (capacitors, resistors,
-MIMs, the subcircuit lines) is copied as it is. An R+C netlist is refused:
+MIMs, the antenna diodes, the subcircuit lines) is copied as it is. An R+C netlist is refused:
 there the fingers' nets differ and nothing would merge the same way.
 
 Prints the transistor count before and after for each subcircuit; exits
