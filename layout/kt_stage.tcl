@@ -210,11 +210,12 @@ budget "tail return to a vss port" $Rvss 1.0
 # A B B A repeated; the next row B A A B: common centroid in both directions. Two dummy
 # fingers at each end of a row (gate and strips on cs: shorted, dropped by LVS).
 # Sources on every even strip (cs). Inside a row, three straps on metal2 and metal3
-# (cs, cp, cn; via2 all along). Gates: on each side of a row one device's pads join an
-# inner metal1 bar (via1-via2 stacks on each pad up to an inner metal3 strap), the other
-# device's pads rise through via1 to an outer metal2 bar (via2 all along to an outer
-# metal3 strap); the devices swap sides between top and bottom, so that gp and gn see the
-# same wiring. A's straps run to a connector at the left end of the rows, B's to the
+# (cs, cp, cn; via2 all along). Gates: on each side of a row one device's pads rise
+# through a via1-via2 stack each to an inner metal3 strap, the other device's pads
+# through via1 to an outer metal2 bar (via2 all along to an outer metal3 strap); the
+# devices swap sides between top and bottom, so that gp and gn see the same wiring. Each
+# row's guard ring is contacted to metal1 along both long sides, between the inner pads,
+# and tied to the vss spine at both ends (design review DS3). A's straps run to a connector at the left end of the rows, B's to the
 # right end; each connector rises through via3 and via4 arrays to a metal5 line down to
 # its coupling caps.
 proc pairdev {u r} { expr {(($u % 4 == 0 || $u % 4 == 3) ? 0 : 1) ^ ($r % 2)} }
@@ -227,7 +228,7 @@ set GRP(0) {}; set GRP(1) {}     ;# gate groups a device: {n pads, strap length,
 for {set r 0} {$r < $P(rows)} {incr r} {
   set inst xm12_$r
   set cy $Yrow($r)
-  mos $inst nfet_01v8 $P(wf) 0.15 $Nrow 0 $cy guard 1 viagl 40
+  mos $inst nfet_01v8 $P(wf) 0.15 $Nrow 0 $cy guard 1 viagl 40 viagr 40
   set gxp $G($inst,gx)
   set lo [expr {$cy-$hp+0.03}]
   set BAND($r,cs) [list $lo [expr {$lo+$bh}]]
@@ -263,8 +264,8 @@ for {set r 0} {$r < $P(rows)} {incr r} {
       if {[pairdev $u $r] == $din} { lappend I $j } else { lappend O $j }
     }
     set y0 [expr {$cy + $s*$hp}]
-    # inner: metal1 bar, a stub from each pad, a via1-via2 stack on each pad
-    pt m1 [expr {[fx $inst [lindex $I 0]]-0.145}] [expr {$y0+$s*0.6}] [expr {[fx $inst [lindex $I end]]+0.145}] [expr {$y0+$s*1.0}]
+    # inner: a stub from each pad across the guard ring, a via1-via2 stack on each pad (no
+    # metal1 bar between the pads: the ring's metal1 contacts sit in the gaps)
     foreach j $I {
       set x [fx $inst $j]
       pt m1 [expr {$x-0.145}] [expr {$y0+$s*0.16}] [expr {$x+0.145}] [expr {$y0+$s*1.0}]
@@ -289,12 +290,37 @@ for {set r 0} {$r < $P(rows)} {incr r} {
       pt m3 $xa [expr {$y0+$s*$ya}] $xb [expr {$y0+$s*$yb}]
       lappend GRP($d) [list $n [expr {$xb-$xa}] $kind [expr {$yb-$ya}] $nbar]
     }
+    # the guard ring's side along the row: contacts (mcon) in each gap of at least 1 um
+    # between the inner stubs, 0.14 off them (metal1 0.06 past the cuts at each end), each
+    # joined by metal1 to a 0.3 um metal1 strap along the row just outside the stubs' ends
+    set yr [expr {$cy + $s*$G($inst,gy)}]
+    set ys1 [expr {$y0+$s*1.14}]; set ys2 [expr {$y0+$s*1.44}]
+    set xs [list [expr {-$gxp+0.4}]]
+    foreach j $I { lappend xs [expr {[fx $inst $j]-0.145-0.14}] [expr {[fx $inst $j]+0.145+0.14}] }
+    lappend xs [expr {$gxp-0.4}]
+    set nrc 0
+    foreach {xa xb} $xs {
+      if {$xb - $xa < 1.0} continue
+      pt m1 $xa [expr {$yr-$s*0.115}] $xb $ys1
+      pt mcon [expr {$xa+0.06}] [expr {$yr-0.085}] [expr {$xb-0.06}] [expr {$yr+0.085}]
+      incr nrc
+    }
+    set RC($r,$s) $nrc
+    set xe [expr {$gxp+0.3}]
+    pt m1 [expr {-$xe-0.2}] $ys1 [expr {$xe+0.2}] $ys2
+    foreach e {-1 1} { sq via1 [expr {$e*$xe}] [expr {($ys1+$ys2)/2.0}] 0.26 }
   }
-  # the row's guard ring to the vss spine (left edge, metal2)
-  ringv1 [expr {-$gxp}] $cy
-  hw m2 [expr {-$gxp+0.2}] -53.3 $cy 0.5
-  sq via2 -53.3 $cy 0.4
+  # the row's guard ring to the vss spines at both ends (metal2), the straps along its sides
+  # down to that line at each end (metal2)
+  foreach e {-1 1} {
+    ringv1 [expr {$e*$gxp}] $cy
+    hw m2 [expr {$e*($gxp-0.2)}] [expr {$e*53.3}] $cy 0.5
+    sq via2 [expr {$e*53.3}] $cy 0.4
+    vw m2 [expr {$e*$xe}] [expr {$cy-$hp-1.44}] [expr {$cy+$hp+1.44}] 0.4
+  }
 }
+puts "layout: pair rows' guard rings: contact runs along each side (row,side) [array get RC], a metal1 strap along each side, vss at both ends"
+
 # connectors: metal3 bars at the ends of the rows, via3 onto metal4, via4 onto metal5;
 # metal5 lines down to the coupling caps' plates
 set xcon [expr {$gxp+1.0}]
