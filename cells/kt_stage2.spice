@@ -38,7 +38,11 @@ XM4 tn ncl cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=4
 *    (schematic: 181 mV at ff_cold, 370 mV at ss 1.62 V -40 C with res and cap low; design notes)
 *    (2.21 kohm: high-po at w=0.69, l=3.587, the value of w=1, l=5.65, tt)
 XRNCL ncas ncl vss sky130_fd_pr__res_high_po w=0.69 l=3.587
-XCNCL ncl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+*    The 1 pF as two mirrored halves of 15.7 um (2 x 246 um2, the area of one 22.2 um
+*    square), one under each tank line, so that tp and tn couple to ncl alike (design
+*    review DS2: one plate under the tp line alone put 28 fF from tp to ncl, 4 fF from tn)
+XCNCL1 ncl vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCNCL2 ncl vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * -- tail: 144 um at L=0.25 on nb: 3 mA (21 uA/um at its Vds of about 0.3 V; 2.9 mA at tt,
 *    1.6 mA in low power, operating point)
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=144 nf=16 ad=22 as=22 pd=81 ps=81

@@ -109,8 +109,10 @@ set NCL [info exists SP($S,xrncl)]
 if {$NCL} {
   expect $S xrncl w 0.69
   set NCLc(l) [spval $S xrncl l]
-  set NCLc(w) [spval $S xcncl w]
-  expect $S xcncl l $NCLc(w)
+  # its capacitor as two equal halves, one a side
+  set NCLc(w) [spval $S xcncl1 w]
+  expect $S xcncl1 l $NCLc(w)
+  expect $S xcncl2 w $NCLc(w) l $NCLc(w)
 }
 puts "layout: $CELL: pair $P(rows) row(s) of $P(units) units, fingers $P(wf) um; cascodes $C(nf) x $C(wf) um; tail $T5(nf) x $T5(wf) um; coupling units $Wc um; gate bias $RG(n) x l=$RG(l)"
 
@@ -122,11 +124,11 @@ set hc [expr {$C(wf)/2.0}]
 set Ycc [expr {2*$Wc + 1.8}]                 ;# top of the coupling caps
 set yb1 [expr {$Ycc + 1.6}]; set yb2 [expr {$yb1 + 4.0}]   ;# the vss band (1.4 um off the MIMs)
 set Yt [expr {$yb2 + $ht + 1.5}]             ;# tail centre
-set Yrow(0) [expr {$Yt + $ht + $hp + 3.4}]   ;# pair rows
+set Yrow(0) [expr {$Yt + $ht + $hp + 4.4}]   ;# pair rows (the outer gate strap 1 um clear of the tail's gate bar)
 for {set r 1} {$r < $P(rows)} {incr r} { set Yrow($r) [expr {$Yrow([expr {$r-1}]) + 2*$hp + 6.0}] }
 set rlast [expr {$P(rows)-1}]
 set Yrlo [expr {$Yrow(0) - $hp - 2.85}]; set Yrhi [expr {$Yrow($rlast) + $hp + 2.85}]
-set Yc [expr {$Yrhi + 0.55 + $hc}]           ;# cascodes
+set Yc [expr {$Yrhi + 1.55 + $hc}]           ;# cascodes (their gate bar 1 um clear of the outer gate strap)
 set Ybk [expr {$Yc + $hc + 3.0}]             ;# bottom of the bank
 set dY [expr {$Ybk - 84.0}]                  ;# the bank and what stands above it, from y = 84 + dY
 
@@ -230,10 +232,15 @@ for {set r 0} {$r < $P(rows)} {incr r} {
   set cy $Yrow($r)
   mos $inst nfet_01v8 $P(wf) 0.15 $Nrow 0 $cy guard 1 viagl 40 viagr 40
   set gxp $G($inst,gx)
-  set lo [expr {$cy-$hp+0.03}]
-  set BAND($r,cs) [list $lo [expr {$lo+$bh}]]
-  set BAND($r,cp) [list [expr {$cy-$bh/2.0}] [expr {$cy+$bh/2.0}]]
-  set BAND($r,cn) [list [expr {$cy+$hp-0.03-$bh}] [expr {$cy+$hp-0.03}]]
+  # the bands bottom to top: cs, cp, cn in even rows; cp, cn, cs in odd rows, which are
+  # even rows turned half a turn (units B A A B, gp's inner strap at the top of every row):
+  # two rows are then point-symmetric in wiring as in devices, each gate with one outer
+  # strap on the outside of the rows and each drain-to-gate coupling mirrored (gp-cn, gn-cp)
+  set bot [list [expr {$cy-$hp+0.03}] [expr {$cy-$hp+0.03+$bh}]]
+  set mid [list [expr {$cy-$bh/2.0}] [expr {$cy+$bh/2.0}]]
+  set top [list [expr {$cy+$hp-0.03-$bh}] [expr {$cy+$hp-0.03}]]
+  if {$r % 2 == 0} { lassign [list $bot $mid $top] BAND($r,cs) BAND($r,cp) BAND($r,cn) } \
+  else { lassign [list $bot $mid $top] BAND($r,cp) BAND($r,cn) BAND($r,cs) }
   set xl [expr {[sx $inst 0]-0.13}]; set xr [expr {[sx $inst $Nrow]+0.13}]
   foreach n {cs cp cn} {
     lassign $BAND($r,$n) y1 y2
@@ -255,7 +262,7 @@ for {set r 0} {$r < $P(rows)} {incr r} {
     if {$side} { pt m1 $x1 [expr {$cy+$hp-0.1}] $x2 [expr {$cy+$hp+0.39}] } else { pt m1 $x1 [expr {$cy-$hp-0.39}] $x2 [expr {$cy-$hp+0.1}] }
   }
   # gate pads: top pads on the odd fingers, bottom pads on the even ones
-  set ti [expr {$r % 2}]          ;# the device on the inner strap at the top of this row
+  set ti 0                        ;# the device on the inner strap at the top of a row: gp
   foreach s {1 -1} {
     set din [expr {$s > 0 ? $ti : 1-$ti}]
     set I {}; set O {}
@@ -388,7 +395,7 @@ foreach side {p n} s {-1 1} {
     pt m1 [expr {min($xg,$xv)-0.125}] [expr {[rterm $inst 0]-0.25}] [expr {max($xg,$xv)+0.125}] [expr {[rterm $inst 0]+0.25}]
   }
   stack $xv $yv 1 2
-  vw m2 $xv $yvg $yv 0.4
+  vw m2 $xv $yvg $yv 0.44   ;# as wide as the via pad, which may lie near the vg line
   # ring (bottom side, metal1) down into the vss band
   set yr [expr {$yrgc-$G($inst,gy)}]
   set ytie [expr {min(max($yr-0.55, $yb1+0.4), $yb2-0.4)}]
@@ -742,8 +749,9 @@ proc neggm {yrail} {
     rdev C $d nfet_01v8 $wf $l $nf $x $gn $sn $dn
     set x [expr {$x+$g+1.2}]
   }
-  rowwires C -54.0 [expr {$x+0.5}]
-  set R(C,xend) [expr {$x+0.5}]
+  # the tracks across the whole width (the ports at the left edge): each passes under the tp
+  # and the tn edge strip alike
+  rowwires C -54.0 54.0
 
   # cross-coupled pair: two rows of 4 fingers, each row [dummy A B dummy]:
   #   upper row strips tp tp sx tn tn: XMX1 (tp, gate tn) left of XMX2 (tn, gate tp);
@@ -819,21 +827,30 @@ set nct4 [varr via4 [expr {$sx2+0.35}] [expr {$yx-$WL/2.0+0.2}] [expr {$sx2+2.55
 hw m5 [expr {$sx2+0.2}] 51.5 $yx $WL
 hw m5 -51.5 $x1 $yx $WL
 set ytop [expr {$yx+$Htop/2.0+1.0}]
-# ---- stage 2: the cascode gates' capacitor XCNCL (top plate ncl, bottom plate vss) left
-# of XCT, 1.34 um off XCT's plate; its bottom plate to the left spine on metal3, its top
-# plate down to the ncl line by a metal3 riser at the left edge
+# ---- stage 2: the cascode gates' capacitor in two halves (top plate ncl, bottom plate vss),
+# XCNCL1 left of XCT under the tp line and XCNCL2 its mirror image right of it under the tn
+# line, 3.2 um off XCT's plate (clear of XCT's metal4 to the tn line); each bottom plate to
+# its edge's vss spine on metal3, each top plate down to the ncl line by a metal3 riser at
+# its edge
 if {$NCL} {
   set Wn $NCLc(w)
-  set xn [expr {-(($Wt+1.86)/2.0 + 1.5 + ($Wn+1.86)/2.0)}]
-  mim xcncl $Wn $xn $yx 0
-  lassign $G(xcncl,m3) nx1 ny1 nx2 ny2
+  set xn [expr {-(($Wt+1.86)/2.0 + 3.2 + ($Wn+1.86)/2.0)}]
+  mim xcncl1 $Wn $xn $yx 0
+  lassign $G(xcncl1,m3) nx1 ny1 nx2 ny2
   hw m3 -53.3 $nx1 $yx 2.0
-  lassign $G(xcncl,top) tx1 ty1 tx2 ty2
+  lassign $G(xcncl1,top) tx1 ty1 tx2 ty2
   set yrise [expr {$ty1 + 1.0}]
   hw m4 -51.7 [expr {$tx1+1.0}] $yrise 0.6
-  sq via3 -51.7 $yrise 0.4
-  vw m3 -51.7 $yncas $yrise 0.4
-  sq via3 -51.7 $yncas 0.4
+  mim xcncl2 $Wn [expr {-$xn}] $yx 1
+  lassign $G(xcncl2,m3) nx1 ny1 nx2 ny2
+  hw m3 $nx2 53.3 $yx 2.0
+  lassign $G(xcncl2,top) tx1 ty1 tx2 ty2
+  hw m4 [expr {$tx2-1.0}] 51.7 $yrise 0.6
+  foreach s {-1 1} {
+    sq via3 [expr {$s*51.7}] $yrise 0.4
+    vw m3 [expr {$s*51.7}] $yncas $yrise 0.4
+    sq via3 [expr {$s*51.7}] $yncas 0.4
+  }
 }
 
 # ---- tank planes (metal5): tp on the left half, tn its mirror image. A band over the
@@ -857,11 +874,13 @@ jw "tank edge strip (metal5)" m5 10.0 $ISIDE
 
 # ---- ncas: both cascodes' gate connectors on one metal4 line, out to the left edge
 if {$NCL} {
-  # stage 2: ncas to the local RC's resistor, ncl from it to both connectors and to the riser
-  hw m4 -51.7 $xcg(xm4) $yncas 0.6
+  # stage 2: ncas to the local RC's resistor, ncl from it to both connectors and to both
+  # risers (edge to edge: it runs under the tp and the tn band alike)
+  hw m4 -51.7 51.7 $yncas 0.6
   hw m4 -$XH $xrn $yrnb 0.6
 } else {
-  hw m4 -$XH $xcg(xm4) $yncas 0.6
+  # (on to the right edge, so that the line runs under the tp and the tn band alike)
+  hw m4 -$XH $XH $yncas 0.6
 }
 # nl: the neg-gm limiters' line stays on row C's own track, a port of its own at the left
 # edge (kt_bias drives it apart from the tail's nb, which low-power mode halves)
@@ -873,9 +892,8 @@ foreach s {-1 1} {
   vw m3 $x $yb1 [expr {$yx+1.0}] 0.6
   sq via2 $x $R(A) 0.4
 }
-sq via2 -53.3 $R(C) 0.4
+foreach s {-1 1} { sq via2 [expr {$s*53.3}] $R(C) 0.4 }
 hw m2 -$XH $XH $R(A) 0.5
-hw m2 -$XH $R(C,xend) $R(C) 0.5
 # the cascodes' ring bar up to row A's rail
 vw m3 0 [expr {$Yc-0.25}] [expr {$R(A)+0.25}] 0.5
 sq via2 0 $Yc 0.4
@@ -888,9 +906,10 @@ foreach d {xra xrb} s {-1 1} {
   sq via2 [expr {$s*53.3}] [expr {$G($d,cy)+3.0}] 0.4
 }
 # ---- vdd: row B's rail to the left edge (the drivers' PMOS are the only vdd devices)
-hw m2 -$XH [expr {$x0-2.0}] $R(B) 0.5
+hw m2 -$XH $XH $R(B) 0.5
 # t0..t2: row B's tracks out over the bank top to the left edge (metal4)
-foreach n {t0 t1 t2} { hw m4 -$XH [expr {$x0-2.0}] $T(B,$n) 0.4 }
+# (all three, and vdd, across the whole width: each passes under the tp and the tn edge strip alike)
+foreach n {t0 t1 t2} { hw m4 -$XH $XH $T(B,$n) 0.4 }
 
 # ---- bank bits: each bit's path a side, plates to the switch, besides the switch itself
 # (the column, the track from the column to the switch's stub, the stub with its via3
