@@ -38,7 +38,11 @@ XM4 tn ncl cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=12.3 as=12.3 pd=4
 *    (schematic: 181 mV at ff_cold, 370 mV at ss 1.62 V -40 C with res and cap low; design notes)
 *    (2.21 kohm: high-po at w=0.69, l=3.587, the value of w=1, l=5.65, tt)
 XRNCL ncas ncl vss sky130_fd_pr__res_high_po w=0.69 l=3.587
-XCNCL ncl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+*    The 1 pF as two mirrored halves of 15.7 um (2 x 246 um2, the area of one 22.2 um
+*    square), one under each tank line, so that tp and tn couple to ncl alike (design
+*    review DS2: one plate under the tp line alone put 28 fF from tp to ncl, 4 fF from tn)
+XCNCL1 ncl vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCNCL2 ncl vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * -- tail: 144 um at L=0.25 on nb: 3 mA (21 uA/um at its Vds of about 0.3 V; 2.9 mA at tt,
 *    1.6 mA in low power, operating point)
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=144 nf=16 ad=22 as=22 pd=81 ps=81
@@ -124,6 +128,14 @@ XI2P tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1
 XI2N tb2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 XG2P g2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XG2N g2 tb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+* antenna diodes on the code inputs (the kit's n+ diode in the substrate, reverse biased):
+*    the t lines reach only gates, and their metal4 in the stage alone is 902 times the
+*    inverters' gate area against the kit's 400; 1 um2 (area in um2, perimeter in um, as
+*    Magic extracts it) raises the limit to 3000 (the kit's rule: 400 + 400 + 2200 a um2 of
+*    diode), room for the core's lines to the ports, for 1.1 fF and 1 pA a line (tt, 0.9 V)
+XDT0 vss t0 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+XDT1 vss t1 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+XDT2 vss t2 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
 * -- Q enhancement: 8 mirror fingers (4:1) against stage 1's 12: tank 2 needs about half
 *    of tank 1's negative conductance at tt, and its onset is the lowest of the two
 *    (about 125-130 uA at ff_cold, code 0): full scale 85-91 uA, limit 87-118 uA (the
