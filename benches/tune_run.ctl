@@ -31,8 +31,12 @@ if $tn_same = 0
 end
 let tn_n = $tn_runs + 1
 set tn_runs = "$&tn_n"
-let tn_h1 = mag(v(x1.tp1)-v(x1.tn1))/mag(v(x1.xs1.gp)-v(x1.xs1.gn))
-let tn_h2 = mag(v(x1.tp2)-v(x1.tn2))/mag(v(x1.xs2.gp)-v(x1.xs2.gn))
+* read each stage's tank against its drive: stage 1 against the input pins, stage 2
+* against tank 1; each gate takes a capacitive share of that drive (the 4 pF coupling
+* against the gate's capacitance), constant over the sweep, so the shape is the
+* tank-to-gate ratio's; the nodes are the core's ports, the same in every view
+let tn_h1 = mag(v(x1.tp1)-v(x1.tn1))/mag(v(inp)-v(inn))
+let tn_h2 = mag(v(x1.tp2)-v(x1.tn2))/mag(v(x1.tp1)-v(x1.tn1))
 let tn_gdb = db(mag(v(outp)-v(outn)))
 * -3 dB edges of each tank-to-gate ratio, interpolated between grid points
 * (2 MHz grid from 700 MHz: index 80 is 860 MHz, 100 is 900, 120 is 940)

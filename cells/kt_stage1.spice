@@ -42,12 +42,12 @@ XM4 tn ncas cn vss sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=15.2 as=15.2 pd
 *    power, with Vds 0.32 V against 0.28 V: the pair's Vgs falls with its current); 1 mA
 *    above the plan's 4 mA bought about 0.4 dB of noise figure (design notes)
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=260 nf=26 ad=39 as=39 pd=143 ps=143
-* -- fixed tank capacitance, differential: about 0.68 pF between tp and tn = 1.37 pF a side,
-*    centred on the drawn tank (its wiring adds about 0.16 pF a side: make pex) so that every
-*    corner keeps a spare code at each end (both stages drawn, the chain extracted C only:
-*    ss corners code 1, tt code 2, ff corners codes 4 and 5; design notes, failure 22).
-*    18.4 um: at 18.2-18.3 um the generator's contact array fails Magic's MIM contact rule
-XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+* -- fixed tank capacitance, differential: about 0.57 pF between tp and tn = 1.15 pF a side,
+*    centred on the tank as the core draws it (stage 1's wiring about 0.17 pF a side, stage 2's
+*    input plates 0.18 pF, the lines to stage 2 and their balance plate about 0.11 pF: make
+*    layout) so that every corner keeps a spare code at each end (at 18.4 um, before the core
+*    was drawn, the ss corners sat at code 0 with tank 1 at 830 MHz; design notes)
+XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 * -- tuning bank: bit k = 2^k unit MIMs (7.5 x 7.5 um, 117 fF) a side, joined by an NMOS switch.
 *    Step 117 fF a side is 5.0 % of 2.34 pF, 2.5 % of f: the corners span about 4.8 codes, so
 *    every corner keeps a spare code at each end (at 2.0 % they spanned 5.8 of the 7; design

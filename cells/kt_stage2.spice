@@ -46,11 +46,11 @@ XCNCL2 ncl vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * -- tail: 144 um at L=0.25 on nb: 3 mA (21 uA/um at its Vds of about 0.3 V; 2.9 mA at tt,
 *    1.6 mA in low power, operating point)
 XM5 cs nb vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=144 nf=16 ad=22 as=22 pd=81 ps=81
-* -- fixed tank capacitance, differential: 0.56 pF between tp and tn = 1.11 pF a side,
-*    centred on the drawn tank (its wiring adds about 0.22 pF a side): every corner keeps a
-*    spare code at each end (the chain extracted C only: ss corners code 1, tt code 3, ff
-*    corners codes 5 and 6; design notes, failure 22)
-XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=16.55 l=16.55
+* -- fixed tank capacitance, differential: about 0.49 pF between tp and tn = 0.98 pF a side,
+*    centred on the tank as the core draws it (stage 2's wiring about 0.2 pF a side, the lines
+*    to the buffer with their balance plate and the buffer's gates): every corner keeps a
+*    spare code at each end (at 16.55 um the ss corners sat at code 0; design notes)
+XCT tp tn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * -- tuning bank: bit k = 2^k unit MIMs (6.7 x 6.7 um, 94 fF) a side, joined by an NMOS switch.
 *    Step 94 fF a side is 5.0 % of 1.88 pF, 2.5 % of f: the corners span about 4.8 codes, so
 *    every corner keeps a spare code at each end (at 2.0 % they spanned 5.8 of the 7; design

@@ -76,11 +76,11 @@ set YB 8.0                                   ;# vss band height
 set WT 10.0                                  ;# tank lines, metal5: <= 2 ohm a side
 set PC 1.2                                   ;# column and bus pitch (0.4 um lines)
 set ha [bh kt_atten]; set hk [bh kt_bias]; set hs1 [bh kt_stage1]; set hs2 [bh kt_stage2]
-set Y1b [expr {$YB + 2.0 + $ha}]             ;# stage 1's bottom (kt_atten's top)
+set Y1b [expr {$YB + 2.0 + $ha + 2.0}]       ;# stage 1's bottom, 2 um over kt_atten (its metal3 off stage 1's MIMs)
 set Y1t [expr {$Y1b + $hs1}]
 # the gap, left to right
 set C1 {vdd vg nb1 nl ncas eng iq1 t1_0 t1_1 t1_2 hl_a vdd_a}
-set x [expr {54.0 + 1.5}]
+set x [expr {54.0 + 2.5}]                   ;# clear of the port stubs' via pads
 foreach n $C1 { set XC1($n) $x; set x [expr {$x + $PC}] }
 set XS1 [expr {$x + 1.5}]; set WS 8.0       ;# the vss strap
 set xg2 [expr {$XS1 + $WS + 2.0 + $WT/2.0}] ;# tn1 down
@@ -161,10 +161,10 @@ proc sport {inst port xc dir} {
   lassign [pp $inst $port] x y
   set xe [expr {$x + $dir*1.3}]
   if {$port in {vdd vg}} {
-    hw m2 $x $xe $y 0.4
+    hw m2 $x [expr {$xe + 0.2*$dir}] $y 0.4
     set y2 [expr {$y + 1.2}]
-    vw m2 $xe $y $y2 0.4
-    hw m2 $xe $xc $y2 0.4
+    vw m2 $xe [expr {$y - 0.2}] [expr {$y2 + 0.2}] 0.4
+    hw m2 [expr {$xe - 0.2*$dir}] $xc $y2 0.4
     stack $xc $y2 2 4
     return $y2
   }
@@ -353,10 +353,10 @@ set LEN(tn1) [expr {[seg $xtn1 [expr {$Y1t-2.0}] $xtn1 $YT] + [seg $xtn1 $Yh2 [e
 set N(tn1,dip) [dip $xtp1 $Yh2 [expr {$WT/2.0}] 1]
 set N(tn1) [riser $xin2n $Yb2 $Y2b]
 # -- tank 2 (the buffer's inputs are metal5 stubs on its top edge)
-set LEN(tp2) [expr {[seg $xtp2 [expr {$Y2t-2.0}] $xtp2 $YT] + [seg $xtp2 $Yg1 $xbp $Yg1] + [seg $xbp $Yg1 $xbp [expr {$YBt+2.0}]] \
-  + [seg $xbp [expr {$YBt+2.0}] $xbp [expr {$YBt-0.5}] 2.0]}]
+set LEN(tp2) [expr {[seg $xtp2 [expr {$Y2t-2.0}] $xtp2 $YT] + [seg $xtp2 $Yg1 $xbp $Yg1] + [seg $xbp $Yg1 $xbp [expr {$YBt+3.0+$WT/2.0}]] \
+  + [seg $xbp [expr {$YBt+4.0}] $xbp [expr {$YBt-0.5}] 2.0]}]
 set LEN(tn2) [expr {[seg $xtn2 [expr {$Y2t-2.0}] $xtn2 [expr {$Yg1-$ee-$WT/2.0}]] + [seg $xtn2 [expr {$Yg1+$ee+$WT/2.0}] $xtn2 $YT] \
-  + 2*$ee + [seg $xtn2 $Yg2 $xbn $Yg2] + [seg $xbn $Yg2 $xbn [expr {$YBt+2.0}]] + [seg $xbn [expr {$YBt+2.0}] $xbn [expr {$YBt-0.5}] 2.0]}]
+  + 2*$ee + [seg $xtn2 $Yg2 $xbn $Yg2] + [seg $xbn $Yg2 $xbn [expr {$YBt+3.0+$WT/2.0}]] + [seg $xbn [expr {$YBt+4.0}] $xbn [expr {$YBt-0.5}] 2.0]}]
 set N(tn2,dip) [dip $xtn2 $Yg1 [expr {$WT/2.0}] 0]
 # the balance plates: tp1's on its stub's inner side above tn1's line, tn2's on its stub's
 # inner side above the dip
@@ -368,9 +368,11 @@ foreach n {tp1 tn1 tp2 tn2} x [list $xtp1 $xtn1 $xtp2 $xtn2] {
 }
 
 # ================================================================ the other pins
-# inputs: kt_atten's lines down to the bottom edge (metal3, under the band)
+# inputs: kt_atten's lines down to the bottom edge (metal3, under the band), and up
+# across the gap to stage 1's input plates
 foreach n {inp inn} {
   lassign [pp XA $n] x y
+  vw m3 $x [expr {$Y1b - 2.5}] [expr {$Y1b + 0.5}] 3.0
   vw m3 $x 0 [expr {$YB + 2.5}] 3.0
   pin $n m3 [expr {$x-1.0}] 0 [expr {$x+1.0}] 0.5
 }
