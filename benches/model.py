@@ -197,6 +197,19 @@ def read_table(path):
 
 # ---- 1. the chain ----------------------------------------------------------
 
+def gate_nodes(netlist):
+    """The stages' gate nodes under the chain's instance x1 (its core xc)."""
+    flat = False
+    with open(netlist) as f:
+        for line in f:
+            tok = line.split()
+            if tok and tok[0].lower().startswith("x") and "xs1_gp" in (t.lower() for t in tok):
+                flat = True
+                break
+    sep = "_" if flat else "."
+    return {f"md_g{k}{s}": f"x1.xc.xs{k}{sep}g{s}" for k in (1, 2) for s in ("p", "n")}
+
+
 def run_chain(root, d, mode="normal"):
     deck = os.path.join(d, "chain.sp")
     with open(deck, "w") as f:
@@ -211,6 +224,10 @@ def run_chain(root, d, mode="normal"):
         # setcs keeps the folder's case: `set` lowercases its value, and a run folder
         # with capitals (a clone under mktemp's /tmp/tmp.XXXXXXXXXX) then misses its files
         f.write(f'setcs md_dir = "{d}"\n')
+        # name the stages' gate nodes as the netlist has them: the core extracted flat
+        # (Magic's nets xs1_gp ...) or from its schematic (xs1.gp inside kt_stage1)
+        for k, v in gate_nodes(need_env('SIGNOFF_NETLIST')).items():
+            f.write(f"setcs {k} = {v}\n")
         f.write("source benches/model_chain.ctl\n.endc\n.end\n")
     text = run_ngspice(deck, os.path.join(d, "chain.log"), root)
     ch = figures(text, ["tune1", "tune2", "iq1_ua", "iq2_ua", "chain_onoise_v_rthz",

@@ -8,12 +8,14 @@ if $tn_same = 0
   echo "model: chain AC run failed (no fresh plot); no figures"
   quit 1
 end
+* read the differential node voltages; the gate nodes md_g1p ... come from the deck
+* (benches/model.py names them as the netlist has them)
 let f = real(frequency)
 let vin = v(inp) - v(inn)
 let iin = (v(sp) - v(inp))/50
-let vg1 = v(x1.xc.xs1.gp) - v(x1.xc.xs1.gn)
+let vg1 = v($md_g1p) - v($md_g1n)
 let vt1 = v(x1.tp1) - v(x1.tn1)
-let vg2 = v(x1.xc.xs2.gp) - v(x1.xc.xs2.gn)
+let vg2 = v($md_g2p) - v($md_g2n)
 let vt2 = v(x1.tp2) - v(x1.tn2)
 let vo = v(outp) - v(outn)
 let vin_re = real(vin)
