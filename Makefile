@@ -8,7 +8,7 @@
 #   make crossings [CROSS_VIEW=schematic]            the six crossing corners, both stages extracted (outside CI)
 #   make rc [CORNERS=tt]                             the chain's ac and noise, both stages extracted R+C beside C only (outside CI)
 #   make layout pex                                  both stages drawn: GDS, budgets; stage 1's DRC, LVS, extraction
-#   make layout-png                                  doc/kt_stage1_layout.png
+#   make layout-png                                  doc/kt_core_layout.png and the stages' pictures
 #   make model [CORNER=name] [MODE=normal|lp|hl]     fit the Verilog-A model to the chain (both stages extracted) in each
 #                                                    mode (all three unless MODE is set; hl at tt only), both errors
 #   make ook                                         64-bit on-off keyed record on the model fitted at tt, and the level
@@ -218,16 +218,27 @@ crossings: $(if $(filter extracted,$(CROSS_VIEW)),$(CHAIN))
 #   make pex          DRC and LVS (signoff's report), extraction (R+C), and the wiring
 #                     capacitance of the tank nodes (tp, tn) and the gate nodes (gp, gn), summed
 #                     over each net's pieces in the extracted netlist
-#   make layout-png   doc/kt_stageN_layout.png from the GDS (layout/kt_stage_png.py)
+#   make layout-png   doc/kt_core_layout.png and the stages' pictures from the GDS (layout/kt_png.py)
 STAGES_DRAWN := 1 2
 # the drawn leaf blocks: the stages by layout/kt_stage.tcl, every other block by
 # layout/BLOCK.tcl; then kt_core (layout/kt_core.tcl), which places and wires them
 DRAWN := kt_stage1 kt_stage2 kt_buffer kt_atten kt_bias
 S1CONFIG := signoff/kt_stage1.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-.PHONY: layout antenna isolation chain-netlist pex layout-png
+.PHONY: layout draw extract core-netlist antenna isolation chain-netlist pex layout-png
 
-layout:
+# make layout: every block and the core drawn, their antennas checked, the core extracted
+# C only and its isolation and symmetry checked; make core-netlist: drawn and extracted
+# only, the chain's netlist written (the planted faults' build)
+layout: draw
+	@$(MAKE) -s antenna
+	@$(MAKE) -s extract
+	@$(MAKE) -s isolation
+core-netlist: draw
+	@$(MAKE) -s extract
+	@$(MAKE) -s chain-netlist
+
+draw:
 	@command -v magic >/dev/null || { echo "error: magic not found" >&2; exit 2; }
 	@[ -f $(MAGICRC) ] || { echo "error: $(MAGICRC) not found (PDK_ROOT)" >&2; exit 2; }
 	@mkdir -p build/gds; for c in $(DRAWN) kt_core; do \
@@ -240,16 +251,16 @@ layout:
 	  grep -h '^layout: budget' build/layout-$$c.log | sed "s/^layout: budget  */layout $$c (drawn geometry, kit sheet values): /"; \
 	  echo "layout: wrote build/gds/$$c.gds ($$t, log build/layout-$$c.log)"; \
 	done; rm -f *.ext
-	@$(MAKE) -s antenna
-	@$(MAKE) -s isolation
 
 # -- antennas: Magic's antennacheck (layout/antenna.tcl) on every drawn block; signoff runs
 #    no antenna rules. Prints each violation and a count a block; stops on any.
 antenna:
-	@bad=0; for c in $(DRAWN) kt_core; do \
+	@for c in $(DRAWN) kt_core; do \
 	  [ -s build/gds/$$c.gds ] || { echo "error: build/gds/$$c.gds missing: make layout" >&2; exit 1; }; \
-	  KT_CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) layout/antenna.tcl > build/antenna-$$c.log 2>&1 < /dev/null \
-	    && grep -q "^antenna: $$c checked" build/antenna-$$c.log \
+	done; pids=(); for c in $(DRAWN) kt_core; do \
+	  KT_CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) layout/antenna.tcl > build/antenna-$$c.log 2>&1 < /dev/null & pids+=($$!); \
+	done; for p in "$${pids[@]}"; do wait $$p; done; bad=0; for c in $(DRAWN) kt_core; do \
+	  grep -q "^antenna: $$c checked" build/antenna-$$c.log \
 	    || { echo "error: the antenna check of $$c did not run; see build/antenna-$$c.log" >&2; exit 1; }; \
 	  n=$$(grep -c 'Antenna violation detected' build/antenna-$$c.log); \
 	  echo "layout: antenna $$c: $$n violations (Magic antennacheck, the kit's rules; log build/antenna-$$c.log)"; \
@@ -264,10 +275,12 @@ antenna:
 ISO_AGG := tp2,tn2,outp,outn
 ISO_VIC := tp1,tn1,inp,inn
 ISO_PAIRS := tp1/tn1,tp2/tn2,inp/inn,xs1_gp/xs1_gn,xs2_gp/xs2_gn,xs1_a0/xs1_b0,xs1_a1/xs1_b1,xs1_a2/xs1_b2,xs2_a0/xs2_b0,xs2_a1/xs2_b1,xs2_a2/xs2_b2
-isolation:
+extract:
 	@mkdir -p build/extracted; rm -f build/extracted/kt_core.spice; \
 	signoff extract signoff/kt_core_c.toml > build/layout-extract-c.log 2>&1 && [ -s build/extracted/kt_core.spice ] \
 	  || { grep -E 'FAIL|fail' build/layout-extract-c.log | head -20 >&2; echo "error: signoff extract signoff/kt_core_c.toml failed; see build/layout-extract-c.log" >&2; exit 1; }
+isolation:
+	@[ -s build/extracted/kt_core.spice ] || { echo "error: build/extracted/kt_core.spice missing: make layout" >&2; exit 1; }
 	@python3 layout/isolation.py build/extracted/kt_core.spice --aggressors $(ISO_AGG) --victims $(ISO_VIC) --pairs $(ISO_PAIRS) \
 	  | sed 's/^/layout kt_core (extracted C only): /'; rc=$${PIPESTATUS[0]}; \
 	  [ $$rc -eq 0 ] || { echo "error: kt_core's isolation or symmetry is out of bounds (above), or unreadable" >&2; exit 1; }
@@ -309,8 +322,8 @@ $(CHAIN) &: $(GDS) layout/merge_fingers.py
 	@$(MAKE) -s chain-netlist
 
 layout-png: layout
-	@py=$${PYTHON_EXE:-python3}; for st in $(STAGES_DRAWN); do \
-	  $$py layout/kt_stage_png.py build/gds/kt_stage$$st.gds doc/kt_stage$${st}_layout.png || exit 1; done
+	@py=$${PYTHON_EXE:-python3}; for c in kt_core kt_stage1 kt_stage2; do \
+	  $$py layout/kt_png.py build/gds/$$c.gds doc/$${c}_layout.png || exit 1; done
 
 # -- the chain with R+C (outside CI): benches/rc.sh. The chain's ac and noise benches as
 #    signoff/kowtune.toml runs them (C only, fingers merged, each its own trim search), and

@@ -1,20 +1,18 @@
-"""Picture of a drawn stage: reads build/gds/kt_stageN.gds (written by
-layout/kt_stage.tcl, `make layout`) and writes doc/kt_stageN_layout.png with
-the kit's KLayout layer colours. Run with $PYTHON_EXE (it has the klayout module):
-    $PYTHON_EXE layout/kt_stage_png.py [GDS] [PNG]
-"""
+"""kt layout picture: a drawn block's GDS as a PNG, in the kit's layer colours."""
 import os
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/kt_stage1.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/kt_stage1_layout.png"
+# read the GDS and the PNG path: python layout/kt_png.py GDS PNG ($PYTHON_EXE has klayout)
+if len(sys.argv) != 3:
+    sys.exit("usage: kt_png.py GDS PNG")
+gds, png = sys.argv[1], sys.argv[2]
 lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 if not os.path.isfile(gds):
-    sys.exit(f"kt_stage_png: {gds} not found (run make layout first)")
+    sys.exit(f"kt_png: {gds} not found (run make layout first)")
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -39,6 +37,6 @@ view.zoom_box(bb.enlarged(0.05 * bb.width(), 0.1 * bb.height()))
 # 900 x 900 pixels keeps the file small (well under 300 kB) and the devices legible
 view.save_image(png, 900, 900)
 size = os.path.getsize(png)
-print(f"kt_stage_png: wrote {png} ({size // 1024} kB) from {gds}")
+print(f"kt_png: wrote {png} ({size // 1024} kB) from {gds}")
 if size > 300 * 1024:
-    sys.exit(f"kt_stage_png: {png} is {size // 1024} kB, over 300 kB")
+    sys.exit(f"kt_png: {png} is {size // 1024} kB, over 300 kB")
