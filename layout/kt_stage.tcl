@@ -601,7 +601,9 @@ foreach k {0 1 2} {
   set SW($k) [list $wf $nf]
   set gyA [expr {max($gyA, $wf/2.0+0.785)}]
 }
-row A [expr {max(88.0+$dY, $yncas+($NCL ? 2.4 : 1.2)+0.9+$gyA)}] vss $gyA [list a2:$WT b2:$WT a1:$WT b1:$WT a0:$WT b0:$WT g0 g1 g2 tb0 tb1 tb2 t0 t1 t2]
+# its tracks bottom up: each bit's a and b tracks side by side between vss shield tracks
+# (vs0-vs3), so that a and b of a bit have mirrored neighbours; then g, tb and t
+row A [expr {max(88.0+$dY, $yncas+($NCL ? 2.4 : 1.2)+0.9+$gyA)}] vss $gyA [list vs0 a2:$WT b2:$WT vs1 a1:$WT b1:$WT vs2 a0:$WT b0:$WT vs3 g0 g1 g2 tb0 tb1 tb2 t0 t1 t2]
 set DP 3.7
 set x0 [expr {-[lindex $tvx 0]+0.9+0.7+0.79}]
 # the inputs' antenna diodes (kit diode, n+ in the substrate): square, side read from the cell
@@ -657,6 +659,10 @@ foreach k {2 1 0} {
 }
 if {$x - 2*(0.5+$SWS)-0.5 + 0.5+$SWS+0.3 > [lindex $tvx 0] - 0.5} { error "layout: row A does not fit between the bank halves: it ends at [expr {$x - 0.5 - $SWS + 0.3}], the tb columns start at [expr {[lindex $tvx 0] - 0.5}]" }
 rowwires A [expr {-$xbin+0.5}] [expr {$xbin-0.5}]
+# the shield tracks vs0-vs3 (vss) to row A's rail: a metal3 riser on the axis (it continues
+# the cascodes' ring bar), via3 onto each
+vw m3 0 [expr {$R(A)-0.2}] [expr {$T(A,vs3)+0.2}] 0.4
+foreach v {vs0 vs1 vs2 vs3} { sq via3 0 $T(A,$v) 0.4 }
 # row B: the drivers' PMOS, above their NMOS; its t tracks leave over the bank's top
 set yB [expr {max($ybtop + 0.8 - (1.33+1.2+6*0.9), $R(A,top) + 1.33 + 1.4)}]
 row B $yB vdd 1.33 {tb0 tb1 tb2 g0 g1 g2 t0 t1 t2}
