@@ -139,8 +139,13 @@ proc plateh {dl} {
   if {$dl < 0} { error "layout: the balance plate would go on the longer line ($dl um)" }
   expr {$dl*($CA*$WT + 2*$CP) / ($CA*$WP + 2*$CP)}
 }
-set HP1 [plateh [expr {$B(tn1) - $B(tp1)}]]
-set HP2 [plateh [expr {$B(tp2) - $B(tn2)}]]
+# trims (um of plate height), from the core's C-only extraction (make layout's symmetry
+# figures) with the model's plates: tn1 was 6.8 fF heavier than tp1 and tn2 7.3 fF heavier
+# than tp2; each stage alone has tn 2.6-3.1 fF heavier than tp (signoff extract, C only),
+# and the model leaves tp2's long line about 4.7 fF light of its extracted value
+set TRIM1 13.0; set TRIM2 -14.0
+set HP1 [expr {[plateh [expr {$B(tn1) - $B(tp1)}]] + $TRIM1}]
+set HP2 [expr {[plateh [expr {$B(tp2) - $B(tn2)}]] + $TRIM2}]
 set YT [expr {max($Yg1 + $ee + $HP2, $Yh2 + $WT/2.0 + $DC + $HP1) + $DC + 5.0}]   ;# the top edge
 puts [format "layout: kt_core: tank lines, the part not shared: tp1 %.0f, tn1 %.0f, tp2 %.0f, tn2 %.0f um; balance plates %.0f x %.1f um on tp1, %.0f x %.1f um on tn2" \
   $B(tp1) $B(tn1) $B(tp2) $B(tn2) $WP $HP1 $WP $HP2]
