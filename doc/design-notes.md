@@ -583,6 +583,100 @@ no_oscillation row.
    folder). Checked with signoff sim ook, model_hl and ook_lp (the sweep) under
    build/W_CaseTest.
 
+36. **The first drawn core shorted tp1 to tn1 and tp2 to tn2** (signoff extract on
+   signoff/kt_core_c.toml: "the ports tp1 and tn1 are shorted"). Cause: where one tank
+   line dips to metal4 under the other's coil stub, the metal5 pieces either side were
+   drawn as line segments whose ends grow by half their width, so each reached across
+   the crossing line. Fix: a dip draws its own metal5 ends, 2 um clear of the crossing
+   line (metal5's spacing is 1.6 um), with its via4 arrays beyond them.
+37. **The same run shorted vdd to hl and stage 1's nets to each other.** Cause: the core
+   script took stage 1's vss port position from one label (`findlabel` finds the
+   first) and, the stage being mirrored, drew the left end's stub across the whole
+   stage on metal4 at the band's height. Fix: the stubs start at the stages' outline
+   edges, which the script reads from the leaves. The vdd-hl short was kt_atten's two
+   supply feeds crossing on metal2 under the band; hl now runs above vdd there.
+38. **Tank 1 touched stage 2's gate plates** (LVS: "port tp1 ... also has 1 nfet_01v8
+   gate"; two coupling capacitors shorted). Cause: the line's metal5 riser ran 1.5 um
+   into stage 2, whose coupling capacitors' gate side is a metal5 plate starting at
+   its bottom edge. Fix: the riser's metal5 stops 3 um under the stage; via4 and via3
+   arrays take the line down to the input plate's metal3.
+39. **kt_bias's and the buffer's wells were not on vdd** (LVS: an unmatched net of 32
+   PMOS bodies). Cause: the joins from their vdd strips to the vdd strap were 1.5 by
+   1.6 um, and the via arrays, inset 0.4 um a side, held no via4 cut. Fix: joins 5 by
+   2.4 um (two cuts each), within the strips' height.
+40. **The core's first DRC**: metal4 spacing between the first column and the stage
+   ports' via pads (the columns start 2.5 um off the stage), metal2 notches at the
+   vdd and vg jogs (segments now overlap at the corners), metal5 spacing where the
+   buffer's input lines entered it 10 um wide (now 2 um wide for the last 4 um), and
+   capm.11, kt_atten's metal3 within 1.34 um of stage 1's coupling capacitors (kt_atten
+   now sits 2 um below stage 1, its input lines bridged across). `signoff run
+   signoff/kt_core.toml`: DRC zero in KLayout and Magic.
+41. **The trim search lost its probes.** Cause: it read each stage's tank-to-gate
+   ratio at x1.xs1.gp; in the extracted core the gate is Magic's flat net xs1_gp
+   (x1.xc.xs1_gp), in the schematic x1.xc.xs1.gp, and a name that is wrong in either
+   view fails the deck. Fix: the search reads stage 1's tank against the input pins
+   and stage 2's against tank 1, the core's own ports: each gate takes a capacitive
+   share of that drive (4 pF against the gate's capacitance), flat over the sweep, so
+   the ratio's pole and Q are the tank-to-gate ratio's. The model bench, which fits
+   the gates' voltages themselves, names them as the netlist it is given has them
+   (benches/model.py).
+42. **With the core drawn, tank 1 sat a code and more low** (ac, extracted core, before
+   the change: ss corners at code 0 with tank 1 at 830 MHz, against the 850 MHz pole).
+   Cause: the lines from tank 1 to stage 2 (about 270 and 425 um of 10 um metal5) and
+   the balance plate add about 0.11 pF a side, and tank 2's lines and the buffer's
+   gates about half a code. Fix: the fixed capacitors re-centred, stage 1's XCT 18.4 ->
+   16.9 um, stage 2's 16.55 -> 15.5 um (codes chosen after it: the README).
+43. **The tank pairs differed by 4 % (tank 1) and 12-28 % (tank 2) in the first core.**
+   Cause: tn1 runs over stage 1 and tp2 over stage 2 to reach the far input, 150 um
+   more line each. Fix: a metal5 balance plate on the shorter line, sized from Magic's
+   metal5 values and trimmed once from the core's extraction (layout/kt_core.tcl, TRIM1
+   and TRIM2): tank 1 0.19 %, tank 2 0.51 %.
+
+44. **kt_atten's shunt drawn at 64 um missed its step** (signoff run
+   signoff/kt_atten.toml, R+C: 17.6 ohm at tt against the schematic's 11.9, 14.70 dB
+   at ss_hot against the 15 dB row). Cause: Magic's extraction gives each finger's
+   source and drain about 43 ohm (licon and local interconnect along the 4 um strips),
+   about 5.1 ohm across the pins; the drawn metal adds 0.6 ohm; the schematic's model
+   has no contact resistance. Fix: the shunt widened to 96 um, 24 fingers: 12.0 ohm
+   drawn at tt, 19.4 dB; 17.5 dB at ss_hot. Off, it puts about 63 fF across the pins
+   (42 fF at 64 um).
+45. **kt_buffer's 2 pF drain capacitor as one 31.5 um MIM broke LVS.** Cause: the kit's
+   generator draws at most 30 um a side, and the drawn top plate did not join dd. Fix:
+   2 x 2 units of 15.75 um; netgen merges parallel MIMs by area.
+46. **kt_buffer's MIM legs and kt_atten's driver stack failed DRC** (capm.11, capm.2b,
+   metal3 spacing; m3.3cd, m4.5ab). Cause: the MIM's vss legs were drawn into its
+   bottom plate under capm, and the hlg via stack sat 0.33 um from the 3 um inn strap
+   (metal over 3 um wide needs 0.4 um). Fix: metal3 over the whole plate with the legs
+   ending at its edge; the stack moved 0.48 um away.
+47. **The stages' antenna diodes first simulated as 0.95 mF.** Cause: the kit's diode
+   subcircuit takes area in um2 and perimeter in um, as Magic extracts it (area=1
+   perim=4 for 1 um2); written as area=1e12, ngspice with the combined library made it
+   0.95 mF drawing 2 mA at 0.9 V. LVS passed either way, so only a simulation showed it.
+   Fix: area=1 perim=4 in both stages' cells.
+48. **The drawn blocks' planted layout faults could not be caught once the core joined
+   make layout.** Cause: a stage's planted wrong connection made the core's extraction
+   (its LVS against cells/kt_core.spice) fail, so the fault's build failed before the
+   stage's own LVS could catch it. Fix: those faults build with `make draw` (every block
+   and the core drawn, nothing checked); make layout runs the checks.
+49. **Stage 1's gp and gn differed by 3.6 %** (design review, minor). Cause: with the
+   inner gate strap's device alternating by row, gp's outer straps faced both outside
+   neighbours, the tail's gate bar (nb) below and the cascodes' gate bar (ncas) above:
+   gp-vss +5 fF, gp-nb 2.2 fF, gp-ncas 1.9 fF. Fix: point-symmetric pair rows and 1 um
+   more clearance: 0.03 %.
+50. **The bank plates differed by up to 4.5 % a bit** (core extraction, make layout).
+   Cause: with the tracks stacked a2 b2 a1 b1 a0 b0, b_k lay beside a_(k-1) and g0 while
+   a_k had no mirrored neighbour. Fix: each bit's pair between vss shield tracks: 0.03
+   to 2.1 %.
+51. **The bank's R+C loss is in the switch terminals, not in the a/b tracks** (design
+   review DS4 put it in the tracks). Measured on stage 1's R+C netlist at tt (stage1
+   bench, extracted netlists scaled on copies): the a/b wiring's resistors at a
+   thousandth buy 0.02 dB (24.754 -> 24.778 dB), the resistors from each switch
+   finger's terminal into its strip (Magic reaches a finger's terminal through about
+   two contacts: 91 ohm for XS0's single 7.5 um finger; a0 93.9, a1 46.5, a2 9.2 ohm
+   plate to switch) 0.51 dB (25.264 dB). So the switches were not moved beside their
+   plates; the attempt that follows is on the fingers (signoff/pending,
+   project:rc_vs_c_only).
+
 ## Bench notes
 
 - ngspice's `if $a eq $b` on strings reads them as vector names; the decks
