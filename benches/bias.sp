@@ -1,11 +1,15 @@
 * bias bench: kt_bias alone, for signoff/kt_bias.toml (kt_bias drawn, extracted R+C).
 * kt_bias enabled in normal mode (lp and hl low), its 10 uA reference from an outside
 * supply of its own (so that the block's supply current is its own), every line left
-* unloaded but nb1, which drives a replica of stage 1's tail: kt_stage1's XM5 (260 um
-* at L = 0.25 in 26 fingers) at Vds = 0.28 V, the tail's Vds at tt (kt_stage1's cell
-* comments, schematic operating point). Prints:
-*   itail_ma  the replica's drain current (mA): what the drawn mirror chain
+* unloaded but nb1 and nb2, each of which drives its own replica of stage 1's tail:
+* kt_stage1's XM5 (260 um at L = 0.25 in 26 fingers) at Vds = 0.28 V, the tail's Vds at
+* tt (kt_stage1's cell comments, schematic operating point). The two replicas are
+* identical and the two lines are identical in the cell, so their currents differ only
+* by what the drawing gives one line and not the other. Prints:
+*   itail_ma  nb1's replica's drain current (mA): what the drawn mirror chain
 *             (PMOS copy, line diode, its wiring) sets in the stage-1 tail;
+*   itail2_ma nb2's replica's drain current (mA), the same for nb2;
+*   match_pct nb2's replica's current over nb1's, less one, in %;
 *   idd_ua    the block's supply current (uA), for the layout's current densities;
 *   nb1_v     the nb1 line's voltage, and vg_v, ncas_v.
 * A failed operating point prints no figure.
@@ -20,6 +24,9 @@ XB vdd 0 en iref nb1 nb2 nl ncas vg nbuf lp hl eng kt_bias
 * replica of the stage-1 tail, its drain held at 0.28 V
 VD dt 0 0.28
 XMT dt nb1 0 0 sky130_fd_pr__nfet_01v8 l=0.25 w=260 nf=26 ad=39 as=39 pd=143 ps=143
+* the same replica on nb2
+VD2 dt2 0 0.28
+XMT2 dt2 nb2 0 0 sky130_fd_pr__nfet_01v8 l=0.25 w=260 nf=26 ad=39 as=39 pd=143 ps=143
 .control
 set num_threads=1
 * solve the operating point; a failed one leaves the old plot current
@@ -30,18 +37,24 @@ if $b_same = 0
   echo "bias: operating point failed (no fresh plot); no figures"
   quit 1
 end
-* check that the point is the enabled one: nb1 between a threshold's worth and vdd
+* check that the point is the enabled one: nb1 and nb2 between a threshold's worth and vdd
 let vnb1 = v(nb1)
-if vnb1 < 0.3 | vnb1 > 1.2
-  echo "bias: nb1 at $&vnb1 V is no enabled operating point; no figures"
+let vnb2 = v(nb2)
+if vnb1 < 0.3 | vnb1 > 1.2 | vnb2 < 0.3 | vnb2 > 1.2
+  echo "bias: nb1 at $&vnb1 V, nb2 at $&vnb2 V is no enabled operating point; no figures"
   quit 1
 end
-* print the replica's current, the supply current and the lines
+* print the replicas' currents and their match, the supply current and the lines
 let itail = -i(vd)*1e3
+let itail2 = -i(vd2)*1e3
+let match = (itail2/itail - 1)*100
 let idd = -i(vdd)*1e6
 echo "itail_ma = $&itail"
+echo "itail2_ma = $&itail2"
+echo "match_pct = $&match"
 echo "idd_ua = $&idd"
 echo "nb1_v = $&vnb1"
+echo "nb2_v = $&vnb2"
 echo "vg_v = $&v(vg)"
 echo "ncas_v = $&v(ncas)"
 .endc

@@ -23,12 +23,12 @@ set DONE {}
 set IDD 0.5
 # (a line diode's current at ff_hot: the 40 uA copy, 62 uA at ff_hot (cell comments), to 0.07 mA)
 set ILINE 0.07
-# (the vg/ncas stack: 16 of the mirror's 32 units, XPS, so half of IDD at most)
+# (the vg/ncas stack: XPS, 32 of the 64 um of the mirror's A devices, so half of IDD at most)
 set ISTK 0.25
-# (the vddl copies: 5 of the 32 units, to 0.1 mA)
+# (the vddl copies: 10 of the 64 um, to 0.1 mA)
 set IVDDL 0.1
-# (a mirror unit: the 32 units share IDD at most)
-set IUNIT [expr {$IDD/32.0}]
+# (a um of a copy's width: the 64 um of the mirror's A devices share IDD at most)
+set IUM [expr {$IDD/64.0}]
 
 # Read a device from the cell: {type wf l nf d g s}; k splits it into k equal devices
 proc cdev {inst {k 1}} {
@@ -164,9 +164,9 @@ set NP [list [ent xpen "" 1 0 1.0] [ent xlp "" 1 1 0.6] [ent xip] [ent xpu] [ent
   [ent xnap2] [ent xnap1] [ent xfdp] [ent xbst]]
 
 # Read the PMOS mirror: stacks A (on vddb or vddl) over B (to the output), all gates on pg,
-# read from the cell as {output supply middle units}; a unit is one finger of the
-# diode's width (XP0A)
-set WU [spval $S xp0a w]
+# read from the cell as {output supply middle finger-width fingers}: each device drawn as the
+# cell gives it (w, nf), its fingers w/nf wide (the models bin on the finger width); A and B
+# of a stack alike. A unit is one finger of A over one finger of B.
 set LU [spval $S xp0a l]
 set STK {}
 foreach a $SP($S) {
@@ -175,53 +175,67 @@ foreach a $SP($S) {
   set bdev ""
   foreach c $SP($S) { lassign [spnets $S $c] d2 g2 s2; if {$g2 eq "pg" && $s2 eq $d} { set bdev $c } }
   if {$bdev eq ""} { error "layout: $a has no B device on its drain $d" }
-  foreach x [list $a $bdev] {
-    expect $S $x l $LU
-    set u [expr {[spval $S $x w]/$WU}]
-    if {abs($u - round($u)) > 1e-6} { error "layout: $x is no whole number of $WU um units" }
-    lappend DONE $x
+  foreach x [list $a $bdev] { expect $S $x l $LU; lappend DONE $x }
+  foreach k {w nf} {
+    if {abs([spval $S $a $k] - [spval $S $bdev $k]) > 1e-6} { error "layout: $a and $bdev differ in $k" }
   }
-  if {abs([spval $S $a w] - [spval $S $bdev w]) > 1e-6} { error "layout: $a and $bdev differ in w" }
-  lappend STK [list [lindex [spnets $S $bdev] 0] $s $d [expr {int(round([spval $S $a w]/$WU))}]]
+  set nf [expr {int(round([spval $S $a nf]))}]
+  lappend STK [list [lindex [spnets $S $bdev] 0] $s $d [expr {[spval $S $a w]/double($nf)}] $nf]
 }
-proc mid {out sup} {
+proc stk {out sup} {
   global STK
-  foreach k $STK { lassign $k o s m; if {$o eq $out && $s eq $sup} { return $m } }
+  foreach k $STK { lassign $k o s; if {$o eq $out && $s eq $sup} { return $k } }
   error "layout: no copy of $out on $sup in the cell"
 }
+proc mid {out sup} { lindex [stk $out $sup] 2 }
 # Count the units that the arrangement below uses, against the cell's
 proc use {out sup} { global USE; set k "$out,$sup"; if {![info exists USE($k)]} { set USE($k) 0 }; incr USE($k) }
-# Arrange the mirror. Centre: XP0 (pg) and XPWC (nwc) on a shared vddb strip, a shorted dummy
-# finger at each end. Sides, from the centre out, groups of two units sharing their output
-# strip ({output inner-supply outer-supply}); a group whose supplies differ turns the
-# shared supply strip from vddb to vddl or back. Both sides hold the same lines at the same
-# places (nb1, nb2, then ncas, ncas, nl, ncas, ncas); nbuf's two units (one on vddb, one on
-# vddl) cannot split that way, and stand as one group next to the centre on the left, four
-# shorted dummy fingers at the same place on the right.
-set GL {{nbuf vddl vddb} {nb1 vddb vddl} {nb2 vddl vddb} {ncas vddb vddb} {ncas vddb vddb} {nl vddb vddb} {ncas vddb vddb} {ncas vddb vddb}}
-set GR {{- vddb vddb} {nb1 vddb vddl} {nb2 vddl vddb} {ncas vddb vddb} {ncas vddb vddb} {nl vddb vddb} {ncas vddb vddb} {ncas vddb vddb}}
-# List the strips of a side, from the centre out, with a shorted dummy finger at each end
-proc side {groups} {
-  set st {}
-  foreach g $groups {
-    lassign $g o si so
-    if {[llength $st] == 0} { lappend st $si $si } elseif {[lindex $st end] ne $si} { error "layout: groups $groups do not share their supply strips" }
-    if {$o eq "-"} { lappend st $si $si $si $so } else {
-      use $o $si; use $o $so
-      lappend st [mid $o $si] $o [mid $o $so] $so
-    }
-  }
-  lappend st [lindex $st end]
+# Arrange the mirror: one row of sub-arrays, each its own diffusion and guard ring, of one
+# finger width. Centre: XP0 (pg) and XPWC (nwc) on a shared vddb strip, a shorted dummy finger
+# at each end. Every other unit stands alone, a shorted dummy finger at each end (every unit
+# of the array sees the same neighbours), A next to its supply strip on the side toward the
+# centre and B outward, as the diode's own A and B stand: each copy stacked the same way.
+# Each line has one unit a side, at the same distance from the centre (common centroid on the
+# centre's vddb strip); ncas (XPS, four fingers) two a side. From the centre out, finger
+# widths grow: nbuf (2 um), nb1, nb2, nl (4 um), ncas, ncas (8 um). nb1, nb2 and nbuf keep
+# their vddl units (off with lp) on the right, so the vddl track runs on the right only.
+set UL {{nbuf vddb} {nb1 vddb} {nb2 vddb} {nl vddb} {ncas vddb} {ncas vddb}}
+set UR {{nbuf vddl} {nb1 vddl} {nb2 vddl} {nl vddb} {ncas vddb} {ncas vddb}}
+# List each sub-array's strips (left to right) and finger width; ARR holds them left to right
+set ARR {}
+set k 0
+foreach u $UL {
+  incr k
+  lassign $u o s
+  lassign [stk $o $s] - - m wf
+  use $o $s
+  set STR(l$k) [list $o $o $m $s $s]; set WA(l$k) $wf
+  set ARR [linsert $ARR 0 l$k]
 }
-set STR(pl) [lreverse [side $GL]]
-set STR(pr) [side $GR]
-set STR(pc) [list pg pg [mid pg vddb] vddb [mid nwc vddb] nwc nwc]
+lappend ARR c
+lassign [stk pg vddb] - - m0 wf0
+lassign [stk nwc vddb] - - m1 wf1
+if {abs($wf0 - $wf1) > 1e-6} { error "layout: XP0 and XPWC differ in finger width ($wf0, $wf1): they share the centre's diffusion" }
+set STR(c) [list pg pg $m0 vddb $m1 nwc nwc]; set WA(c) $wf0
 use pg vddb; use nwc vddb
-foreach k $STK {
-  lassign $k o s m n
-  if {![info exists USE($o,$s)] || $USE($o,$s) != $n} { error "layout: the cell has $n unit(s) of $o on $s, the array draws [expr {[info exists USE($o,$s)] ? $USE($o,$s) : 0}]: redraw the arrangement" }
+set k 0
+foreach u $UR {
+  incr k
+  lassign $u o s
+  lassign [stk $o $s] - - m wf
+  use $o $s
+  set STR(r$k) [list $s $s $m $o $o]; set WA(r$k) $wf
+  lappend ARR r$k
+  if {abs($WA(l$k) - $wf) > 1e-6} { error "layout: units l$k and r$k differ in finger width: the array would not be symmetric" }
 }
-puts "layout: kt_bias: mirror array of $WU um units at L = $LU: [llength $STK] stacks, [expr {[llength $STR(pl)]+[llength $STR(pc)]+[llength $STR(pr)]-3}] fingers"
+foreach k $STK {
+  lassign $k o s m wf n
+  if {![info exists USE($o,$s)] || $USE($o,$s) != $n} { error "layout: the cell has $n finger(s) of $o on $s, the array draws [expr {[info exists USE($o,$s)] ? $USE($o,$s) : 0}]: redraw the arrangement" }
+}
+set nfing 0
+foreach a $ARR { incr nfing [expr {[llength $STR($a)]-1}] }
+puts "layout: kt_bias: mirror array at L = $LU: [llength $STK] stacks, [llength $ARR] sub-arrays, $nfing fingers (dummies included)"
+foreach a $ARR { puts [format "layout: kt_bias: mirror sub-array %-3s %4.1f um fingers, strips %s" $a $WA($a) $STR($a)] }
 
 # ================================================================ plan in x
 set YS1 0.0; set YS2 2.4        ;# vss strip (the lower)
@@ -265,23 +279,27 @@ set xm [expr {$RS(xrc,cx) + 1.065 + 1.5 + ($Wm+1.86)/2.0}]
 set ym [expr {$YD2 + 0.6 + $Wm/2.0 + 0.2}]
 span N ncas [expr {$xm - $Wm/2.0 + 1.0}]
 
-# Place the PMOS array right of the channel: sub-arrays pl, pc, pr; ring centres 2.6 um
-# apart beyond their guard rings (the left neighbour's ring tie, the right one's gate join)
-foreach a {pl pc pr} { set NFA($a) [expr {[llength $STR($a)]-1}]; set GXA($a) [gxf $LU $NFA($a)] }
-set CXA(pl) [expr {$xc1 + 2.5 + $GXA(pl)}]
-set CXA(pc) [expr {$CXA(pl) + $GXA(pl) + 2.6 + $GXA(pc)}]
-set CXA(pr) [expr {$CXA(pc) + $GXA(pc) + 2.6 + $GXA(pr)}]
+# Place the PMOS array right of the channel, sub-arrays left to right; ring centres 2.6 um
+# apart beyond their guard rings (the left neighbour's ring tie, the right one's gate join).
+# Mirror-image sub-arrays have the same fingers, so the array is symmetric about the centre's
+# vddb strip.
+set x [expr {$xc1 + 2.5}]
+foreach a $ARR {
+  set NFA($a) [expr {[llength $STR($a)]-1}]; set GXA($a) [gxf $LU $NFA($a)]
+  set CXA($a) [expr {$x + $GXA($a)}]
+  set x [expr {$CXA($a) + $GXA($a) + 2.6}]
+}
 set PA 0.48   ;# finger pitch of the alternating-pad generator at L = 0.15
 # Choose each strip's stub: up (a middle net with more than one strip), down (a
 # supply or an output), none (a middle net with one strip; a strip between dummies)
-foreach a {pl pc pr} {
+foreach a $ARR {
   set nf $NFA($a)
   for {set i 0} {$i <= $nf} {incr i} {
     set n [lindex $STR($a) $i]
     incr NSTR($n)
   }
 }
-foreach a {pl pc pr} {
+foreach a $ARR {
   set nf $NFA($a)
   for {set i 0} {$i <= $nf} {incr i} {
     set n [lindex $STR($a) $i]
@@ -386,7 +404,12 @@ for {set i 0} {$i < [llength $LWA]} {incr i} {
   set y [expr {$y + $w + 0.5}]
 }
 dict for {n i} $LVA { set T(A,$n) $YA($i); set TW(A,$n) [lindex $LWA $i] }
-set gyA 1.83                                  ;# the generator's ring, 2 um fingers
+# (each sub-array's ring half-height: its finger width over two, 0.83; the rows of stubs clear the tallest)
+set gyA 0.0; set gyA0 1e9
+foreach a $ARR {
+  set GYA($a) [expr {$WA($a)/2.0 + 0.83}]
+  set gyA [expr {max($gyA, $GYA($a))}]; set gyA0 [expr {min($gyA0, $GYA($a))}]
+}
 set ydn [expr {$y + 0.3}]                     ;# via2 of the down stubs, over the lower tracks
 set cyA [expr {$ydn + 0.6 + $gyA}]
 set yup [expr {$cyA + $gyA + 0.6}]           ;# via2 of the up stubs
@@ -399,11 +422,11 @@ for {set i 0} {$i < [llength $LWU]} {incr i} {
 }
 dict for {n i} $LVU { set T(U,$n) $YU($i); set TW(U,$n) [lindex $LWU $i] }
 set topA $y
-set hw2 [expr {$WU/2.0}]
-foreach a {pl pc pr} {
+foreach a $ARR {
   set nf $NFA($a)
-  mos $a pfet_01v8 $WU $LU $nf $CXA($a) $cyA guard 1 viagr 100
-  if {abs($G($a,gy) - $gyA) > 1e-6 || abs($G($a,pitch) - $PA) > 1e-6} { error "layout: the array's generator ring or pitch moved ($G($a,gy), $G($a,pitch))" }
+  set hw2 [expr {$WA($a)/2.0}]
+  mos $a pfet_01v8 $WA($a) $LU $nf $CXA($a) $cyA guard 1 viagr 100
+  if {abs($G($a,gy) - $GYA($a)) > 1e-6 || abs($G($a,pitch) - $PA) > 1e-6} { error "layout: the array's generator ring or pitch moved ($a: $G($a,gy), $G($a,pitch))" }
   set gx $G($a,gx)
   # join every finger but the dummies to pg: top pads on a metal1 bar over the ring's top
   # side, bottom pads on one under its bottom side, the two joined left of the ring (the ring carries metal1
@@ -457,8 +480,9 @@ foreach a {pl pc pr} {
     }
   }
 }
-# Join the three sub-arrays' n-wells in one (their wells would stand closer than the well spacing)
-pt nwell [expr {$CXA(pl)-$GXA(pl)-0.3}] [expr {$cyA-$gyA-0.3}] [expr {$CXA(pr)+$GXA(pr)+0.3}] [expr {$cyA+$gyA+0.3}]
+# Join the sub-arrays' n-wells in one (their wells would stand closer than the well spacing)
+set a0 [lindex $ARR 0]; set a1 [lindex $ARR end]
+pt nwell [expr {$CXA($a0)-$GXA($a0)-0.3}] [expr {$cyA-$gyA0-0.3}] [expr {$CXA($a1)+$GXA($a1)+0.3}] [expr {$cyA+$gyA0+0.3}]
 # Draw the array's tracks
 foreach r {A U} {
   foreach k [array names SPAN "$r,*"] {
@@ -468,7 +492,7 @@ foreach r {A U} {
   }
 }
 # Draw the P rail under the P row, the channel and the array
-set xP1 [expr {$CXA(pr) + $GXA(pr) + 1.2}]
+set xP1 [expr {$CXA($a1) + $GXA($a1) + 1.2}]
 hw m2 $XR0 $xP1 $R(P) 0.5
 # Check that the array's tracks stay below row P's in the channel
 set amax -1e9; set pmin 1e9
@@ -552,9 +576,15 @@ jv "XLP stubs via2" via2 [expr {min($G(xlp,s,n2), $G(xlp,d,n2))}] $IVDDL
 jv "XLP stubs via3" via3 [expr {min($G(xlp,s,n3), $G(xlp,d,n3))}] $IVDDL
 jw "vddl track" m4 $TW(P,vddl) $IVDDL
 jv "vddl column via3" via3 1 $IVDDL
-set nv1u [ncuts via1 0.26 [expr {$WU/2.0-0.16}]]
-jv "array strip via1 (two units)" via1 $nv1u [expr {2*$IUNIT}]
-jv "array strip via2, via3 (two units)" via2 1 [expr {2*$IUNIT}]
+# (each strip of the array: the centre's vddb strip carries two units, XP0 and XPWC, every other
+#  strip one unit; a unit carries its finger width's share of IDD)
+set imax 0.0
+foreach a $ARR {
+  set iu [expr {($a eq "c" ? 2 : 1)*$WA($a)*$IUM}]
+  set imax [expr {max($imax, $iu)}]
+  jv [format "array strip via1 (%s, %.0f um fingers)" $a $WA($a)] via1 [ncuts via1 0.26 [expr {$WA($a)/2.0-0.16}]] $iu
+}
+jv "array strip via2, via3 (the most a strip carries)" via2 1 $imax
 jw "ncas track, array" m4 $TW(A,ncas) $ISTK
 jv "ncas column via3" via3 1 $ISTK
 jw "ncas column" m3 0.4 $ISTK
@@ -574,9 +604,9 @@ jw "row N rail" m2 0.5 $ISTK
 # (IDD at most) through 1 ohm is 0.5 mV, about 0.6 % of a copy's current (gm/Id about 12/V
 # at L = 0.15, 5 uA/um, estimate): a third of the 2 % that a line may miss its schematic by
 # (architecture, "The drawn core"). The bus's current falls off along it, so the drop is less.
-set xd0 [sx pc 3]
+set xd0 [sx c 3]
 set far 0.0
-foreach a {pl pc pr} { for {set i 0} {$i <= $NFA($a)} {incr i} { if {[lindex $STR($a) $i] eq "vddb" && $DIR($a,$i) eq "down"} { set far [expr {max($far, abs([sx $a $i]-$xd0))}] } } }
+foreach a $ARR { for {set i 0} {$i <= $NFA($a)} {incr i} { if {[lindex $STR($a) $i] eq "vddb" && $DIR($a,$i) eq "down"} { set far [expr {max($far, abs([sx $a $i]-$xd0))}] } } }
 budget "vddb bus, the diode's source to the farthest copy's" [rs m4 $far $TW(A,vddb)] 1.0
 # Budget the supply path, vdd strip to the diode's source, XPEN itself not counted: common to every
 # copy (no ratio error), it costs the copies headroom only: 10 ohm at IDD is 5 mV, a twelfth
