@@ -1,4 +1,5 @@
 * kowtune ac bench, low power
+* include the ac bench (benches/ac.sp)
 .include ac.sp
 * set the mode pin after the include: ngspice keeps a parameter's last definition
 .param lp_mode=1

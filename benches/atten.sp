@@ -6,14 +6,19 @@
 *             the shunt's on-resistance and its wiring give (about 19 dB at tt)
 *   ron_ohm   the resistance across the pins that gives that step
 * A failed run or measure prints no figure.
+* include the attenuator's cell
 .include ../cells/kt_atten.spice
+* supply it and hold hl high (the shunt on)
 VDD vdd 0 {vdd}
 VHL hl 0 {vdd}
+* drive the pins from the 100 ohm source: 1 V of differential AC open-circuit, 0 V DC
 VSP sp 0 dc 0 ac 0.5
 VSN sn 0 dc 0 ac -0.5
 RSP sp inp 50 noisy=0
 RSN sn inn 50 noisy=0
+* place the attenuator across the pins
 XA vdd 0 hl inp inn kt_atten
+* start the control script on one thread
 .control
 set num_threads=1
 * sweep three points around 900 MHz and take the middle one
@@ -24,6 +29,7 @@ if $at_same = 0
   echo "atten: AC run failed (no fresh plot); no figures"
   quit 1
 end
+* check that the sweep's middle point is 900 MHz
 let f = real(frequency)
 let f9 = f[1]
 if f9 < 899.9e6 | f9 > 900.1e6

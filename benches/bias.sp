@@ -9,17 +9,23 @@
 *   idd_ua    the block's supply current (uA), for the layout's current densities;
 *   nb1_v     the nb1 line's voltage, and vg_v, ncas_v.
 * A failed operating point prints no figure.
+* include the bias generator's cell
 .include ../cells/kt_bias.spice
+* supply and enable it
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
+* feed the 10 uA reference from an outside supply of its own
 VRS vrs 0 {vdd}
 IREF vrs iref 10u
+* hold lp and hl low (normal mode)
 VLP lp 0 0
 VHL hl 0 0
+* place the bias generator
 XB vdd 0 en iref nb1 nb2 nl ncas vg nbuf lp hl eng kt_bias
-* replica of the stage-1 tail, its drain held at 0.28 V
+* load nb1 with a replica of the stage-1 tail, its drain held at 0.28 V
 VD dt 0 0.28
 XMT dt nb1 0 0 sky130_fd_pr__nfet_01v8 l=0.25 w=260 nf=26 ad=39 as=39 pd=143 ps=143
+* start the control script on one thread
 .control
 set num_threads=1
 * solve the operating point; a failed one leaves the old plot current

@@ -6,21 +6,28 @@
 *   gain_db    |v(outp)-v(outn)| / |v(inp)-v(inn)| at 900 MHz
 *   idd_ma     the buffer's supply current (through XSW and the dd node), operating point
 * A failed run or measure prints no figure.
+* include the bias generator's and the buffer's cells
 .include ../cells/kt_bias.spice
 .include ../cells/kt_buffer.spice
+* supply kt_bias and the buffer apart, and enable both
 VDD vdd 0 {vdd}
 VDDO vddo 0 {vdd}
 VEN en 0 {vdd}
+* feed kt_bias its 10 uA reference
 IREF vdd iref 10u
+* hold the inputs at vdd with 1 V of differential AC on them
 VIP inp 0 dc {vdd} ac 0.5
 VIN inn 0 dc {vdd} ac -0.5
-* kt_bias in normal mode: lp and hl tied low
+* place kt_bias in normal mode: lp and hl tied low
 XB vdd 0 en iref nb1 nb2 nl ncas vg nbuf 0 0 eng kt_bias
+* place the buffer on its own supply
 XO vddo 0 en inp inn outp outn nbuf kt_buffer
+* load each output with the detector's 150 fF || 20 kohm
 RLP outp 0 20k
 RLN outn 0 20k
 CLP outp 0 150f
 CLN outn 0 150f
+* start the control script on one thread
 .control
 set num_threads=1
 * solve the operating point and read the buffer's supply current
@@ -41,6 +48,7 @@ if $bf_same = 0
   echo "buffer: AC run failed (no fresh plot); no figures"
   quit 1
 end
+* check that the sweep's middle point is 900 MHz
 let f = real(frequency)
 let f9 = f[1]
 if f9 < 899.9e6 | f9 > 900.1e6

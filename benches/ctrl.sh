@@ -1,20 +1,25 @@
 #!/usr/bin/env bash
 # kt_ctrl bench runner
+# stop on unset variables and failed pipes
 set -u -o pipefail
 
+# find the project's root and the run folder
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${SIGNOFF_DIR:-$root/build/ctrl}
 
+# fail with a message and no figures
 die() {
   echo "ctrl: $*; no figures" >&2
   exit 1
 }
 
+# check the tools; clear the run folder's old files
 command -v iverilog >/dev/null 2>&1 || die "iverilog not found"
 command -v vvp >/dev/null 2>&1 || die "vvp not found"
 mkdir -p "$out" || die "cannot create $out"
 rm -f "$out/kt_ctrl_tb.vvp" "$out/compile.log" "$out/sim.log"  # nothing stale is read
 
+# compile the RTL and its testbench; stop on an error, print any warnings
 if ! iverilog -g2012 -Wall -s kt_ctrl_tb -o "$out/kt_ctrl_tb.vvp" \
     "$root/rtl/kt_ctrl.sv" "$root/tb/kt_ctrl_tb.sv" >"$out/compile.log" 2>&1; then
   cat "$out/compile.log" >&2
@@ -28,7 +33,7 @@ rc=$?
 grep '^FAIL: ' "$out/sim.log" >&2
 [ "$rc" -eq 0 ] || { tail -n 5 "$out/sim.log" >&2; die "vvp exited with $rc"; }
 
-# each figure exactly once, as the whole line
+# read each figure: exactly once, as the whole line
 fig() {
   local lines
   lines=$(grep -E "^$1 = " "$out/sim.log")
@@ -39,5 +44,6 @@ fig() {
 failures=$(fig failures) || exit 1
 unknown=$(fig unknown_outputs) || exit 1
 
+# print the figures
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"

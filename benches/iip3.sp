@@ -1,26 +1,34 @@
 * kowtune iip3 bench
+* include the chain in its fixture
 .include fixture.inc
-* the lowest of the five levels, 10 dB apart (dBm a tone)
+* set the lowest of the five levels, 10 dB apart (dBm a tone)
 .param iip3_start=-85
+* hand it to the control script
 .csparam ipstart={iip3_start}
+* start the control script on one thread
 .control
 set num_threads=1
+* run the trim search (benches/tune.ctl)
 source benches/tune.ctl
+* tighten reltol for the products, and keep the outputs
 option reltol=1e-5
 save outp outn
+* step up through the levels until two are usable
 set ip_bad = 0
 set ip_k = 0
 foreach ip_j 0 1 2 3 4
+  * take this level (dBm a tone)
   let ip_x = ipstart + 10*$ip_j
   set ip_p = "$&ip_x"
   if $ip_bad = 0 & $ip_k < 2
-    * per-side peak: half the differential EMF
+    * set each tone's per-side peak: half the differential EMF
     let ip_v = sqrt(8*100*1e-3*10^($ip_p/10))/2
     let ip_vn = -ip_v
     alter @vsp[sin] = [ 0 $&ip_v 895e6 ]
     alter @vsn[sin] = [ 0 $&ip_vn 895e6 ]
     alter @vsp2[sin] = [ 0 $&ip_v 905e6 ]
     alter @vsn2[sin] = [ 0 $&ip_vn 905e6 ]
+    * run 500 ns from 100 ns at 10 ps; stop on a failed run
     set ip_before = "$curplot"
     tran 10p 500n 100n 10p
     strcmp ip_same "$curplot" "$ip_before"
@@ -28,6 +36,7 @@ foreach ip_j 0 1 2 3 4
       echo "iip3: transient at $ip_p dBm failed (no fresh plot); no figures"
       set ip_bad = 1
     end
+    * take the differential output on its 10 ps grid; check it: 40001 points from 100 ns
     if $ip_bad = 0
       let vd = v(outp) - v(outn)
       linearize vd
@@ -39,6 +48,7 @@ foreach ip_j 0 1 2 3 4
         set ip_bad = 1
       end
     end
+    * measure each tone's and product's bin in two 200 ns windows
     if $ip_bad = 0
       foreach ip_w 1 2
         let ip_lo = ($ip_w - 1)*20000
@@ -51,7 +61,7 @@ foreach ip_j 0 1 2 3 4
           set ip_a{$ip_f}_{$ip_w} = "$&ip_a"
         end
       end
-      * the tones: a gain of at least 10 dB over the differential EMF
+      * check the tones: a gain of at least 10 dB over the differential EMF
       let ip_e = sqrt(8*100*1e-3*10^($ip_p/10))
       if $ip_a895_2 < 3.16*ip_e | $ip_a905_2 < 3.16*ip_e
         echo "iip3: tones at $ip_p dBm not found at the output; no figures"
@@ -59,7 +69,7 @@ foreach ip_j 0 1 2 3 4
       end
     end
     if $ip_bad = 0
-      * floor: the larger empty bin against the smaller product (second window)
+      * compare the floor, the larger empty bin, with the smaller product (second window)
       let ip_fl = $ip_a890_2
       if $ip_a910_2 > ip_fl
         let ip_fl = $ip_a910_2
@@ -76,7 +86,7 @@ foreach ip_j 0 1 2 3 4
           echo "iip3: products at $ip_p dBm are within 60 dB of the empty bins: level not used, 10 dB up"
         end
       else
-        * settling: the products in the two windows
+        * check settling: the products in the two windows
         let ip_d1 = abs(20*log10($ip_a885_1/$ip_a885_2))
         let ip_d2 = abs(20*log10($ip_a915_1/$ip_a915_2))
         if ip_d1 > 0.1 | ip_d2 > 0.1
@@ -97,6 +107,7 @@ foreach ip_j 0 1 2 3 4
     end
   end
 end
+* stop unless two levels were usable
 if $ip_bad = 0 & $ip_k < 2
   echo "iip3: no two usable levels among the five from iip3_start; no iip3"
   set ip_bad = 1
@@ -104,8 +115,9 @@ end
 if $ip_bad = 1
   quit 1
 end
-* figures from the second window of each level (l, u: lower and upper products;
+* take the figures from the second window of each level (l, u: lower and upper products;
 * f, g: the 895 and 905 MHz tones)
+* find the IM3 slopes; keep the one farther from 3
 let ip_dp = $ip_lv2 - ($ip_lv1)
 let im3_slope_lower = 20*log10($ip_l2/$ip_l1)/ip_dp
 let im3_slope_upper = 20*log10($ip_u2/$ip_u1)/ip_dp
@@ -113,7 +125,7 @@ let im3_slope = im3_slope_lower
 if abs(im3_slope_upper - 3) > abs(im3_slope_lower - 3)
   let im3_slope = im3_slope_upper
 end
-* dBc of the worse side at each level
+* take the dBc of the worse side at each level
 let ip_cl = 20*log10($ip_l1/$ip_f1)
 let ip_cu = 20*log10($ip_u1/$ip_g1)
 let im3_dbc_low = ip_cl
@@ -126,12 +138,13 @@ let im3_dbc_high = ip_cl
 if ip_cu > ip_cl
   let im3_dbc_high = ip_cu
 end
-* tone gain at the lower level, the lower of the two tones, against the EMF
+* take the tone gain at the lower level, the lower of the two tones, against the EMF
 let ip_x = 20*log10($ip_f1/$ip_e1)
 let tone_gain_db = 20*log10($ip_g1/$ip_e1)
 if ip_x < tone_gain_db
   let tone_gain_db = ip_x
 end
+* print the figures
 echo "im3_slope = $&im3_slope"
 echo "im3_slope_lower = $&im3_slope_lower"
 echo "im3_slope_upper = $&im3_slope_upper"
@@ -139,10 +152,12 @@ echo "im3_dbc_low = $&im3_dbc_low"
 echo "im3_dbc_high = $&im3_dbc_high"
 echo "tone_gain_db = $&tone_gain_db"
 echo "im3_level_low_dbm = $ip_lv1"
+* stop unless the IM3 slope is 3 +- 0.3 dB/dB
 if abs(im3_slope_lower - 3) > 0.3 | abs(im3_slope_upper - 3) > 0.3
   echo "iip3: IM3 slope outside 3 +- 0.3 dB/dB between $ip_lv1 and $ip_lv2 dBm: the products are not third-order (limiting or a floor); no iip3"
   quit 1
 end
+* extrapolate the IIP3 from the lower level and print it
 let iip3_dbm = $ip_lv1 - im3_dbc_low/2
 echo "iip3_dbm = $&iip3_dbm"
 .endc

@@ -2,10 +2,10 @@
 """kowtune model bench: fits model/kt_model.va to the transistor chain at one
 corner and prints how far the fitted model's gain lies from the chain's.
 
-signoff runs it once a corner as a command bench (cell = the five leaf blocks),
-with SIGNOFF_HEADER (models, corner, temperature, supply), SIGNOFF_NETLIST (the
-blocks: both stages extracted, the others from their schematics) and SIGNOFF_DIR
-(the run folder).
+signoff runs it once a corner as a command bench (cell = kt_core), with
+SIGNOFF_HEADER (models, corner, temperature, supply), SIGNOFF_NETLIST (the core
+extracted C only, each transistor's fingers merged) and SIGNOFF_DIR (the run
+folder).
 
 Mode (architecture, "Modes"): --mode normal (the default), lp or hl fits the
 model to the chain in that mode: the chain deck sets the fixture's mode
@@ -54,20 +54,24 @@ import re
 import subprocess
 import sys
 
+# set the tone's frequency
 F_MID = 900e6
-# the modes: the fixture's parameter that each sets to 1 (normal sets none)
+# name the modes: the fixture's parameter that each sets to 1 (normal sets none)
 MODES = {"normal": None, "lp": "lp_mode", "hl": "hl_mode"}
 MODE_WORDS = {"normal": "normal mode (lp and hl low)",
               "lp": "low-power mode (lp high: the stages' tails and the buffer's sinks halved)",
               "hl": "high-linearity mode (hl high: kt_atten's shunt across the input, the neg-gm cells off)"}
+# set the passband and Boltzmann's constant
 BAND = (860e6, 940e6)
 K_BOLTZ = 1.380649e-23
 
 
+# raise BenchError for a failed step: no figure, a non-zero exit
 class BenchError(Exception):
     pass
 
 
+# read a variable that signoff sets; fail if it is missing
 def need_env(name):
     v = os.environ.get(name, "")
     if not v:
@@ -75,6 +79,7 @@ def need_env(name):
     return v
 
 
+# read a SPICE number with its scale suffix
 def spice_number(s):
     m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", s.strip())
     if not m:
@@ -90,6 +95,7 @@ def spice_number(s):
     return float(m.group(1))
 
 
+# read one coil's L and series R from its cell
 def coil_values(root):
     """L and series R of one kt_coil, from its cell: the model's coils are two in series.
     R1 is the parameter rs ({rs}); its default on the .subckt line (the specification's
@@ -112,6 +118,7 @@ def coil_values(root):
     return vals["L1"], vals["R1"]
 
 
+# copy the kowtune subcircuit from its cell
 def top_cell(root):
     """The kowtune subcircuit alone (its leaf cells come from SIGNOFF_NETLIST)."""
     lines, on = [], False
@@ -127,6 +134,7 @@ def top_cell(root):
     return "".join(lines)
 
 
+# copy the fixture without its .include line
 def fixture_body(root):
     out = []
     for line in open(os.path.join(root, "benches", "fixture.inc")):
@@ -136,6 +144,7 @@ def fixture_body(root):
     return "".join(out)
 
 
+# read the mode from the command line
 def mode_from_args(argv):
     """The mode given on the command line (--mode NAME or --mode=NAME); normal if none."""
     mode = "normal"
@@ -156,6 +165,7 @@ def mode_from_args(argv):
     return mode
 
 
+# write the deck lines that set the mode
 def mode_lines(mode):
     """The deck lines that set the mode after the fixture (ngspice keeps the last definition)."""
     if MODES[mode] is None:
@@ -164,6 +174,7 @@ def mode_lines(mode):
             f".param {MODES[mode]}=1\n")
 
 
+# run ngspice on a deck into its log; fail on a non-zero exit
 def run_ngspice(deck_path, log_path, root):
     with open(log_path, "w") as log:
         p = subprocess.run(["ngspice", "-b", deck_path], cwd=root, stdout=log,
@@ -174,6 +185,7 @@ def run_ngspice(deck_path, log_path, root):
     return text
 
 
+# read the figures that a run printed, the last value of each
 def figures(text, names):
     out = {}
     for n in names:
@@ -184,6 +196,7 @@ def figures(text, names):
     return out
 
 
+# read a wrdata table by its column names
 def read_table(path):
     rows = [l.split() for l in open(path) if l.strip()]
     if len(rows) < 3:
@@ -195,8 +208,9 @@ def read_table(path):
     return {h: [r[i] for r in data] for i, h in enumerate(head)}
 
 
-# ---- 1. the chain ----------------------------------------------------------
+# ---- 1. run the chain ---------------------------------------------------------
 
+# name the stages' gate nodes as the netlist has them
 def gate_nodes(netlist):
     """The stages' gate nodes under the chain's instance x1 (its core xc)."""
     flat = False
@@ -210,8 +224,10 @@ def gate_nodes(netlist):
     return {f"md_g{k}{s}": f"x1.xc.xs{k}{sep}g{s}" for k in (1, 2) for s in ("p", "n")}
 
 
+# write the chain's deck, run it and read its figures and AC table
 def run_chain(root, d, mode="normal"):
     deck = os.path.join(d, "chain.sp")
+    # write the deck: header, netlist, coil, kowtune, the fixture, the mode, the control part
     with open(deck, "w") as f:
         f.write(f"* kowtune model bench: the transistor chain in {mode} mode (written by benches/model.py)\n")
         f.write(f".include {need_env('SIGNOFF_HEADER')}\n")
@@ -221,7 +237,7 @@ def run_chain(root, d, mode="normal"):
         f.write(fixture_body(root))
         f.write(mode_lines(mode))
         f.write(".control\nset num_threads=1\n")
-        # setcs keeps the folder's case: `set` lowercases its value, and a run folder
+        # keep the folder's case with setcs: `set` lowercases its value, and a run folder
         # with capitals (a clone under mktemp's /tmp/tmp.XXXXXXXXXX) then misses its files
         f.write(f'setcs md_dir = "{d}"\n')
         # name the stages' gate nodes as the netlist has them: the core extracted flat
@@ -229,6 +245,7 @@ def run_chain(root, d, mode="normal"):
         for k, v in gate_nodes(need_env('SIGNOFF_NETLIST')).items():
             f.write(f"setcs {k} = {v}\n")
         f.write("source benches/model_chain.ctl\n.endc\n.end\n")
+    # run it; read the figures and the AC table
     text = run_ngspice(deck, os.path.join(d, "chain.log"), root)
     ch = figures(text, ["tune1", "tune2", "iq1_ua", "iq2_ua", "chain_onoise_v_rthz",
                         "chain_settled_mv", "chain_t_wake_ns", "chain_i_on_ma", "chain_vocm_v",
@@ -242,8 +259,9 @@ def run_chain(root, d, mode="normal"):
     return ch
 
 
-# ---- 2. the fit ------------------------------------------------------------
+# ---- 2. fit the model ------------------------------------------------------
 
+# find a frequency's index on the grid; fail if it is not on it
 def index_of(fgrid, f0):
     i = min(range(len(fgrid)), key=lambda k: abs(fgrid[k] - f0))
     if abs(fgrid[i] - f0) > 1e3:
@@ -251,6 +269,7 @@ def index_of(fgrid, f0):
     return i
 
 
+# find a response's pole, Q and peak
 def pole_q_peak(fgrid, h):
     """Pole (peak, parabolic between grid points), Q from the -3 dB edges, peak value."""
     n = len(h)
@@ -277,14 +296,17 @@ def pole_q_peak(fgrid, h):
     return fp, math.sqrt(fa * fb) / (fb - fa), hpk
 
 
+# compute a tank's impedance: c and g across the coil
 def tank_z(f, c, g, l, r):
     w = 2 * math.pi * f
     return 1 / (1j * w * c + g + 1 / (1j * w * l + r))
 
 
+# fit a tank's c and g to its pole and Q, and its gm to its peak
 def fit_tank(fgrid, h, l, r):
     """c and g across the coils (l, r) that give the measured pole and Q; gm from the peak."""
     fp, q, hpk = pole_q_peak(fgrid, h)
+    # start from the pole and Q with the coil's loss; correct c and g until the model's agree
     w = 2 * math.pi * fp
     c = 1 / (w * w * l)
     gl = r / (w * l) ** 2
@@ -300,13 +322,16 @@ def fit_tank(fgrid, h, l, r):
             break
     else:
         raise BenchError("the tank fit did not converge in 40 steps")
+    # read gm from the peak against the fitted tank's impedance
     g = gtot - gl
     zm = [abs(tank_z(x, c, g, l, r)) for x in fine]
     _, _, zpk = pole_q_peak(fine, zm)
     return {"f": fp, "q": q, "hpk": hpk, "c": c, "g": g, "gm": hpk / zpk}
 
 
+# fit the model's parameters to the chain's node voltages at 900 MHz
 def fit(root, ch, vdd):
+    # read the input admittance and each tank's ratio to its gate
     ac = ch["ac"]
     fg = ac["f"]
     i9 = index_of(fg, F_MID)
@@ -317,6 +342,7 @@ def fit(root, ch, vdd):
     h2 = [abs(a / b) for a, b in zip(ac["vt2"], ac["vg2"])]
     t1 = fit_tank(fg, h1, l, r)
     t2 = fit_tank(fg, h2, l, r)
+    # collect the parameters; fail on an input admittance that is not passive
     p = {
         "gin": y.real,
         "cin": y.imag / (2 * math.pi * F_MID),
@@ -334,8 +360,9 @@ def fit(root, ch, vdd):
     return p, tanks
 
 
-# ---- 3. the model ----------------------------------------------------------
+# ---- 3. run the model ------------------------------------------------------
 
+# compile the model with OpenVAF
 def compile_model(root, d):
     osdi = os.path.join(d, "kt_model.osdi")
     p = subprocess.run(["openvaf", os.path.join(root, "model", "kt_model.va"), "-o", osdi],
@@ -345,12 +372,14 @@ def compile_model(root, d):
     return osdi
 
 
+# write the model card from the parameters
 def model_card(p):
     keys = ["gin", "cin", "kin", "gm1", "c1", "g1", "l1v", "r1v", "k12", "gm2", "c2",
             "g2", "l2v", "r2v", "ab", "vocm", "ven", "tau", "son"]
     return ".model ktm kt_model (" + " ".join(f"{k}={p[k]:.9g}" for k in keys) + ")\n"
 
 
+# write a deck of the model with the chain's source and load, and a control part
 def model_deck(path, osdi, p, vdd, control):
     """The model with the chain's source (100 ohm differential) and load (150 fF || 20 kohm a side)."""
     with open(path, "w") as f:
@@ -365,6 +394,7 @@ def model_deck(path, osdi, p, vdd, control):
         f.write(".control\nset num_threads=1\n" + control + ".endc\n.end\n")
 
 
+# run AC over the chain's grid and write the gain
 MODEL_AC = """ac lin 601 600e6 1200e6
 let f = real(frequency)
 let gdb = db(mag(v(outp) - v(outn)))
@@ -373,6 +403,7 @@ set wr_vecnames
 wrdata {out} f gdb
 """
 
+# run the wake transient and write the envelope (the chain's method)
 MODEL_WAKE = """alter @vsp[sin] = [ 0 50u 900e6 ]
 alter @vsn[sin] = [ 0 -50u 900e6 ]
 alter @ven[pulse] = [ 0 {vdd} 20n 1n 1n 10u 20u ]
@@ -397,6 +428,7 @@ echo "model_t_wake_ns = $&t_wake_ns"
 """
 
 
+# run the model's AC deck and read its gain
 def model_ac(root, d, osdi, p, vdd):
     deck = os.path.join(d, "model_ac.sp")
     out = os.path.join(d, "model_ac.txt")
@@ -406,6 +438,7 @@ def model_ac(root, d, osdi, p, vdd):
     return t["f"], t["gdb"]
 
 
+# run the model's wake deck and read its wake-up time
 def model_wake(root, d, osdi, p, vdd):
     deck = os.path.join(d, "model_wake.sp")
     out = os.path.join(d, "model_wake.txt")
@@ -417,10 +450,12 @@ def model_wake(root, d, osdi, p, vdd):
     return v["model_t_wake_ns"]
 
 
+# set the envelope's levels: half, and 1 dB under its settled value
 C50 = 1 - math.sqrt(0.5)          # 1 - s at which h^2 = 0.5, over (1 - son)
 C91 = 1 - 10 ** (-1 / 40)         # 1 - s at which h^2 = -1 dB, over (1 - son)
 
 
+# estimate ln(1 - son) from the ratio of the model's two times
 def log_one_less_son(r):
     """ln(1 - son) from r = t(-1 dB) / t(half) of the model's envelope, ignoring the
     tanks' ring-up: with s = 1 - exp(-t / tau), r = (ln C91 + L) / (ln C50 + L)."""
@@ -429,6 +464,7 @@ def log_one_less_son(r):
     return min(0.0, (math.log(C91) - r * math.log(C50)) / (r - 1))
 
 
+# find the first time that the envelope reaches a level
 def first_time(path, level):
     t = read_table(path)
     for x, v in zip(t["env_t_ns"], t["env_rel"]):
@@ -437,20 +473,24 @@ def first_time(path, level):
     raise BenchError(f"{path}: the envelope never reaches {level} of its settled value")
 
 
+# read the envelope at a time
 def env_at(path, t_ns):
     t = read_table(path)
     k = min(range(len(t["env_t_ns"])), key=lambda i: abs(t["env_t_ns"][i] - t_ns))
     return t["env_rel"][k]
 
 
+# fit tau and son to the chain's envelope
 def fit_enable(root, d, osdi, p, vdd, t89c):
     """tau and son from the chain's envelope: a first guess from its two times, then
     model runs: for each son, secant steps on tau until the half time agrees (t_half
     scales with tau); around that, secant steps on ln(1 - son) until the -1 dB time
     agrees too. Both within 1 ns; at most 40 model runs."""
+    # read the chain's half time; count the model runs
     t50c = first_time(os.path.join(d, "chain_wake.txt"), 0.5)
     runs = [0]
 
+    # run the model at tau and son; read its two times
     def run(tau, lg):
         if runs[0] >= 40:
             raise BenchError(f"the enable fit did not settle in 40 model runs (chain: half "
@@ -463,6 +503,7 @@ def fit_enable(root, d, osdi, p, vdd, t89c):
               f"half {t50m:.1f} ns, -1 dB {t89m:.1f} ns", file=sys.stderr)
         return t50m, t89m
 
+    # find tau for this son
     def tau_for(lg, tau):
         """tau at which the half time is the chain's, at this son."""
         t50m, t89m = run(tau, lg)
@@ -478,9 +519,11 @@ def fit_enable(root, d, osdi, p, vdd, t89c):
             t50m, t89m = run(tau, lg)
         return tau, t89m
 
+    # guess son and tau from the chain's two times, then fit tau
     lg = log_one_less_son(t89c / t50c)
     tau = -t50c / (math.log(C50) + lg) * 1e-9
     tau, t89m = tau_for(lg, tau)
+    # step ln(1 - son) by secants until the -1 dB time agrees, tau refitted at each step
     lg_prev, e_prev = None, None
     while abs(t89m - t89c) > 1.0:
         e = t89m - t89c
@@ -493,21 +536,26 @@ def fit_enable(root, d, osdi, p, vdd, t89c):
         lg_prev, e_prev = lg, e
         lg = min(0.0, nxt)
         tau, t89m = tau_for(lg, tau)
+    # read the model's half time at the result
     t50m = first_time(os.path.join(d, "model_wake.txt"), 0.5)
     return t89m, t50c, t50m
 
 
+# run the model bench's procedure at one corner in one mode
 def fit_corner(root, d, vdd, mode="normal"):
     """The model bench's procedure at one corner in one mode: chain runs, fit, tau.
     Returns everything."""
+    # run the chain, fit the model, compile it and fit tau and son
     ch = run_chain(root, d, mode)
     p, tanks = fit(root, ch, vdd)
     osdi = compile_model(root, d)
     t_model, t50c, t50m = fit_enable(root, d, osdi, p, vdd, ch["chain_t_wake_ns"])
+    # compute the chain's noise figure at 900 MHz
     ac = ch["ac"]
     i9 = index_of(ac["f"], F_MID)
     a9 = abs(ac["vo"][i9])
     nf = 1 + ch["chain_onoise_v_rthz"] ** 2 / (a9 * a9 * 4 * K_BOLTZ * 290 * 100)
+    # return everything, with both envelopes at 300 ns
     return {"mode": mode, "chain": ch, "p": p, "tanks": tanks, "osdi": osdi, "t_model": t_model,
             "t50_chain": t50c, "t50_model": t50m,
             "env300_chain": env_at(os.path.join(d, "chain_wake.txt"), 300.0),
@@ -515,7 +563,9 @@ def fit_corner(root, d, vdd, mode="normal"):
             "nf_db": 10 * math.log10(nf), "a9": a9}
 
 
+# fit the model and print its figures
 def main():
+    # read the mode, the run folder and the supply
     mode = mode_from_args(sys.argv[1:])
     root = os.getcwd()
     d = need_env("SIGNOFF_DIR")
@@ -523,23 +573,28 @@ def main():
     # print the mode first, so that the log names what was fitted
     print(f"model: fitted in {MODE_WORDS[mode]}")
     r = fit_corner(root, d, vdd, mode)
+    # run the model's AC; fail if its grid differs from the chain's
     ch, p = r["chain"], r["p"]
     fg = ch["ac"]["f"]
     gc = [20 * math.log10(abs(v)) for v in ch["ac"]["vo"]]
     fm, gm = model_ac(root, d, r["osdi"], p, vdd)
     if len(fm) != len(fg) or any(abs(a - b) > 1e3 for a, b in zip(fm, fg)):
         raise BenchError("the model's AC grid differs from the chain's")
+    # write the chain's gain table
     with open(os.path.join(d, "chain_gain.txt"), "w") as f:
         f.write("f gdb\n")
         for a, b in zip(fg, gc):
             f.write(f"{a:.6e} {b:.6f}\n")
+    # take the gain errors at 900 MHz and over the band
     i9 = index_of(fg, F_MID)
     err9 = abs(gm[i9] - gc[i9])
     band = [k for k, x in enumerate(fg) if BAND[0] - 1e3 <= x <= BAND[1] + 1e3]
     errb = max(abs(gm[k] - gc[k]) for k in band)
+    # write the fitted model card
     with open(os.path.join(d, "fit.txt"), "w") as f:
         f.write(f"* kt_model fitted at {os.environ.get('SIGNOFF_CORNER', '?')} in {mode} mode by benches/model.py\n")
         f.write(model_card(p))
+    # print the figures
     t = r["tanks"]
     out = [
         ("tune1", ch["tune1"]), ("tune2", ch["tune2"]),
@@ -570,6 +625,7 @@ def main():
         print(f"{k} = {v:.6g}")
 
 
+# run the bench; a failed step prints no figure and exits non-zero
 if __name__ == "__main__":
     try:
         main()

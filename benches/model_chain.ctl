@@ -1,6 +1,8 @@
 *ng_script
 * model bench: the chain's runs
+* run the trim search (benches/tune.ctl)
 source benches/tune.ctl
+* run AC 600-1200 MHz; stop if it failed
 set tn_before = "$curplot"
 ac lin 601 600e6 1200e6
 strcmp tn_same "$curplot" "$tn_before"
@@ -18,6 +20,7 @@ let vt1 = v(x1.tp1) - v(x1.tn1)
 let vg2 = v($md_g2p) - v($md_g2n)
 let vt2 = v(x1.tp2) - v(x1.tn2)
 let vo = v(outp) - v(outn)
+* split them into real and imaginary parts and write them to chain_ac.txt
 let vin_re = real(vin)
 let vin_im = imag(vin)
 let iin_re = real(iin)
@@ -35,6 +38,7 @@ let vo_im = imag(vo)
 set wr_singlescale
 set wr_vecnames
 wrdata $md_dir/chain_ac.txt f vin_re vin_im iin_re iin_im vg1_re vg1_im vt1_re vt1_im vg2_re vg2_im vt2_re vt2_im vo_re vo_im
+* run .noise around 900 MHz; stop if it failed
 set tn_before = "$curplot"
 noise v(outp,outn) vsp lin 3 899e6 901e6
 strcmp tn_same "$curplot" "$tn_before"
@@ -42,6 +46,7 @@ if $tn_same = 0
   echo "model: chain .noise run failed (no fresh plot); no figures"
   quit 1
 end
+* go back to the spectrum and print the output noise; stop on no noise
 setplot previous
 let on = onoise_spectrum[1]
 if on <= 0
@@ -49,7 +54,7 @@ if on <= 0
   quit 1
 end
 echo "chain_onoise_v_rthz = $&on"
-* -- wake transient (the wake bench's method on a shorter run)
+* -- run the wake transient (the wake bench's method on a shorter run); stop if it failed
 alter @vsp[sin] = [ 0 50u 900e6 ]
 alter @vsn[sin] = [ 0 -50u 900e6 ]
 alter @ven[pulse] = [ 0 $tn_vdd 20n 1n 1n 10u 20u ]
@@ -61,9 +66,10 @@ if $tn_same = 0
   echo "model: chain wake transient failed (no fresh plot); no figures"
   quit 1
 end
+* take the waveforms on the 50 ps grid
 linearize outp outn iref iq1 iq2 vdd#branch vrs#branch
 let vd = v(outp) - v(outn)
-* 200 points of 50 ps: the wake bench's 10 ns window
+* set the wake bench's 10 ns window (200 points of 50 ps); find the envelope (benches/envelope.ctl)
 set env_w = 200
 set env_lo = 0.8e-6
 set env_hi = 1.0e-6
@@ -72,6 +78,7 @@ if $env_ok = 0
   echo "model: chain wake transient: no figures"
   quit 1
 end
+* average the supply current, the output common mode and the reference pins over 0.8-1.0 us
 let isup = -vdd#branch - vrs#branch
 let wl = (t ge 0.8e-6) & (t le 1.0e-6)
 let nwl = mean(wl)*n
@@ -81,17 +88,20 @@ let vcm = mean((v(outp) + v(outn))*wl)*n/nwl/2
 let v_iref = mean(v(iref)*wl)*n/nwl
 let v_iq1 = mean(v(iq1)*wl)*n/nwl
 let v_iq2 = mean(v(iq2)*wl)*n/nwl
+* integrate the supply charge
 let qsup = integ(isup)
 let k0 = vecmax(vector(n)*(t le 20e-9))
-* the window: 350 ns from the enable edge at 20 ns
+* take the energy of one 350 ns window from the enable edge at 20 ns
 let e_win_ns = 350
 let k1 = vecmax(vector(n)*(t le 370e-9))
 let e_win_nj = (qsup[k1] - qsup[k0])*$tn_vdd*1e9
+* write the envelope against the time from the edge to chain_wake.txt
 let env_t_ns = (te - 20e-9)*1e9
 let env_rel = amp/aset
 unset wr_singlescale
 set wr_vecnames
 wrdata $md_dir/chain_wake.txt env_t_ns env_rel
+* print the figures
 echo "chain_settled_mv = $&aset"
 echo "chain_t_wake_ns = $&t_wake_ns"
 echo "chain_i_on_ma = $&i_on_ma"

@@ -2,11 +2,11 @@
 """kowtune ook bench: a 64-bit on-off keyed record through the model, with
 kt_ctrl in the loop.
 
-signoff runs it at tt as a command bench (cell = the five leaf blocks), in
+signoff runs it at tt as a command bench (cell = kt_core), in
 normal mode (bench ook) or, with --mode lp, in low-power mode (bench ook_lp).
 Steps:
   1. the model bench's procedure at this corner in this mode (benches/model.py:
-     the chain with both drawn stages extracted, the mode's parameter set after
+     the chain, the core extracted C only, the mode's parameter set after
      the fixture, trim search, fit, tau): the model fitted at tt in that mode;
   2. noise: the chain's differential output noise at 900 MHz from .noise,
      referred to the source by the chain's gain, plus the 100 ohm source's own
@@ -69,12 +69,13 @@ import subprocess
 import sys
 import concurrent.futures
 
+# import the model bench's procedure from beside this file
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model as mb  # noqa: E402  the model bench's procedure
 
-# the record's 64-bit pattern, sent oldest bit first (pattern[63] first)
+# set the record's 64-bit pattern, sent oldest bit first (pattern[63] first)
 PATTERN = 0xB38F5A1CE9720D64
-# the record's level (dBm available from the source), by mode. Normal: -70 dBm,
+# set the record's level (dBm available from the source), by mode. Normal: -70 dBm,
 # 4 dB above the lowest level with no bit error, -74 dBm (make ook). Low power has
 # about 7 dB less gain (signoff sim model_lp --corner tt: the model 34.4 dB, the
 # chain 34.3 dB, against 41.5 / 41.4 dB in normal mode) and half the chain's noise
@@ -83,22 +84,24 @@ PATTERN = 0xB38F5A1CE9720D64
 # model fitted in lp at tt, the sweep from -56 dBm down in 2 dB steps: no bit error
 # down to -68 dBm, 16 at -70, 32 at -72), so at -64 dBm (564 uV peak open-circuit).
 LEVEL_DBM = {"normal": -70.0, "lp": -64.0}
-# the CTRL byte that starts the record: bit0 run, bit2 lp, bit3 hl
+# set the CTRL byte that starts the record: bit0 run, bit2 lp, bit3 hl
 CTRL_RUN = {"normal": 0x01, "lp": 0x05}
-# the levels kt_ctrl's mode outputs must hold through the record (lp, hl)
+# set the levels that kt_ctrl's mode outputs must hold through the record (lp, hl)
 MODE_PINS = {"normal": (0, 0), "lp": (1, 0)}
+# set the bit's slot, 1 us
 BIT_S = 1e-6
-# kt_ctrl's timing, clk cycles: en 350 ns, strobe at 300 ns, 1 us. The window is cut to
+# set kt_ctrl's timing, clk cycles: en 350 ns, strobe at 300 ns, 1 us. The window is cut to
 # what the strobe needs (its cycle, then en falls): the slowest corner's wake-up to within
 # 1 dB is 238 ns (normal, ss_cold; low power 222 ns), so the strobe at 300 ns leaves 62 ns,
 # three of the detector's 20 ns, after it; 50 ns less window is 12.5 % less energy a bit
 WINDOW, STROBE, PERIOD = 7, 6, 20
+# set the noise sources' step, the serial and system clocks and the seed
 TS_NOISE = 1e-9          # step of the noise sources nI, nQ
 SCLK_HALF = 250e-9        # 2 MHz serial clock, under kt_ctrl's clk/8
 CLK_PERIOD = 50e-9        # kt_ctrl's 20 MHz clock
 SEED = 7                  # the record's noise draw and the transmitter's phase
 
-# ---- bench part: the envelope detector on the load (150 fF || 20 kohm a side),
+# ---- set the bench part, the envelope detector on the load (150 fF || 20 kohm a side),
 # stated, not designed yet. Both figures are what a low-power detector on SKY130
 # at that load would have (estimates from the kit's figures, not a drawn circuit):
 # - input offset 5 mV: its input pair may take about half the load's 150 fF, so
@@ -116,7 +119,7 @@ SEED = 7                  # the record's noise draw and the transmitter's phase
 #   rms over the 1 GHz (1 / T) the draw spans: 0.63 mV.
 DET_EN = 20e-9            # V/rtHz, input-referred, differential
 DET_VOS = 5e-3            # V, input-referred
-# ---- bench part: the slicer's threshold, fixed in volts, from the detector and
+# ---- set the bench part's slicer threshold, fixed in volts, from the detector and
 # the nominal signal, never from the chain's noise (design review RV4). The
 # detector's floor is its offset (a 0 reads 5 mV, moved little by its own
 # 0.63 mV of noise). The nominal 1 at -70 dBm: 283 uV peak from the source times
@@ -129,7 +132,7 @@ DET_VOS = 5e-3            # V, input-referred
 # low-power record keeps this detector and threshold and runs at a higher level
 # (LEVEL_DBM) instead.
 SLICER_V = 10e-3
-# ---- the transmitter's bit grid: its own clock, its slots (each 1's tone for
+# ---- set the transmitter's bit grid: its own clock, its slots (each 1's tone for
 # 1 us) nominally from 250 ns before kt_ctrl's en windows. Timing tolerance
 # stated: +-250 ns (a 1's tone then starts 0 to 500 ns before en rises and
 # spans the strobe at 300 ns with 200 ns to spare; the next slot starts at least
@@ -140,12 +143,14 @@ TX_DRAW = 175e-9
 EN_EST_TOL = 75e-9
 
 
+# convert an available power to the source's peak voltage
 def level_to_vpk(dbm):
     """Peak differential open-circuit voltage of a 100 ohm source with this available power."""
     p = 1e-3 * 10 ** (dbm / 10)
     return math.sqrt(4 * 100 * p) * math.sqrt(2)
 
 
+# compile kt_ctrl and its co-simulation bench with Icarus
 def compile_ctrl(root, d):
     vvp = os.path.join(d, "kt_ctrl.vvp")
     p = subprocess.run(["iverilog", "-g2012", "-o", vvp,
@@ -157,6 +162,7 @@ def compile_ctrl(root, d):
     return vvp
 
 
+# draw the serial port's frames as PWL points
 def serial_pwl(frames, t_start):
     """PWL points (0/1 V) of csb, sclk and sdi for 12-bit frames (addr, data), MSB first.
     sdi changes 50 ns after sclk falls; sclk rises 250 ns later; csb frames each."""
@@ -164,11 +170,13 @@ def serial_pwl(frames, t_start):
     t = t_start
     edge = 2e-9
 
+    # add a step with a 2 ns edge to a PWL list
     def step(lst, at, v):
         if lst[-1][1] != v:
             lst.append((at, lst[-1][1]))
             lst.append((at + edge, v))
 
+    # send each frame's 12 bits, MSB first, csb low around them
     for addr, data in frames:
         word = (addr << 8) | data
         step(csb, t, 0)
@@ -184,11 +192,14 @@ def serial_pwl(frames, t_start):
     return csb, sclk, sdi, t_end
 
 
+# write PWL points as an ngspice pwl()
 def pwl(points):
     return "pwl(" + " ".join(f"{a:.6e} {b:g}" for a, b in points) + ")"
 
 
+# write the record's deck; return what the check needs
 def record_deck(path, fitres, vvp, vdd, dbm, sig_side, d):
+    # read the fit and the codes
     p = fitres["p"]
     mode = fitres["mode"]
     tune1, tune2 = int(fitres["chain"]["tune1"]), int(fitres["chain"]["tune2"])
@@ -198,15 +209,17 @@ def record_deck(path, fitres, vvp, vdd, dbm, sig_side, d):
     frames += [(0x1, WINDOW), (0x2, STROBE), (0x3, PERIOD)]
     frames += [(0x8 + k, (PATTERN >> (8 * k)) & 0xFF) for k in range(8)]
     frames += [(0x4, CTRL_RUN[mode])]
+    # draw the serial frames from 400 ns
     t_ser0 = 400e-9
     csb, sclk, sdi, t_cs = serial_pwl(frames, t_ser0)
-    # en's first rise, estimated: csb's rising edge through two synchroniser
+    # estimate en's first rise: csb's rising edge through two synchroniser
     # flops, the write and the run flop (178 ns after it in the run of b6d3961);
     # checked against the run within EN_EST_TOL
     t0 = t_cs + 175e-9
-    # the transmitter's bit grid, at its own seeded phase
+    # draw the transmitter's bit grid at its own seeded phase
     phase = random.Random(SEED).uniform(-TX_DRAW, TX_DRAW)
     slot0 = t0 - 0.25 * BIT_S + phase
+    # draw the pattern's bits as PWL points, oldest first
     bits = [(PATTERN >> (63 - k)) & 1 for k in range(64)]
     bp = [(0, 0)]
     for k, b in enumerate(bits):
@@ -214,9 +227,11 @@ def record_deck(path, fitres, vvp, vdd, dbm, sig_side, d):
         if bp[-1][1] != b:
             bp.append((a, bp[-1][1]))
             bp.append((a + 2e-9, b))
+    # set the run's end, the noise sources' start and the tone's peak
     t_stop = t0 + 64 * BIT_S + 0.5 * BIT_S
     td_noise = t0 - 0.5 * BIT_S
     vpk = level_to_vpk(dbm)
+    # write the deck
     with open(path, "w") as f:
         f.write(f"* kowtune ook record on the model fitted at tt in {mode} mode, {dbm:g} dBm "
                 f"(written by benches/ook.py)\n")
@@ -252,7 +267,7 @@ def record_deck(path, fitres, vvp, vdd, dbm, sig_side, d):
         f.write(".model latch d_dff\n")
         f.write("ALAT cmp strobe NULL NULL det NULL latch\n")
         f.write("* kt_ctrl in Icarus through d_cosim; its clock, reset and serial port\n")
-        # the compiled bench by its name alone: ngspice lowercases a .model's strings, so a
+        # name the compiled bench alone: ngspice lowercases a .model's strings, so a
         # path with capitals (a clone under mktemp's /tmp/tmp.XXXXXXXXXX) is not found; the
         # record runs in its own folder (record(), below), where the copy of it lies
         f.write(f".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{os.path.basename(vvp)}\"]\n")
@@ -270,7 +285,7 @@ def record_deck(path, fitres, vvp, vdd, dbm, sig_side, d):
                 "[stba deta wakea c10 c11 c12 c20 c21 c22 lpa hla] d2a\n")
         f.write(".control\nset num_threads=1\n")
         f.write("save ena stba deta wakea env outp outn c10 c11 c12 c20 c21 c22 lpa hla\n")
-        # tmax 1 us: the noise sources' 50 ps breakpoints set the step through the record
+        # set tmax to 1 us: the noise sources' 1 ns breakpoints set the step through the record
         f.write(f"tran 5n {t_stop:.6e} 0 1u\n")
         f.write("linearize ena stba deta wakea env outp outn c10 c11 c12 c20 c21 c22 lpa hla\n")
         f.write("set wr_singlescale\nset wr_vecnames\n")
@@ -280,6 +295,7 @@ def record_deck(path, fitres, vvp, vdd, dbm, sig_side, d):
             "codes": (tune1, tune2), "mode": mode}
 
 
+# find a waveform's rising and falling crossings of a level
 def edges(t, v, lvl):
     up, dn = [], []
     for k in range(1, len(v)):
@@ -290,7 +306,9 @@ def edges(t, v, lvl):
     return up, dn
 
 
+# read the record: decisions, errors, mode pins, wake and the noise at the load
 def read_record(d, info, vdd):
+    # find en's windows, the strobes and wake's rises; fail on fewer than 64
     tab = mb.read_table(os.path.join(d, "record.txt"))
     t = tab["time"]
     en_up, en_dn = edges(t, tab["ena"], vdd / 2)
@@ -298,11 +316,12 @@ def read_record(d, info, vdd):
     wk_up, _ = edges(t, tab["wakea"], 0.5)
     if len(en_up) < 64 or len(st_up) < 64 or len(en_dn) < 64:
         raise mb.BenchError(f"kt_ctrl gave {len(en_up)} en windows and {len(st_up)} strobes, not 64")
+    # check the bench's estimate of en's first rise
     if abs(en_up[0] - info["t0"]) > EN_EST_TOL:
         raise mb.BenchError(f"en first rose at {en_up[0]*1e9:.0f} ns, not within {EN_EST_TOL*1e9:.0f} ns "
                             f"of the bench's estimate ({info['t0']*1e9:.0f} ns): the transmitter's "
                             f"phase is not held within its tolerance")
-    # the transmitter's phase met: its first slot's start against 250 ns before en's first rise
+    # take the transmitter's phase met: its first slot's start against 250 ns before en's first rise
     tx_phase = info["slot0"] - (en_up[0] - 0.25 * BIT_S)
     if abs(tx_phase) > TX_TOL:
         raise mb.BenchError(f"the transmitter's phase {tx_phase*1e9:.0f} ns lies outside +-{TX_TOL*1e9:.0f} ns")
@@ -320,18 +339,20 @@ def read_record(d, info, vdd):
                                 f"which needs it {'high' if want else 'low'} (CTRL written "
                                 f"0x{CTRL_RUN[info['mode']]:02x})")
         pins[name] = want
+    # read the codes that kt_ctrl holds
     codes = []
     for g in (("c10", "c11", "c12"), ("c20", "c21", "c22")):
         codes.append(sum((1 << i) for i, n in enumerate(g) if tab[n][-1] > 0.5))
+    # read the decision after each strobe and the envelope at it
     dec, env1, env0 = [], [], []
     for k in range(64):
         ts = st_up[k]
-        # the latched decision 20 ns after strobe's rising edge (the latch's 1 ns delay and more)
+        # read the latched decision 20 ns after strobe's rising edge (the latch's 1 ns delay and more)
         j = next(i for i, x in enumerate(t) if x >= ts + 20e-9)
         dec.append(1 if tab["deta"][j] > 0.5 else 0)
         je = next(i for i, x in enumerate(t) if x >= ts)
         (env1 if info["bits"][k] else env0).append(tab["env"][je])
-    # the noise that reached the load: rms of v_out on the 5 ns grid over the last 100 ns
+    # measure the noise that reached the load: rms of v_out on the 5 ns grid over the last 100 ns
     # of each 0 bit's window, 250-350 ns (the model fully on, no tone)
     acc, cnt = 0.0, 0
     for k in range(64):
@@ -344,8 +365,10 @@ def read_record(d, info, vdd):
                 cnt += 1
     if cnt < 100:
         raise mb.BenchError("too few noise samples in the record's 0 bits")
+    # count the bit errors; check that the one rise of wake came after the 64th strobe
     errors = sum(1 for a, b in zip(dec, info["bits"]) if a != b)
     at_end = 1 if (len(wk_up) == 1 and st_up[63] < wk_up[0] < st_up[63] + BIT_S) else 0
+    # return the figures
     return {
         "bit_errors": errors,
         "wake_rises": len(wk_up),
@@ -362,6 +385,7 @@ def read_record(d, info, vdd):
     }
 
 
+# refer the chain's noise to the source and size the nI, nQ sources
 def noise_setup(r):
     """Source-referred noise density and the sigma of each nI, nQ source."""
     s_in = (r["chain"]["chain_onoise_v_rthz"] / r["a9"]) ** 2 + 4 * mb.K_BOLTZ * 290 * 100
@@ -369,35 +393,42 @@ def noise_setup(r):
     return s_in, sig_side
 
 
+# size the detector's nI, nQ sources
 def det_sigma():
     """The sigma of each of the detector's nI, nQ sources: its density at the carrier is sigma^2 T."""
     return DET_EN / math.sqrt(TS_NOISE)
 
 
+# name the detector and the slicer that the bench assumes
 def detector_words():
     return (f"detector (bench part): input noise {DET_EN*1e9:g} nV/rtHz ({det_sigma()*1e3:.2f} mV rms), "
             f"input offset {DET_VOS*1e3:g} mV; slicer {SLICER_V*1e3:g} mV")
 
 
+# run one record in its own folder; check the codes that kt_ctrl holds
 def record(root, d, r, vvp, vdd, dbm, sig_side):
     os.makedirs(d, exist_ok=True)
-    # a copy of kt_ctrl's compiled bench in the record's folder (the sweep's records each
+    # copy kt_ctrl's compiled bench into the record's folder (the sweep's records each
     # have one), which the deck names without a path
     if os.path.abspath(os.path.dirname(vvp)) != os.path.abspath(d):
         shutil.copyfile(vvp, os.path.join(d, os.path.basename(vvp)))
+    # write the deck
     deck = os.path.join(d, "record.sp")
     info = record_deck(deck, r, vvp, vdd, dbm, sig_side, d)
     # run in the record's folder, where kt_ctrl's compiled bench is named from (above)
     text = mb.run_ngspice(deck, os.path.join(d, "record.log"), d)
     if "ook: record done" not in text:
         raise mb.BenchError(f"the record at {dbm} dBm did not finish; see {d}/record.log")
+    # read the record; fail if kt_ctrl holds other codes than those written
     res = read_record(d, info, vdd)
     if tuple(res["codes"]) != info["codes"]:
         raise mb.BenchError(f"kt_ctrl holds codes {res['codes']}, written {info['codes']}")
     return res
 
 
+# run the record at the mode's level, then the sweep if asked
 def main():
+    # read the sweep switch, the mode and its level, the run folder and the supply
     sweep = "--sweep" in sys.argv[1:] or os.environ.get("KT_OOK_SWEEP") == "1"
     mode = mb.mode_from_args(sys.argv[1:])
     if mode not in LEVEL_DBM:
@@ -408,15 +439,19 @@ def main():
     vdd = float(mb.need_env("SIGNOFF_VDD"))
     # print the mode first, so that the log names the record's mode
     print(f"ook: record in {mb.MODE_WORDS[mode]}, CTRL 0x{CTRL_RUN[mode]:02x}, {level:g} dBm")
+    # fit the model, compile kt_ctrl and set up the noise
     r = mb.fit_corner(root, d, vdd, mode)
     vvp = compile_ctrl(root, d)
     s_in, sig_side = noise_setup(r)
+    # run the model's AC
     fm, gm = mb.model_ac(root, d, r["osdi"], r["p"], vdd)
     df = fm[1] - fm[0]
-    # the chain's noise at the load (for the record's check against the measured rms;
+    # sum the chain's noise at the load (for the record's check against the measured rms;
     # the slicer's threshold does not use it)
     sig_out = math.sqrt(sum(s_in * 10 ** (g / 10) * df for g in gm))
+    # run the record
     res = record(root, d, r, vvp, vdd, level, sig_side)
+    # print the figures
     print(f"ook: {detector_words()}")
     out = [("model_gain_db", gm[mb.index_of(fm, mb.F_MID)]),
            ("tau_ns", r["p"]["tau"] * 1e9),
@@ -435,8 +470,10 @@ def main():
            ("bit_errors", res["bit_errors"])]
     for k, v in out:
         print(f"{k} = {v:.6g}")
+    # stop here unless sweeping
     if not sweep:
         return
+    # run the record at 8 lower levels, 2 dB apart, OOK_JOBS at a time
     levels = [level - 2 * k for k in range(1, 9)]
 
     def one(lv):
@@ -452,11 +489,12 @@ def main():
         e = results[lv]["bit_errors"]
         print(f"ook sweep ({tag}): {lv:g} dBm: {e} bit errors, "
               f"wake {'at the end' if results[lv]['wake_at_end'] else 'not at the end'}")
-    # the lowest level of the unbroken run of error-free levels from the record's level down
+    # find the lowest level of the unbroken run of error-free levels from the record's level down
     for lv in levels if lowest is not None else []:
         if results[lv]["bit_errors"] != 0:
             break
         lowest = lv
+    # print it, or why there is none
     if lowest is None:
         print(f"ook sweep ({tag}): bit errors already at {level:g} dBm, {detector_words()}")
     elif lowest == levels[-1]:
@@ -468,6 +506,7 @@ def main():
               f"{detector_words()}")
 
 
+# run the bench; a failed step prints no figure and exits non-zero
 if __name__ == "__main__":
     try:
         main()

@@ -1,6 +1,6 @@
 * kt_bias: bias generator
 .subckt kt_bias vdd vss en iref nb1 nb2 nl ncas vg nbuf lp hl eng
-* enable inverter
+* invert en (enb) for the mirror's supply switch, the pull-downs and the eng gate
 XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XIN enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 * -- reference: iref (10 uA) into a plain diode, 2 um at L=1. Not cascoded: a cascode
@@ -85,7 +85,7 @@ XNAN2 nn en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1
 XBST vg gb vddb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
 * ncas decoupling: 0.5 pF, charged in under 10 ns by the stack
 XCD ncas vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-* -- enable: every line to vss, the PMOS mirror off
+* -- disable: pull every line to vss and turn the PMOS mirror off while en is low
 XPU pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XD1 nwc enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XD2 nb1 enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
