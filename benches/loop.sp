@@ -1,8 +1,10 @@
 * kt_core loop bench
+* include the chain in its fixture
 .include fixture.inc
 * inject a differential current at the outputs for the reverse run (zero until then)
 IOP 0 outp dc 0 ac 0
 ION 0 outn dc 0 ac 0
+* start the control script on one thread
 .control
 set num_threads=1
 * run the trim search, as the ac bench does
@@ -34,6 +36,7 @@ let rev = mag(v(inp)-v(inn))/mag(v(outp)-v(outn))
 * voltage gain from the pins times the reverse gain back to them, its largest in the band
 let lg = db({$lp_fwd}.fwd) + db(rev)
 let loop_db = vecmax(lg)
+* print the loop's largest gain and both gains at 900 MHz (point 40)
 let f = real(frequency)
 let fwd_db = db({$lp_fwd}.fwd[40])
 let rev_db = db(rev[40])
