@@ -1,23 +1,4 @@
-# kowtune: make targets. Figures are labelled schematic (the hand-written cells
-# simulated), extracted or model. Only `signoff run` (make test) signs off.
-#
-#   make typ [TUNE1=n] [TUNE2=n] [IQ1=ua] [IQ2=ua] [MODE=lp|hl]   whole chain, schematic, tt
-#   make tune [CORNER=name]                          the codes chosen at each corner (both stages extracted)
-#   make corners [CORNER=name] [MODE=lp|hl]          corners plus the mismatch row (both stages extracted)
-#   make iip3                                        two-tone IIP3 at tt (both stages extracted)
-#   make crossings [CROSS_VIEW=schematic]            the six crossing corners, both stages extracted (outside CI)
-#   make rc [CORNERS=tt]                             the chain's ac and noise, both stages extracted R+C beside C only (outside CI)
-#   make layout pex                                  both stages drawn: GDS, budgets; stage 1's DRC, LVS, extraction
-#   make layout-png                                  doc/kt_core_layout.png and the stages' pictures
-#   make model [CORNER=name] [MODE=normal|lp|hl]     fit the Verilog-A model to the chain (both stages extracted) in each
-#                                                    mode (all three unless MODE is set; hl at tt only), both errors
-#   make ook                                         64-bit on-off keyed record on the model fitted at tt, and the level
-#                                                    sweep, in normal and low-power mode
-#   make ctrl                                        kt_ctrl's self-checking bench (Icarus)
-#   make flow                                        kt_ctrl through the kit's stock OpenROAD flow, slack and violations
-#   make datasheet                                   doc/datasheet.md and its plots, from the last make test
-#   make test                                        signoff run (each drawn stage, then the chain), then signoff/pending
-
+# kowtune: make targets
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice

@@ -1,11 +1,4 @@
-* atten bench: kt_atten alone across the 100 ohm source, for signoff/kt_atten.toml.
-* kt_atten (drawn, extracted) with hl high; the source as the chain's fixture has it: 1 V
-* of differential AC open-circuit, 50 ohm a side, at 0 V DC (the shunt's channel sits at
-* the source's DC). Nothing else loads the pins. Prints:
-*   step_db   the loss at 900 MHz from the open-circuit voltage to v(inp)-v(inn), the step
-*             the shunt's on-resistance and its wiring give (about 19 dB at tt)
-*   ron_ohm   the resistance across the pins that gives that step
-* A failed run or measure prints no figure.
+* atten bench: kt_atten alone
 * include the attenuator's cell
 .include ../cells/kt_atten.spice
 * supply it and hold hl high (the shunt on)

@@ -1,18 +1,4 @@
-* bias bench: kt_bias alone, for signoff/kt_bias.toml (kt_bias drawn, extracted R+C).
-* kt_bias enabled in normal mode (lp and hl low), its 10 uA reference from an outside
-* supply of its own (so that the block's supply current is its own), every line left
-* unloaded but nb1 and nb2, each of which drives its own replica of stage 1's tail:
-* kt_stage1's XM5 (260 um at L = 0.25 in 26 fingers) at Vds = 0.28 V, the tail's Vds at
-* tt (kt_stage1's cell comments, schematic operating point). The two replicas are
-* identical and the two lines are identical in the cell, so their currents differ only
-* by what the drawing gives one line and not the other. Prints:
-*   itail_ma  nb1's replica's drain current (mA): what the drawn mirror chain
-*             (PMOS copy, line diode, its wiring) sets in the stage-1 tail;
-*   itail2_ma nb2's replica's drain current (mA), the same for nb2;
-*   match_pct nb2's replica's current over nb1's, less one, in %;
-*   idd_ua    the block's supply current (uA), for the layout's current densities;
-*   nb1_v     the nb1 line's voltage, and vg_v, ncas_v.
-* A failed operating point prints no figure.
+* bias bench: kt_bias alone
 * include the bias generator's cell
 .include ../cells/kt_bias.spice
 * supply and enable it

@@ -1,11 +1,4 @@
-* buffer bench: kt_buffer alone into the detector load, for signoff/kt_buffer.toml.
-* kt_buffer (drawn, extracted) biased by kt_bias (schematic) in normal mode, as in the
-* chain; its inputs held at vdd, as tank 2's coils hold them, with 1 V of differential AC
-* on them; the detector load, 150 fF || 20 kohm a side to vss. The buffer has its own
-* supply (VDDO), so that its current reads apart from kt_bias's. Prints:
-*   gain_db    |v(outp)-v(outn)| / |v(inp)-v(inn)| at 900 MHz
-*   idd_ma     the buffer's supply current (through XSW and the dd node), operating point
-* A failed run or measure prints no figure.
+* buffer bench: kt_buffer alone
 * include the bias generator's and the buffer's cells
 .include ../cells/kt_bias.spice
 .include ../cells/kt_buffer.spice

@@ -1,10 +1,4 @@
-* kt_stage1: first tuned stage. Differential common-source cascode with
-* input AC coupling and gate bias, an NMOS tail, a 3-bit binary MIM tuning
-* bank with switch drivers and biased switch terminals, and one kt_neggm.
-* Tank 1 (coils outside the cell): 2.34 pF a side in all, pole 850 MHz at
-* code 3, typical corner.
-* Ports: vdd vss en inp inn tp tn nb nl ncas vg iq t0 t1 t2
-* (en drives kt_neggm alone; nl is the neg-gm limiters' line)
+* kt_stage1: first tuned stage
 .include kt_neggm.spice
 .subckt kt_stage1 vdd vss en inp inn tp tn nb nl ncas vg iq t0 t1 t2
 * -- input coupling: 4 pF against about 0.3 pF at the gate keeps 93 % of the signal at

@@ -1,10 +1,4 @@
-* kt_stage2: second tuned stage, the same topology as kt_stage1. Differential common-source cascode with
-* input AC coupling and gate bias, an NMOS tail, a 3-bit binary MIM tuning
-* bank with switch drivers and biased switch terminals, and one kt_neggm.
-* Tank 2 (coils outside the cell): 1.88 pF a side in all, pole 948 MHz at
-* code 3, typical corner.
-* Ports: vdd vss en inp inn tp tn nb nl ncas vg iq t0 t1 t2
-* (en drives kt_neggm alone; nl is the neg-gm limiters' line)
+* kt_stage2: second tuned stage
 .include kt_neggm.spice
 .subckt kt_stage2 vdd vss en inp inn tp tn nb nl ncas vg iq t0 t1 t2
 * -- input coupling from tank 1: 3 pF against about 0.1 pF at the gate loses 0.3 dB and

@@ -1,8 +1,7 @@
 # kt antenna check: Magic's antennacheck on one drawn block
 
-# Run from the project's root (make layout), with KT_CELL set to the block's name:
-# reads build/gds/KT_CELL.gds, extracts it in a scratch folder and prints each violation
-# ("Antenna violation detected", with its gate instance, plane and ratio) and a count line.
+# read build/gds/KT_CELL.gds, extract it in a scratch folder, print each violation and a
+# count line; any error stops the script with a message
 if {[catch {
   set cell $::env(KT_CELL)
   set gds [file normalize build/gds/$cell.gds]

@@ -1,39 +1,5 @@
-# kt_stage layout: stage 1 or stage 2 of kowtune (pair, cascodes, tail, coupling caps,
-# gate and bank bias resistors, the 3-bit MIM bank with its switches and drivers, the
-# fixed tank capacitor, the kt_neggm cell and, in stage 2, the cascode gates' RC), drawn
-# with the kit's Magic device generators and wired by this script (boxes of metal and
-# vias; no router). The coils stay outside. One script for both stages: the stage is
-# its parameter and every size is read from the stage's cell.
-#
-# Run from the project's root (make layout):
-#   KT_STAGE=1 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/kt_stage.tcl
-# Writes build/gds/kt_stageN.gds (never committed). Writes no .mag files.
-#
-# Drawn for resistance as well as capacitance (design review RV1, RV2): each path that
-# the architecture budgets is summed here from the drawn geometry and the kit's sheet and
-# cut resistances, and each strap and via array that carries DC current is checked
-# against the kit's current density at ff_hot with no duty-cycle credit; a path over its
-# budget or a strap over its density stops the script with an error. The log prints every
-# figure (make layout: build/layout-kt_stageN.log).
-#
-# Floorplan (x = 0 is the axis; everything on the tp side has its mirror image on the
-# tn side), bottom to top:
-#   coupling caps XCCP (left) / XCCN (right), 2 x 2 MIM units each; inp / inn ports
-#   vss band: metal3 and metal4, 4 um, the full width, a vss port at each end
-#   tail XM5 on the axis, its sources straight onto the band; gate resistors beside it
-#   input pair XM1/XM2: rows of short fingers, common centroid (A B B A, the next row
-#     B A A B), gate straps on metal3 along both sides of each row
-#   cascodes XM3 (left) / XM4 (right); the pair's drains rise to them on metal4 columns,
-#     the tail's drain (cs) rises to the rows between them
-#   tank bands (metal5) from the cascode drains over the bank halves and up the outer edges
-#   bank: tp units left, tn units right (mirror images); between them row A (driver NMOS,
-#     the code inputs' antenna diodes above them, switches XS2..XS0) with the bank tracks,
-#     and row B (driver PMOS)
-#   row C (kt_neggm tail devices), the cross-coupled pair on the axis above it
-#   fixed tank capacitor XCT on the axis (stage 2: the cascode gates' capacitor beside it)
-# Ports on metal in the top cell: vss (both edges), vdd vg nb nl ncas en iq t0 t1 t2 at the
-# left edge, inp inn at the bottom, tp tn at the top corners (to the coils).
-
+# kt_stage layout: stage 1 or stage 2 of kowtune
+# draw the stage named by KT_STAGE; any error stops the script with a message
 if {[catch {
 source layout/kt_lib.tcl
 

@@ -862,3 +862,87 @@ kt_neggm: cross-coupled NMOS negative-gm cell for one tank. Gives -gm of one dev
 - off (design review FC4): en low pulls nl to vss (kt_bias), so the limiters are off and the iq pin floats: an outside reference left on draws nothing. In high-linearity mode kt_bias holds this cell's en low while the chain is on: the pair's tail is open, and the iq pin current runs to vss through the diode and the input limiter (at most IQ_MAX).
 
 Ports: vss en tp tn iq nl (nl: the limiters' bias line)
+
+### benches/atten.sp
+
+atten bench: kt_atten alone across the 100 ohm source, for signoff/kt_atten.toml. kt_atten (drawn, extracted) with hl high; the source as the chain's fixture has it: 1 V of differential AC open-circuit, 50 ohm a side, at 0 V DC (the shunt's channel sits at the source's DC). Nothing else loads the pins. Prints:
+
+step_db the loss at 900 MHz from the open-circuit voltage to v(inp)-v(inn), the step the shunt's on-resistance and its wiring give (about 19 dB at tt)
+
+ron_ohm the resistance across the pins that gives that step A failed run or measure prints no figure.
+
+### benches/buffer.sp
+
+buffer bench: kt_buffer alone into the detector load, for signoff/kt_buffer.toml. kt_buffer (drawn, extracted) biased by kt_bias (schematic) in normal mode, as in the chain; its inputs held at vdd, as tank 2's coils hold them, with 1 V of differential AC on them; the detector load, 150 fF || 20 kohm a side to vss. The buffer has its own
+
+gain_db |v(outp)-v(outn)| / |v(inp)-v(inn)| at 900 MHz
+
+idd_ma the buffer's supply current (through XSW and the dd node), operating point A failed run or measure prints no figure.
+
+### benches/bias.sp
+
+bias bench: kt_bias alone, for signoff/kt_bias.toml (kt_bias drawn, extracted R+C). kt_bias enabled in normal mode (lp and hl low), its 10 uA reference from an outside unloaded but nb1 and nb2, each of which drives its own replica of stage 1's tail: kt_stage1's XM5 (260 um at L = 0.25 in 26 fingers) at Vds = 0.28 V, the tail's Vds at tt (kt_stage1's cell comments, schematic operating point). The two replicas are identical and the two lines are identical in the cell, so their currents differ only by what the drawing gives one line and not the other. Prints:
+
+itail_ma nb1's replica's drain current (mA): what the drawn mirror chain (PMOS copy, line diode, its wiring) sets in the stage-1 tail; itail2_ma nb2's replica's drain current (mA), the same for nb2; match_pct nb2's replica's current over nb1's, less one, in %;
+
+idd_ua the block's supply current (uA), for the layout's current densities;
+
+nb1_v the nb1 line's voltage, and vg_v, ncas_v. A failed operating point prints no figure.
+
+### layout/antenna.tcl
+
+kt antenna check: Magic's antennacheck on one drawn block
+
+### layout/kt_lib.tcl
+
+kt_lib: layout helpers for kowtune's blocks
+
+### layout/kt_stage.tcl
+
+kt_stage layout: stage 1 or stage 2 of kowtune (pair, cascodes, tail, coupling caps, gate and bank bias resistors, the 3-bit MIM bank with its switches and drivers, the fixed tank capacitor, the kt_neggm cell and, in stage 2, the cascode gates' RC), drawn with the kit's Magic device generators and wired by this script (boxes of metal and vias; no router). The coils stay outside. One script for both stages: the stage is its parameter and every size is read from the stage's cell.
+
+Run from the project's root (make layout): KT_STAGE=1 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/kt_stage.tcl Writes build/gds/kt_stageN.gds (never committed). Writes no .mag files.
+
+Drawn for resistance as well as capacitance (design review RV1, RV2): each path that the architecture budgets is summed here from the drawn geometry and the kit's sheet and cut resistances, and each strap and via array that carries DC current is checked against the kit's current density at ff_hot with no duty-cycle credit; a path over its budget or a strap over its density stops the script with an error. The log prints every figure (make layout: build/layout-kt_stageN.log).
+
+Floorplan (x = 0 is the axis; everything on the tp side has its mirror image on the tn side), bottom to top: coupling caps XCCP (left) / XCCN (right), 2 x 2 MIM units each; inp / inn ports vss band: metal3 and metal4, 4 um, the full width, a vss port at each end tail XM5 on the axis, its sources straight onto the band; gate resistors beside it input pair XM1/XM2: rows of short fingers, common centroid (A B B A, the next row B A A B), gate straps on metal3 along both sides of each row cascodes XM3 (left) / XM4 (right); the pair's drains rise to them on metal4 columns, the tail's drain (cs) rises to the rows between them tank bands (metal5) from the cascode drains over the bank halves and up the outer edges bank: tp units left, tn units right (mirror images); between them row A (driver NMOS, the code inputs' antenna diodes above them, switches XS2..XS0) with the bank tracks, and row B (driver PMOS) row C (kt_neggm tail devices), the cross-coupled pair on the axis above it fixed tank capacitor XCT on the axis (stage 2: the cascode gates' capacitor beside it) Ports on metal in the top cell: vss (both edges), vdd vg nb nl ncas en iq t0 t1 t2 at the left edge, inp inn at the bottom, tp tn at the top corners (to the coils).
+
+### signoff/crossings.toml
+
+kowtune crossings: the corners between the locked five that the supply (1.62-1.98 V) and temperature (-40..85 C) ranges allow, and the transistor and resistor/capacitor corners crossed. Not locked and not part of CI: run by `make crossings`. It does not include the locked limits file (that file defines the five sign-off corners); [library] and [[bench]] are those of signoff/kowtune.toml, the [[spec]] rows are copied from the locked limits and judged at every crossing.
+
+### signoff/kt_core_c.toml
+
+kt_core extracted C only, for the chain and the isolation figures `signoff extract signoff/kt_core_c.toml` (make layout) matches the drawn core with cells/kt_core.spice and writes build/extracted/kt_core.spice; layout/isolation.py reads it, and layout/merge_fingers.py turns it into the netlist that signoff/kowtune.toml simulates. Nothing here is run by signoff run.
+
+### signoff/kt_atten.toml
+
+kt_atten drawn: DRC (KLayout and Magic), LVS, R+C extraction, and one row on the attenuator alone with its own short deck. No locked file names this configuration; the five corners are copied from the specification's limits (signoff/kowtune.limits.toml). The layout comes from layout/kt_atten.tcl (make layout): build it before signoff run.
+
+### signoff/kt_bias.toml
+
+kt_bias drawn: DRC (KLayout and Magic), LVS, R+C extraction, and one row on kt_bias alone with its own short deck. No locked file names this configuration; the five corners are copied from signoff/kt_stage1.toml. The layout comes from layout/kt_bias.tcl (make layout DRAWN=kt_bias): build it before signoff run.
+
+### signoff/kt_buffer.toml
+
+kt_buffer drawn: DRC (KLayout and Magic), LVS, R+C extraction, and one row on the buffer alone with its own short deck. No locked file names this configuration; the five corners are copied from the specification's limits (signoff/kowtune.limits.toml). The layout comes from layout/kt_buffer.tcl (make layout): build it before signoff run.
+
+### signoff/kt_stage1.toml
+
+kt_stage1 drawn: DRC (KLayout and Magic), LVS, R+C extraction, and two rows on stage 1 alone with its own short deck. No locked file names this configuration; the five corners are copied from the specification's limits (signoff/kowtune.limits.toml). The layout comes from layout/kt_stage.tcl (make layout): build it before signoff run.
+
+### signoff/kt_stage2.toml
+
+kt_stage2 drawn: DRC (KLayout and Magic), LVS, R+C extraction, and one row on stage 2 alone with its own short deck. No locked file names this configuration; the five corners are copied from the specification's limits (signoff/kowtune.limits.toml). The layout comes from layout/kt_stage.tcl (make layout): build it before signoff run.
+
+### cells/kt_stage1.spice
+
+kt_stage1: first tuned stage. Differential common-source cascode with input AC coupling and gate bias, an NMOS tail, a 3-bit binary MIM tuning bank with switch drivers and biased switch terminals, and one kt_neggm. Tank 1 (coils outside the cell): 2.34 pF a side in all, pole 850 MHz at code 3, typical corner.
+
+Ports: vdd vss en inp inn tp tn nb nl ncas vg iq t0 t1 t2 (en drives kt_neggm alone; nl is the neg-gm limiters' line)
+
+### cells/kt_stage2.spice
+
+kt_stage2: second tuned stage, the same topology as kt_stage1. Differential common-source cascode with input AC coupling and gate bias, an NMOS tail, a 3-bit binary MIM tuning bank with switch drivers and biased switch terminals, and one kt_neggm. Tank 2 (coils outside the cell): 1.88 pF a side in all, pole 948 MHz at code 3, typical corner.
+
+Ports: vdd vss en inp inn tp tn nb nl ncas vg iq t0 t1 t2 (en drives kt_neggm alone; nl is the neg-gm limiters' line)
