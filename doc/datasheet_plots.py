@@ -99,7 +99,7 @@ def make(run):
     ax.set_ylim(15, 50)
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("gain (dB), load over source open-circuit voltage")
-    ax.set_title("kowtune gain after tuning: both stages extracted (model bench), five corners", fontsize=10)
+    ax.set_title("kowtune gain after tuning: kt_core extracted C only (model bench), five corners", fontsize=10)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8, loc="lower center", ncol=2)
     fig.text(0.01, 0.01, src, fontsize=7, color="0.4")

@@ -1,17 +1,21 @@
-#!/usr/bin/env python3
-"""kowtune datasheet: writes doc/datasheet.md from the last sign-off run.
+# kowtune datasheet generator
+"""Writes doc/datasheet.md from the last sign-off run.
 
-    python3 doc/make_datasheet.py [RUN] [--ook-sweep DIR] [--rc FILE] [--out FILE]
+    python3 doc/make_datasheet.py [RUN] [--ook-sweep DIR] [--rc FILE] [--layout-log FILE] [--out FILE]
 
 RUN is the folder that `signoff run signoff/kowtune.toml` (make test) writes,
-build/signoff/kowtune by default; the drawn stages' own runs are RUN/../kt_stage1
-and RUN/../kt_stage2; --ook-sweep the folder of make ook (build/make/ook,
-optional); --rc the table of make rc (build/make-rc.txt, required). The plots
-(doc/datasheet_plots.py) must have been made from the same run. Run from the
-project's root. Anything missing (a file, a figure, a row at a corner, a
-plot) stops it with exit code 1, naming what is missing, and nothing is
-written; only the level sweep of make ook may be absent, and the datasheet
-then says it was not run.
+build/signoff/kowtune by default; the drawn blocks' own runs (make test runs
+them beside it) are RUN/../kt_stage1, kt_stage2, kt_bias, kt_buffer, kt_atten
+and kt_core; --ook-sweep the folder of make ook (build/make/ook, optional);
+--rc the table of make rc (build/make-rc.txt, required); --layout-log the
+printed output of make layout of the same tree (a CI log holds it; optional:
+without it the core's isolation and symmetry figures are left to make layout).
+The plots (doc/datasheet_plots.py) must have been made from the same run, the
+layout pictures by make layout-png. Run from the project's root. Anything
+missing (a file, a figure, a row at a corner, a plot, a picture) stops it with
+exit code 1, naming what is missing, and nothing is written; only the level
+sweep of make ook and the layout log may be absent, and the datasheet then says
+so.
 """
 import argparse
 import csv
@@ -31,7 +35,7 @@ CONFIG = "signoff/kowtune.toml"
 RUN_CMD = "signoff run signoff/kowtune.toml"
 PINS = ["vdd", "vss", "en", "inp", "inn", "outp", "outn", "iref", "iq1", "iq2",
         "t1_0", "t1_1", "t1_2", "t2_0", "t2_1", "t2_2", "lp", "hl"]
-NUMBER = {1: "one", 2: "two", 3: "three", 4: "four"}
+NUMBER = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five"}
 PLOTS = ["ds_gain.png", "ds_wake.png", "ds_nf_current.png"]
 # the coil window's bottom, series loss in ohm (architecture, "Beyond the specification",
 # "Coil window"); its top is the loss that benches/osc_coil.sp sets
@@ -60,7 +64,7 @@ OOK_FIGS = ["model_gain_db", "tau_ns", "noise_in_nv_rthz", "noise_out_mv_rms",
             "env_zero_mv_max", "en_window_ns", "strobe_ns", "bit_period_ns", "wake_rises",
             "wake_at_end", "bit_errors"]
 AC_FIGS = ["tune1", "tune2", "iq1_ua", "iq2_ua", "gain_db", "pole1_mhz", "q1", "pole2_mhz",
-           "q2", "f3lo_mhz", "f3hi_mhz"]
+           "q2", "f3lo_mhz", "f3hi_mhz", "tune_ac_runs"]
 
 
 class Missing(Exception):
@@ -194,8 +198,8 @@ def git_state(rep):
             raise Missing(f"git {' '.join(a)} failed: {p.stderr.strip()}")
         return p.stdout.strip()
     head = git("rev-parse", "--short", "HEAD")
-    # this generator's and the plot script's own outputs do not count as changes of the tree
-    own = re.compile(r"^doc/(datasheet\.md|ds_[a-z_]+\.png)$")
+    # this generator's, the plot script's and make layout-png's outputs do not count as changes of the tree
+    own = re.compile(r"^doc/(datasheet\.md|ds_[a-z_]+\.png|[a-z0-9_]+_layout\.png)$")
     dirty = [l for l in git("status", "--porcelain", "--untracked-files=no").splitlines()
              if l.strip() and not own.match(l.split(None, 1)[-1])]
     inputs = rep.get("inputs", {})
@@ -237,25 +241,40 @@ def run_tag(run, rep):
     return f"{rel(run)} (report.json of {rep['_time'].strftime('%Y-%m-%dT%H:%M:%SZ')})"
 
 
-STAGES = ["kt_stage1", "kt_stage2"]
+# the drawn blocks, each signed off R+C in its own configuration (signoff/BLOCK.toml), and
+# the core that places and wires them (signoff/kt_core.toml: DRC, LVS and its own row, C only)
+BLOCKS = ["kt_stage1", "kt_stage2", "kt_bias", "kt_buffer", "kt_atten"]
+CORE = "kt_core"
+RUNS = BLOCKS + [CORE]
+# the pictures that make layout-png writes (layout/kt_png.py)
+PICTURES = [CORE, "kt_stage1", "kt_stage2"]
 
 
-def stages_view(run):
-    """The drawn stages extracted and the blocks simulated from their schematics, from the run's netlists."""
+def chain_view(run):
+    """The chain as the run simulated it: kt_core extracted, no block from its schematic."""
     nd = os.path.join(run, "netlists")
     try:
         files = sorted(os.listdir(nd))
     except OSError:
         raise Missing(f"the run's netlists folder {rel(nd)} is missing")
     sch = [f[:-len(".schematic.spice")] for f in files if f.endswith(".schematic.spice")]
-    for c in STAGES:
-        if f"{c}.spice" not in files or c in sch:
-            raise Missing(f"{rel(nd)} holds no extracted {c}.spice: the run did not simulate {c} extracted")
-    return sch
+    if sch:
+        raise Missing(f"{rel(nd)} holds {', '.join(sch)} from the schematic: the run did not simulate "
+                      f"the chain as the drawn core alone")
+    if f"{CORE}.spice" not in files:
+        raise Missing(f"{rel(nd)} holds no extracted {CORE}.spice: the run did not simulate {CORE} extracted")
+    return files
 
 
-def rc_table(path):
-    """make rc's table (build/make-rc.txt): its first line names the run, then the markdown table."""
+RC_HEAD = ["corner", "codes, iq1/iq2 (uA)", "gain_900 C only (dB)", "gain_900 R+C (dB)", "R+C - C",
+           "NF C only (dB)", "NF R+C (dB)", "R+C - C"]
+
+
+def rc_table(path, corners):
+    """make rc's table (build/make-rc.txt): its first line names the run, then the markdown table.
+
+    Returns the first line, the table's lines and, for each corner, the gain and noise figure
+    differences R+C less C only."""
     t = read_text(path, "make rc's table")
     lines = t.splitlines()
     if not lines or not lines[0].startswith("# make rc"):
@@ -263,7 +282,20 @@ def rc_table(path):
     rows = [l for l in lines[1:] if l.startswith("|")]
     if len(rows) < 3 or any("MISSING" in l for l in rows):
         raise Missing(f"{rel(path)}: the table is missing or has a missing figure")
-    return lines[0][2:], rows
+    cells = lambda l: [x.strip() for x in l.strip().strip("|").split("|")]
+    if cells(rows[0]) != RC_HEAD:
+        raise Missing(f"{rel(path)}: the table's columns are not {' | '.join(RC_HEAD)}")
+    diff = {}
+    for l in rows[2:]:
+        x = cells(l)
+        try:
+            diff[x[0]] = (float(x[4]), float(x[7]))
+        except (IndexError, ValueError):
+            raise Missing(f"{rel(path)}: unparsed row {l!r}")
+    lost = [c for c in corners if c not in diff]
+    if lost:
+        raise Missing(f"{rel(path)}: no row at {', '.join(lost)}")
+    return lines[0][2:], rows, diff
 
 
 def header_comment(path, lead, what):
@@ -311,20 +343,46 @@ def kt_ctrl_header():
     return regs, " ".join(tail), text
 
 
-def tune_header():
-    lines = header_comment(os.path.join(ROOT, "benches/tune.ctl"), "*", "trim search")
-    h = " ".join(l.strip() for l in lines)
+def tune_steps():
+    """The trim search's targets and steps, read from its code (benches/tune.ctl)."""
+    t = read_text(os.path.join(ROOT, "benches/tune.ctl"), "trim search")
     facts = {}
-    for key, pat in [("poles", r"designed poles \(([0-9.]+) and ([0-9.]+) MHz\)"),
-                     ("q", r"designed Q\s*\(([0-9.]+) and ([0-9.]+)\)"),
-                     ("step", r"at ([0-9.]+) % of f a code"),
-                     ("runs", r"about ([0-9]+) AC runs"),
-                     ("bisect", r"(\w+) bisection steps of iq1 and iq2"),
-                     ("pairs", r"the (\w+) code pairs around the result")]:
-        m = re.search(pat, h)
-        if not m:
-            raise Missing(f"benches/tune.ctl: its header comment no longer says '{pat}'")
-        facts[key] = m.groups()
+    # the designed poles and the step a code: the code correction of each stage
+    for k in (1, 2):
+        m = re.findall(r"floor\(\$tn_c%d \+ \(\$tn_f%d - ([0-9.]+e[0-9]+)\)/\(([0-9.]+)\*\1\) \+ 0\.5\)" % (k, k), t)
+        if len(m) != 1:
+            raise Missing(f"benches/tune.ctl: no single code correction of stage {k} (floor($tn_c{k} + ($tn_f{k} - F)/(STEP*F) + 0.5))")
+        facts[f"pole{k}"] = float(m[0][0]) / 1e6
+        facts[f"step{k}"] = float(m[0][1]) * 100
+    if facts["step1"] != facts["step2"]:
+        raise Missing("benches/tune.ctl: the two stages' code steps differ")
+    # the designed Q: the bisection's targets, the same in steps 3 and 5
+    for k in (1, 2):
+        q = set(re.findall(r"if \$tn_q%d < ([0-9.]+)" % k, t))
+        if len(q) != 1:
+            raise Missing(f"benches/tune.ctl: no single Q target of tank {k} (if $tn_q{k} < Q)")
+        facts[f"q{k}"] = q.pop()
+    # the steps: code corrections (step 2), bisection steps (steps 3 and 5), the code pairs (step 4)
+    def part(a, b):
+        i, j = t.find(f"* -- step {a}:"), t.find(f"* -- step {b}:")
+        if i < 0 or j < i:
+            raise Missing(f"benches/tune.ctl: no steps {a} and {b} (\"* -- step N:\" lines)")
+        return t[i:j]
+    def repeat(txt, what):
+        m = re.findall(r"^\s*repeat ([0-9]+)\s*$", txt, re.M)
+        if len(m) != 1:
+            raise Missing(f"benches/tune.ctl: no single repeat in {what}")
+        return int(m[0])
+    facts["corrections"] = repeat(part(2, 3), "step 2")
+    facts["bisect"] = repeat(part(3, 4), "step 3")
+    tail = t[t.find("* -- step 5:"):]
+    if repeat(tail, "step 5") != facts["bisect"]:
+        raise Missing("benches/tune.ctl: steps 3 and 5 bisect a different number of times")
+    d1 = re.findall(r"^\s*foreach tn_d1 (.*)$", part(4, 5), re.M)
+    d2 = re.findall(r"^\s*foreach tn_d2 (.*)$", part(4, 5), re.M)
+    if len(d1) != 1 or len(d2) != 1:
+        raise Missing("benches/tune.ctl: step 4 has no foreach over tn_d1 and tn_d2")
+    facts["pairs"] = len(d1[0].split()) * len(d2[0].split())
     return facts
 
 
@@ -412,7 +470,9 @@ def pending_rows():
 
 
 def limit_text(r):
-    if "min" in r:
+    if "min" in r and "max" in r:
+        s = f"{fmt(r['min'])} to {fmt(r['max'])} {r['unit']}"
+    elif "min" in r:
         s = f"≥ {fmt(r['min'])} {r['unit']}"
     elif "max" in r:
         s = f"≤ {fmt(r['max'])} {r['unit']}"
@@ -430,13 +490,15 @@ def main():
     ap.add_argument("run", nargs="?", default="build/signoff/kowtune")
     ap.add_argument("--ook-sweep", default="build/make/ook", help="make ook's folder (optional)")
     ap.add_argument("--rc", default="build/make-rc.txt", help="make rc's table")
+    ap.add_argument("--layout-log", default=None,
+                    help="make layout's printed output of the same tree, e.g. the CI log (optional)")
     ap.add_argument("--out", default="doc/datasheet.md")
     a = ap.parse_args()
     os.chdir(ROOT)
     run = a.run.rstrip("/")
-    sts = {c: os.path.join(os.path.dirname(os.path.abspath(run)), c) for c in STAGES}
+    sts = {c: os.path.join(os.path.dirname(os.path.abspath(run)), c) for c in RUNS}
     try:
-        md = build(run, sts, a.ook_sweep, a.rc)
+        md = build(run, sts, a.ook_sweep, a.rc, a.layout_log)
     except Missing as e:
         print(f"make_datasheet: missing: {e}; no datasheet written", file=sys.stderr)
         return 1
@@ -446,7 +508,7 @@ def main():
     return 0
 
 
-def build(run, sts, sweep_dir, rc_path):
+def build(run, sts, sweep_dir, rc_path, layout_log):
     conf, lim_file, corners, rows = limits_and_rows()
     cn = [c["name"] for c in corners]
     cv = {c["name"]: c for c in corners}
@@ -454,16 +516,24 @@ def build(run, sts, sweep_dir, rc_path):
     vals = read_values(os.path.join(run, "spec", "values.csv"), "the sign-off run")
     if not os.path.isfile(os.path.join(run, "spec", "table.md")):
         raise Missing(f"the sign-off run: {rel(run)}/spec/table.md is missing")
-    st = {}   # each drawn stage's own run: report, values, configuration, verdict
-    for c in STAGES:
+    st = {}   # each drawn block's and the core's own run: report, values, configuration, verdict
+    for c in RUNS:
         d = sts[c]
         r_ = read_report(os.path.join(d, "report.json"), f"the {c} run")
+        cf = load_toml(os.path.join(ROOT, f"signoff/{c}.toml"))
+        # the block's corners must be the chain's five, so that its rows stand beside the chain's
+        bc = [x.get("name") for x in cf.get("corner", [])]
+        if bc != cn:
+            raise Missing(f"signoff/{c}.toml's corners ({', '.join(map(str, bc))}) are not {lim_file}'s ({', '.join(cn)})")
+        par = cf.get("library", {}).get("parasitics")
+        if not par:
+            raise Missing(f"signoff/{c}.toml names no parasitics in [library]")
         st[c] = {"dir": d, "rep": r_, "vals": read_values(os.path.join(d, "spec", "values.csv"), f"the {c} run"),
-                 "conf": load_toml(os.path.join(ROOT, f"signoff/{c}.toml")),
+                 "conf": cf, "parasitics": par, "inputs_differ": git_state(r_)[3],
                  "verdict": "SIGNOFF " + str(r_["verdict"]).upper()}
-    rc_run, rc_rows = rc_table(os.path.join(ROOT, rc_path) if not os.path.isabs(rc_path) else rc_path)
+    rc_run, rc_rows, rc_diff = rc_table(os.path.join(ROOT, rc_path) if not os.path.isabs(rc_path) else rc_path, cn)
     head, dirty, n_in, differ = git_state(rep)
-    sch_blocks = stages_view(run)
+    net_files = chain_view(run)
     verdict = "SIGNOFF " + str(rep["verdict"]).upper()
     date = run_date(rep)
     tag = run_tag(run, rep)
@@ -496,7 +566,7 @@ def build(run, sts, sweep_dir, rc_path):
     if ports != PINS:
         raise Missing(f"the pin table lists {' '.join(PINS)} but cells/kowtune.spice's .subckt kowtune has {' '.join(ports)}")
     regs, reg_tail, ctrl_text = kt_ctrl_header()
-    tune = tune_header()
+    tune = tune_steps()
     pend = pending_rows()
     diagram = block_diagram()
 
@@ -530,20 +600,27 @@ def build(run, sts, sweep_dir, rc_path):
         m = re.match(r"^stretch row (\w+), (met|missed)\b", n)
         if m:
             stretch_note[m.group(1)] = (m.group(2), n)
-    st_rows = []   # (stage, row, {corner: value}, status)
-    for sc in STAGES:
+    st_rows = []   # (block, row, {corner: value}, status): each drawn block's and the core's own rows
+    for sc in RUNS:
         rows_s = st[sc]["conf"].get("spec", [])
         if not rows_s:
             raise Missing(f"signoff/{sc}.toml has no [[spec]] row")
         stat = {i["name"]: i for i in st[sc]["rep"]["checks"].get("spec", {}).get("items", [])}
         for r in rows_s:
             got = {}
-            for c in cn:
+            for c in r.get("corners", cn):
                 x = st[sc]["vals"].get((r["name"], c))
                 if x is None:
                     raise Missing(f"the {sc} run's values.csv: row {r['name']} at {c}")
                 got[c] = x[0]
-            st_rows.append((sc, r, got, stat.get(r["name"], {}).get("status", "?")))
+            if r["name"] not in stat:
+                raise Missing(f"the {sc} run's report.json has no item for row {r['name']}")
+            st_rows.append((sc, r, got, stat[r["name"]]["status"]))
+    # what signoff's own table writes in its netlist column on the extracted rows
+    ext_rows = {r["name"] for r, got, rc, view in res if view == "extracted"}
+    ext_net = sorted({v[2] for (n, wh), v in vals.items() if n in ext_rows})
+    if "schematic" in ext_net:
+        raise Missing("values.csv writes \"schematic\" on an extracted row: a block ran from its schematic")
     vv = lambda name, c: vals[(name, c)][0]
 
     def row_status(r):
@@ -575,16 +652,21 @@ def build(run, sts, sweep_dir, rc_path):
         ["verdict", f"**{verdict}** (only SIGNOFF PASS is signed off)"],
         ["checks", cks],
         ["tree", f"{tree}; {match}"],
-        *[[f"{sc} alone", f"`signoff run signoff/{sc}.toml`, {rel(st[sc]['dir'])}, {st[sc]['verdict']}, "
-           f"{run_date(st[sc]['rep'])}"] for sc in STAGES],
+        *[[f"{sc} alone" if sc != CORE else f"{sc} (the blocks placed and wired)", f"`signoff run signoff/{sc}.toml` (make test), {rel(st[sc]['dir'])}, {st[sc]['verdict']}, "
+           f"{run_date(st[sc]['rep'])}, parasitics \"{st[sc]['parasitics']}\"; "
+           + (f"all {len(st[sc]['rep'].get('inputs', {}))} of its input files match this tree" if not st[sc]["inputs_differ"] else
+              f"{len(st[sc]['inputs_differ'])} of its input files differ from this tree "
+              f"({', '.join(st[sc]['inputs_differ'][:4])}{', ...' if len(st[sc]['inputs_differ']) > 4 else ''})")]
+          for sc in RUNS],
     ]))
     w("")
-    w("Views. **extracted**: both stages drawn, extracted afresh (parasitics "
-      f"\"{conf_parasitics(conf)}\") and simulated with each transistor's parallel fingers as one "
-      f"device (make chain-netlist; signoff matches that netlist with the schematic), "
-      f"{', '.join(sch_blocks)} from their schematics "
-      f"(the run's netlists folder); signoff's own table writes \"schematic\" on these rows because "
-      f"{NUMBER.get(len(sch_blocks), len(sch_blocks))} blocks are not drawn. **model**: the Verilog-A model fitted at the corner. "
+    w(f"Views. **extracted**: {CORE}, kowtune less its four coils, every block of the chain drawn "
+      f"and placed and wired, extracted afresh (parasitics \"{conf_parasitics(conf)}\") and simulated "
+      f"with each transistor's parallel fingers as one device (make chain-netlist; signoff matches "
+      f"that netlist with the schematic); no block runs from its schematic: the run's netlists folder "
+      f"holds {', '.join(net_files)} and no schematic netlist, and signoff's own table writes "
+      f"\"{', '.join(ext_net)}\" on these rows. Each drawn block is signed off extracted R+C in its own "
+      f"configuration (The drawn blocks on their own, below). **model**: the Verilog-A model fitted at the corner. "
       "**RTL (Icarus)**: kt_ctrl's RTL in Icarus. **routed (OpenROAD)**: kt_ctrl after the kit's "
       "stock OpenROAD flow. Every figure is taken after its own corner's trim search. Every "
       f"figure below comes from this run unless its section names another; each table names "
@@ -663,16 +745,20 @@ def build(run, sts, sweep_dir, rc_path):
 
     # ---- tuning
     w("## Tuning\n")
+    nr = [int(acf[c]["tune_ac_runs"]) for c in cn]
+    nums = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight", 9: "nine"}
     w(f"The tank codes (0 to 7 each) and iq1, iq2 are chosen per corner on the whole chain by the "
-      f"trim search that every tuned bench runs for itself (about {tune['runs'][0]} AC runs): one "
-      f"run at codes 3/3 and half-scale iq gives each stage's pole and Q from its tank-to-gate "
-      f"ratio; the codes move toward the designed poles ({tune['poles'][0]} and {tune['poles'][1]} "
-      f"MHz, {tune['step'][0]} % of f a code); {tune['bisect'][0]} bisection steps set iq1 and iq2 "
-      f"toward the designed Q ({tune['q'][0]} and {tune['q'][1]}), never above IQ_MAX; the "
-      f"{tune['pairs'][0]} code pairs around the result are scored by their worst margin on gain "
-      f"and passband, and iq is bisected again at the best pair. The user sets the codes through "
-      f"kt_ctrl's CODES register (below) and the iq currents through the pins. Chosen at each corner "
-      f"(ac bench: run.log; model bench: command.log; extracted; each bench searches by itself):\n")
+      f"trim search that every tuned bench runs for itself (benches/tune.ctl; {min(nr)} to {max(nr)} "
+      f"AC runs at the five corners, ac bench, tune_ac_runs): one run at codes 3/3 and half-scale iq "
+      f"gives each stage's pole and Q from its tank-to-gate ratio; {nums.get(tune['corrections'], tune['corrections'])} "
+      f"corrections move the codes toward the designed poles ({fmt(tune['pole1'])} and {fmt(tune['pole2'])} "
+      f"MHz, {fmt(tune['step1'], 2)} % of f a code); {nums.get(tune['bisect'], tune['bisect'])} bisection "
+      f"steps set iq1 and iq2 toward the designed Q ({tune['q1']} and {tune['q2']}), never above IQ_MAX; "
+      f"the {nums.get(tune['pairs'], tune['pairs'])} code pairs at and around the result are scored by "
+      f"their worst margin on gain and passband, and iq is bisected again at the best pair. The user "
+      f"sets the codes through kt_ctrl's CODES register (below) and the iq currents through the pins. "
+      f"Chosen at each corner (ac bench: run.log; model bench: command.log; extracted; each bench "
+      f"searches by itself):\n")
     w(table(["corner", "tune1/tune2 (ac)", "iq1/iq2 uA (ac)", "tune1/tune2 (model)", "iq1/iq2 uA (model)",
              "pole 1 MHz, Q1", "pole 2 MHz, Q2", "-3 dB band MHz"],
             [[c, f"{fmt(acf[c]['tune1'])}/{fmt(acf[c]['tune2'])}",
@@ -697,31 +783,54 @@ def build(run, sts, sweep_dir, rc_path):
             continue
         name = r["name"] + (f" (worst of {r['samples']} samples)" if r.get("samples") else "")
         trs.append([name, limit_text(r), view, *[fmt(got[c]) if c in got else "" for c in cn], row_status(r)])
-    for sc, r, got, stt in st_rows:
-        lim = (f"project's own bound: ≥ {fmt(r['min'])} {r['unit']}" if "min" in r else
-               f"project's own bound: ≤ {fmt(r['max'])} {r['unit']}")
-        trs.append([f"{r['name']} ({sc} alone)", lim, f"extracted R+C ({sc} drawn)",
-                    *[fmt(got[c]) for c in cn], stt])
     for r, got, rc, view in res:
         if r.get("stretch"):
             trs.append([f"stretch: {r['name']}", limit_text(r), view,
                         *[fmt(got[c]) if c in got else "" for c in cn], row_status(r)])
     w(table(hdr, trs))
     w("")
+    w(table(["row", "what it measures (the row's about)"], [[r["name"], r.get("about", "")] for r, *_ in res]))
+    w("")
+    w("### The drawn blocks on their own\n")
+    w(f"Each drawn block in its own configuration, extracted afresh with its own parasitics, with its "
+      f"own deck and its own row(s), the project's own bounds from the chain's budget; and {CORE}, "
+      f"the blocks placed and wired, with the one row its wiring could fail that no block's own row "
+      f"reads (make test runs every configuration beside the chain's; each run's folder, verdict and "
+      f"date in The run, above; \"signoff\" is the row's status in that run's report.json).\n")
+    view_of = {"rc": "extracted R+C", "c": "extracted C only"}
+    brs = []
+    for sc, r, got, stt in st_rows:
+        par = st[sc]["parasitics"]
+        if par not in view_of:
+            raise Missing(f"signoff/{sc}.toml: parasitics \"{par}\" is neither \"rc\" nor \"c\"")
+        brs.append([sc, r["name"], limit_text(dict(r, own=True)), view_of[par] + (" (with its coils)" if sc == CORE else ""),
+                    *[fmt(got[c]) if c in got else "" for c in cn], stt])
+    w(table(["block", "row", "limit", "view", *cn, "signoff"], brs))
+    w("")
     w(table(["row", "what it measures (the row's about)"],
-            [[r["name"], r.get("about", "")] for r, *_ in res] +
             [[r["name"], r.get("about", "") + f" (`signoff run signoff/{sc}.toml`, {run_date(st[sc]['rep'])})"]
              for sc, r, *_ in st_rows]))
     w("")
     w("### Extracted R+C beside C only\n")
+    # the architecture's goal for the wiring: R+C within 0.5 dB of gain and 0.3 dB of noise figure of C only
+    dg = [rc_diff[c][0] for c in cn]
+    dn = [rc_diff[c][1] for c in cn]
+    over = max(abs(x) for x in dg) > 0.5 or max(abs(x) for x in dn) > 0.3
+    pend_keys = {k for k, _ in pend}
+    if over and "project:rc_vs_c_only" not in pend_keys:
+        raise Missing("make rc's R+C is past the architecture's 0.5 dB / 0.3 dB, and signoff/pending has no row project:rc_vs_c_only")
     w(f"The chain's ac and noise benches C only, as the sign-off run takes them (each its own trim "
-      f"search), and with both stages extracted R+C, held at the codes and iq that the C-only trim "
-      f"chose at that corner ({rc_run}; outside CI: an R+C operating point takes minutes and the "
-      f"search solves about 25; a search on the R+C chain would raise iq where the wiring took Q "
-      f"away, so these R+C figures bound the wiring's cost from above). Each stage is signed off "
-      f"R+C on its own (the rows above). R+C and C only differ by more than the architecture's "
-      f"0.5 dB of gain and 0.3 dB of noise figure: where the loss lies, and the attempts, are on "
-      f"signoff/pending (row project:rc_vs_c_only) and in the README.\n")
+      f"search), and with the whole core ({CORE}, every drawn block and its wiring) extracted R+C, "
+      f"held at the codes and iq that the C-only trim chose at that corner ({rc_run}; outside CI: an "
+      f"R+C operating point takes minutes and the search solves about 25; a search on the R+C chain "
+      f"would raise iq where the wiring took Q away, so these R+C figures bound the wiring's cost from "
+      f"above). Each drawn block is signed off R+C on its own (The drawn blocks on their own, above). "
+      f"R+C less C only: {min(dg):+.2f} to {max(dg):+.2f} dB of gain and {min(dn):+.2f} to "
+      f"{max(dn):+.2f} dB of noise figure over the {NUMBER.get(len(cn), len(cn))} corners, "
+      + ("past the architecture's goal of 0.5 dB of gain and 0.3 dB of noise figure: where the loss "
+         "lies, and the attempts, are on signoff/pending (row project:rc_vs_c_only).\n"
+         if over else
+         "within the architecture's goal of 0.5 dB of gain and 0.3 dB of noise figure.\n"))
     w("\n".join(rc_rows))
     w("")
     w(f"![gain against frequency](ds_gain.png)\n\n*Gain against frequency, 700-1100 MHz: the "
@@ -847,6 +956,9 @@ def build(run, sts, sweep_dir, rc_path):
       f"specification's 6 dB (design review LP1).\n")
 
     # ---- ook record
+    slip = [f for f in conf.get("fault", []) if f.get("name") == "stage2_tail_mirror_slip"]
+    if len(slip) != 1 or slip[0].get("fails") != "spec:ook_record":
+        raise Missing(f"{CONFIG} has no fault stage2_tail_mirror_slip that fails spec:ook_record (the record's text names it)")
     w("## On-off keyed record\n")
     # the gain at which a 1 at the record's level meets the slicer's threshold
     v_src = math.sqrt(8 * fix["rs"] * 1e-3 * 10 ** (ook["level_dbm"] / 10))
@@ -936,26 +1048,50 @@ def build(run, sts, sweep_dir, rc_path):
     w(f"\nctrl and flow benches of `{RUN_CMD}` ({rel(run)}/spec/ctrl, spec/flow), sky130hd.\n")
 
     # ---- layout
-    w("## Layout of the stages\n")
-    w("Both stages, each with its neg-gm cell and tuning bank, are drawn by one script, "
-      "layout/kt_stage.tcl (Magic, the kit's device generators), the stage as its parameter and "
-      "every size read from the stage's cell: common-centroid pair and bank, dummies, guard "
-      "rings; the coils are outside the core. The script sums each budgeted path's resistance "
-      "from the drawn geometry and the kit's sheet values, and checks each DC strap and via array "
-      "against the kit's current density at ff_hot; it stops on any miss (make layout prints the "
-      "budgets).\n")
-    for sc in STAGES:
-        items1 = st[sc]["rep"]["checks"]
-        lay = []
-        for k in ("drc", "lvs", "pex"):
-            if k not in items1:
+    w("## Layout\n")
+    w(f"Every block of the chain but the coils is drawn with Magic and the kit's device generators and "
+      f"wired by its own script (boxes of metal and vias; no router): both stages, each with its "
+      f"neg-gm cell and tuning bank, by one script, layout/kt_stage.tcl, the stage as its parameter "
+      f"and every size read from the stage's cell (common-centroid pair and bank, dummies, guard "
+      f"rings); kt_bias, kt_buffer and kt_atten each by its own (layout/kt_bias.tcl, kt_buffer.tcl, "
+      f"kt_atten.tcl). Each script sums each budgeted path's resistance from the drawn geometry and "
+      f"the kit's sheet values, and checks each strap and via array that carries DC current against "
+      f"the kit's current density at ff_hot (kt_atten's carry none); it stops on any miss (make "
+      f"layout prints the budgets). layout/kt_core.tcl places the five and wires them into {CORE}, "
+      f"kowtune less its four coils.\n")
+    w(core_floorplan() + "\n")
+    lay = []
+    for sc in RUNS:
+        ck = st[sc]["rep"]["checks"]
+        row = [f"{sc} (`signoff run signoff/{sc}.toml`, {st[sc]['verdict']})"]
+        for k in ("drc", "lvs", "pex", "faults"):
+            if k not in ck:
                 raise Missing(f"the {sc} run's report.json has no {k} check")
-            t = "; ".join(f"{i['name']}: {i['text']}" for i in items1[k].get("items", []))
-            lay.append([k.upper() if k != "pex" else "extraction", items1[k]["status"], t])
-        w(f"**{sc}**: `signoff run signoff/{sc}.toml` ({rel(st[sc]['dir'])}, {st[sc]['verdict']}, "
-          f"{run_date(st[sc]['rep'])}).\n")
-        w(table(["check", "status", "signoff"], lay))
-        w(f"\n![{sc} as drawn]({sc}_layout.png)\n")
+            t = "; ".join(i["text"] for i in ck[k].get("items", []))
+            if k == "faults":
+                # each planted fault by its name and the check that caught it
+                fl = []
+                for i in ck[k].get("items", []):
+                    m = re.match(r"^caught by (\w+)\b", i.get("text", ""))
+                    fl.append(f"{i['name']} caught by {m.group(1)}" if i["status"] == "pass" and m else
+                              f"{i['name']}: {i['status']}: {i.get('text', '')}")
+                t = "; ".join(fl) if fl else ("none planted" if ck[k]["status"] == "n/a" else "")
+            if not t:
+                raise Missing(f"the {sc} run's report.json: its {k} check names no item")
+            row.append(f"{ck[k]['status']}: {t}")
+        area = ck["lvs"].get("figures", {}).get(f"{sc}.area_um2", {}).get("value")
+        if area is None:
+            raise Missing(f"the {sc} run's report.json: its lvs check has no figure {sc}.area_um2")
+        row.append(fmt(area, 4))
+        lay.append(row)
+    w(f"Each block's and the core's own run (make test; DRC in KLayout and Magic, LVS against its cell, "
+      f"extraction with its parasitics; a planted layout fault must be caught):\n")
+    w(table(["block", "DRC", "LVS", "extraction", "planted faults", "area um2"], lay))
+    w("")
+    w(layout_figures(layout_log) + "\n")
+    w(" ".join(f"![{c} as drawn]({c}_layout.png)" for c in PICTURES) + "\n")
+    w(f"*{', '.join(PICTURES)} as drawn (make layout-png: layout/kt_png.py on the GDS that make layout "
+      f"writes; the coils are outside the core).*\n")
 
     # ---- assumptions
     w("## Assumptions\n")
@@ -1019,32 +1155,132 @@ def build(run, sts, sweep_dir, rc_path):
         w("- none")
     w("")
     w("## Sources\n")
-    w(f"Read: {rel(run)}/report.json, spec/values.csv, spec/ac/<corner>/run.log, "
+    w(f"Read: {rel(run)}/report.json, spec/values.csv, netlists/, spec/ac/<corner>/run.log, "
       f"spec/model/<corner>/command.log and fit.txt, spec/model_lp/<corner> and spec/model_hl/tt "
       f"command.log, spec/ook/tt, spec/ook_lp/tt, spec/ctrl/tt, spec/flow/tt "
-      f"command.log; the stages' runs' report.json and spec/values.csv; {rel(rc_path)} (make rc); {CONFIG}, {lim_file}, "
-      f"signoff/kt_stage1.toml, signoff/kt_stage2.toml, signoff/pending; cells/kowtune.spice, cells/kt_coil.spice, "
-      f"benches/fixture.inc, benches/tune.ctl, rtl/kt_ctrl.sv, README.md (block diagram); git"
+      f"command.log; the report.json and spec/values.csv of the runs of {', '.join(RUNS)} "
+      f"({rel(os.path.dirname(os.path.abspath(run)))}/BLOCK); {rel(rc_path)} (make rc); "
+      + (f"{rel(layout_log)} (make layout's output); " if layout_log else "") +
+      f"{CONFIG}, {lim_file}, " + ", ".join(f"signoff/{c}.toml" for c in RUNS) +
+      f", signoff/pending; cells/kowtune.spice, cells/kt_coil.spice, benches/fixture.inc, "
+      f"benches/tune.ctl, benches/osc_coil.sp, layout/kt_core.tcl, rtl/kt_ctrl.sv, README.md (block diagram); git"
       + (f"; {rel(sweep_dir)}/spec/ook/tt/command.log (make ook). " if os.path.isdir(sweep_dir) else ". ") +
-      f"Plots: doc/datasheet_plots.py from the same run.")
+      f"Plots: doc/datasheet_plots.py from the same run; layout pictures: make layout-png "
+      f"({', '.join(f'doc/{c}_layout.png' for c in PICTURES)}).")
 
     for p in PLOTS:
         d = png_description(os.path.join(ROOT, "doc", p))
         if tag not in d:
             raise Missing(f"plot doc/{p} was made from another run ({d}); run doc/datasheet_plots.py {rel(run)}")
-    for sc in STAGES:
+    for sc in PICTURES:
         if not os.path.isfile(os.path.join(ROOT, f"doc/{sc}_layout.png")):
             raise Missing(f"doc/{sc}_layout.png (make layout-png)")
     return "\n".join(o) + "\n"
 
 
+# the core's placement as layout/kt_core.tcl places its leaves: instance, cell, mirrored
+CORE_PLACE = [("XA", "kt_atten", 1), ("XS1", "kt_stage1", 1), ("XS2", "kt_stage2", 0),
+              ("XB", "kt_bias", 0), ("XO", "kt_buffer", 1)]
+# what the floorplan comment of layout/kt_core.tcl says, each of which the text below repeats
+CORE_PLAN = ["vss band along the bottom edge", "the input pins under kt_atten",
+             "kt_atten, stage 1 on it (both mirrored", "kt_bias under stage 2 and the buffer",
+             "its lines in a bus above it", "tank 1's lines under stage 2 to its inputs",
+             "the gap between the stages: stage 1's columns, the vss strap, tank 1's two lines down,",
+             "stage 2's columns, the pin columns", "stage 2, the buffer (mirrored) beside its top",
+             "the coil ports and outputs on the top", "the vdd band along it"]
+
+
+def core_floorplan():
+    """The core's floorplan, checked against layout/kt_core.tcl's placement and its floorplan comment."""
+    t = read_text(os.path.join(ROOT, "layout/kt_core.tcl"), "the core's layout script")
+    got = [(m[0], m[1], int(m[2])) for m in re.findall(r"^place (\w+) (\w+) .* ([01])\s*$", t, re.M)]
+    if sorted(got) != sorted(CORE_PLACE):
+        raise Missing(f"layout/kt_core.tcl places {got}, not {CORE_PLACE}: the floorplan text is of another placement")
+    plan = " ".join(l.lstrip("#").strip() for l in t.splitlines() if l.startswith("#"))
+    lost = [p for p in CORE_PLAN if p not in plan]
+    if lost:
+        raise Missing(f"layout/kt_core.tcl's floorplan comment no longer says: {'; '.join(lost)}")
+    return (f"{CORE}'s floorplan (layout/kt_core.tcl), bottom to top: the vss band along the bottom "
+            f"edge (metal4 and metal5), the input pins under kt_atten; kt_atten with stage 1 on it, both "
+            f"mirrored on the left, so that stage 1's port edge faces the gap between the stages; in the "
+            f"gap, left to right, stage 1's columns, the vss strap, tank 1's two lines down, stage 2's "
+            f"columns and the pin columns; on the right, kt_bias under stage 2 and the buffer, its lines "
+            f"in a bus above it (metal3 across, metal4 up and down the columns), and tank 1's lines under "
+            f"stage 2 to its inputs; stage 2, and the buffer, mirrored, beside its top; the coil ports and "
+            f"the outputs on the top edge, the vdd band along it.")
+
+
+ISO = re.compile(r"^layout kt_core \(extracted C only\): isolation: coupling\s+(\S+) -> (\S+)\s+([0-9.]+) fF "
+                 r"\(limit ([0-9.]+)\)(\s+OVER)?\s*$")
+SYM = re.compile(r"^layout kt_core \(extracted C only\): symmetry:\s+(\S+)/(\S+)\s+([0-9.]+) /\s+([0-9.]+) fF"
+                 r"\s+([0-9.]+) % \(limit ([0-9.]+)\)(\s+OVER)?\s*$")
+ISO_SUM = re.compile(r"^layout kt_core \(extracted C only\): isolation: ([0-9]+) couplings, ([0-9]+) pairs, "
+                     r"([0-9]+) over the limits \((\S+)\)\s*$")
+ANT = re.compile(r"^layout: antenna (\w+): ([0-9]+) violations\b")
+MERGE = re.compile(r"^merge_fingers: kt_core: ([0-9]+) transistors as extracted, ([0-9]+) after merging")
+
+
+def layout_figures(path):
+    """The core's isolation and symmetry, the antenna counts and the finger merge, from make layout's output."""
+    if path is None:
+        return (f"make layout (inside make test) also checks {CORE}'s C-only extraction for isolation (the "
+                f"coupling from tank 2 and the outputs back to tank 1 and the input pins) and symmetry (each "
+                f"differential pair's wiring), and every drawn block and the core for antennas (Magic's "
+                f"antennacheck), and stops on any miss; it prints those figures, which are not in the sign-off "
+                f"run's folder and were not given here (--layout-log).")
+    t = read_text(path, "make layout's output")
+    lines = t.splitlines()
+    # take the last make layout of the log: from its last isolation summary back
+    ends = [i for i, l in enumerate(lines) if ISO_SUM.match(l)]
+    if not ends:
+        raise Missing(f"{rel(path)} holds no isolation summary of {CORE} (make layout's output)")
+    end = ends[-1]
+    start = max([i for i, l in enumerate(lines[:end]) if ISO_SUM.match(l)] + [-1]) + 1
+    part = lines[start:end + 1]
+    iso = [ISO.match(l).groups() for l in part if ISO.match(l)]
+    sym = [SYM.match(l).groups() for l in part if SYM.match(l)]
+    n_c, n_p, n_over, net = ISO_SUM.match(lines[end]).groups()
+    if len(iso) != int(n_c) or len(sym) != int(n_p):
+        raise Missing(f"{rel(path)}: {len(iso)} couplings and {len(sym)} pairs read, the summary says {n_c} and {n_p}")
+    if any(l.startswith("layout kt_core (extracted C only): ") and not (ISO.match(l) or SYM.match(l) or ISO_SUM.match(l))
+           for l in part):
+        raise Missing(f"{rel(path)}: an unparsed line of {CORE}'s isolation or symmetry")
+    ant = {}
+    for l in lines[:end]:
+        m = ANT.match(l)
+        if m:
+            ant[m.group(1)] = int(m.group(2))
+    lost = [c for c in RUNS if c not in ant]
+    if lost:
+        raise Missing(f"{rel(path)}: no antenna count of {', '.join(lost)}")
+    mg = [MERGE.match(l).groups() for l in lines[end:] if MERGE.match(l)]
+    when = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    c_lim = {x[3] for x in iso}
+    p_lim = {x[5] for x in sym}
+    big = max(iso, key=lambda x: float(x[2]))
+    worst_p = max(sym, key=lambda x: float(x[4]))
+    s = (f"make layout's own checks of {CORE} (its output in {rel(path)}, {when}; layout/isolation.py on "
+         f"the C-only extraction {net}): isolation, {n_c} couplings from {', '.join(dict.fromkeys(x[0] for x in iso))} "
+         f"back to {', '.join(dict.fromkeys(x[1] for x in iso))}, the largest {big[2]} fF ({big[0]} -> {big[1]}; "
+         f"limit {'/'.join(sorted(c_lim))} fF); symmetry, {n_p} differential pairs' wiring, the worst "
+         f"{worst_p[4]} % ({worst_p[0]}/{worst_p[1]}, {worst_p[2]} / {worst_p[3]} fF; limit {'/'.join(sorted(p_lim))} %); "
+         f"{n_over} over the limits. Antennas (Magic's antennacheck, the kit's rules; signoff runs none): "
+         + ", ".join(f"{c} {ant[c]}" for c in RUNS) + " violations.")
+    if mg:
+        s += (f" The chain's netlist (make chain-netlist): {mg[-1][0]} transistors as extracted, "
+              f"{mg[-1][1]} after merging parallel fingers.")
+    return s
+
+
 def conf_parasitics(conf):
-    got = {c.get("name"): c.get("parasitics", "?") for c in conf.get("cell", [])}
-    for sc in STAGES:
-        if sc not in got:
-            raise Missing(f"{CONFIG} gives {sc} no layout ([[cell]])")
-    ps = sorted(set(got[sc] for sc in STAGES))
-    return ", ".join(ps)
+    got = {c.get("name"): c for c in conf.get("cell", [])}
+    if CORE not in got:
+        raise Missing(f"{CONFIG} gives {CORE} no layout ([[cell]])")
+    if not got[CORE].get("parasitics"):
+        raise Missing(f"{CONFIG} names no parasitics for {CORE}")
+    if sorted(got) != [CORE] or conf.get("library", {}).get("cells") != [CORE]:
+        raise Missing(f"{CONFIG} lists cells other than {CORE} ({', '.join(sorted(got))}): the views text is of the core alone")
+    return got[CORE]["parasitics"]
 
 
 def ook_lowest(d, bench, tag):
