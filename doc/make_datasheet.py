@@ -478,6 +478,7 @@ def limit_text(r):
         s = f"≤ {fmt(r['max'])} {r['unit']}"
     else:
         raise Missing(f"row {r['name']} has neither min nor max")
+    s = s.rstrip()
     return ("project's own bound: " + s) if r.get("own") else s
 
 
@@ -665,7 +666,8 @@ def build(run, sts, sweep_dir, rc_path, layout_log):
       f"with each transistor's parallel fingers as one device (make chain-netlist; signoff matches "
       f"that netlist with the schematic); no block runs from its schematic: the run's netlists folder "
       f"holds {', '.join(net_files)} and no schematic netlist, and signoff's own table writes "
-      f"\"{', '.join(ext_net)}\" on these rows. Each drawn block is signed off extracted R+C in its own "
+      + ", ".join(f"\"{x}\"" + (" (the netlist that the configuration names)" if x == "configured" else "")
+                  for x in ext_net) + " on these rows. Each drawn block is signed off extracted R+C in its own "
       f"configuration (The drawn blocks on their own, below). **model**: the Verilog-A model fitted at the corner. "
       "**RTL (Icarus)**: kt_ctrl's RTL in Icarus. **routed (OpenROAD)**: kt_ctrl after the kit's "
       "stock OpenROAD flow. Every figure is taken after its own corner's trim search. Every "
@@ -748,8 +750,10 @@ def build(run, sts, sweep_dir, rc_path, layout_log):
     nr = [int(acf[c]["tune_ac_runs"]) for c in cn]
     nums = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight", 9: "nine"}
     w(f"The tank codes (0 to 7 each) and iq1, iq2 are chosen per corner on the whole chain by the "
-      f"trim search that every tuned bench runs for itself (benches/tune.ctl; {min(nr)} to {max(nr)} "
-      f"AC runs at the five corners, ac bench, tune_ac_runs): one run at codes 3/3 and half-scale iq "
+      f"trim search that every tuned bench runs for itself (benches/tune.ctl; "
+      + (f"{min(nr)} to {max(nr)} AC runs at the {NUMBER.get(len(cn), len(cn))} corners" if min(nr) != max(nr) else
+         f"{nr[0]} AC runs at each of the {NUMBER.get(len(cn), len(cn))} corners") +
+      f", ac bench, tune_ac_runs): one run at codes 3/3 and half-scale iq "
       f"gives each stage's pole and Q from its tank-to-gate ratio; {nums.get(tune['corrections'], tune['corrections'])} "
       f"corrections move the codes toward the designed poles ({fmt(tune['pole1'])} and {fmt(tune['pole2'])} "
       f"MHz, {fmt(tune['step1'], 2)} % of f a code); {nums.get(tune['bisect'], tune['bisect'])} bisection "
@@ -895,11 +899,17 @@ def build(run, sts, sweep_dir, rc_path, layout_log):
 
     # ---- modes
     w("## Modes\n")
+    # the shunt as drawn, R+C, from kt_atten's own run (atten bench at tt), beside the chain's C-only step
+    att = read_figures(os.path.join(st["kt_atten"]["dir"], "spec", "atten", "tt", "run.log"),
+                       ["ron_ohm", "step_db"], "the kt_atten run's atten bench at tt")
     w("Two CMOS pins set the mode, each driven by a bit of kt_ctrl's CTRL register (bit 2 lp, bit 3 hl): "
       "**low power** (lp high): kt_bias runs the stage tails and the buffer's sinks at about half, the "
       "neg-gm limiters on a line of their own (nl) that does not move, so the trim search still "
       "reaches the designed Q; **high linearity** (hl high): kt_atten's NMOS shunt across the input pins "
-      "(about 12 ohm at tt, a 19 dB step against the 100 ohm source) and the neg-gm cells held off. "
+      f"and the neg-gm cells held off; the shunt as drawn, R+C with its wiring, is {fmt(att['ron_ohm'])} ohm "
+      f"at tt, a {fmt(att['step_db'])} dB step against the 100 ohm source (kt_atten's own run, row "
+      f"atten_step_hl); the chain, C only, gives {fmt(vv('input_step_hl', 'tt'))} dB at tt (row "
+      f"input_step_hl), the wiring's resistance not extracted. "
       "Every figure below is taken after its own corner's trim search (in high linearity the search "
       "chooses the codes alone against a 10 dB gain target, iq held at half scale), from "
       f"`{RUN_CMD}` ({rel(run)}, commit {head}); the rows are the project's own (architecture, "
@@ -1159,7 +1169,7 @@ def build(run, sts, sweep_dir, rc_path, layout_log):
       f"spec/model/<corner>/command.log and fit.txt, spec/model_lp/<corner> and spec/model_hl/tt "
       f"command.log, spec/ook/tt, spec/ook_lp/tt, spec/ctrl/tt, spec/flow/tt "
       f"command.log; the report.json and spec/values.csv of the runs of {', '.join(RUNS)} "
-      f"({rel(os.path.dirname(os.path.abspath(run)))}/BLOCK); {rel(rc_path)} (make rc); "
+      f"({rel(os.path.dirname(os.path.abspath(run)))}/BLOCK) and kt_atten's spec/atten/tt/run.log; {rel(rc_path)} (make rc); "
       + (f"{rel(layout_log)} (make layout's output); " if layout_log else "") +
       f"{CONFIG}, {lim_file}, " + ", ".join(f"signoff/{c}.toml" for c in RUNS) +
       f", signoff/pending; cells/kowtune.spice, cells/kt_coil.spice, benches/fixture.inc, "
@@ -1259,7 +1269,7 @@ def layout_figures(path):
     p_lim = {x[5] for x in sym}
     big = max(iso, key=lambda x: float(x[2]))
     worst_p = max(sym, key=lambda x: float(x[4]))
-    s = (f"make layout's own checks of {CORE} (its output in {rel(path)}, {when}; layout/isolation.py on "
+    s = (f"make layout's own checks of {CORE} (its output in {rel(path)}, last written {when}; layout/isolation.py on "
          f"the C-only extraction {net}): isolation, {n_c} couplings from {', '.join(dict.fromkeys(x[0] for x in iso))} "
          f"back to {', '.join(dict.fromkeys(x[1] for x in iso))}, the largest {big[2]} fF ({big[0]} -> {big[1]}; "
          f"limit {'/'.join(sorted(c_lim))} fF); symmetry, {n_p} differential pairs' wiring, the worst "
