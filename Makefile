@@ -70,11 +70,11 @@ typ: check-inputs
 tune: check-inputs $(CHAIN)
 	@c=$$( [ "$(CORNER)" = "all" ] && echo "$(CORNERS)" || echo "$(CORNER)" ); \
 	signoff sim $(CONFIG) ac --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/tune > build/make-tune.log 2>&1; \
-	sed -nE 's/^ac ([a-z_]+): (tune1=[0-9]+, tune2=[0-9]+, iq1_ua=[0-9.]+, iq2_ua=[0-9.]+, tune_ac_runs=[0-9]+).*/\1 (both stages extracted): \2/p' \
+	sed -nE 's/^ac ([a-z_]+): (tune1=[0-9]+, tune2=[0-9]+, iq1_ua=[0-9.]+, iq2_ua=[0-9.]+, tune_ac_runs=[0-9]+).*/\1 (kt_core extracted C only): \2/p' \
 	  build/make-tune.log > build/make-tune.txt; cat build/make-tune.txt; \
 	[ $$(wc -l < build/make-tune.txt) -eq $$(echo $$c | wc -w) ] || { echo "error: the search failed at some corner; see build/make-tune.log" >&2; exit 1; }
 
-# -- every corner: gain, passband, noise figure, wake-up time (both stages extracted), then the
+# -- every corner: gain, passband, noise figure, wake-up time (kt_core extracted C only), then the
 #    oscillation row over mismatch (low power: its mismatch row at ff_cold; high linearity: no
 #    mismatch row, its oscillation row), in the MODE given
 corners: check-inputs $(CHAIN)
@@ -89,7 +89,7 @@ corners: check-inputs $(CHAIN)
 	  --out build/make/corners-$(ONE_MODE) > build/make-corners-$(ONE_MODE).log 2>&1; \
 	f=build/make/corners-$(ONE_MODE)/spec/values.csv; [ -f $$f ] || { echo "error: no figures; see build/make-corners-$(ONE_MODE).log" >&2; exit 1; }; \
 	bad=0; for k in $$c; do \
-	  line="$$k (both stages extracted, mode $(ONE_MODE)):"; \
+	  line="$$k (kt_core extracted C only, mode $(ONE_MODE)):"; \
 	  for r in $$rows; do \
 	    v=$$(awk -F, -v r="$${r%%:*}" -v k="$$k" '$$1==r && $$2==k {print $$3}' $$f); \
 	    [ -n "$$v" ] || { v=FAILED; bad=1; }; \
@@ -97,7 +97,7 @@ corners: check-inputs $(CHAIN)
 	  done; echo "$${line%,}"; \
 	done; \
 	signoff sim $(CONFIG) $$osc --corner $$(echo $$c | tr ' ' ',') -j 3 --out build/make/mismatch-$(ONE_MODE) > build/make-mismatch-$(ONE_MODE).log 2>&1; \
-	grep -E "^row $$mm," build/make-mismatch-$(ONE_MODE).log | sed 's/^/oscillation (both stages extracted): /'; \
+	grep -E "^row $$mm," build/make-mismatch-$(ONE_MODE).log | sed 's/^/oscillation (kt_core extracted C only): /'; \
 	grep -qE "^row $$mm, met" build/make-mismatch-$(ONE_MODE).log || bad=1; \
 	[ $$bad -eq 0 ] || { echo "error: a figure is missing or the oscillation row is not met; see build/make-*-$(ONE_MODE).log" >&2; exit 1; }
 
@@ -144,7 +144,7 @@ test: test-inputs test-isolation layout chain-netlist
 #    of each short bench. Prints the figures a corner a line and signoff's verdict on
 #    each row; fails when a figure or a row's verdict is missing or unreadable (a missed row is
 #    printed, not failed: these rows are the project's own look past the locked corners).
-#    -j 3: at most three simulations at once. By default both drawn stages run
+#    -j 3: at most three simulations at once. By default kt_core runs
 #    extracted (C only, fingers merged; make layout chain-netlist first), the other
 #    blocks from their schematics;
 #    CROSS_VIEW=schematic runs every block from its schematic.
@@ -159,7 +159,7 @@ crossings: $(if $(filter extracted,$(CROSS_VIEW)),$(CHAIN))
 	  extracted) [ -s build/extracted/kt_core.chain.spice ] || { echo "error: the chain's netlists are missing: make layout chain-netlist first" >&2; exit 2; } ;; \
 	  *) echo "error: CROSS_VIEW=$(CROSS_VIEW): schematic or extracted" >&2; exit 2 ;; esac
 	@mkdir -p build/make; \
-	if [ "$(CROSS_VIEW)" = schematic ]; then flag=" --schematic"; label="schematic"; else flag=""; label="both stages extracted C only, other blocks schematic"; fi; \
+	if [ "$(CROSS_VIEW)" = schematic ]; then flag=" --schematic"; label="schematic"; else flag=""; label="kt_core extracted C only"; fi; \
 	cmd="signoff sim signoff/crossings.toml ac noise wake osc power --corner $$(echo $(XCORNERS) | tr ' ' ',')$$flag --samples 0 -j 3 --out build/make/crossings"; \
 	echo "$$cmd"; \
 	$$cmd > build/make-crossings.log 2>&1; rc=$$?; \
@@ -308,7 +308,7 @@ layout-png: layout
 
 # -- the chain with R+C (outside CI): benches/rc.sh. The chain's ac and noise benches as
 #    signoff/kowtune.toml runs them (C only, fingers merged, each its own trim search), and
-#    the same benches with both drawn stages extracted R+C, held at the codes and iq that
+#    the same benches with the whole core extracted R+C, held at the codes and iq that
 #    the C-only trim chose at that corner (an R+C operating point takes minutes; the search
 #    solves about 25). Prints signoff's figure lines of each run and the table
 #    build/make-rc.txt (gain and noise figure, C only beside R+C, a corner a line).
@@ -320,7 +320,7 @@ rc: $(CHAIN)
 	@bash benches/rc.sh "$(CORNERS)" $(RC_JOBS)
 
 # -- the Verilog-A model (model/kt_model.va): the model bench fits it to the chain with both
-#    stages extracted, in each mode (benches/model.py --mode: benches model, model_lp,
+#    core extracted, in each mode (benches/model.py --mode: benches model, model_lp,
 #    model_hl), and prints the fit and both errors, labelled model with the mode and corner.
 #    normal and lp at each corner; hl at tt only (its row's corner): a CORNER without tt
 #    skips hl, and says so.
@@ -345,7 +345,7 @@ model: check-inputs $(CHAIN)
 	             "errors:gain_error_db band_error_db"; do \
 	      line=""; for v in $${g#*:}; do x=$$(sed -nE "s/^$$v = ([-+0-9.eE]+)$$/\1/p" $$f | tail -1); \
 	        [ -n "$$x" ] || { x=MISSING; bad=1; }; line="$$line $$v=$$x"; done; \
-	      echo "model ($$mode mode, $$k, fitted to the chain with both stages extracted), $${g%%:*}:$$line"; \
+	      echo "model ($$mode mode, $$k, fitted to the chain with kt_core extracted C only), $${g%%:*}:$$line"; \
 	    done; \
 	  done; \
 	done; \
