@@ -3,8 +3,12 @@
 .include fixture.inc
 * set the lowest of the five levels, 10 dB apart (dBm a tone)
 .param iip3_start=-85
-* hand it to the control script
+* set how far (dB) the smaller product must stand above the larger empty bin for a level
+* to be used: 60 dB keeps numerical residue out of the products
+.param iip3_floor_db=60
+* hand both to the control script
 .csparam ipstart={iip3_start}
+.csparam ipfloor={iip3_floor_db}
 * start the control script on one thread
 .control
 set num_threads=1
@@ -78,12 +82,12 @@ foreach ip_j 0 1 2 3 4
       if $ip_a915_2 < ip_pm
         let ip_pm = $ip_a915_2
       end
-      if ip_pm < 1000*ip_fl
+      if ip_pm < 10^(ipfloor/20)*ip_fl
         if $ip_k > 0
-          echo "iip3: products at $ip_p dBm are within 60 dB of the empty bins, above a level where they were not; no iip3"
+          echo "iip3: products at $ip_p dBm are within $&ipfloor dB of the empty bins, above a level where they were not; no iip3"
           set ip_bad = 1
         else
-          echo "iip3: products at $ip_p dBm are within 60 dB of the empty bins: level not used, 10 dB up"
+          echo "iip3: products at $ip_p dBm are within $&ipfloor dB of the empty bins: level not used, 10 dB up"
         end
       else
         * check settling: the products in the two windows

@@ -677,6 +677,44 @@ no_oscillation row.
    plates; the attempt that follows is on the fingers (signoff/pending,
    project:rc_vs_c_only).
 
+52. **High linearity's IIP3 gave no figure with the core drawn** (signoff run
+   signoff/kowtune.toml in the clean-clone CI of e8c7a81: iip3_hl not measured at tt).
+   Cause: from -30 dBm a tone up, the 890 and 910 MHz bins, which the bench reads as its
+   floor, hold a component 36-38 dB under the IM3 products that grows from the first
+   window to the second (tt, the extracted core: 1.8e-6 -> 4.0e-6 V against 2.4e-4 V
+   products at -30 dBm; 1.2e-5 -> 1.8e-5 V against 1.5e-3 V at -25 dBm; a settling time
+   of 500 ns in place of 100 ns left it as it was), so the bench's 60 dB rule refused the
+   level above -35 dBm, and -45 to -35 dBm gives an IM3 slope of 3.4. Its growth, about
+   3 dB a dB of input, is that of a third-order product, but no third-order product of
+   895 and 905 MHz falls at 890 or 910 MHz; it is not explained here. Fix of the
+   measurement: the high-linearity deck takes a level whose products stand 30 dB above
+   those bins (benches/iip3_hl.sp; 1.3 % at most on a product, 0.06 dB on the IIP3), the
+   normal deck keeps 60 dB: -2.59 dBm at tt, slope 3.17, levels -35 and -25 dBm.
+
+53. **kt_bias's first drawing copied 10-21 % more than its schematic** (signoff sim
+   signoff/kt_bias.toml bias, R+C against --schematic). Cause: it drew every PMOS copy as
+   2 um units where the cell gives 4 and 8 um fingers, and the kit's models bin on the
+   finger width; LVS passed, the total widths agreeing. Fix: each copy drawn at the cell's
+   own w and nf, one unit a side of the diode (common centroid by device): +3.4 to +6.2 %,
+   all of it the line diode's own source contacts (96 ohm at 2 um, 3.4 mV at tt).
+54. **kt_bias's first row compared unlike things.** A tail replica with no source
+   resistance was held against a drawn diode with its own, so the diode's contacts read as
+   mirror error; in the chain the drawn tail has contacts too (about 0.15 ohm in its
+   fingers, 1.3 ohm to the stage's vss port), which put the drawn tail anywhere from +3.5 %
+   to -3.2 % of the schematic at tt by what is counted. Fix: the row reads the match of nb1
+   and nb2 into identical replicas (0 % in the schematic at every corner, 0.056 % drawn at
+   worst, limit 1 %); the absolute current is printed, not gated.
+55. **LVS kept kt_bias's dummy fingers** (33 PMOS against 30). Cause: netgen drops a dummy
+   only when its gate sits on its strips' net, and the dummies' gates were on pg. Fix: each
+   dummy's gate tied to its strips. A 0.6 um stub onto a 0.4 um track got no via3 cut
+   (vddl open in LVS): the vddl track is 0.6 um.
+56. **Planted faults of drawn blocks that patched a cell alone no longer reached the chain.**
+   Cause: the chain simulates the extracted core, and the core's LVS refuses a cell that
+   differs from its drawing. Fix: each such fault patches the cell and the layout script
+   alike (a size the script reads from the cell needs the cell alone), built by make
+   core-netlist; where a device is removed (the buffer's drain switch), its place is held
+   so that nothing else moves.
+
 ## Bench notes
 
 - ngspice's `if $a eq $b` on strings reads them as vector names; the decks
