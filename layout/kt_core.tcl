@@ -372,6 +372,53 @@ foreach n {tp1 tn1 tp2 tn2} x [list $xtp1 $xtn1 $xtp2 $xtn2] {
   pin $n m5 [expr {$x-1.0}] [expr {$YT-1.0}] [expr {$x+1.0}] $YT
 }
 
+# ================================================================ budgets and densities
+# ---- tank 1's lines, stage 1's corner to stage 2's input plate, a side: the metal5 run,
+#      tn1's dip (metal4 and its two via4 arrays), the riser's via4 and via3 arrays; the
+#      architecture gives them 2 ohm a side ("The drawn core"); their capacitance a side is
+#      checked from the extraction (make layout's symmetry figures)
+lassign $N(tp1) n4p n3p
+lassign $N(tn1) n4n n3n
+set Rtp1 [expr {[rs m5 [expr {($Yh1 - $Y1t) + $B(tp1)}] $WT] + [rv via4 $n4p] + [rv via3 $n3p]}]
+set Rtn1 [expr {[rs m5 [expr {($Yh2 - $Y1t) + $B(tn1) - 2*$ee}] $WT] + [rs m4 [expr {2*$ee}] $WT] \
+  + 2*[rv via4 $N(tn1,dip)] + [rv via4 $n4n] + [rv via3 $n3n]}]
+budget "tp1: stage 1's tank to stage 2's inp plate" $Rtp1 2.0
+budget "tn1: stage 1's tank to stage 2's inn plate" $Rtn1 2.0
+# ---- each stage's tail return, its vss port (the band's ends) to the core's vss port (on
+#      the band under the strap), 1 ohm (architecture, "The drawn core"); the strap and the
+#      band are metal4 and metal5 joined by via4 along their length
+set Rstrap [par [rs m4 [expr {$yv2 - $YB/2.0}] $WS] [rs m5 [expr {$yv2 - $YB/2.0}] $WS]]
+set Rs2 [expr {[rs m3 [expr {$xv2l - $XS1 - $WS/2.0}] 12.0] + [rv via3 $nvs2] + $Rstrap}]
+set Rs1r [expr {[rs m3 [expr {$XS1 + $WS/2.0 - $xv1}] 12.0] + [rv via3 $nvs1] \
+  + [par [rs m4 [expr {$yv1 - $YB/2.0}] $WS] [rs m5 [expr {$yv1 - $YB/2.0}] $WS]]}]
+set wl [expr {-55.0 - ($XL + 0.5)}]
+set Rs1l [expr {[par [rs m4 [expr {$yv1 - $YB/2.0}] $wl] [rs m5 [expr {$yv1 - $YB/2.0}] $wl]] \
+  + [par [rs m4 [expr {$XS1 + $WS/2.0 + 58.0}] $YB] [rs m5 [expr {$XS1 + $WS/2.0 + 58.0}] $YB]]}]
+budget "stage 1's tail return, both ends, to the core's vss port" [par $Rs1r $Rs1l] 1.0
+budget "stage 2's tail return, its left end, to the core's vss port" $Rs2 1.0
+# ---- densities at ff_hot, no duty-cycle credit: the tails at the stages' own figures (7.0
+#      and 3.8 mA, the neg-gm cells 0.2 mA each), stage 1's split by its two ends as their
+#      resistances split it, the buffer 1.2 mA, kt_bias 0.5 mA
+set I1 7.2; set I2 4.0; set IO 1.2; set IB 0.5
+set I1r [expr {$I1 * $Rs1l / ($Rs1l + $Rs1r)}]; set I1l [expr {$I1 - $I1r}]
+jw "stage 2's vss stub (metal3)" m3 12.0 $I2
+jv "stage 2's vss stub onto the strap" via3 $nvs2 $I2
+jw "stage 1's vss stub (metal3)" m3 12.0 $I1r
+jv "stage 1's vss stub onto the strap" via3 $nvs1 $I1r
+jw "the vss strap (metal5)" m5 $WS [expr {$I1r + $I2}]
+jv "the vss strap's via4" via4 $nvs [expr {$I1r + $I2}]
+jw "stage 1's left vss strap (metal5)" m5 $wl $I1l
+jv "stage 1's left vss strap's via4" via4 $nv1l $I1l
+jw "the vss band (metal5)" m5 $YB [expr {$I1 + $I2 + $IO + $IB}]
+jv "the vss band's via4" via4 $nvband [expr {$I1 + $I2 + $IO + $IB}]
+jw "the buffer's vss join (metal4)" m4 2.4 $IO
+jw "the buffer's vss strap (metal4)" m4 6.0 $IO
+jw "the vdd strap (metal5)" m5 6.0 [expr {$IO + $IB}]
+jv "the vdd strap onto the top band" via4 $nvtop [expr {$IO + $IB}]
+jw "the vdd band (metal4)" m4 5.0 [expr {$IO + $IB}]
+jv "kt_bias's vdd join" via4 $nvkd $IB
+jv "the buffer's vdd join" via4 $nvod $IO
+
 # ================================================================ the other pins
 # inputs: kt_atten's lines down to the bottom edge (metal3, under the band), and up
 # across the gap to stage 1's input plates
