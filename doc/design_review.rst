@@ -5,7 +5,8 @@ One table for every serious finding of the reviews: the design review of the
 architecture (DR1 to DR6, "Serious"), the second review of the plan (case 1),
 the review of the first cut (FC1 to FC4), the review of the built
 specification (RV1 to RV5), the check of low-power mode before it was built
-(LP1) and the findings met while the modes were built (MD1 to MD5). Each line
+(LP1), the findings met while the modes were built (MD1 to MD5) and the review of
+the drawn stages (DS1 to DS4, with its two minor findings DSm1 and DSm2). Each line
 gives the failing case, its severity, the fix (or the reason for none), the
 test or run that covers it and its status. Figures of DR1 to FC4: `signoff run
 signoff/kowtune.toml` (make test) inside `bash .ci/run` on a clean clone of
@@ -18,7 +19,11 @@ clean clone of f4d00d5, with both stages drawn by layout/kt_stage.tcl;
 and R+C in each stage's own run. Figures of LP1 and MD1 to MD5: `make test`
 inside `bash .ci/run` on a clean clone of the commit that the README's CI line
 names, with the modes built (kt_bias, kt_atten and kowtune from their
-schematics, both stages extracted C only).
+schematics, both stages extracted C only). Figures of DS1 to DSm2: `make test`
+(seven configurations side by side) inside `bash .ci/run` on a clean clone of the
+commit that the README's CI line names, with every block drawn and the chain
+simulating kt_core extracted C only; the symmetry figures are make layout's in that
+run (layout/isolation.py on the core's C-only extraction).
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +40,9 @@ schematics, both stages extracted C only).
        low in the chain, about 30 dB at ss_hot
      - serious
      - benches/tune.ctl tunes on the whole chain, reading each stage's pole
-       and Q from its tank-to-gate ratio
+       and Q from its tank's ratio to its drive (stage 1 against the input
+       pins, stage 2 against tank 1, since the core is drawn: each gate takes
+       a constant capacitive share of that drive)
      - ac bench prints tune1, tune2, pole1_mhz, q1, pole2_mhz, q2 at every
        corner
      - met, extracted: poles 833-842 / 943-952 MHz, Q1 10.49-10.56 (9.24 at ff_hot, iq1 at IQ_MAX), Q2 10.98-11.03
@@ -254,3 +261,71 @@ schematics, both stages extracted C only).
        under build/W_CaseTest, the lp sweep included); the clean-clone CI
        under /tmp/ciRun.W55ylnEF
      - met: every model and record row measured and met in that CI run
+   * - DS1
+     - nine antenna violations a stage on the bank drivers (tb0-tb2 at
+       metal3, t0-t2 at metal3 and metal4, ratios 595 to 914 against 400),
+       which nothing checked
+     - serious
+     - each driver's output joined to the next gate on metal2 in its row; the
+       kit's antenna diode (1 um2) on each of t0 to t2, in the cells too;
+       Magic's antennacheck on every drawn block and on kt_core in make layout
+       (layout/antenna.tcl), stopping on any violation; signoff runs no
+       antenna rules, so signoff/pending carries project:antenna_rules ('tool:')
+       naming this check
+     - make layout (inside make test): layout: antenna ... lines for kt_stage1,
+       kt_stage2, kt_buffer, kt_atten, kt_bias and kt_core
+     - met: 0 violations on each
+   * - DS2
+     - stage 2's tank 17 % heavier on tp than on tn (XCNCL's plate and the
+       ncas/ncl line under tp), stage 1's tp alone coupled to en, t0-t2 and nb
+     - serious
+     - XCNCL as two mirrored halves; row C's tracks, the t lines, vdd and the
+       ncas/ncl line edge to edge; point-symmetric pair rows; each bank bit's
+       a and b tracks between vss shields; in the core, a balance plate on the
+       shorter tank line of each pair; layout/isolation.py on the core's C-only
+       extraction in make layout, stopping on a pair over 3 % or a coupling from
+       tank 2 or the outputs back to tank 1 or the inputs over 0.5 fF
+     - make layout's symmetry and isolation lines (eleven pairs, sixteen
+       couplings); kt_core.toml's core_loop row; tests/isolation (make
+       test-isolation: known answer, unequal sides in both orders, missing and
+       garbled files)
+     - met: tp1/tn1 0.19 %, tp2/tn2 0.51 %, every pair within 2.2 %; stage 2
+       alone tp/tn 1.6 % (was 17.2 %); the couplings below the extraction's
+       reach (no capacitor between those nets); loop -94 to -107 dB
+   * - DS3
+     - the input pairs' guard rings contacted to metal1 at their left end only
+       (the far end about 2.5 kohm from vss)
+     - serious
+     - mcon runs along both long sides of each pair row's ring, joined by a
+       metal1 strap and tied to the vss spine at both ends
+     - signoff run signoff/kt_stage1.toml and kt_stage2.toml (DRC, LVS, the
+       rows R+C)
+     - met: DRC zero, LVS match, rows met
+   * - DS4
+     - the wiring costs 1.6 to 1.8 dB of the chain's gain R+C (goal 0.5 dB), put
+       by the review in the bank's a/b tracks
+     - serious
+     - measured first: the a/b wiring's resistors at a thousandth buy 0.02 dB,
+       the switch fingers' terminal resistances (Magic reaches a finger through
+       about two contacts: 91 ohm for XS0) 0.51 dB, so the switches were not
+       moved beside their plates; more fingers at the same width do not fit
+       row A (0.08 um to spare, 7.2 um asked) and would break bank bit 0's 5
+       ohm budget; the fourth attempt is recorded on signoff/pending
+     - make rc (the chain with the whole core R+C, outside CI; README); the
+       stages' own rows R+C
+     - open: project:rc_vs_c_only on signoff/pending with its four attempts
+   * - DSm1
+     - minor: stage 1's gp against gn 3.6 % in wiring capacitance
+     - minor
+     - point-symmetric pair rows, 1 um more clearance to the tail's and
+       cascodes' gate bars
+     - make layout's symmetry line xs1_gp/xs1_gn
+     - met: 0.08 %
+   * - DSm2
+     - minor: make test ran the configurations one after another, an R+C
+       operating point at ff_cold holding the machine
+     - minor
+     - make test runs all seven configurations side by side, each with its
+       share of the cores (SIGNOFF_JOBS)
+     - bash .ci/run (the README's CI line)
+     - met

@@ -43,6 +43,26 @@ hand-written cells) unless a note says otherwise.
   running the trim search on the R+C chain (about 25 operating points of
   minutes each): its R+C figures bound the wiring's cost from above.
 
+- **The core's floorplan** (architecture, "The drawn core": a row in signal order, kt_atten
+  at the input pins, kt_bias along the bottom edge). Each stage carries its signal from its
+  bottom edge (the coupling capacitors) to its top corners (the tank), so the row keeps the
+  tanks and coil ports on the top edge but kt_atten sits under stage 1, at the input pins on
+  the bottom edge, and kt_bias runs along the bottom under stage 2 and the buffer only, with
+  the vss band below it; stage 1 and kt_atten are mirrored so that stage 1's port edge faces
+  the gap, and the buffer is mirrored so that tank 2's lines cross only once. Tank 1's lines
+  run over stage 1, down the gap and under stage 2 to its inputs: 270 and 425 um, balanced
+  by a plate (failure 43).
+- **kt_atten is point-symmetric, not a mirror image.** With shared diffusions each net has
+  strips on both sides of the axis and a mirror's paths to the two lines would cross; the
+  right half is the left one turned 180 degrees with inp and inn exchanged, so each net has
+  the same wiring (0.66 % between the pins in the core).
+- **kt_atten's shunt is 96 um, not 64 um** (failure 44): the drawn contacts.
+- **kt_bias's own row reads the match of its two tail lines**, not a tail current against
+  the schematic's within 2 % (failure 54); the absolute current is printed.
+- **DS4's proposed fix was not drawn** (failure 51): the bank's R+C loss lies in the switch
+  fingers' terminals, and more fingers do not fit row A (signoff/pending,
+  project:rc_vs_c_only, its fourth attempt).
+
 ## Schematic against extracted
 
 Of the first drawing of stage 1 (layout/kt_stage1.tcl, removed since), with
