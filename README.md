@@ -225,23 +225,23 @@ installs matplotlib into a venv under build/.
 ## Use
 
     make typ            # whole chain, schematic, tt: ac, noise and wake figures (MODE=lp: low power; MODE=hl: ac and iip3)
-    make layout pex     # both stages drawn (GDS, resistance budgets); stage 1's DRC, LVS, extraction and wiring capacitance
-    make rc             # the chain's ac and noise with both stages extracted R+C, beside C only (outside CI)
-    make corners        # gain, passband, noise figure, wake-up at each corner, and the mismatch row (both stages extracted; MODE=lp|hl)
+    make layout         # every block and kt_core drawn (GDS, budgets, densities), their antennas, the core's isolation and symmetry
+    make draw           # the drawing alone; make core-netlist: drawn, extracted and merged for the chain
+    make rc             # the chain's ac and noise with the whole core extracted R+C, beside C only (outside CI)
+    make corners        # gain, passband, noise figure, wake-up at each corner, and the mismatch row (kt_core extracted; MODE=lp|hl)
     make model          # fit the Verilog-A model to the chain at each corner in each mode (hl at tt), print the fit and its errors
     make ook            # 64-bit on-off keyed record on the model fitted at tt, then the level sweep, in normal and low-power mode
     make ctrl           # kt_ctrl's self-checking bench (Icarus)
     make flow           # kt_ctrl through the kit's stock OpenROAD flow: slack at both corners, violations
     make datasheet      # doc/datasheet.md and its plots, from the last make test and make rc
-    make test           # make layout and chain-netlist, signoff run on the three configurations, then signoff/pending
+    make test           # make layout and chain-netlist, signoff run on the seven configurations side by side, then signoff/pending
 
 `make typ TUNE1=3 TUNE2=5` holds the tank codes (0 to 7) and `IQ1=`/`IQ2=`
 hold the neg-gm currents in uA (0 to IQ_MAX = 20 uA); otherwise the trim
 search chooses them. `make tune` prints the codes chosen at each corner,
 `make iip3` the two-tone IIP3 at tt, `make crossings` the crossing corners
-(outside CI), `make layout-png` the pictures above. Both stages hold all
-four (`make typ TUNE1=2 TUNE2=3 IQ1=16.4 IQ2=11.1`) and the trim search makes
-one AC run. `MODE=lp` or `MODE=hl` runs make typ, make corners and make model in
+(outside CI), `make layout-png` the pictures above, `make pex` stage 1's DRC, LVS and
+extraction alone. `MODE=lp` or `MODE=hl` runs make typ, make corners and make model in
 that mode (make model runs all three unless MODE is given). A code outside 0..7,
 an iq above IQ_MAX, an unknown corner (`CORNER=`) or mode (`MODE=`) stops make
 with an error before anything runs.
@@ -249,24 +249,43 @@ with an error before anything runs.
 ## Layout of the project
 
 - cells/: one block a file, hand-written SPICE (kt_bias, kt_atten, kt_stage1,
-  kt_stage2, kt_neggm, kt_buffer, kt_coil, and the top kowtune.spice)
-- layout/: kt_stage.tcl (Magic, the kit's device generators, placed and
-  wired by the script; the stage as its parameter, KT_STAGE=1 or 2) and
-  kt_stage_png.py (the pictures)
-- benches/: plain ngspice decks (ac, noise, wake, osc, osc_coil, power, iip3,
-  stage1, stage2; the modes' thin decks ac_lp, noise_lp, wake_lp, osc_lp,
-  power_lp, ac_hl, iip3_hl, osc_hl, power_hl, each a normal deck with a mode pin
-  high),
-  the shared fixture and the trim search (tune.ctl, tune_run.ctl)
-- signoff/: kowtune.toml (the chain), kt_stage1.toml and kt_stage2.toml (the
-  drawn stages, R+C),
-  crossings.toml (outside CI), the limits copy and the pending list
+  kt_stage2, kt_neggm, kt_buffer, kt_coil; kt_core, every drawn block wired; kowtune, kt_core
+  and the coils)
+- layout/: kt_lib.tcl (the helpers every script sources), kt_stage.tcl (both stages, the stage
+  as its parameter), kt_bias.tcl, kt_buffer.tcl, kt_atten.tcl, kt_core.tcl (places and wires
+  them), antenna.tcl (Magic's antenna check on one block), isolation.py (coupling and pair
+  symmetry from an extraction), merge_fingers.py (the chain's netlist), kt_png.py (pictures)
+- benches/: plain ngspice decks (ac, noise, wake, osc, osc_coil, power, iip3, the blocks' own
+  stage1, stage2, bias, buffer, atten, and the core's loop; the modes' thin decks ac_lp,
+  noise_lp, wake_lp, osc_lp, power_lp, ac_hl, iip3_hl, osc_hl, power_hl, each a normal deck
+  with a mode pin high), the shared fixture and the trim search (tune.ctl, tune_run.ctl)
+- signoff/: kowtune.toml (the chain), kt_stage1.toml, kt_stage2.toml, kt_bias.toml,
+  kt_buffer.toml, kt_atten.toml (each drawn block, R+C), kt_core.toml (the core: DRC, LVS, its
+  loop), kt_core_c.toml (the core's C-only extraction for make layout), crossings.toml
+  (outside CI), the limits copy and the pending list
 - model/: kt_model.va, the Verilog-A model (compiled into build/ by the
   benches, never committed)
 - rtl/: kt_ctrl.sv, the control logic; tb/: its self-checking bench
 - flow/: kt_ctrl's OpenROAD flow (run.sh, config.mk, kt_ctrl.sdc)
 - benches/ also: the command benches model.py (the fit), ook.py (the
   record; kt_ctrl_cosim.sv wraps kt_ctrl for d_cosim), ctrl.sh and flow.sh
-- tests/faults/: planted faults, applied by signoff to a copy
+- tests/faults/: planted faults, applied by signoff to a copy; tests/isolation/: the
+  isolation script's tests (make test-isolation)
 - doc/: design notes (design-notes.md), the review table (design_review.rst),
   the datasheet with its generator and plots, and the layout pictures
+
+## Blocks
+
+One block a file in cells/; each device's size has its reason beside it, and how each
+block works at length is in the design notes ("Benches and cells: how each works").
+
+| block | ports | what it does |
+|---|---|---|
+| kowtune | vdd vss en inp inn outp outn iref iq1 iq2 t1_0..t1_2 t2_0..t2_2 lp hl (rcoil) | kt_core and the four tank coils |
+| kt_core | kowtune's ports and tp1 tn1 tp2 tn2 (the coil ports) | every drawn block, placed and wired (layout/kt_core.tcl) |
+| kt_bias | vdd vss en iref nb1 nb2 nl ncas vg nbuf lp hl eng | a 10 uA reference copied into wide-swing cascode diodes: nb1, nb2 (40 uA, 20 with lp) for the stage tails, nl (40 uA in every mode) for the neg-gm limiters, nbuf (20 uA, 10 with lp) for the buffer's sinks; vg (a pair replica's Vgs plus 0.3 V), ncas (vg plus 0.25 V); eng = en held low while hl is high. en low pulls every line to vss and lets iref float. 320 uA nominal |
+| kt_stage1, kt_stage2 | vdd vss en inp inn tp tn nb nl ncas vg iq t0 t1 t2 | differential cascode, MIM input coupling (4 pF, stage 2 3 pF), 3-bit MIM bank with antenna diodes on t0-t2, one kt_neggm; en drives kt_neggm alone |
+| kt_neggm | vss en tp tn iq nl | cross-coupled NMOS pair, its tail mirrored from iq (nm/2 : 1) and hard-limited by two stacks on nl |
+| kt_buffer | vdd vss en inp inn outp outn nbuf | NMOS source followers off tank 2 into the detector load, a PMOS switch in series with their drains (off with en low) |
+| kt_atten | vdd vss hl inp inn | a 96 um NMOS shunt across the input pins, on in high linearity (12.0 ohm drawn at tt: a 19.4 dB step) |
+| kt_coil | a b (rs) | one 15 nH tank coil, series loss rs, 0.15 pF (a model; not drawn) |
