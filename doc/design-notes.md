@@ -735,6 +735,14 @@ no_oscillation row.
    core-netlist; where a device is removed (the buffer's drain switch), its place is held
    so that nothing else moves.
 
+57. **make typ (the schematic chain at tt) no longer tunes.** Cause: the fixed tank
+   capacitors are centred on the drawn core's tanks (failure 42), whose wiring adds 0.3-0.5
+   pF a side that the hand-written cells do not carry; in the schematic, tank 2's band lies
+   above the trim search's 700-1100 MHz sweep at codes 3/3, and the search stops ("stage-2
+   band edge outside the AC run"). Not fixed: the schematics carry no estimated wire loads
+   (the drawn core is the design's own view, and every bench of the sign-off runs it); the
+   README says so under make typ.
+
 ## Bench notes
 
 - ngspice's `if $a eq $b` on strings reads them as vector names; the decks
