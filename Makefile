@@ -43,27 +43,27 @@ check-inputs:
 	@if [ "$(MODE)" != "all" ] && ! [[ " $(MODES) " == *" $(MODE) "* ]]; then \
 	  echo "error: MODE=$(MODE): unknown mode; the modes are: $(MODES) (or all)" >&2; exit 2; fi
 
-# -- typical corner, schematic, straight through ngspice (the override codes and iq go in as .params)
-typ: check-inputs
+# -- typical corner, kt_core extracted C only (its netlist first, so that its definition stands), straight through ngspice (the override codes and iq go in as .params)
+typ: check-inputs $(CHAIN)
 	@command -v ngspice >/dev/null || { echo "error: ngspice not found" >&2; exit 2; }
 	@mkdir -p build/typ
 	@iq1=$$( [ "$(IQ1)" = "-1" ] && echo -1 || echo "$(IQ1)e-6" ); \
 	 iq2=$$( [ "$(IQ2)" = "-1" ] && echo -1 || echo "$(IQ2)e-6" ); \
 	 lp=$$( [ "$(ONE_MODE)" = lp ] && echo 1 || echo 0 ); hl=$$( [ "$(ONE_MODE)" = hl ] && echo 1 || echo 0 ); \
-	 sed -e 's#^\.include \.\./cells/kowtune.spice#.include $(CURDIR)/cells/kowtune.spice#' \
+	 sed -e 's#^\.include \.\./cells/kowtune.spice#.include $(CURDIR)/build/extracted/kt_core.chain.spice\n.include $(CURDIR)/cells/kowtune.spice#' \
 	     -e "s#^\.param tune1_fix=-1 tune2_fix=-1 iq1_fix=-1 iq2_fix=-1#.param tune1_fix=$(TUNE1) tune2_fix=$(TUNE2) iq1_fix=$$iq1 iq2_fix=$$iq2#" \
 	     -e "s#^\.param lp_mode=0 hl_mode=0#.param lp_mode=$$lp hl_mode=$$hl#" \
 	     benches/fixture.inc > build/typ/fixture.inc; \
 	 grep -q "tune1_fix=$(TUNE1) tune2_fix=$(TUNE2) iq1_fix=$$iq1 iq2_fix=$$iq2" build/typ/fixture.inc || { echo "error: the fixture's override line was not found" >&2; exit 2; }; \
 	 grep -q "^\.param lp_mode=$$lp hl_mode=$$hl$$" build/typ/fixture.inc || { echo "error: the fixture's mode line was not found" >&2; exit 2; }; \
 	 for b in $$( [ "$(ONE_MODE)" = hl ] && echo ac iip3 || echo ac noise wake ); do \
-	  { echo "* make typ: $$b at tt (tt, 1.8 V, 27 C), schematic, mode $(ONE_MODE)"; \
+	  { echo "* make typ: $$b at tt (tt, 1.8 V, 27 C), kt_core extracted C only, mode $(ONE_MODE)"; \
 	    echo ".lib $(LIB) tt"; echo ".temp 27"; echo ".param vdd=1.8"; \
 	    sed -e '1d' -e '/^\.end$$/d' -e 's#^\.include fixture.inc#.include $(CURDIR)/build/typ/fixture.inc#' benches/$$b.sp; \
 	    if [ "$(ONE_MODE)" != normal ] && [ -f benches/$${b}_$(ONE_MODE).sp ]; then grep '^\.param' benches/$${b}_$(ONE_MODE).sp; fi; \
 	    echo ".end"; } > build/typ/$$b.sp; \
 	  ngspice -b build/typ/$$b.sp > build/typ/$$b.log 2>&1 || { echo "error: $$b failed, see build/typ/$$b.log" >&2; exit 1; }; \
-	  grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$$' build/typ/$$b.log | grep -v '^tn_' | sed "s/^/$$b (schematic, tt, mode $(ONE_MODE)): /"; \
+	  grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$$' build/typ/$$b.log | grep -v '^tn_' | sed "s/^/$$b (kt_core extracted C only, tt, mode $(ONE_MODE)): /"; \
 	done
 
 # -- the codes and iq that each corner's trim search chooses (schematic)

@@ -224,7 +224,7 @@ installs matplotlib into a venv under build/.
 
 ## Use
 
-    make typ            # whole chain, schematic, tt: ac, noise and wake figures (MODE=lp: low power; MODE=hl: ac and iip3)
+    make typ            # whole chain, kt_core extracted, tt: ac, noise and wake figures (MODE=lp: low power; MODE=hl: ac and iip3)
     make layout         # every block and kt_core drawn (GDS, budgets, densities), their antennas, the core's isolation and symmetry
     make draw           # the drawing alone; make core-netlist: drawn, extracted and merged for the chain
     make rc             # the chain's ac and noise with the whole core extracted R+C, beside C only (outside CI)
@@ -236,11 +236,10 @@ installs matplotlib into a venv under build/.
     make datasheet      # doc/datasheet.md and its plots, from the last make test and make rc
     make test           # make layout and chain-netlist, signoff run on the seven configurations side by side, then signoff/pending
 
-make typ runs the hand-written cells, which carry no wiring: their tanks lack the 0.3-0.5
-pF a side of the drawn core's wiring, on which the fixed capacitors are centred, so at tt
-the schematic's tank 2 lies above the trim search's 700-1100 MHz sweep and the search stops
-with "stage-2 band edge outside the AC run" (design notes, failure 57); every other target
-simulates the drawn core. `make typ TUNE1=3 TUNE2=5` holds the tank codes (0 to 7) and `IQ1=`/`IQ2=`
+make typ runs kt_core extracted C only (make layout chain-netlist first; its figures at tt
+are the sign-off run's): the hand-written cells carry no wiring, and on their own the
+tanks lack the 0.3-0.5 pF a side on which the fixed capacitors are centred (design notes,
+failure 57). `make typ TUNE1=3 TUNE2=5` holds the tank codes (0 to 7) and `IQ1=`/`IQ2=`
 hold the neg-gm currents in uA (0 to IQ_MAX = 20 uA); otherwise the trim
 search chooses them. `make tune` prints the codes chosen at each corner,
 `make iip3` the two-tone IIP3 at tt, `make crossings` the crossing corners

@@ -735,13 +735,14 @@ no_oscillation row.
    core-netlist; where a device is removed (the buffer's drain switch), its place is held
    so that nothing else moves.
 
-57. **make typ (the schematic chain at tt) no longer tunes.** Cause: the fixed tank
+57. **make typ (the schematic chain at tt) no longer tuned.** Cause: the fixed tank
    capacitors are centred on the drawn core's tanks (failure 42), whose wiring adds 0.3-0.5
-   pF a side that the hand-written cells do not carry; in the schematic, tank 2's band lies
-   above the trim search's 700-1100 MHz sweep at codes 3/3, and the search stops ("stage-2
-   band edge outside the AC run"). Not fixed: the schematics carry no estimated wire loads
-   (the drawn core is the design's own view, and every bench of the sign-off runs it); the
-   README says so under make typ.
+   pF a side that the hand-written cells do not carry; in the schematic, tank 2's band lay
+   above the trim search's 700-1100 MHz sweep at codes 3/3, and the search stopped
+   ("stage-2 band edge outside the AC run"). Fix: make typ runs kt_core extracted C only
+   (the chain's netlist ahead of the cells, so that its definition stands): 39.50 dB,
+   4.05 dB, 191.4 ns at tt, the sign-off run's figures. The schematics carry no estimated
+   wire loads.
 
 ## Bench notes
 
