@@ -205,7 +205,40 @@ any budget or density miss. The core measures 383 x 333 um (kt_core.toml: 1.42e5
 
 ![stage 1 as drawn](doc/kt_stage1_layout.png) ![stage 2 as drawn](doc/kt_stage2_layout.png)
 
-@@RC@@
+### The chain with the whole core R+C (make rc, outside CI)
+
+The chain's ac and noise benches with kt_core extracted R+C (36,188 resistors; `make rc` on
+296479f, 2026-12-25 23:40 UTC, benches/rc.sh, normal mode), held at the codes and iq that
+the C-only trim search chose at each corner, beside the same benches as the sign-off run
+takes them (C only, fingers merged, each its own trim; the same figures as the CI run). A
+trim search on the R+C chain (about 25 operating points of minutes each) would raise iq
+where the wiring took Q away, so the R+C figures bound the wiring's cost from above. Every
+binding row of these benches is met R+C: gain 35.8-41.0 dB (limit 30), noise figure
+3.38-5.44 dB (limit 6).
+
+| corner | codes, iq1/iq2 (uA) | gain_900 C only (dB) | gain_900 R+C (dB) | R+C - C | NF C only (dB) | NF R+C (dB) | R+C - C |
+|---|---|---|---|---|---|---|---|
+| tt | 4/4, 18.594/12.656 | 39.50 | 37.95 | -1.55 | 4.05 | 4.41 | +0.36 |
+| ss_hot | 2/2, 18.281/13.281 | 37.51 | 35.78 | -1.74 | 5.04 | 5.44 | +0.40 |
+| ss_cold | 2/2, 13.594/9.2188 | 40.41 | 38.68 | -1.73 | 3.28 | 3.60 | +0.33 |
+| ff_cold | 5/6, 12.344/9.5312 | 42.58 | 40.96 | -1.62 | 3.08 | 3.38 | +0.30 |
+| ff_hot | 5/6, 19.844/16.719 | 40.31 | 38.64 | -1.68 | 4.40 | 4.79 | +0.39 |
+
+R+C lies 1.55-1.74 dB of gain and 0.30-0.40 dB of noise figure from C only, past the
+architecture's 0.5 dB and 0.3 dB: a departure, on signoff/pending with four attempts; with
+the stages alone R+C (make rc before the core was drawn) it was 1.57-1.77 dB and
+0.35-0.43 dB, so the core's own wiring (the lines between the blocks, the bias bus, the
+bands) adds no measurable loss. The bank's part lies in the switch fingers' terminals as
+Magic extracts them (design notes, failure 51). The osc bench's run B at ff_cold (codes 0,
+iq at IQ_MAX) with the core R+C (signoff sim on a copy of signoff/kowtune.toml set to
+"rc", rshunt 1e12, one thread, the layout of 2b9c813) passed its initial transient solution
+and did not finish its 1.22 us transient in 123 minutes (103 CPU-min); it was stopped
+there, with no figure. The wake bench was not run R+C.
+
+Crossings (`make crossings`, outside CI) were run on the previous drawing of
+stage 1 with stage 2 from its schematic and are not rerun here: their table and
+findings (design notes, "Corners closed at the crossings") are of that chain.
+
 
 @@CI@@
 
