@@ -210,9 +210,8 @@ puts [format "layout: port inn metal3 line x %.2f (%.1f um wide), the same" $XL 
 puts [format "layout: port hl  metal4 x %.2f (0.5 um wide) bottom edge" $xhl]
 puts [format "layout: port vss metal4 x %.2f (0.54 um wide) bottom edge" $xss]
 puts [format "layout: port vdd metal4 x %.2f (0.5 um wide) bottom edge" $xdd]
-file mkdir build/gds
-gds write build/gds/$CELL.gds
-puts "layout: wrote build/gds/$CELL.gds"
+# write the GDS
+writegds $CELL
 } err]} {
   puts stderr "layout: FAILED: $err"
   exit 1

@@ -652,10 +652,7 @@ if {[lindex $bb 2] - [lindex $bb 0] > 220.0} { error "layout: the block is over 
 if {[lindex $bb 3] - [lindex $bb 1] > 70.0} { error "layout: the block is over 70 um tall" }
 
 # Write the GDS
-select top cell
-file mkdir build/gds
-gds write build/gds/$CELL.gds
-puts "layout: wrote build/gds/$CELL.gds"
+writegds $CELL
 } err]} {
   puts stderr "layout: FAILED: $err"
   puts stderr $::errorInfo

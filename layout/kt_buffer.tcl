@@ -382,9 +382,8 @@ puts [format "layout: port en   metal4 x %7.2f (0.5 um wide) bottom edge" $xen]
 puts [format "layout: port nbuf metal4 x %7.2f (0.5 um wide) bottom edge" $xnb]
 puts [format "layout: port vss  metal4 strip y 0 to %.2f, x %.2f to %.2f (gap %.2f to %.2f, bridged on metal3)" $yss1 -$XH $XH $g1 $g2]
 puts [format "layout: port vdd  metal4 strip y %.2f to %.2f, x %.2f to %.2f (the same gap)" $ydd0 $ydd1 -$XH $XH]
-file mkdir build/gds
-gds write build/gds/$CELL.gds
-puts "layout: wrote build/gds/$CELL.gds"
+# write the GDS
+writegds $CELL
 } err]} {
   puts stderr "layout: FAILED: $err"
   exit 1

@@ -438,10 +438,7 @@ foreach n {outp outn} {
 }
 
 # ================================================================ write
-select top cell
-file mkdir build/gds
-gds write build/gds/kt_core.gds
-puts "layout: wrote build/gds/kt_core.gds"
+writegds kt_core
 } err]} {
   puts stderr "layout: FAILED: $err"
   exit 1

@@ -97,22 +97,22 @@ proc ytop {inst} { global G; expr {$G($inst,cy) + $G($inst,w)/2.0} }
 proc ybot {inst} { global G; expr {$G($inst,cy) - $G($inst,w)/2.0} }
 # via1 row on strip i between y1 and y2 (strip metal is 0.23 wide: a metal1 patch as
 # wide as the via, 0.06 longer at each end, gives the overlap the via rules ask)
-proc sv1 {inst i y1 y2} {
+proc sv1 {inst i y1 y2 {paint pt}} {
   set x [sx $inst $i]
-  pt m1 [expr {$x-0.13}] [expr {$y1-0.06}] [expr {$x+0.13}] [expr {$y2+0.06}]
-  pt via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
+  $paint m1 [expr {$x-0.13}] [expr {$y1-0.06}] [expr {$x+0.13}] [expr {$y2+0.06}]
+  $paint via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
 }
 # gate bar on m1 across the top (side 1) or bottom (side 0) pads of the listed fingers,
 # at distance d from the strip ends (bar t wide), with a stub from each pad
-proc gbar {inst side fingers x1 x2 {d 0.6} {t 0.3}} {
+proc gbar {inst side fingers x1 x2 {d 0.6} {t 0.3} {paint pt}} {
   global G
   set h $G($inst,padh)
   if {$side} { set y0 [ytop $inst]; set s 1 } else { set y0 [ybot $inst]; set s -1 }
   set ya [expr {$y0 + $s*$d}]; set yb [expr {$y0 + $s*($d+$t)}]
-  pt m1 $x1 $ya $x2 $yb
+  $paint m1 $x1 $ya $x2 $yb
   foreach j $fingers {
     set x [fx $inst $j]
-    pt m1 [expr {$x-$h}] [expr {$y0 + $s*0.16}] [expr {$x+$h}] $yb
+    $paint m1 [expr {$x-$h}] [expr {$y0 + $s*0.16}] [expr {$x+$h}] $yb
   }
   return [expr {($ya+$yb)/2.0}]
 }
@@ -150,23 +150,8 @@ proc flipx {inst cx cy} {
   placec $inst $cx $cy
 }
 # mirrored forms of sv1 and gbar (the geometry read from inst, drawn through mx)
-proc msv1 {inst i y1 y2} {
-  set x [sx $inst $i]
-  mpt m1 [expr {$x-0.13}] [expr {$y1-0.06}] [expr {$x+0.13}] [expr {$y2+0.06}]
-  mpt via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
-}
-proc mgbar {inst side fingers x1 x2 {d 0.6} {t 0.3}} {
-  global G
-  set h $G($inst,padh)
-  if {$side} { set y0 [ytop $inst]; set s 1 } else { set y0 [ybot $inst]; set s -1 }
-  set ya [expr {$y0 + $s*$d}]; set yb [expr {$y0 + $s*($d+$t)}]
-  mpt m1 $x1 $ya $x2 $yb
-  foreach j $fingers {
-    set x [fx $inst $j]
-    mpt m1 [expr {$x-$h}] [expr {$y0 + $s*0.16}] [expr {$x+$h}] $yb
-  }
-  return [expr {($ya+$yb)/2.0}]
-}
+proc msv1 {inst i y1 y2} { sv1 $inst $i $y1 $y2 mpt }
+proc mgbar {inst side fingers x1 x2 {d 0.6} {t 0.3}} { gbar $inst $side $fingers $x1 $x2 $d $t mpt }
 
 # ---------------------------------------------------------------- device rows
 # Small devices stand in rows. Each row has a supply rail (metal2) under it that
@@ -389,4 +374,13 @@ proc jv {what v n i} {
 proc budget {what r max} {
   puts [format "layout: budget  %-44s %6.2f ohm (budget %.2f)" $what $r $max]
   if {$r > $max} { error "layout: $what is $r ohm, over its budget of $max ohm" }
+}
+
+# ---------------------------------------------------------------- output
+# write the top cell to build/gds/CELL.gds and say so (make layout looks for the line)
+proc writegds {cell} {
+  select top cell
+  file mkdir build/gds
+  gds write build/gds/$cell.gds
+  puts "layout: wrote build/gds/$cell.gds"
 }

@@ -922,10 +922,7 @@ lpin inp m3 [expr {-$xc0-$pcx/2.0}] 0.5
 lpin inn m3 [expr {$xc0+$pcx/2.0}] 0.5
 
 # ================================================================ write
-select top cell
-file mkdir build/gds
-gds write build/gds/$CELL.gds
-puts "layout: wrote build/gds/$CELL.gds"
+writegds $CELL
 } err]} {
   puts stderr "layout: FAILED: $err"
   exit 1
