@@ -59,6 +59,7 @@ the model bench to that chain, at each corner, in the same run. signoff's own ta
 | disabled current, references left on | <= 2 uA | extracted | | | | | 0.35 |
 | model gain error at 900 MHz (fitted at each corner) | <= 1 dB | model | 0.08 | 0.04 | 0.06 | 0.04 | 0.03 |
 | on-off keyed record, 64 bits at -70 dBm, kt_ctrl in the loop (en 350 ns, strobe at 300 ns) | 0 bits | model | 0 (wake once, at the end) | | | | |
+| lowest level with no bit error (`make ook`, outside CI, on 5dac510; detector: 20 nV/rtHz, 5 mV offset, 10 mV threshold) | | model | -72 dBm | | | | |
 | kt_ctrl bench: failed checks / unknown outputs after reset (733 checks) | 0 / 0 | RTL (Icarus) | 0 / 0 | | | | |
 | kt_ctrl routed: setup / hold slack, worst of ss 1.60 V -40 C and ff 1.95 V -40 C, 5 % derate | >= 0 ns | routed (OpenROAD) | 32.03 / 0.089 | | | | |
 | kt_ctrl routed: DRC violations | 0 | routed (OpenROAD) | 0 | | | | |
@@ -126,6 +127,7 @@ The modes side by side (tt, and the worst corner where a row holds more):
 | enabled power at tt (extracted) | 17.3 mW | 9.66 mW | 17.0 mW |
 | energy per bit at tt, 350 ns of 1 us (the model bench's chain run, extracted) | 4.16 nJ | 2.50 nJ | 4.06 nJ |
 | record: level with 0 of 64 bits wrong (model, tt) | -70 dBm | -64 dBm | no record |
+| lowest level with no bit error (`make ook`, model, tt; the record's detector) | -72 dBm | -66 dBm | not run |
 
 Low power gives up 3.6-8.0 dB of gain and 1.0-1.2 dB of noise figure over the corners
 for 7.7 mW at tt. The low-power noise-figure row is 7 dB, 1 dB over the specification's
