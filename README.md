@@ -242,7 +242,19 @@ stage 1 with stage 2 from its schematic and are not rerun here: their table and
 findings (design notes, "Corners closed at the crossings") are of that chain.
 
 
-@@CI@@
+CI: `bash .ci/run` took 1408 s for make test and 23.5 min (1408 s plus setup) wall in all,
+117 CPU-min (user 6866 s, system 176 s), for ee0dfe3 on this 8-core machine with an empty
+HOME, in a clean clone under /tmp/tmp.Y0c7s9JSID (`make test`: the isolation script's
+tests, make layout and chain-netlist, then `signoff run` on the seven configurations side by
+side: kowtune.toml, its 36 rows and its ten faults, with the model, the record, kt_ctrl's
+bench and its flow; kt_stage1.toml and kt_stage2.toml, R+C; kt_bias.toml, kt_buffer.toml,
+kt_atten.toml, R+C; kt_core.toml), SIGNOFF PASS from all seven; limits 45 min wall and 180
+CPU-min. `make ook` ran at low priority beside it for its first ten minutes. The datasheet is
+made from this run. An earlier clean-clone run of 35522d1 (the same circuits and layout; its
+last commits change comments, the docs and the drawing helpers, the GDS identical) gave
+SIGNOFF PASS from all seven and the same figures, with make rc running beside it (61.6 min
+wall). Before the core was drawn, 0799e27 took 21.3 min and 105 CPU-min for three
+configurations run one after another.
 
 ## Tools
 
