@@ -242,7 +242,7 @@ stage 1 with stage 2 from its schematic and are not rerun here: their table and
 findings (design notes, "Corners closed at the crossings") are of that chain.
 
 
-CI: `bash .ci/run` took 1408 s for make test and 23.5 min (1408 s plus setup) wall in all,
+CI: `bash .ci/run` took 23.5 min wall (make test 1408 s) and
 117 CPU-min (user 6866 s, system 176 s), for ee0dfe3 on this 8-core machine with an empty
 HOME, in a clean clone under /tmp/tmp.Y0c7s9JSID (`make test`: the isolation script's
 tests, make layout and chain-netlist, then `signoff run` on the seven configurations side by
