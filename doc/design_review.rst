@@ -5,8 +5,9 @@ One table for every serious finding of the reviews: the design review of the
 architecture (DR1 to DR6, "Serious"), the second review of the plan (case 1),
 the review of the first cut (FC1 to FC4), the review of the built
 specification (RV1 to RV5), the check of low-power mode before it was built
-(LP1), the findings met while the modes were built (MD1 to MD5) and the review of
-the drawn stages (DS1 to DS4, with its two minor findings DSm1 and DSm2). Each line
+(LP1), the findings met while the modes were built (MD1 to MD5), the review of
+the drawn stages (DS1 to DS4, with its two minor findings DSm1 and DSm2) and the
+references' supply with en low (PN1). Each line
 gives the failing case, its severity, the fix (or the reason for none), the
 test or run that covers it and its status. Figures of DR1 to FC4: `signoff run
 signoff/kowtune.toml` (make test) inside `bash .ci/run` on a clean clone of
@@ -328,4 +329,11 @@ run (layout/isolation.py on the core's C-only extraction).
      - make test runs all seven configurations side by side, each with its
        share of the cores (SIGNOFF_JOBS)
      - bash .ci/run (the README's CI line)
+     - met
+   * - PN1
+     - a reference supply above vdd with en low overstresses the 1.8 V devices
+       behind iref, iq1 and iq2; the datasheet set no bound
+     - serious
+     - the datasheet's Pins section bounds it at vdd
+     - none: documents only
      - met

@@ -728,7 +728,8 @@ def build(run, sts, sweep_dir, rc_path, layout_log):
     w("")
     w(f"Compliance of iref, iq1 and iq2: the outside reference must deliver its current into "
       f"the pin voltage below (model bench, extracted, mean over 0.8-1.0 us after enable). With en "
-      f"low the pins float up to the reference's own supply and draw nothing. iq above "
+      f"low the pins float up to the reference's own supply and draw nothing. That supply "
+      f"must not exceed vdd, because only 1.8 V devices sit behind the pins. iq above "
       f"IQ_MAX: the row neggm_limit runs 10 x IQ_MAX into both pins at codes 0.\n")
     w(table(["corner", "v(iref) V", "v(iq1) V", "v(iq2) V", "iq1 uA", "iq2 uA"],
             [[c, fmt(model[c]["v_iref_v"]), fmt(model[c]["v_iq1_v"]), fmt(model[c]["v_iq2_v"]),

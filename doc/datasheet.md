@@ -62,7 +62,7 @@ Ports of the top cell kowtune, in the order of its `.subckt` line.
 | `lp` | in | CMOS level at vdd; high: low power (the stage tails and the buffer's sinks at about half; kt_ctrl's CTRL bit 2) |  |
 | `hl` | in | CMOS level at vdd; high: high linearity (kt_atten's shunt across inp-inn, the neg-gm cells off; kt_ctrl's CTRL bit 3) |  |
 
-Compliance of iref, iq1 and iq2: the outside reference must deliver its current into the pin voltage below (model bench, extracted, mean over 0.8-1.0 us after enable). With en low the pins float up to the reference's own supply and draw nothing. iq above IQ_MAX: the row neggm_limit runs 10 x IQ_MAX into both pins at codes 0.
+Compliance of iref, iq1 and iq2: the outside reference must deliver its current into the pin voltage below (model bench, extracted, mean over 0.8-1.0 us after enable). With en low the pins float up to the reference's own supply and draw nothing. That supply must not exceed vdd, because only 1.8 V devices sit behind the pins. iq above IQ_MAX: the row neggm_limit runs 10 x IQ_MAX into both pins at codes 0.
 
 | corner | v(iref) V | v(iq1) V | v(iq2) V | iq1 uA | iq2 uA |
 |---|---|---|---|---|---|
