@@ -119,9 +119,10 @@ test-isolation:
 	@bash tests/isolation/run.sh
 
 # -- every configuration side by side: each drawn block's own (DRC, LVS, R+C, its row),
-#    the core's (DRC, LVS) and the chain's, each with a share of the cores (SIGNOFF_JOBS:
-#    config:jobs), so that a long R+C operating point holds only its own share; then the
-#    verdicts, each config's log in build/signoff-run-NAME.log, and signoff/pending
+#    the core's (DRC, LVS, R+C, its loop) and the chain's, each with a share of the cores
+#    (SIGNOFF_JOBS: config:jobs), so that a long R+C operating point holds only its own
+#    share; then the verdicts, each config's log in build/signoff-run-NAME.log, and
+#    signoff/pending
 SIGNOFF_JOBS := kowtune:5 kt_stage1:2 kt_stage2:1 kt_bias:1 kt_buffer:1 kt_atten:1 kt_core:1
 test: test-inputs test-isolation layout chain-netlist
 	@mkdir -p build; pids=(); names=(); \

@@ -7,7 +7,8 @@ the review of the first cut (FC1 to FC4), the review of the built
 specification (RV1 to RV5), the check of low-power mode before it was built
 (LP1), the findings met while the modes were built (MD1 to MD5), the review of
 the drawn stages (DS1 to DS4, with its two minor findings DSm1 and DSm2) and the
-references' supply with en low (PN1). Each line
+references' supply with en low (PN1), and kt_core's own configuration extracting C only
+(CR1). Each line
 gives the failing case, its severity, the fix (or the reason for none), the
 test or run that covers it and its status. Figures of DR1 to FC4: `signoff run
 signoff/kowtune.toml` (make test) inside `bash .ci/run` on a clean clone of
@@ -337,3 +338,13 @@ run (layout/isolation.py on the core's C-only extraction).
      - the datasheet's Pins section bounds it at vdd
      - none: documents only
      - met
+   * - CR1
+     - kt_core's own configuration extracted capacitance only, though each
+       drawn block is signed off R+C in its own
+     - serious
+     - parasitics "rc"; the loop bench on the core R+C at the chain's trim
+       codes and iq, nodesets from the C-only operating point, KLU (design
+       notes, failure 58)
+     - core_loop in signoff/kt_core.toml, inside bash .ci/run (the README's
+       CI line)
+     - met: core_loop -97.4 to -108.6 dB R+C (limit -20 dB)

@@ -242,7 +242,7 @@ def run_tag(run, rep):
 
 
 # the drawn blocks, each signed off R+C in its own configuration (signoff/BLOCK.toml), and
-# the core that places and wires them (signoff/kt_core.toml: DRC, LVS and its own row, C only)
+# the core that places and wires them (signoff/kt_core.toml: DRC, LVS, R+C and its own row)
 BLOCKS = ["kt_stage1", "kt_stage2", "kt_bias", "kt_buffer", "kt_atten"]
 CORE = "kt_core"
 RUNS = BLOCKS + [CORE]

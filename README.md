@@ -146,7 +146,7 @@ each script sums its budgeted paths' resistance from the drawn geometry and chec
 strap and via array against the kit's density at ff_hot (no duty-cycle credit), and stops
 on a miss. Each block has its own configuration of kind analog, extracted R+C: DRC zero in
 KLayout and Magic, LVS match, and a row on the block alone that its wiring could fail, its
-limit reasoned in its file; kt_core's configuration checks the assembly (DRC, LVS, C only)
+limit reasoned in its file; kt_core's configuration checks the assembly (DRC, LVS, R+C)
 and its loop. From the same CI run, each `signoff run signoff/BLOCK.toml` SIGNOFF PASS:
 
 | block | drawn by | row (project's own) | limit | view | tt | ss_hot | ss_cold | ff_cold | ff_hot |
@@ -157,7 +157,7 @@ and its loop. From the same CI run, each `signoff run signoff/BLOCK.toml` SIGNOF
 | kt_bias | layout/kt_bias.tcl | nb2's tail replica against nb1's | -1 to 1 % | R+C | 0.042 | 0.033 | 0.043 | 0.056 | 0.043 |
 | kt_buffer | layout/kt_buffer.tcl | gain at 900 MHz into the detector load | >= -2 dB | R+C | -1.53 | -1.68 | -1.60 | -1.43 | -1.64 |
 | kt_atten | layout/kt_atten.tcl | step at the input pins, hl high | >= 15 dB | R+C | 19.41 | 17.55 | 19.42 | 21.43 | 19.38 |
-| kt_core | layout/kt_core.tcl | loop: forward gain from the pins times the reverse gain back to them, 860-940 MHz | <= -20 dB | C only, coils, tuned | -100.7 | -107.1 | -102.7 | -97.9 | -94.3 |
+| kt_core | layout/kt_core.tcl | loop: forward gain from the pins times the reverse gain back to them, 860-940 MHz | <= -20 dB | R+C, coils, at the chain's trim codes and iq | -103.0 | -108.6 | -104.9 | -100.6 | -97.4 |
 
 A planted layout fault in each stage and in kt_buffer is caught by LVS in the block's own
 run. kt_bias draws each mirror copy at its cell's finger width (the models bin on it: 2 um
@@ -310,15 +310,16 @@ with an error before anything runs.
   noise_lp, wake_lp, osc_lp, power_lp, ac_hl, iip3_hl, osc_hl, power_hl, each a normal deck
   with a mode pin high), the shared fixture and the trim search (tune.ctl, tune_run.ctl)
 - signoff/: kowtune.toml (the chain), kt_stage1.toml, kt_stage2.toml, kt_bias.toml,
-  kt_buffer.toml, kt_atten.toml (each drawn block, R+C), kt_core.toml (the core: DRC, LVS, its
-  loop), kt_core_c.toml (the core's C-only extraction for make layout), crossings.toml
+  kt_buffer.toml, kt_atten.toml (each drawn block, R+C), kt_core.toml (the core: DRC, LVS, R+C,
+  its loop), kt_core_c.toml (the core's C-only extraction for make layout), crossings.toml
   (outside CI), the limits copy and the pending list
 - model/: kt_model.va, the Verilog-A model (compiled into build/ by the
   benches, never committed)
 - rtl/: kt_ctrl.sv, the control logic; tb/: its self-checking bench
 - flow/: kt_ctrl's OpenROAD flow (run.sh, config.mk, kt_ctrl.sdc)
 - benches/ also: the command benches model.py (the fit), ook.py (the
-  record; kt_ctrl_cosim.sv wraps kt_ctrl for d_cosim), ctrl.sh and flow.sh
+  record; kt_ctrl_cosim.sv wraps kt_ctrl for d_cosim), ctrl.sh, flow.sh and loop_rc.py
+  (the core's loop R+C)
 - tests/faults/: planted faults, applied by signoff to a copy; tests/isolation/: the
   isolation script's tests (make test-isolation)
 - doc/: design notes (design-notes.md), the review table (design_review.rst),

@@ -744,6 +744,23 @@ no_oscillation row.
    4.05 dB, 191.4 ns at tt, the sign-off run's figures. The schematics carry no estimated
    wire loads.
 
+58. **kt_core's own configuration extracted capacitance only**, though a drawn block is
+   signed off R+C in its own configuration. Cause: its loop bench runs the trim search,
+   24 AC runs a corner, and on the core R+C (38,314 resistors) each operating point from a
+   cold start needed gmin or source stepping: 75-115 s at tt, and at ff_cold the search's
+   first run was not done after 9 minutes (signoff sim on a copy set to "rc", one thread);
+   at tt the search took about 5 minutes an AC run. Fix: parasitics "rc"; the loop bench
+   (benches/loop_rc.py) runs the search on the chain's netlist (C only), then the loop
+   deck on the core R+C held at the codes and iq it chose, with a .nodeset on every R+C
+   node at its net's voltage from the C-only operating point, and KLU in place of
+   ngspice's sparse solver: no corner needed stepping, 70 s wall and 265 CPU-s for the five
+   corners (signoff sim signoff/kt_core.toml loop, -j 5). loop_db R+C -97.4 to -108.6 dB
+   against -94.6 to -106.9 dB C only (limit -20 dB). Read beside it (an op on the R+C deck
+   at tt, after the held run, against step 1's C-only op): every net within 31 mV of C
+   only (iq1's pin +30 mV, stage 1's neg-gm mirror +26 mV, the tails' sources spread over
+   8 mV, the bias lines 2-7 mV, the bias block's switched supply 10-15 mV lower), 9.28 mA
+   from vdd against 9.59 mA.
+
 ## Bench notes
 
 - ngspice's `if $a eq $b` on strings reads them as vector names; the decks
@@ -770,6 +787,15 @@ no_oscillation row.
   vector, the first node listed on the most significant bit (a two-node
   test deck: the constant bits of the output came out in that order);
   benches/kt_ctrl_cosim.sv wraps kt_ctrl so.
+- ngspice 45 solves with its sparse solver unless told `.option klu`: the loop deck
+  held at tt's codes on the core R+C took 485 CPU-s with it and 50 with KLU, the same
+  figure to 0.001 dB. On that netlist a cold-start operating point needs about 280 Newton
+  iterations at best (over the default itl1 of 100) and gmin stepping at other codes or
+  iq; a .nodeset on every node from the C-only operating point lets Newton converge
+  directly. `print all` in an op plot writes each node as `name = value`, and keeps a
+  path's capitals. ngspice 45 runs no .noise with KLU ("Noise simulation is not (yet)
+  supported with 'option KLU'"; make rc's noise bench at ff_cold on a trial): KLU suits
+  AC and operating points only.
 - A command bench's folder holds the model bench's curves (chain and model
   gain, envelopes): the datasheet's plots read them from the last sign-off
   run; benches share no results.
@@ -815,6 +841,16 @@ kowtune iip3 bench: two-tone input IP3 at 895 and 905 MHz, after the trim search
 - two usable levels found;
 
 - the slope: each product (lower 2f1-f2, upper 2f2-f1) rises 3 +- 0.3 dB for each dB of input between the two levels; otherwise the slopes and dBc are printed, iip3_dbm is not. iip3_dbm is extrapolated from the lower level, the worse side: IIP3 = P + (Ptone - Pim3)/2.
+
+### benches/loop_rc.py
+
+kt_core loop bench, R+C: the command bench loop of signoff/kt_core.toml (cell kt_core), run once a corner from the project's root with SIGNOFF_HEADER (models, corner, options), SIGNOFF_NETLIST (kt_core extracted R+C) and SIGNOFF_DIR (the run folder). It writes the loop deck (benches/loop.sp) twice around the header, a netlist of the core and the fixture:
+
+1. on the chain's netlist of the core (build/extracted/kt_core.chain.spice: C only, fingers merged, as signoff/kowtune.toml simulates it), with the trim search, for the codes and iq; then the operating point at them, written by `print all`;
+
+2. on kt_core extracted R+C, held at those codes and iq (set after the fixture: the search's held mode, one AC run), with a .nodeset on each R+C node at its net's voltage from step 1 (a net's pieces are NET__*; the core's ports lie outside it, as x1.NET or the bench's own nodes).
+
+The nodesets only start Newton near the answer: tt gave loop_db -103.034 dB with them and without. Why held, not searched R+C: failure 58. Figures: step 2's (loop_db, fwd_900_db, rev_900_db, the held codes and iq) and step 1's loop as loop_c_db. A failed run, a missing figure, or a step 2 that ran more than one AC run prints no figure and exits non-zero.
 
 ### benches/model_chain.ctl
 
