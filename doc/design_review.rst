@@ -6,8 +6,8 @@ architecture (DR1 to DR6, "Serious"), the second review of the plan (case 1),
 the review of the first cut (FC1 to FC4), the review of the built
 specification (RV1 to RV5), the check of low-power mode before it was built
 (LP1), the findings met while the modes were built (MD1 to MD5), the review of
-the drawn stages (DS1 to DS4, with its two minor findings DSm1 and DSm2) and the
-references' supply with en low (PN1), and kt_core's own configuration extracting C only
+the drawn stages (DS1 to DS4, with its two minor findings DSm1 and DSm2), the
+references' supply with en low (PN1) and kt_core's own configuration extracting C only
 (CR1). Each line
 gives the failing case, its severity, the fix (or the reason for none), the
 test or run that covers it and its status. Figures of DR1 to FC4: `signoff run
