@@ -209,8 +209,8 @@ any budget or density miss. The core measures 383 x 333 um (kt_core.toml: 1.42e5
 
 ### The chain with the whole core R+C (make rc, outside CI)
 
-The chain's ac and noise benches with kt_core extracted R+C (36,188 resistors; `make rc` on
-296479f, 2026-12-25 23:40 UTC, benches/rc.sh, normal mode), held at the codes and iq that
+The chain's ac and noise benches with kt_core extracted R+C (38,314 resistors; `make rc` on
+8834342, 2026-12-26 15:00 UTC, benches/rc.sh, normal mode), held at the codes and iq that
 the C-only trim search chose at each corner, beside the same benches as the sign-off run
 takes them (C only, fingers merged, each its own trim; the same figures as the CI run). A
 trim search on the R+C chain (about 25 operating points of minutes each) would raise iq
@@ -242,19 +242,20 @@ stage 1 with stage 2 from its schematic and are not rerun here: their table and
 findings (design notes, "Corners closed at the crossings") are of that chain.
 
 
-CI: `bash .ci/run` took 23.5 min wall (make test 1408 s) and
-117 CPU-min (user 6866 s, system 176 s), for ee0dfe3 on this 8-core machine with an empty
-HOME, in a clean clone under /tmp/tmp.Y0c7s9JSID (`make test`: the isolation script's
+CI: `bash .ci/run` took 34.4 min wall (make test 2065 s) and
+167 CPU-min (user 9837 s, system 166 s), for d4d4363 on this 8-core machine with an empty
+HOME, in a clean clone under /tmp/tmp.TD9y78jFf6 (`make test`: the isolation script's
 tests, make layout and chain-netlist, then `signoff run` on the seven configurations side by
 side: kowtune.toml, its 36 rows and its ten faults, with the model, the record, kt_ctrl's
 bench and its flow; kt_stage1.toml and kt_stage2.toml, R+C; kt_bias.toml, kt_buffer.toml,
-kt_atten.toml, R+C; kt_core.toml), SIGNOFF PASS from all seven; limits 45 min wall and 180
-CPU-min. `make ook` ran at low priority beside it for its first ten minutes. The datasheet is
-made from this run. An earlier clean-clone run of 35522d1 (the same circuits and layout; its
-last commits change comments, the docs and the drawing helpers, the GDS identical) gave
-SIGNOFF PASS from all seven and the same figures, with make rc running beside it (61.6 min
-wall). Before the core was drawn, 0799e27 took 21.3 min and 105 CPU-min for three
-configurations run one after another.
+kt_atten.toml, R+C; kt_core.toml, R+C), SIGNOFF PASS from all seven; limits 45 min wall and
+180 CPU-min. Nothing else ran beside it. The datasheet is made from this run, in that
+clone, with make rc and make ook run afterwards in the work tree (8834342, which changes
+one paragraph of the review table). Every figure of the chain and of the blocks' own rows
+is the same as in the run before kt_core was extracted R+C (ee0dfe3: 23.5 min wall, 117
+CPU-min; a clean-clone run of 1646144, with kt_core still C only, took 36.6 min wall, make
+test 2198 s, its CPU time not measured). Before the core was drawn, 0799e27 took 21.3 min
+and 105 CPU-min for three configurations run one after another.
 
 ## Tools
 
